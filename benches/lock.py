@@ -2,22 +2,25 @@
 """lock bench: the whole transistor loop held in lock, with the hand-over of the design review's DR-5.
 
 1. Calibration: open-loop runs of the loaded transistor tank (pll_tank of spice/pll.spice: bias, vco, coil,
-   divbuf, div16 and the routes, the PHY's 40 fF on each phase) at the loop's fixed step, with vtune forced,
-   solve for the band and the vtune at which the tank runs at 32 * f_ref within 30 kHz. Three vtune points of a
+   divbuf, div16, the routes and the loop filter, the PHY's 40 fF on each phase) at the loop's fixed step, with
+   C1 and C2 precharged as in the loop, solve for the band and the vtune at which the tank runs at 32 * f_ref
+   within 30 kHz (measured over the run's last 12 ns). Three vtune points of a
    band run side by side (one ngspice thread each); the solution is confirmed by a run of its own.
 2. Behavioural settle: pfd + cp + lpf (transistors) with a behavioural oscillator and dividers, a phase integrator
-   whose gain is the calibrated KVCO, from lock at the calibrated vtune; the settled ref-to-fb offset (the static
-   phase error the pump and detector leave) is the offset the transistor loop starts with.
+   whose gain is the calibrated KVCO, from lock at the calibrated vtune, its fb edge given the rise time that fb
+   has in the confirming calibration run (through an RC); the settled ref-to-fb offset (the static phase error the
+   pump and detector leave) is the offset the transistor loop starts with.
 3. Transistor loop: the whole pll with C1, C2 precharged to the calibrated vtune and the tank started as in the
    calibration; the reference's edges are placed on the fb edges that the confirming calibration run gave (less
-   the settled offset) and the pump is enabled 2 ns before the first. The simulation itself runs cycle by cycle
-   until the offset's drift is below 0.5 ps a cycle (mean over three cycles; at most 20 cycles), then the next ten
-   cycles, and stops.
+   the settled offset); its first edge meets fb's first after div16's reset, which only resets the detector, and
+   the pump is enabled 1 ns later. The simulation itself runs cycle by cycle until the offset's drift is below
+   0.5 ps a cycle (mean over three cycles), or to cycle 20 at the latest (printed as settled = 0), then the next
+   ten cycles, and stops.
 
 Prints fb_offset_ps (largest |fb - ref| edge offset over the ten), dj_pp_ps (ph0 TIE against the ideal 625 ps
 grid, peak to peak), freq_error_ppm (mean ph0 frequency over the ten against 1.6 GHz), power_mw (mean supply
 power over the ten, the PHY's loads included), and band, vtune_v, kvco_mhz_per_v, cal_error_khz,
-static_offset_ps, settle_cycles, run_seconds for the record.
+static_offset_ps, fb_rise_ps, settle_cycles, settled, run_seconds for the record.
 """
 import argparse
 import os
@@ -37,9 +40,9 @@ N_DIV = 32
 F_VCO = N_DIV * F_REF
 T_OUT = 2.0 / F_VCO            # 625 ps: the 1.6 GHz output period
 STEP = 1.5e-12                 # the loop's fixed step: T_vco/208, <= 2 ps (DR-5)
-T_RST = 15e-9                  # div16's reset is released here, once the tank has settled
-CAL_FROM = 8e-9                # calibration frequency measured from here to the run's end
-CAL_STOP = T_RST + 12e-9       # a calibration run ends here, after the first fb edges
+T_RST = 20e-9                  # div16's reset is released here, once the tank has settled
+CAL_FROM = 20e-9               # calibration frequency measured from here to the run's end
+CAL_STOP = T_RST + 13e-9       # a calibration run ends here, after the first two fb edges
 CAL_TOL_HZ = 30e3
 BAND_STEP_HZ = 40e6            # about one band's step, to move to the band nearest the target
 CODE = 18                      # pump code: 18 x 6.25 uA = 112.5 uA (ICP_TABLE comes with the logic)
@@ -99,15 +102,15 @@ def head(c, behav, title):
 
 
 def tank_deck(c, behav, band, vtune):
-    """Open loop: the loaded tank and the dividers with vtune forced."""
-    ic = f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]}"
+    """Open loop: the loaded tank and the dividers, vtune held by the precharged filter as in the loop."""
+    ic = (f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]} v(vtune)={vtune:.6f} "
+          f"v(xtank.xlpf.{lpf_c1_node(behav)})={vtune:.6f}")
     if "vco" in behav:
         ic += " v(xtank.xvco.phx)=0"
-    return f"""{head(c, behav, 'calibration, open loop')}{controls(c, band)}Vtune vtune 0 {vtune:.6f}
-Ribcp ib_cp 0 100k
+    return f"""{head(c, behav, 'calibration, open loop')}{controls(c, band)}Ribcp ib_cp 0 100k
 xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd 0 pll_tank
 .ic {ic}
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 tran {STEP:.3e} {CAL_STOP:.4e} 0 {STEP:.3e}
@@ -119,16 +122,18 @@ wrdata wave.txt v(fb) v(xtank.outp) v(xtank.outn)
 
 def settle_control(t_ref1, vdd, t_stop):
     """ngspice control lines for the transistor loop: run cycle by cycle; after each reference edge k, measure the
-    fb edge's offset; at the first k whose mean change over the next three cycles is below 0.5 ps a cycle, run on
-    to the end of the ten measured cycles and stop there. Prints settle_k (-1: no settle within 20 cycles)."""
+    fb edge's offset; the loop has settled at the first k whose mean change over the next three cycles is below
+    0.5 ps a cycle, and at cycle 20 at the latest (DR-5: at most 20 cycles); run on to the end of the ten cycles
+    after it and stop there. Prints settle_k and settled (1, or 0 when cycle 20 was reached unsettled)."""
     return f"""let tref1 = {t_ref1:.6e}
 let offs = vector({SETTLE_MAX + 4}) * 0
 let k = 0
-let kset = -1
+let kset = {SETTLE_MAX}
+let settled = 0
 let tnext = tref1 + 5n
 stop when time > $&tnext
 tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}
-while k < {SETTLE_MAX + 4}
+while k < {SETTLE_MAX + 3}
   let tfrom = tref1 + k * 10n - 5n
   let tfb = 0
   meas tran tfb when v(fb)={vdd / 2} rise=1 from=$&tfrom
@@ -136,46 +141,43 @@ while k < {SETTLE_MAX + 4}
   if k >= 3
     if abs(offs[k] - offs[k - 3]) < {3 * DRIFT_PS}p
       let kset = k - 3
+      let settled = 1
       break
     end
   end
   let k = k + 1
-  if k >= {SETTLE_MAX + 4}
-    break
-  end
   delete all
   let tnext = tref1 + k * 10n + 5n
   stop when time > $&tnext
   resume
 end
 echo settle_k = $&kset
-if kset >= 0
-  delete all
-  let tend = tref1 + (kset + {MEASURED}) * 10n + 1n
-  stop when time > $&tend
-  resume
-end"""
+echo settled = $&settled
+delete all
+let tend = tref1 + (kset + {MEASURED}) * 10n + 1n
+stop when time > $&tend
+resume"""
 
 
 def loop_deck(c, behav, band, vtune, c1_node, t_ref1, en_at):
     """The whole loop: pll.spice with its blocks, the PHY's 40 fF on each phase, static controls."""
     vdd = c["vdd"]
     t_stop = t_ref1 + (SETTLE_MAX + MEASURED + 4) * 10e-9
-    ic = [f"v(xpll.vtune)={vtune:.6f}", f"v(xpll.xlpf.{c1_node})={vtune:.6f}",
+    ic = [f"v(xpll.vtune)={vtune:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vtune:.6f}",
           f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
     if "vco" in behav:
         ic.append("v(xpll.xtank.xvco.phx)=0")
-    return f"""{head(c, behav, 'transistor loop')}{controls(c, band)}Vref ref 0 pulse(0 {vdd} {t_ref1:.6e} 20p 20p 4.98n 10n)
+    return f"""{head(c, behav, 'transistor loop')}{controls(c, band)}Vref ref 0 pulse(0 {vdd} {t_ref1 - 10e-9:.6e} 20p 20p 4.98n 10n)
 Vcpen cp_en 0 pwl(0 0 {en_at:.6e} 0 {en_at + 50e-12:.6e} {vdd})
 Vhold hold 0 0
 xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en rstb_div
 + vt_hi vt_lo vdd 0 pll
 .ic {' '.join(ic)}
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 {settle_control(t_ref1, vdd, t_stop)}
-wrdata wave.txt v(ref) v(fb) v(ph0) i(vdd)
+wrdata wave.txt v(ref) v(fb) v(ph0) i(vdd) v(xpll.vtune)
 .endc
 .end
 """
@@ -195,7 +197,7 @@ def read_wave(folder, n):
 
 def calibrate(c, behav, band, folder):
     """Band, then vtune for 32 f_ref within 30 kHz, from open-loop runs of the loaded tank. Returns
-    (band, vtune, f, kvco, first fb edge after div16's reset of the confirming run)."""
+    (band, vtune, f, kvco, second fb edge after div16's reset and its 10-90% rise time, of the confirming run)."""
     vdd = c["vdd"]
     n = [0]
 
@@ -212,7 +214,14 @@ def calibrate(c, behav, band, folder):
         fbe = crossings(t, fb, vdd / 2)
         fbe = fbe[fbe > T_RST]
         print(f"# calibration {d.name}: band {bd}, vtune {v:.5f} V: {f / 1e9:.6f} GHz", flush=True)
-        return v, f, (fbe[0] if len(fbe) else None)
+        # the second fb edge after div16's reset: the first period after the reset is short by a few hundred ps
+        # (docs/failures/lock-first-fb-period.md), so the first edge is not on the grid of the later ones
+        if len(fbe) < 2:
+            return v, f, None, None
+        r10 = crossings(t, fb, 0.1 * vdd)
+        r90 = crossings(t, fb, 0.9 * vdd)
+        rise = r90[r90 > fbe[1]][0] - r10[r10 < fbe[1]][-1]
+        return v, f, fbe[1], rise
 
     def round_(bd, vs):
         with ThreadPoolExecutor(max_workers=len(vs)) as pool:
@@ -251,11 +260,11 @@ def calibrate(c, behav, band, folder):
         raise SystemExit(f"calibration did not reach 30 kHz: {abs(last[1] - F_VCO) / 1e3:.1f} kHz")
     kvco = float(np.polyval(np.polyder(poly), vt))
     if last[2] is None:
-        raise SystemExit("calibration: no fb edge after div16's reset was released")
-    return band, vt, last[1], kvco, last[2]
+        raise SystemExit("calibration: no second fb edge after div16's reset was released")
+    return band, vt, last[1], kvco, last[2], last[3]
 
 
-def behavioural_settle(c, behav, c1_node, vtune, kvco, folder, t_settle=0.6e-6):
+def behavioural_settle(c, behav, c1_node, vtune, kvco, fb_rise, folder, t_settle=0.6e-6):
     """pfd + cp + lpf on transistors, a phase integrator for the oscillator and dividers; returns the settled
     fb-minus-ref offset (s)."""
     vdd = c["vdd"]
@@ -282,12 +291,13 @@ Bphx 0 phx I = {kvco:.6e}*(v(vtune)-{vtune:.6f})*1e-9
 Cphx phx 0 1e-9
 Rphx phx 0 1e12
 Bfb fbs 0 V = {vdd}*(1+tanh(100*sin(2*pi*({F_REF}*(time-{td}) + v(phx)/{N_DIV}))))/2
-Rfb fbs fb 100
+* fb's edge: the rise time fb has in the transistor loop (10-90% = 2.2 RC into fb's route and the pfd's input)
+Rfb fbs fb {max(fb_rise / (2.2 * 24e-15), 1.0):.1f}
 Cfb fb 0 20f
 Cw up 0 5f
 Cw2 dn 0 5f
 .ic v(phx)=0 v(vtune)={vtune:.6f} v(xlpf.{c1_node})={vtune:.6f}
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 tran 2p {t_settle:.4e} 0 20p
@@ -318,17 +328,21 @@ def main():
     folder = sl.run_folder(f"lock-{c['name']}{'-' + args.tag if args.tag else ''}")
     c1_node = lpf_c1_node(behav)
 
-    band, vt, f_cal, kvco, t_fb1 = calibrate(c, behav, args.band, folder)
-    off = behavioural_settle(c, behav, c1_node, vt, kvco, folder)
+    band, vt, f_cal, kvco, t_fb2, fb_rise = calibrate(c, behav, args.band, folder)
+    off = behavioural_settle(c, behav, c1_node, vt, kvco, fb_rise, folder)
 
-    t_ref1 = t_fb1 - off
+    # the reference's first edge pairs with fb's first (short-period) edge and only resets the detector: the pump
+    # is enabled 1 ns after it, and the cycles counted start at the second edge, placed on fb's second edge less
+    # the settled offset
+    t_ref1 = t_fb2 - off
     d = Path(folder) / "loop"
-    figs = sl.run(loop_deck(c, behav, band, vt, c1_node, t_ref1, t_ref1 - 2e-9), d, "loop")
-    if figs.get("settle_k", -1) < 0:
-        raise SystemExit("the transistor loop did not settle below 0.5 ps a cycle within 20 cycles")
+    figs = sl.run(loop_deck(c, behav, band, vt, c1_node, t_ref1, t_ref1 - 9e-9), d, "loop")
+    if "settle_k" not in figs or "settled" not in figs:
+        raise SystemExit("the loop run printed no settle_k / settled")
     k0 = int(figs["settle_k"])
-    t, (ref, fb, ph0, idd) = read_wave(d, 4)
+    t, (ref, fb, ph0, idd, vtl) = read_wave(d, 5)
     re_ = crossings(t, ref, vdd / 2)
+    re_ = re_[re_ > t_ref1 - 1e-9]          # the counted edges: the first only reset the detector
     fe = crossings(t, fb, vdd / 2)
     if k0 + MEASURED >= len(re_):
         raise SystemExit(f"the loop run ended before the ten measured cycles ({len(re_)} reference edges)")
@@ -351,7 +365,9 @@ def main():
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"cal_error_khz = {(f_cal - F_VCO) / 1e3:.2f}")
     print(f"static_offset_ps = {off * 1e12:.2f}")
+    print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
     print(f"settle_cycles = {k0}")
+    print(f"settled = {int(figs['settled'])}")
     print(f"fb_offset_ps = {fb_offset * 1e12:.2f}")
     print(f"dj_pp_ps = {dj * 1e12:.3f}")
     print(f"freq_error_ppm = {ppm:.2f}")

@@ -30,7 +30,9 @@ can never be locked at.
 (0.5 V and vdd - 0.5 V, interpolated on the measured curve) for cover_low_ghz, cover_high_ghz and
 overlap_min_pct; the 3.12 and 3.28 GHz limits are unchanged. At tt with divbuf's netlist as the load
 (``CORNER=tt python3 benches/osc.py --tuning --jobs 5 --folder osc-tt-tuning``, output
-``docs/runs/osc-tt-tuning.txt``): cover 2.914 to 3.545 GHz, least overlap 52.6%. The osc bench is not yet in the
+``docs/runs/osc-tt-tuning.txt``): cover 2.914 to 3.545 GHz, least overlap 52.6%; at slow
+(``CORNER=slow python3 benches/osc.py --jobs 4 --folder osc-slow-dev``, ``docs/runs/osc-slow.txt``): 2.755 to
+3.366 GHz, least overlap 37.9%. The osc bench is not yet in the
 sign-off (too slow with divbuf's netlist, see ``signoff/pending``), so the rows range_low, range_high and
 band_overlap stay pending.
 

@@ -1,7 +1,8 @@
 * pll: the loop's top level, hand-written (not a cell). N = 2 x 16 = 32; 100 MHz in, 3.2 GHz tank, 1.6 GHz phases.
 * Blocks are the leaf cells of xschem/ (netlisted into build/netlist/) and the coil model (spice/coil.spice).
-* Two levels: pll_tank (bias, vco, coil, divbuf, div16: the loaded tank and the dividers, which the lock bench
-* also runs open-loop to calibrate its hand-over) and pll (pll_tank with pfd, cp and lpf closing the loop).
+* Two levels: pll_tank (bias, vco, coil, divbuf, div16 and the loop filter that holds vtune: the loaded tank and
+* the dividers, which the lock bench also runs open-loop to calibrate its hand-over) and pll (pll_tank with pfd and
+* cp closing the loop).
 * Wire loads of undrawn blocks, from the floorplan lengths below at 0.1 fF/um (at least 5 fF a net):
 *   ref 150 um, fb 200 um, fbclk 150 um, up/upb/dn/dnb 50 um, vtune 100 um, ib_* 150 um, ph* 100 um;
 *   controls (band, code, enables) are static in this issue and carry none; tank nets 20 fF each for the route
@@ -14,6 +15,7 @@ xvco outp outn ct vtune b3 b2 b1 b0 sb en_vco ib_vco vdd vss vco
 xcoil outp outn ct coil
 xdivbuf outp outn ph0 ph90 ph180 ph270 fbclk en_vco ib_div vdd vss divbuf
 xdiv16 fbclk rstb_div fb vdd vss div16
+xlpf vtune vss lpf
 Cw_fb fb vss 20f
 Cw_fbclk fbclk vss 15f
 Cw_ibvco ib_vco vss 15f
@@ -31,7 +33,6 @@ Cw_outn outn vss 22f
 xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd vss pll_tank
 xpfd ref fb hold up upb dn dnb vdd vss pfd
 xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 hold cp_en ib_cp vtune vt_hi vt_lo vdd vss cp
-xlpf vtune vss lpf
 Cw_ref ref vss 15f
 Cw_up up vss 5f
 Cw_upb upb vss 5f

@@ -26,21 +26,6 @@ TEN = 100e-9      # en rises at 100 ns (1 ns edge)
 TSTOP = 5e-6
 
 
-def header():
-    h = sl.header_text()
-    # spicelib names parameters_res_typical / parameters_cap_typical for tt, which the kit does not have
-    # (the kit's tt section includes parameters_res_nom / parameters_cap_nom); substitute only if missing.
-    out = []
-    for line in h.splitlines():
-        if line.startswith(".include ") and not Path(line.split(None, 1)[1]).exists():
-            fixed = line.replace("_res_typical", "_res_nom").replace("_cap_typical", "_cap_nom")
-            if fixed == line or not Path(fixed.split(None, 1)[1]).exists():
-                raise FileNotFoundError(line)
-            line = fixed
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 def main():
     c = sl.corner()
     vdd = c["vdd"]
@@ -104,7 +89,7 @@ def main():
             runs.append(tag)
 
     deck = f"""* bias block check at {c['name']}
-{header()}{sl.cells_text(['bias'])}
+{sl.header_text()}{sl.cells_text(['bias'])}
 Vdd vdd 0 {vdd}
 Ven en 0 DC {vdd} PWL(0 0 {TEN} 0 {TEN + 1e-9} {vdd})
 * consumer-like loads: diode-connected nfet_01v8, W/L = 4/2 per 6.25 uA (pin near 0.7 V), ammeters in series

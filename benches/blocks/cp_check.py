@@ -19,10 +19,8 @@ from pathlib import Path
 import numpy as np
 import re
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicelib  # noqa: E402
-from lpf_check import header  # noqa: E402  (spicelib's header with the kit's *_nom files at tt)
 
 def read_table(path):
     """wrdata columns (single scale), skipping a header line if there is one."""
@@ -67,7 +65,7 @@ def main():
         return [f"alter Vc{b} dc={vdd if (k >> b) & 1 else 0}" for b in range(5)]
 
     net = f"""* cp check at {c['name']}
-{header()}{spicelib.cells_text(['cp', 'lpf'])}
+{spicelib.header_text()}{spicelib.cells_text(['cp', 'lpf'])}
 .option method=trap
 Vdd vdd 0 {{vdd}}
 Vdi vddi 0 {{vdd}}

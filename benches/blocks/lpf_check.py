@@ -4,7 +4,6 @@ An AC voltage of 1 V on vtune; the admittance Y(f) = -i(vt) is printed at severa
 R1, C1, C2 are solved from Y = jwC2 + 1/(R1 + 1/(jwC1)) (least squares over the points).
 Prints lpf_r1_kohm, lpf_c1_pf, lpf_c2_pf, lpf_ctot_pf and the zero/pole frequencies.
 """
-import os
 import sys
 from pathlib import Path
 
@@ -15,32 +14,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicelib  # noqa: E402
 
 
-def header():
-    """The corner's header from spicelib. At tt spicelib names parameters_res_typical.spice and
-    parameters_cap_typical.spice, which the kit does not have (it has *_nom.spice): those two
-    includes are mapped to the kit's nominal files here, and the mapping is printed."""
-    h = spicelib.header_text()
-    out = []
-    for line in h.splitlines():
-        if line.startswith(".include "):
-            f = line.split(None, 1)[1]
-            if not os.path.exists(f):
-                alt = f.replace("_typical.spice", "_nom.spice")
-                if not os.path.exists(alt):
-                    raise FileNotFoundError(f)
-                print(f"note: header include {f} missing; using {alt}")
-                line = ".include " + alt
-        out.append(line)
-    return "\n".join(out) + "\n"
-
-
 FREQS = [1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
 
 
 def main():
     c = spicelib.corner()
     folder = spicelib.run_folder(f"cp-lpf-{c['name']}")
-    lines = [f"* lpf check at {c['name']}", header(), spicelib.cells_text(["lpf"]),
+    lines = [f"* lpf check at {c['name']}", spicelib.header_text(), spicelib.cells_text(["lpf"]),
              "vt vtune 0 dc 0.9 ac 1", "x1 vtune 0 lpf", ".control"]
     for i, f in enumerate(FREQS):
         lines += [f"ac lin 1 {f:g} {f:g}", f"let yr{i} = real(-i(vt))", f"let yi{i} = imag(-i(vt))",

@@ -1,10 +1,9 @@
 """Sizing aid: small-signal differential capacitance of the vco at 3.2 GHz per band code, tail off
 (en = 0, tank DC held at 0.7 V by the two AC sources), vtune = vdd/2. Prints C_diff (fF)."""
 import sys
-sys.path.insert(0, "benches"); sys.path.insert(0, "benches/blocks")
+sys.path.insert(0, "benches")
 import spicelib as sl
-from vco_common import header
-deck = header() + sl.cells_text(["vco"]) + """
+deck = sl.header_text() + ".option seed=1\n" + sl.cells_text(["vco"]) + """
 Vdd vdd 0 {vdd}
 Iib vdd ib dc 50u
 Vb3 b3 0 0

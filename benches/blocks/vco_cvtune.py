@@ -6,16 +6,15 @@ A first try measured the charge drawn over 40 ns after a 50 mV step while oscill
 common-mode current through the wells swamped it (3.98, 1.57, -0.45 pF; build/runs/vco-cvtune, overwritten)."""
 import os
 import sys
-sys.path.insert(0, "benches"); sys.path.insert(0, "benches/blocks")
+sys.path.insert(0, "benches")
 import spicelib as sl
-from vco_common import header
 band = int(os.environ.get("BAND", 8))
 sb = int(os.environ.get("SB", 1))
 c = sl.corner()
 vdd = c["vdd"]
 bits = [(band >> b) & 1 for b in (3, 2, 1, 0)]
 pts = [0.4, vdd / 2, vdd - 0.4]
-deck = header(c) + sl.cells_text(["vco"]) + f""".include {sl.ROOT}/spice/coil.spice
+deck = sl.header_text(c) + ".option seed=1\n" + sl.cells_text(["vco"]) + f""".include {sl.ROOT}/spice/coil.spice
 Vdd vdd 0 {{vdd}}
 Iib vdd ib dc 50u
 Vb3 b3 0 {bits[0] * vdd}

@@ -3,10 +3,9 @@ the MIM coupling cap into three pfet_01v8 segments (gate AC-coupled, gate DC fro
 res_high_po, well on vtune, source/drain on vss), vtune swept 0..vdd. Prints Ceff (fF) and the
 estimated KVCO shape for a fixed single-ended tank capacitance C0."""
 import sys, os
-sys.path.insert(0, "benches"); sys.path.insert(0, "benches/blocks")
+sys.path.insert(0, "benches")
 import numpy as np
 import spicelib as sl
-from vco_common import header
 VB = [float(x) for x in os.environ.get("VB", "0.95 1.2 1.45").split()]
 WV, LV, NFV = float(os.environ.get("WV", 28)), float(os.environ.get("LV", 0.5)), int(os.environ.get("NFV", 14))
 WM = float(os.environ.get("WM", 11.6))
@@ -17,7 +16,7 @@ XC{i} x g{i} sky130_fd_pr__cap_mim_m3_1 W={WM} L={WM} MF=1 m=1
 XM{i} 0 g{i} 0 vt sky130_fd_pr__pfet_01v8 W={WV} L={LV} nf={NFV} ad='int((nf+1)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' as='int((nf+2)/2)*W/nf*0.29' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' sa=0 sb=0 sd=0 mult=1
 XR{i} g{i} t{i} 0 sky130_fd_pr__res_high_po_0p35 L=16 mult=1 m=1
 """
-deck = header() + segs + """
+deck = sl.header_text() + ".option seed=1\n" + segs + """
 Vx x 0 dc 0.8 ac 1
 Vt vt 0 0
 .control

@@ -29,6 +29,29 @@ pump code, the bias mode and the enables are static levels (see `signoff/pending
 <!-- results:begin -->
 <!-- results:end -->
 
+## First-cut blocks (issue 2)
+
+Each block's operating point at tt from its own bench (`benches/blocks/`, run folders under `build/runs/`, not
+committed); the figures at slow and fast, and what each block still misses, are in `signoff/pending` and
+`docs/failures/`.
+
+| Block | First-cut operating point at tt | Bench |
+|---|---|---|
+| bias | ib_cp 6.20 µA, ib_vco 49.6 µA, ib_div 99.2 µA; I_cp·R1 within −3.0% / +1.5% over the corners, −40/27/125 °C and ±5% supply; settles in 1.17 µs at worst; 70 µW of its own | `bias_check.py` |
+| pfd | reset pulse 175 ps (224 ps at slow, 135 ps at fast: pending); net up−dn width follows the phase through zero; 80 µW | `pfd_check.py` |
+| cp | code 18: UP / DN 113.5 / 113.6 µA at vtune 0.9 V, mismatch within 0.73% over 0.4 to 1.4 V; vt_lo / vt_hi trip at 0.496 / 1.303 V; 0.39 mW | `cp_check.py` |
+| lpf | R1 35.95 kΩ, C1 30.0 pF, C2 0.712 pF; zero at 147.5 kHz | `lpf_check.py` |
+| vco | self-biased tail 2.36 to 2.84 mA, swing ≥ 0.647 V, tank common mode 0.71 to 0.82 V, KVCO 89 to 133 MHz/V from band 15 to band 0, stress 1.919 V, with divbuf's netlist as the load (`docs/runs/osc-tt-tuning.txt`) | `osc.py` |
+| divbuf | divides 3.2 GHz to 1.6 GHz; worst spacing error 0.03° with no mismatch; 4.76 mW; input 25.5 fF ∥ 33.4 kΩ a side; divides down to 80 mV a side | `divbuf_check.py` |
+| div16 | divides up to 6.0 GHz (5.0 GHz at slow: 212% margin over 1.6 GHz); fb duty 49.5%; 0.19 mW | `div16_check.py` |
+
+Tuning curves at tt, every band in both modes, the tank loaded with divbuf's netlist and its routes
+(`CORNER=tt python3 benches/osc.py --tuning --jobs 5 --folder osc-tt-tuning`, output `docs/runs/osc-tt-tuning.txt`):
+every curve rises monotonically from vtune = 0 to vdd; 3.12 and 3.28 GHz are the dashed lines, the tuning window's
+edges the dotted ones.
+
+![tuning curves at tt](docs/plots/tuning_tt.png)
+
 ## Set-up and use
 
 The machine needs the EDA tools of its image (ngspice 45, xschem, the sky130A kit under `$PDK_ROOT`) and the

@@ -1,0 +1,27 @@
+# lock bench: one run at one corner takes longer than 10 minutes on one core
+
+The architecture's CI budget gives one bench run at most 10 minutes on one core. The whole-transistor lock run does
+not fit. Attempts, each with its run and figure:
+
+1. First version: calibration on the whole loop deck with the pump off (about 380 devices), a 1.5 µs behavioural
+   settle at a 10 ps maximum step, and a fixed 33-cycle transistor loop. With every block but the oscillator,
+   divbuf and the pump still behavioural it already took 513 s (docs/runs/lock-tt-swap4-div16.txt); the first
+   whole-transistor calibration run took 210 s for 33 ns (build/runs/lock-tt-s7, removed since). The loop's
+   evaluation was read from ngspice's accounting (`.option acct`, a 4 ns piece of that deck in a scratch folder):
+   28.0 s of analysis, of which 19.7 s loading the devices, 2675 time points at 3.1 iterations each, about
+   2.3 ms an iteration for about 380 BSIM4 devices. The step is fixed by DR-5 (at most 2 ps; 1.5 ps is T/208).
+2. Calibration on the loaded tank alone (`pll_tank`: no pfd, no cp), three vtune points of a band run side by
+   side (one thread each), a 0.6 µs behavioural settle at a 20 ps maximum step, and the transistor loop run
+   cycle by cycle in ngspice, stopping ten cycles after it has settled instead of after a fixed 33.
+   Run: docs/runs/lock-tt-full-attempt1.txt (build/runs/lock-tt-full): calibration 4 minutes (six runs), settle
+   about 1 minute, loop 24 minutes for 250 ns; it then failed to settle within 20 cycles, because the tank deck
+   held vtune with an ideal source while the loop's vtune, on about 1 pF, took the start-up's kick through the
+   varactor: the first fb edge came 386 ps late.
+3. The loop filter moved into pll_tank, so that the calibration holds vtune on the same precharged C1 and C2 as
+   the loop, and the KLU solver (`.option klu`: 37.0 s against 42.5 s for the same 4 ns piece, 13% faster).
+   Run: the sign-off run of this issue (README's results; build/signoff/kul-strobe-pll/spec/lock/*/command.log
+   print run_seconds for each corner).
+
+Status: unmet; pending row `lock-runtime` with the best figure. What would bring it under 10 minutes: fewer
+devices in the loop deck (cp holds 108, divbuf 77), or a shorter measured span than ten reference cycles, which the
+specification fixes; neither was done.

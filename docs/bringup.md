@@ -16,13 +16,18 @@ its first version: calibration on the whole loop deck with the pump off, a 1.5 Â
 | swap 4: div16 | cp vco divbuf | `docs/runs/lock-tt-swap4-div16.txt` | 40.26 | 4.07 | 39.9 | 0.61 | 513 s |
 | swap 5: cp | vco divbuf | `docs/runs/lock-tt-swap5-cp.txt` | 33.89 | 3.06 | 22.1 | 1.01 | 797 s |
 | swap 6: divbuf | vco | `docs/runs/lock-tt-swap6-divbuf.txt` | 33.79 | 0.87 | 4.8 | 6.09 | 966 s |
-| swap 7: vco (all transistors) | none | `docs/runs/lock-tt-full-1.txt` | FULL_OFF | FULL_DJ | FULL_PPM | FULL_PWR | FULL_T |
+| swap 7: vco (all transistors) | none | sign-off run, report 2026-12-20 10:19 UTC (`build/signoff/kul-strobe-pll/spec/lock/tt/command.log`; README) | 37.74 | 2.30 | 1.3 | 11.03 | 1787 s |
 
 The behavioural stand-ins' jitter (5 to 9 ps) is their own: smooth-step logic and track-and-hold dividers sampled
 at the 1.5 ps step; it falls as the transistor dividers replace them.
 
-No swap broke lock. What failed on the way is in `docs/failures/`:
+No swap broke lock. The first whole-transistor run (`docs/runs/lock-tt-full-attempt1.txt`) held lock but did not
+settle within 20 cycles (its hand-over held vtune with an ideal source in calibration); the bench was mended before
+the sign-off run above, which at tt was still pulling in at cycle 20 (settled = 0; see
+`docs/failures/lock-handover-offset.md`). What failed on the way is in `docs/failures/`:
 - `lock-behavioural-singular.md`: the first all-behavioural loop had no DC path on its state nodes;
 - `lock-behavioural-metastable.md`: the behavioural dividers sat at mid-rail;
 - `lock-ic-kick.md`: the first whole-transistor calibration run never oscillated (a 0.7 V `.ic` kick);
-- `lock-runtime.md`: the whole-transistor lock run takes longer than the 10-minute budget.
+- `lock-runtime.md`: the whole-transistor lock run takes longer than the 10-minute budget;
+- `lock-first-fb-period.md`: the first fb period after div16's reset is short, so the first hand-over missed;
+- `lock-handover-offset.md`: the behavioural settle's static offset misses the transistor loop's own.

@@ -19,9 +19,12 @@ not fit. Attempts, each with its run and figure:
    varactor: the first fb edge came 386 ps late.
 3. The loop filter moved into pll_tank, so that the calibration holds vtune on the same precharged C1 and C2 as
    the loop, and the KLU solver (`.option klu`: 37.0 s against 42.5 s for the same 4 ns piece, 13% faster).
-   Run: the sign-off run of this issue (README's results; build/signoff/kul-strobe-pll/spec/lock/*/command.log
-   print run_seconds for each corner).
+   Run: sign-off run started 09:47, report 2026-12-20 10:19 UTC (README's results): run_seconds 1787 at tt,
+   1403 at slow, 1896 at fast, of which about 5 minutes is calibration (7 to 12 runs, three at a time) and
+   1 to 2 minutes the behavioural settle; the rest is the transistor loop (31 to 33 cycles at tt and fast, which
+   did not settle, 22 at slow). The whole CI run on a clean clone took 32 minutes on 8 cores (the three corners
+   run side by side).
 
-Status: unmet; pending row `lock-runtime` with the best figure. What would bring it under 10 minutes: fewer
+Status: unmet; pending row `lock-runtime` with the best figure (1403 s, slow). What would bring it under 10 minutes: fewer
 devices in the loop deck (cp holds 108, divbuf 77), or a shorter measured span than ten reference cycles, which the
 specification fixes; neither was done.

@@ -23,6 +23,7 @@ power over the ten, the PHY's loads included), and band, vtune_v, kvco_mhz_per_v
 static_offset_ps, fb_rise_ps, settle_cycles, settled, run_seconds for the record.
 """
 import argparse
+import itertools
 import os
 import re
 import sys
@@ -199,11 +200,10 @@ def calibrate(c, behav, band, folder):
     """Band, then vtune for 32 f_ref within 30 kHz, from open-loop runs of the loaded tank. Returns
     (band, vtune, f, kvco, second fb edge after div16's reset and its 10-90% rise time, of the confirming run)."""
     vdd = c["vdd"]
-    n = [0]
+    runs = itertools.count()        # one folder a run; next() is atomic, so runs side by side get their own
 
     def measure(bd, v):
-        d = Path(folder) / f"cal{n[0]:02d}"
-        n[0] += 1
+        d = Path(folder) / f"cal{next(runs):02d}"
         sl.run(tank_deck(c, behav, bd, v), d, "cal")
         t, (fb, op, on) = read_wave(d, 3)
         zc = crossings(t, op - on, 0.0)

@@ -1,17 +1,27 @@
-# kul-strobe-pll: the flow, in order.
+# kul-strobe-pll: the flow, in order. Every target builds the Python venv (build/venv, from requirements.txt)
+# first and runs every script in it.
 #   make netlist   xschem schematics -> build/netlist/NAME.spice (one .subckt a block)
-#   make lock      the typical-corner lock run (benches/lock.py), printing its figures (about 30 minutes)
-#   make tuning    tuning curves of every band, both modes, at tt (docs/plots/tuning_tt.png), JOBS runs at once
+#   make lock      the typical-corner lock run (benches/lock.py), printing its progress and figures
+#   make tuning    tuning curves of every band, both modes, at tt (doc/plots/tuning_tt.png), JOBS runs at once
 #   make signoff   the sign-off: signoff run signoff/kul-strobe-pll.toml
-#   make test      what CI runs: netlists, the sign-off, and the pending list
+#   make test      what CI runs: ports, the logic's and the model's own tests, the sign-off, the pending list
+export PDK_ROOT ?= /opt/pdk
 BLOCKS  := bias pfd cp lpf vco divbuf div16
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(BLOCKS:%=build/netlist/%.spice)
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(CURDIR)/$(VENV)/bin/python
 JOBS    ?= $(shell nproc)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlist lock tuning signoff test clean
+.PHONY: all venv netlist lock tuning signoff test clean
 all: netlist
+
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlist: $(NETLISTS)
 
@@ -22,16 +32,16 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { cat build/netlist/$*.xschem.log; echo "no netlist for $*"; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
-lock: netlist
+lock: venv netlist
 	CORNER=tt $(PYTHON) benches/lock.py
 
-tuning: netlist
+tuning: venv netlist
 	CORNER=tt $(PYTHON) benches/osc.py --tuning --jobs $(JOBS) --folder osc-tt-tuning
 
-signoff: netlist
+signoff: venv netlist
 	signoff run signoff/kul-strobe-pll.toml
 
-test: netlist
+test: venv netlist
 	bash tests/run.sh
 
 clean:

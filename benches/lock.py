@@ -59,7 +59,7 @@ def bits(value, n):
 
 def cells(behav):
     """The blocks' netlists: signoff's (all transistor cells), else build/netlist, with the behavioural stand-ins
-    named in --behav (development only: the loop's bring-up, docs/bringup.md)."""
+    named in --behav (development only: the loop's bring-up, doc/bringup.md)."""
     if not behav:
         return sl.cells_text()
     if os.environ.get("SIGNOFF_NETLIST"):
@@ -215,7 +215,7 @@ def calibrate(c, behav, band, folder):
         fbe = fbe[fbe > T_RST]
         print(f"# calibration {d.name}: band {bd}, vtune {v:.5f} V: {f / 1e9:.6f} GHz", flush=True)
         # the second fb edge after div16's reset: the first period after the reset is short by a few hundred ps
-        # (docs/failures/lock-first-fb-period.md), so the first edge is not on the grid of the later ones
+        # (doc/failures/lock-first-fb-period.md), so the first edge is not on the grid of the later ones
         if len(fbe) < 2:
             return v, f, None, None
         r10 = crossings(t, fb, 0.1 * vdd)

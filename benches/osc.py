@@ -14,7 +14,7 @@ net of 150 fF in series with 30 fF to ground; plus 20 fF of route on each tank n
 Prints: cover_low_ghz, cover_high_ghz and overlap_min_pct (over the span between vt_lo and vt_hi that lock
 accepts), swing_v, stress_v, mirror_cover_low_ghz,
 mirror_cover_high_ghz (and more), writes <run folder>/kvco.csv and tuning.csv; with --tuning also
-docs/plots/tuning_tt.png (or tuning_<corner>.png at another corner).
+doc/plots/tuning_tt.png (or tuning_<corner>.png at another corner).
 """
 import argparse
 from concurrent.futures import ThreadPoolExecutor
@@ -208,7 +208,7 @@ def main():
     folder = sl.run_folder(args.folder or f"osc-{c['name']}")
 
     # one ngspice run for each band and mode, each in its own folder (a later transient in one deck that
-    # holds divbuf does not start clean: docs/failures/vco-divbuf-later-runs.md); --jobs runs go side by side
+    # holds divbuf does not start clean: doc/failures/vco-divbuf-later-runs.md); --jobs runs go side by side
     def one(run):
         band, sb = run
         deck, pairs = build_deck(c, [run], sched, tstop, use_divbuf)

@@ -1,7 +1,7 @@
 Second review of the plan: cases and what became of them
 =========================================================
 
-Four cases came from a second reading of the plan and the specification (issue 4); nothing had been simulated
+Four cases came from a second reading of the plan and the specification; nothing had been simulated
 when they were written. Each is entered here in short, with whether it held for the plan, what was run, and where
 it now stands. Figures name the run that made them.
 
@@ -14,7 +14,7 @@ a target midway between two bands misses both by 21.2 MHz, more than the quarter
 would stay open at a reference inside 97.5 to 102.5 MHz that both bands cover.
 
 *Status: not built yet (listed).* pll_ctrl is not written. The rule is in its description
-(``docs/pll_ctrl.md``): the NO_BAND miss limit and TOL are half the largest band step at any corner plus the count
+(``doc/pll_ctrl.md``): the NO_BAND miss limit and TOL are half the largest band step at any corner plus the count
 error (about 30 MHz), and the vtune window comparators and LOCK_TIMEOUT reject the rest; its cocotb bench is to
 sweep the reference across 97.5 to 102.5 MHz with the slow corner's band table. Pending rows ``rtl`` and
 ``kul-strobe-pll:spec:rtl_bench``.
@@ -30,8 +30,8 @@ can never be locked at.
 (0.5 V and vdd - 0.5 V, interpolated on the measured curve) for cover_low_ghz, cover_high_ghz and
 overlap_min_pct; the 3.12 and 3.28 GHz limits are unchanged. At tt with divbuf's netlist as the load
 (``CORNER=tt python3 benches/osc.py --tuning --jobs 5 --folder osc-tt-tuning``, output
-``docs/runs/osc-tt-tuning.txt``): cover 2.914 to 3.545 GHz, least overlap 52.6%; at slow
-(``CORNER=slow python3 benches/osc.py --jobs 4 --folder osc-slow-dev``, ``docs/runs/osc-slow.txt``): 2.755 to
+``doc/runs/osc-tt-tuning.txt``): cover 2.914 to 3.545 GHz, least overlap 52.6%; at slow
+(``CORNER=slow python3 benches/osc.py --jobs 4 --folder osc-slow-dev``, ``doc/runs/osc-slow.txt``): 2.755 to
 3.366 GHz, least overlap 37.9%. The osc bench is not yet in the
 sign-off (too slow with divbuf's netlist, see ``signoff/pending``), so the rows range_low, range_high and
 band_overlap stay pending.

@@ -5,7 +5,7 @@
 * cp closing the loop).
 * Wire loads of undrawn blocks, from the floorplan lengths below at 0.1 fF/um (at least 5 fF a net):
 *   ref 150 um, fb 200 um, fbclk 150 um, up/upb/dn/dnb 50 um, vtune 100 um, ib_* 150 um, ph* 100 um;
-*   controls (band, code, enables) are static in this issue and carry none; tank nets 20 fF each for the route
+*   controls (band, code, enables) are static levels and carry none; tank nets 20 fF each for the route
 *   to divbuf, plus 2 fF each as tank nets.
 * pfd's rst is driven by hold: while the band search holds vtune the detector is held reset.
 

@@ -9,4 +9,4 @@
   with the loop's smaller tank swing (±0.13 V a side on the coil) the overlap of the two tracking windows kept it
   there.
 - Fix: targets are logic levels (smooth step of not-s and of m, so the pair regenerates), the clock comparison is
-  sharp (2 mV), and the tank starts at cos(0) = full differential. Next run locked (docs/runs/lock-tt-behavioural.txt).
+  sharp (2 mV), and the tank starts at cos(0) = full differential. Next run locked (doc/runs/lock-tt-behavioural.txt).

@@ -5,7 +5,7 @@ not fit. Attempts, each with its run and figure:
 
 1. First version: calibration on the whole loop deck with the pump off (about 380 devices), a 1.5 µs behavioural
    settle at a 10 ps maximum step, and a fixed 33-cycle transistor loop. With every block but the oscillator,
-   divbuf and the pump still behavioural it already took 513 s (docs/runs/lock-tt-swap4-div16.txt); the first
+   divbuf and the pump still behavioural it already took 513 s (doc/runs/lock-tt-swap4-div16.txt); the first
    whole-transistor calibration run took 210 s for 33 ns (build/runs/lock-tt-s7, removed since). The loop's
    evaluation was read from ngspice's accounting (`.option acct`, a 4 ns piece of that deck in a scratch folder):
    28.0 s of analysis, of which 19.7 s loading the devices, 2675 time points at 3.1 iterations each, about
@@ -13,7 +13,7 @@ not fit. Attempts, each with its run and figure:
 2. Calibration on the loaded tank alone (`pll_tank`: no pfd, no cp), three vtune points of a band run side by
    side (one thread each), a 0.6 µs behavioural settle at a 20 ps maximum step, and the transistor loop run
    cycle by cycle in ngspice, stopping ten cycles after it has settled instead of after a fixed 33.
-   Run: docs/runs/lock-tt-full-attempt1.txt (build/runs/lock-tt-full): calibration 4 minutes (six runs), settle
+   Run: doc/runs/lock-tt-full-attempt1.txt (build/runs/lock-tt-full): calibration 4 minutes (six runs), settle
    about 1 minute, loop 24 minutes for 250 ns; it then failed to settle within 20 cycles, because the tank deck
    held vtune with an ideal source while the loop's vtune, on about 1 pF, took the start-up's kick through the
    varactor: the first fb edge came 386 ps late.

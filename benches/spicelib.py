@@ -25,9 +25,18 @@ BLOCKS = ["bias", "pfd", "cp", "lpf", "vco", "divbuf", "div16"]
 
 
 def corner():
-    """The corner this run is for: signoff's, else $CORNER, else tt."""
+    """The corner this run is for: signoff's, else $CORNER, else tt. Outside signoff $CORNER may also be a crossing
+    of the specification's ranges, written PROCESS,VDD,TEMP,RES,CAP (for example ss,1.71,-40,high,high: slow
+    and cold), for the block benches' runs at the crossings."""
     name = os.environ.get("SIGNOFF_CORNER") or os.environ.get("CORNER", "tt")
-    c = dict(CORNERS[name]) if name in CORNERS else {}
+    if name in CORNERS:
+        c = dict(CORNERS[name])
+    elif "," in name:
+        p, v, t, r, k = name.split(",")
+        c = dict(process=p, vdd=float(v), temp=float(t), res=r, cap=k)
+        name = f"{p}_{v}V_{t}C_r{r}_c{k}"
+    else:
+        raise SystemExit(f"unknown corner {name!r}: tt, slow, fast, or PROCESS,VDD,TEMP,RES,CAP")
     c["name"] = name
     if "SIGNOFF_VDD" in os.environ:
         c["vdd"] = float(os.environ["SIGNOFF_VDD"])

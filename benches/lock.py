@@ -1,32 +1,51 @@
 #!/usr/bin/env python3
-"""lock bench: the whole transistor loop held in lock, with the hand-over of the design review's DR-5.
+"""lock bench: a lock that proves itself, in two runs (the specification allows two when a whole transistor settle
+would take over 30 minutes a corner), each showing the loop acting.
 
 1. Calibration: open-loop runs of the loaded transistor tank (pll_tank of spice/pll.spice: bias, vco, coil,
-   divbuf, div16, the routes and the loop filter, the PHY's 40 fF on each phase) at the loop's fixed step, with
-   C1 and C2 precharged as in the loop, solve for the band and the vtune at which the tank runs at 32 * f_ref
-   within 30 kHz (measured over the run's last 12 ns). Three vtune points of a
-   band run side by side (one ngspice thread each); the solution is confirmed by a run of its own.
-2. Behavioural settle: pfd + cp + lpf (transistors) with a behavioural oscillator and dividers, a phase integrator
-   whose gain is the calibrated KVCO, from lock at the calibrated vtune, its fb edge given the rise time that fb
-   has in the confirming calibration run (through an RC); the settled ref-to-fb offset (the static phase error the
-   pump and detector leave) is the offset the transistor loop starts with.
-3. Transistor loop: the whole pll with C1, C2 precharged to the calibrated vtune and the tank started as in the
-   calibration; the reference's edges are placed on the fb edges that the confirming calibration run gave (less
-   the settled offset); its first edge meets fb's first after div16's reset, which only resets the detector, and
-   the pump is enabled 1 ns later. The simulation itself runs cycle by cycle until the offset's drift is below
-   0.5 ps a cycle (mean over three cycles), or to cycle 20 at the latest (printed as settled = 0), then the next
-   ten cycles, and stops.
+   divbuf, div16, the routes and the loop filter precharged as in the loop) at the loop's fixed step, two at a
+   time. The tank's frequency is still settling after the kick that starts it (about 7 ns time constant), so each
+   run's frequency is fitted per tank cycle with f(t) = f_inf + A exp(-t / tau) and taken as its mean over the
+   span the loop run measures. They solve for the band whose f at vdd/2 is nearest 32 f_ref and the vtune at
+   which the tank runs at 32 f_ref within 30 kHz (a confirming run of its own). The band's f(vtune) points give
+   the behavioural oscillator of run 2; the vco's capacitance on vtune is measured at the calibrated band and
+   vtune (small-signal, as benches/blocks/vco_cvtune.py does).
+2. Hand-over skew (transistors): bias + pfd + cp (pll_pd of spice/pll.spice, as the loop wires them) + lpf + the
+   vco's measured vtune capacitance, vtune precharged to the calibrated value; fb is the calibration run's own
+   fb waveform (its edge shape), ref a 20 ps edge; the skew fb - ref steps through three values, and the pump's
+   net charge a cycle (the current through the 0 V source at the pump's output) is fitted against the skew. The
+   skew at zero net charge is the hand-over offset. A slope below half the pump's nominal current, or of the
+   wrong sign (a dead or swapped pump or detector), prints correction_ok = 0 and stops here.
+3. Settling run (transistor pfd, cp, lpf; behavioural oscillator and dividers): the oscillator's phase integrates
+   f(vtune) - 32 f_ref, f from the calibration points of the band (a quadratic), its fb edge given fb's measured
+   rise time; started from the preset voltages (vtune and C1 at vdd/2, as hold leaves them) and the band's
+   pump code with fb 1 ns after ref; run reference cycle by reference cycle until the offset has moved less than
+   1 ps over each of the last two ten-cycle spans (0.1 ps a cycle), at most SETTLE_MAX cycles. Prints
+   settle_us (the first reference edge from which every offset stays within 10 ps of the settled one), the
+   settled offset and the residual drift a cycle; settled = 0 (and a non-zero exit) if it never settles.
+4. Transistor run: the whole loop (pll of spice/pll.spice) with C1, C2 precharged to the calibrated vtune and the
+   tank started as in the calibration; the reference's edges are placed on the calibration run's fb edges less
+   the hand-over skew. The first reference edge (with fb's short first period after div16's reset) only resets
+   the detector (the pump is enabled 1 ns after it); the ten measured cycles follow; then one more reference
+   edge comes E_KNOWN (40 ps) early, a known phase error (fb late), and the run ends 3 ns after it.
+   ngspice stops at each reference cycle and writes a progress line, which this script prints as it comes.
 
-Prints fb_offset_ps (largest |fb - ref| edge offset over the ten), dj_pp_ps (ph0 TIE against the ideal 625 ps
-grid, peak to peak), freq_error_ppm (mean ph0 frequency over the ten against 1.6 GHz), power_mw (mean supply
-power over the ten, the PHY's loads included), and band, vtune_v, kvco_mhz_per_v, cal_error_khz,
-static_offset_ps, fb_rise_ps, settle_cycles, settled, run_seconds for the record.
+Prints, for the ten measured cycles: fb_offset_ps (largest |fb - ref|), dj_pp_ps (ph0 TIE against the ideal
+625 ps grid from the first measured reference edge, peak to peak), freq_error_ppm, power_mw (mean supply power,
+the PHY's 40 fF loads included), duty_min_pct / duty_max_pct (over the four phases), spacing_err_deg (worst
+|spacing - 90 deg| of ph0 -> ph90 -> ph180 -> ph270 -> ph0), period_err_ps (worst |mean period - 625 ps|);
+fb_count (fb edges in the ten cycles) and fb_count_errors (cycles without exactly one fb edge, or without 16
+ph0 cycles = 32 tank cycles between fb edges); q_lock_fc (mean net pump charge a measured cycle), q_error_fc
+(net charge in the known-error cycle), q_correction_fc (its excess over the last measured cycle's, expected I_cp x 40 ps, positive:
+more charge into vtune, the vco speeds up and fb moves earlier, reducing the error) and correction_ok (1 when
+q_correction_fc is positive and at least half of the hand-over's slope x 40 ps). Also band, icp_code, vtune_v,
+kvco_mhz_per_v, cal_error_khz, c_vtune_pf, handover_skew_ps, handover_slope_ua, settle figures, run_seconds.
 """
-import argparse
 import itertools
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -37,41 +56,58 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicelib as sl  # noqa: E402
 
 F_REF = 100e6
+T_REF = 1 / F_REF
 N_DIV = 32
 F_VCO = N_DIV * F_REF
 T_OUT = 2.0 / F_VCO            # 625 ps: the 1.6 GHz output period
 STEP = 1.5e-12                 # the loop's fixed step: T_vco/208, <= 2 ps (DR-5)
 T_RST = 20e-9                  # div16's reset is released here, once the tank has settled
-CAL_FROM = 20e-9               # calibration frequency measured from here to the run's end
+FIT_FROM = 14e-9               # the tank's frequency is fitted per cycle from here to the run's end
 CAL_STOP = T_RST + 13e-9       # a calibration run ends here, after the first two fb edges
 CAL_TOL_HZ = 30e3
 BAND_STEP_HZ = 40e6            # about one band's step, to move to the band nearest the target
-CODE = 18                      # pump code: 18 x 6.25 uA = 112.5 uA (ICP_TABLE comes with the logic)
-SETTLE_MAX = 20
-MEASURED = 10
-DRIFT_PS = 0.5
+MEASURED = 10                  # reference cycles measured in the transistor run
+E_KNOWN = 40e-12               # the known phase error of the last reference edge (fb late by this much)
 KICK = (0.95, 0.65)            # the tank's start: 0.3 V differential about its common mode
+HO_SKEWS = (40e-12, 0.0, -40e-12, -80e-12)   # hand-over run: fb - ref skews, HO_CYCLES each, after HO_WARM
+HO_WARM, HO_CYCLES, HO_USE = 3, 4, 2           # cycles at the first skew; the last HO_USE of each are measured
+HO_STEP = 5e-12                # the hand-over run's largest step (the pwl edges are breakpoints)
+SETTLE_MAX = 500               # settling run: at most 500 reference cycles (5 us)
+SETTLE_ERR = 1e-9              # its initial phase error: fb 1 ns after ref
+SETTLE_DRIFT = 1e-12           # settled: offset moved less than this over each of the last two 10-cycle spans
+                               # (0.1 ps a cycle, about the drift of the calibration's 30 kHz tolerance)
+SETTLE_STEP = 100e-12          # the settling run's largest step (its edges set their own steps)
+SETTLE_BAND = 10e-12           # settle_us: from the first edge after which every offset stays this close
+JOBS = 2                       # ngspice processes side by side
+
+
+def say(msg):
+    print(msg, flush=True)
 
 
 def bits(value, n):
     return [(value >> (n - 1 - i)) & 1 for i in range(n)]
 
 
-def cells(behav):
-    """The blocks' netlists: signoff's (all transistor cells), else build/netlist, with the behavioural stand-ins
-    named in --behav (development only: the loop's bring-up, doc/bringup.md)."""
-    if not behav:
-        return sl.cells_text()
-    if os.environ.get("SIGNOFF_NETLIST"):
-        raise SystemExit("behavioural stand-ins are for development, never under signoff")
-    return "".join(f".include {sl.ROOT / 'spice' / 'behav' if b in behav else sl.ROOT / 'build' / 'netlist'}"
-                   f"/{b}.spice\n" for b in sl.BLOCKS)
+def pump_code(band):
+    """The pump code of a band from ICP_TABLE (model/icp_table.csv through model/icp_table.py); fails if missing."""
+    if str(sl.ROOT) not in sys.path:
+        sys.path.insert(0, str(sl.ROOT))
+    mod = sys.modules.get("model")
+    if mod is not None and not hasattr(mod, "__path__"):
+        del sys.modules["model"]       # benches/model.py imported as 'model': the package is wanted here
+    try:
+        from model.icp_table import code
+        return int(code(band))
+    except (ImportError, OSError, KeyError, ValueError) as e:
+        raise SystemExit(f"ICP_TABLE (model/icp_table.py, model/icp_table.csv) is missing or unreadable: {e}")
 
 
-def lpf_c1_node(behav):
+def lpf_c1_node():
     """The lpf's inner node (R1 to C1), read from its netlist, so that C1 can be precharged."""
-    src = Path(os.environ.get("SIGNOFF_NETLIST") or (sl.ROOT / ("spice/behav" if "lpf" in behav
-                                                                else "build/netlist") / "lpf.spice"))
+    src = Path(os.environ.get("SIGNOFF_NETLIST") or (sl.ROOT / "build/netlist/lpf.spice"))
+    if not src.exists():
+        raise SystemExit(f"{src} is missing: run 'make netlist'")
     m = re.search(r"^\.subckt\s+lpf\s+(.*?)$(.*?)^\.ends", src.read_text(), re.M | re.S | re.I)
     if not m:
         raise SystemExit(f"no .subckt lpf in {src}")
@@ -85,103 +121,22 @@ def lpf_c1_node(behav):
     raise SystemExit(f"lpf in {src}: no resistor from vtune to an inner node")
 
 
-def controls(c, band):
-    """Static levels: band, pump code, self-bias on, enables."""
+def controls(c, band, code, phy=True):
+    """Static levels: band, pump code, self-bias on, enables, div16's reset; the PHY's 40 fF on each phase."""
     vdd = c["vdd"]
-    b, code = bits(band, 4), bits(CODE, 5)
+    b, cb = bits(band, 4), bits(code, 5)
     lines = [f"Vb{3 - i} b{3 - i} 0 {vdd * b[i]}" for i in range(4)]
-    lines += [f"Vi{4 - i} icp{4 - i} 0 {vdd * code[i]}" for i in range(5)]
+    lines += [f"Vi{4 - i} icp{4 - i} 0 {vdd * cb[i]}" for i in range(5)]
     lines += [f"Vsb sb 0 {vdd}", f"Venb en_bias 0 {vdd}", f"Venv en_vco 0 {vdd}",
-              f"Vrstb rstb_div 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + 50e-12:.4e} {vdd})",
-              "Cphy0 ph0 0 40f", "Cphy90 ph90 0 40f", "Cphy180 ph180 0 40f", "Cphy270 ph270 0 40f"]
+              f"Vrstb rstb_div 0 pwl(0 0 {T_RST:.4e} 0 {T_RST + 50e-12:.4e} {vdd})"]
+    if phy:
+        lines += ["Cphy0 ph0 0 40f", "Cphy90 ph90 0 40f", "Cphy180 ph180 0 40f", "Cphy270 ph270 0 40f"]
     return "\n".join(lines) + "\n"
 
 
-def head(c, behav, title):
-    return (f"* lock bench: {title}, {c['name']}\n{sl.header_text(c)}{cells(behav)}"
+def head(c, title):
+    return (f"* lock bench: {title}, {c['name']}\n{sl.header_text(c)}{sl.cells_text()}"
             f".include {sl.ROOT}/spice/coil.spice\n.include {sl.ROOT}/spice/pll.spice\nVdd vdd 0 {c['vdd']}\n")
-
-
-def tank_deck(c, behav, band, vtune):
-    """Open loop: the loaded tank and the dividers, vtune held by the precharged filter as in the loop."""
-    ic = (f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]} v(vtune)={vtune:.6f} "
-          f"v(xtank.xlpf.{lpf_c1_node(behav)})={vtune:.6f}")
-    if "vco" in behav:
-        ic += " v(xtank.xvco.phx)=0"
-    return f"""{head(c, behav, 'calibration, open loop')}{controls(c, band)}Ribcp ib_cp 0 100k
-xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd 0 pll_tank
-.ic {ic}
-.option method=trap klu
-.control
-set num_threads=1
-tran {STEP:.3e} {CAL_STOP:.4e} 0 {STEP:.3e}
-wrdata wave.txt v(fb) v(xtank.outp) v(xtank.outn)
-.endc
-.end
-"""
-
-
-def settle_control(t_ref1, vdd, t_stop):
-    """ngspice control lines for the transistor loop: run cycle by cycle; after each reference edge k, measure the
-    fb edge's offset; the loop has settled at the first k whose mean change over the next three cycles is below
-    0.5 ps a cycle, and at cycle 20 at the latest (DR-5: at most 20 cycles); run on to the end of the ten cycles
-    after it and stop there. Prints settle_k and settled (1, or 0 when cycle 20 was reached unsettled)."""
-    return f"""let tref1 = {t_ref1:.6e}
-let offs = vector({SETTLE_MAX + 4}) * 0
-let k = 0
-let kset = {SETTLE_MAX}
-let settled = 0
-let tnext = tref1 + 5n
-stop when time > $&tnext
-tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}
-while k < {SETTLE_MAX + 3}
-  let tfrom = tref1 + k * 10n - 5n
-  let tfb = 0
-  meas tran tfb when v(fb)={vdd / 2} rise=1 from=$&tfrom
-  let offs[k] = tfb - (tref1 + k * 10n)
-  if k >= 3
-    if abs(offs[k] - offs[k - 3]) < {3 * DRIFT_PS}p
-      let kset = k - 3
-      let settled = 1
-      break
-    end
-  end
-  let k = k + 1
-  delete all
-  let tnext = tref1 + k * 10n + 5n
-  stop when time > $&tnext
-  resume
-end
-echo settle_k = $&kset
-echo settled = $&settled
-delete all
-let tend = tref1 + (kset + {MEASURED}) * 10n + 1n
-stop when time > $&tend
-resume"""
-
-
-def loop_deck(c, behav, band, vtune, c1_node, t_ref1, en_at):
-    """The whole loop: pll.spice with its blocks, the PHY's 40 fF on each phase, static controls."""
-    vdd = c["vdd"]
-    t_stop = t_ref1 + (SETTLE_MAX + MEASURED + 4) * 10e-9
-    ic = [f"v(xpll.vtune)={vtune:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vtune:.6f}",
-          f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
-    if "vco" in behav:
-        ic.append("v(xpll.xtank.xvco.phx)=0")
-    return f"""{head(c, behav, 'transistor loop')}{controls(c, band)}Vref ref 0 pulse(0 {vdd} {t_ref1 - 10e-9:.6e} 20p 20p 4.98n 10n)
-Vcpen cp_en 0 pwl(0 0 {en_at:.6e} 0 {en_at + 50e-12:.6e} {vdd})
-Vhold hold 0 0
-xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en rstb_div
-+ vt_hi vt_lo vdd 0 pll
-.ic {' '.join(ic)}
-.option method=trap klu
-.control
-set num_threads=1
-{settle_control(t_ref1, vdd, t_stop)}
-wrdata wave.txt v(ref) v(fb) v(ph0) i(vdd) v(xpll.vtune)
-.endc
-.end
-"""
 
 
 def crossings(t, v, level, rising=True):
@@ -196,184 +151,623 @@ def read_wave(folder, n):
     return a[:, 0], [a[:, 1 + 2 * i] for i in range(n)]
 
 
-def calibrate(c, behav, band, folder):
-    """Band, then vtune for 32 f_ref within 30 kHz, from open-loop runs of the loaded tank. Returns
-    (band, vtune, f, kvco, second fb edge after div16's reset and its 10-90% rise time, of the confirming run)."""
-    vdd = c["vdd"]
-    runs = itertools.count()        # one folder a run; next() is atomic, so runs side by side get their own
-
-    def measure(bd, v):
-        d = Path(folder) / f"cal{next(runs):02d}"
-        sl.run(tank_deck(c, behav, bd, v), d, "cal")
-        t, (fb, op, on) = read_wave(d, 3)
-        zc = crossings(t, op - on, 0.0)
-        zc = zc[zc > CAL_FROM]
-        if len(zc) < 20:
-            raise SystemExit(f"calibration run {d}: the tank does not oscillate ({len(zc)} cycles)")
-        f = (len(zc) - 1) / (zc[-1] - zc[0])
-        fbe = crossings(t, fb, vdd / 2)
-        fbe = fbe[fbe > T_RST]
-        print(f"# calibration {d.name}: band {bd}, vtune {v:.5f} V: {f / 1e9:.6f} GHz", flush=True)
-        # the second fb edge after div16's reset: the first period after the reset is short by a few hundred ps
-        # (doc/failures/lock-first-fb-period.md), so the first edge is not on the grid of the later ones
-        if len(fbe) < 2:
-            return v, f, None, None
-        r10 = crossings(t, fb, 0.1 * vdd)
-        r90 = crossings(t, fb, 0.9 * vdd)
-        rise = r90[r90 > fbe[1]][0] - r10[r10 < fbe[1]][-1]
-        return v, f, fbe[1], rise
-
-    def round_(bd, vs):
-        with ThreadPoolExecutor(max_workers=len(vs)) as pool:
-            return list(pool.map(lambda v: measure(bd, v), vs))
-
-    # the band whose frequency at vdd/2 is nearest the target (the band search's rule), with three vtune
-    # points of it run side by side
-    lo, hi = 0.4, vdd - 0.4
-    tried = {}
-    while band not in tried:
-        tried[band] = round_(band, [lo + 0.1, vdd / 2, hi - 0.1])
-        shift = int(round((tried[band][1][1] - F_VCO) / BAND_STEP_HZ))
-        if shift == 0 or not 0 <= band + shift <= 15:
-            break
-        band += shift
-    band = min(tried, key=lambda b: abs(tried[b][1][1] - F_VCO))
-    pts = tried[band]
-    v = np.array([p[0] for p in pts])
-    f = np.array([p[1] for p in pts])
-    if not np.all(np.diff(f) > 0):
-        raise SystemExit(f"calibration: f(vtune) is not rising in band {band}: {f}")
-    poly = np.polyfit(v, f, 2)
-    roots = [r.real for r in np.roots(poly - np.array([0, 0, F_VCO])) if abs(r.imag) < 1e-9]
-    roots = [r for r in roots if 0.0 < r < vdd]
-    if not roots:
-        raise SystemExit("calibration: no vtune in the supply gives 3.2 GHz")
-    vt = min(roots, key=lambda r: abs(r - vdd / 2))
-    last = None
-    for _ in range(4):
-        last = measure(band, vt)
-        if abs(last[1] - F_VCO) < CAL_TOL_HZ:
-            break
-        k = np.polyval(np.polyder(poly), vt)
-        vt = vt + (F_VCO - last[1]) / k
-    if abs(last[1] - F_VCO) >= CAL_TOL_HZ:
-        raise SystemExit(f"calibration did not reach 30 kHz: {abs(last[1] - F_VCO) / 1e3:.1f} kHz")
-    kvco = float(np.polyval(np.polyder(poly), vt))
-    if last[2] is None:
-        raise SystemExit("calibration: no second fb edge after div16's reset was released")
-    return band, vt, last[1], kvco, last[2], last[3]
+def pwl(points):
+    """An ngspice pwl() of (t, v) points, continued over lines."""
+    body = " ".join(f"{t:.6e} {v:.5f}" for t, v in points)
+    words, lines, cur = body.split(), [], ""
+    for i in range(0, len(words), 2):
+        pair = words[i] + " " + words[i + 1]
+        if len(cur) + len(pair) > 100:
+            lines.append(cur)
+            cur = ""
+        cur += (" " if cur else "") + pair
+    lines.append(cur)
+    return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def behavioural_settle(c, behav, c1_node, vtune, kvco, fb_rise, folder, t_settle=0.6e-6):
-    """pfd + cp + lpf on transistors, a phase integrator for the oscillator and dividers; returns the settled
-    fb-minus-ref offset (s)."""
-    vdd = c["vdd"]
-    code = bits(CODE, 5)
-    td = 5e-9
-    deck = f"""* lock bench: behavioural settle, {c['name']}
-{sl.header_text(c)}{cells(behav)}
-Vdd vdd 0 {vdd}
-Vref ref 0 pulse(0 {vdd} {td} 20p 20p 4.98n 10n)
-Vcpen cp_en 0 {vdd}
-Vhold hold 0 0
-Venb en_bias 0 {vdd}
-{chr(10).join(f'Vi{4 - i} icp{4 - i} 0 {vdd * code[i]}' for i in range(5))}
-xbias en_bias ib_vco ib_cp ib_div vdd 0 bias
-Rlv ib_vco 0 10k
-Rld ib_div 0 5k
-xpfd ref fb hold up upb dn dnb vdd 0 pfd
-xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 hold cp_en ib_cp vtune vt_hi vt_lo vdd 0 cp
-xlpf vtune 0 lpf
-* the oscillator's own capacitance on vtune (the architecture's 0.3 pF)
-Cvco vtune 0 0.3p
-* oscillator and dividers: excess phase in VCO cycles, d(phx)/dt = KVCO (vtune - v_lock); volts = cycles
-Bphx 0 phx I = {kvco:.6e}*(v(vtune)-{vtune:.6f})*1e-9
-Cphx phx 0 1e-9
-Rphx phx 0 1e12
-Bfb fbs 0 V = {vdd}*(1+tanh(100*sin(2*pi*({F_REF}*(time-{td}) + v(phx)/{N_DIV}))))/2
-* fb's edge: the rise time fb has in the transistor loop (10-90% = 2.2 RC into fb's route and the pfd's input)
-Rfb fbs fb {max(fb_rise / (2.2 * 24e-15), 1.0):.1f}
-Cfb fb 0 20f
-Cw up 0 5f
-Cw2 dn 0 5f
-.ic v(phx)=0 v(vtune)={vtune:.6f} v(xlpf.{c1_node})={vtune:.6f}
+def ref_points(vdd, edges, t_end):
+    """The reference as a pwl: 20 ps edges centred on the given rising-edge times, 5 ns high."""
+    pts = [(0.0, 0.0)]
+    for e in edges:
+        pts += [(e - 10e-12, 0.0), (e + 10e-12, vdd), (e + 5e-9 - 10e-12, vdd), (e + 5e-9 + 10e-12, 0.0)]
+    pts.append((max(t_end, pts[-1][0] + 1e-12), 0.0))
+    return pts
+
+
+class Progress:
+    """Prints the lines an ngspice run appends to a file (path) while it runs."""
+
+    def __init__(self, path):
+        self.path = Path(path)
+        self.path.parent.mkdir(parents=True, exist_ok=True)
+        self.path.unlink(missing_ok=True)
+        self.stop = threading.Event()
+        self.th = threading.Thread(target=self._tail, daemon=True)
+
+    def _tail(self):
+        pos = 0
+        while True:
+            done = self.stop.is_set()
+            if self.path.exists():
+                with open(self.path) as f:
+                    f.seek(pos)
+                    for line in f:
+                        say(line.rstrip())
+                    pos = f.tell()
+            if done:
+                return
+            time.sleep(1.0)
+
+    def __enter__(self):
+        self.th.start()
+        return self
+
+    def __exit__(self, *exc):
+        self.stop.set()
+        self.th.join()
+
+
+# ---------------------------------------------------------------- 1. calibration
+
+def tank_deck(c, band, code, vtune, c1_node):
+    """Open loop: the loaded tank and the dividers, vtune held by the precharged filter as in the loop."""
+    ic = f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]} v(vtune)={vtune:.6f} v(xtank.xlpf.{c1_node})={vtune:.6f}"
+    return f"""{head(c, 'calibration, open loop')}{controls(c, band, code)}Ribcp ib_cp 0 100k
+xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd 0 pll_tank
+.ic {ic}
 .option method=trap klu
+.save v(fb) v(xtank.outp) v(xtank.outn)
 .control
 set num_threads=1
-tran 2p {t_settle:.4e} 0 20p
-wrdata wave.txt v(ref) v(fb) v(vtune)
+tran {STEP:.3e} {CAL_STOP:.4e} 0 {STEP:.3e}
+wrdata wave.txt v(fb) v(xtank.outp) v(xtank.outn)
 .endc
 .end
 """
-    sl.run(deck, Path(folder) / "settle", "settle")
-    t, (ref, fb, vt) = read_wave(Path(folder) / "settle", 3)
+
+
+def tank_frequency(zc, t_from, t_to):
+    """The tank's mean frequency over [t_from, t_to] from its rising zero crossings: the per-cycle frequency
+    fitted with f_inf + A exp(-t/tau) (the start-up's settling), the plain mean over the last 8 ns if the fit
+    fails. Returns (f, f_last8ns, fitted)."""
+    from scipy.optimize import curve_fit
+    z = zc[zc > FIT_FROM]
+    f_i = 1.0 / np.diff(z)
+    t_i = 0.5 * (z[1:] + z[:-1]) - FIT_FROM
+    zl = z[z > z[-1] - 8e-9]
+    f_last = (len(zl) - 1) / (zl[-1] - zl[0])
+    try:
+        p, _ = curve_fit(lambda t, fi, a, tau: fi + a * np.exp(-t / tau), t_i, f_i,
+                         p0=(f_i[-1], f_i[0] - f_i[-1], 7e-9), maxfev=5000)
+        fi, a, tau = p
+        if not 1e-9 < tau < 200e-9:
+            raise RuntimeError(f"tau {tau}")
+        t0, t1 = t_from - FIT_FROM, t_to - FIT_FROM
+        f = fi + a * tau * (np.exp(-t0 / tau) - np.exp(-t1 / tau)) / (t1 - t0)
+        return float(f), float(f_last), True
+    except (RuntimeError, ValueError):
+        return float(f_last), float(f_last), False
+
+
+def cal_run(c, band, code, v, c1_node, d):
+    """One calibration run. Returns dict(v, f (mean over the loop's measured span), f_last, fb edges after
+    div16's reset, fb's 10-90% rise time at the second edge, the fb waveform (t, v) from 8 ns before it)."""
+    vdd = c["vdd"]
+    sl.run(tank_deck(c, band, code, v, c1_node), d, "cal")
+    t, (fb, op, on) = read_wave(d, 3)
+    zc = crossings(t, op - on, 0.0)
+    sw = np.max(np.abs(op - on)[t > T_RST])
+    if len(zc[zc > FIT_FROM]) < 40 or sw < 0.1:
+        raise SystemExit(f"calibration run {d}: the tank does not oscillate ({len(zc)} cycles, "
+                         f"{sw:.3f} V differential peak)")
+    fbe = crossings(t, fb, vdd / 2)
+    fbe = fbe[fbe > T_RST]
+    if len(fbe) < 2:
+        raise SystemExit(f"calibration run {d}: fewer than two fb edges after div16's reset ({len(fbe)})")
+    # the first period after the reset is short (doc/failures/lock-first-fb-period.md): the loop's cycles are
+    # counted from the second edge, so the frequency that matters is the mean over the ten measured cycles
+    f, f_last, fitted = tank_frequency(zc, fbe[1], fbe[1] + (MEASURED + 1) * T_REF)
+    r10 = crossings(t, fb, 0.1 * vdd)
+    r90 = crossings(t, fb, 0.9 * vdd)
+    rise = r90[r90 > fbe[1]][0] - r10[r10 < fbe[1]][-1]
+    sel = t >= fbe[1] - 8e-9
+    say(f"# calibration {d.name}: band {band}, vtune {v:.5f} V: {f / 1e9:.6f} GHz over the measured span "
+        f"({f_last / 1e9:.6f} GHz over the run's last 8 ns{'' if fitted else ', settling fit failed'}), "
+        f"swing {sw:.3f} V")
+    return dict(v=v, f=f, f_last=f_last, fb=fbe, rise=rise, wave=(t[sel], fb[sel]), swing=sw)
+
+
+def calibrate(c, band, c1_node, folder, pool):
+    """Band, then vtune for 32 f_ref within 30 kHz. Returns dict(band, code, vt, f, kvco, points, confirm run,
+    a run of the band for the fb template)."""
+    vdd = c["vdd"]
+    runs = itertools.count()
+
+    def many(bd, vs):
+        cd = pump_code(bd)
+        return list(pool.map(lambda v: cal_run(c, bd, cd, v, c1_node, Path(folder) / f"cal{next(runs):02d}"), vs))
+
+    lo, hi = 0.5, vdd - 0.5
+    tried = {}
+    while band not in tried:
+        tried[band] = many(band, [lo, hi])
+        a, b = tried[band]
+        f_mid = a["f"] + (b["f"] - a["f"]) * (vdd / 2 - lo) / (hi - lo)
+        shift = int(round((f_mid - F_VCO) / BAND_STEP_HZ))
+        if shift == 0 or not 0 <= band + shift <= 15:
+            break
+        band += shift
+
+    def fmid(bd):
+        a, b = tried[bd]
+        return a["f"] + (b["f"] - a["f"]) * (vdd / 2 - lo) / (hi - lo)
+    band = min(tried, key=lambda bd: abs(fmid(bd) - F_VCO))
+    a, b = tried[band]
+    if not b["f"] > a["f"]:
+        raise SystemExit(f"calibration: f(vtune) is not rising in band {band}: {a['f']:.6e}, {b['f']:.6e}")
+    vt0 = lo + (F_VCO - a["f"]) * (hi - lo) / (b["f"] - a["f"])
+    if not 0.1 < vt0 < vdd - 0.1:
+        raise SystemExit(f"calibration: band {band} reaches 3.2 GHz only at vtune {vt0:.3f} V")
+    return dict(band=band, code=pump_code(band), vt=vt0, kvco=(b["f"] - a["f"]) / (hi - lo),
+                points=list(tried[band]), template=a, runs=runs)
+
+
+def confirm(c, cal, c1_node, folder):
+    """Runs from the first estimate until one is within 30 kHz (secant steps, five at most). The runs are added
+    to cal's points, and cal's KVCO becomes the slope between the last two runs."""
+    vt = cal["vt"]
+    for _ in range(5):
+        r = cal_run(c, cal["band"], cal["code"], vt, c1_node, Path(folder) / f"cal{next(cal['runs']):02d}")
+        prev = min(cal["points"], key=lambda p: abs(p["v"] - vt))
+        cal["points"].append(r)
+        if abs(prev["v"] - r["v"]) > 1e-4 and (r["f"] - prev["f"]) / (r["v"] - prev["v"]) > 0:
+            cal["kvco"] = (r["f"] - prev["f"]) / (r["v"] - prev["v"])
+        if abs(r["f"] - F_VCO) < CAL_TOL_HZ:
+            return r
+        vt = vt + (F_VCO - r["f"]) / cal["kvco"]
+    raise SystemExit(f"calibration did not reach 30 kHz: {abs(r['f'] - F_VCO) / 1e3:.1f} kHz at {r['v']:.5f} V")
+
+
+def c_vtune(c, band, vt, folder):
+    """The vco's own capacitance on vtune (F) at the band and vtune: Im(I)/(2 pi f V) at 1 MHz, the tank at its
+    balanced operating point with the bias block's current (benches/blocks/vco_cvtune.py's method)."""
+    vdd = c["vdd"]
+    b = bits(band, 4)
+    deck = f"""* lock bench: the vco's capacitance on vtune, {c['name']}
+{sl.header_text(c)}{sl.cells_text()}.include {sl.ROOT}/spice/coil.spice
+Vdd vdd 0 {vdd}
+{chr(10).join(f'Vb{3 - i} b{3 - i} 0 {vdd * b[i]}' for i in range(4))}
+Vsb sb 0 {vdd}
+Ven en 0 {vdd}
+xbias en ib_vco ib_cp ib_div vdd 0 bias
+Ribcp ib_cp 0 100k
+Ribdiv ib_div 0 5k
+Vtune vtune 0 dc {vt:.5f} ac 1
+xvco outp outn ct vtune b3 b2 b1 b0 sb en ib_vco vdd 0 vco
+xcoil outp outn ct coil
+Crp outp 0 22f
+Crn outn 0 22f
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+let cv = imag(-i(vtune))/(2*pi*1e6)
+print cv
+.endc
+.end
+"""
+    figs = sl.run(deck, Path(folder) / "cvtune", "cvtune")
+    if "cv" not in figs or not 0.05e-12 < figs["cv"] < 5e-12:
+        raise SystemExit(f"vtune capacitance measure failed or out of range: {figs.get('cv')}")
+    return figs["cv"]
+
+
+# ---------------------------------------------------------------- 2. hand-over skew
+
+def pd_deck(c, band, code, vt, cvt, c1_node, title, fb_src, ref_src, extra, control):
+    """bias + pll_pd (pfd and cp as the loop wires them) + lpf + the vco's vtune capacitance."""
+    vdd = c["vdd"]
+    return f"""* lock bench: {title}, {c['name']}
+{sl.header_text(c)}{sl.cells_text()}.include {sl.ROOT}/spice/coil.spice
+.include {sl.ROOT}/spice/pll.spice
+Vdd vdd 0 {vdd}
+{controls(c, band, code, phy=False)}Vcpen cp_en 0 {vdd}
+Vhold hold 0 0
+xbias en_bias ib_vco ib_cp ib_div vdd 0 bias
+Rlv ib_vco 0 10k
+Rld ib_div 0 5k
+xpd ref fb icp4 icp3 icp2 icp1 icp0 hold cp_en ib_cp vtune vt_hi vt_lo vdd 0 pll_pd
+xlpf vtune 0 lpf
+* the vco's own capacitance on vtune, measured at this band and vtune
+Cvco vtune 0 {cvt:.4e}
+Cw_vtune vtune 0 10f
+Cw_ref ref 0 15f
+Cw_fb fb 0 20f
+Cw_ibcp ib_cp 0 15f
+Vref ref 0 {ref_src}
+{fb_src}
+{extra}.ic v(vtune)={vt:.6f} v(xlpf.{c1_node})={vt:.6f}
+.option method=trap klu
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def handover(c, cal, cvt, c1_node, folder):
+    """The skew fb - ref (s) at which the transistor detector and pump give zero net charge a cycle, and the
+    slope of the charge against the skew (A). fb is the calibration run's own waveform, repeated each 10 ns."""
+    vdd = c["vdd"]
+    tw, vw = cal["template"]["wave"]
+    e2 = cal["template"]["fb"][1]
+    # one period of fb from 8 ns before its rising edge: the edges sampled finely, the rest coarsely
+    t0 = e2 - 8e-9
+    tt = tw - t0
+    dv = np.abs(np.gradient(vw, tw))
+    keep = dv > 0.05 * dv.max()
+    keep |= np.r_[True, np.diff(np.floor(tt / 100e-12)) > 0]
+    keep &= tt < T_REF
+    tt, vv = tt[keep], vw[keep]
+    n = HO_WARM + len(HO_SKEWS) * HO_CYCLES
+    t_first = 2e-9                       # the first fb edge of the run is at t_first + 8 ns
+    low = float(vv[(tt > 6e-9) & (tt < 7.5e-9)].mean())
+    pts = [(0.0, low)]                   # fb low at t = 0 (from 6 ns of the template on), so the detector starts idle
+    for k in range(n):
+        base = t_first + k * T_REF
+        pts += [(base + a, float(b)) for a, b in zip(tt, vv) if base + a > pts[-1][0] and (k or a > 6e-9)]
+    t_end = t_first + n * T_REF + 5.5e-9     # fb stays high after its last edge: the last window ends here
+    pts.append((t_end, float(vv[-1])))
+    fb_edge = [t_first + 8e-9 + k * T_REF for k in range(n)]
+    skews = [HO_SKEWS[0]] * HO_WARM + [s for s in HO_SKEWS for _ in range(HO_CYCLES)]
+    ref_edges = [fb_edge[k] - skews[k] for k in range(n)]
+    control = f"""tran {STEP:.3e} {t_end:.6e} 0 {HO_STEP:.3e}
+wrdata wave.txt v(ref) v(fb) i(v.xpd.vicp) v(vtune)"""
+    deck = pd_deck(c, cal["band"], cal["code"], cal["vt"], cvt, c1_node, "hand-over skew",
+                   f"Vfb fb 0 {pwl(pts)}", pwl(ref_points(vdd, ref_edges, t_end)),
+                   ".save v(ref) v(fb) i(v.xpd.vicp) v(vtune)\n", control)
+    d = Path(folder) / "handover"
+    sl.run(deck, d, "handover")
+    t, (ref, fb, icp, vt) = read_wave(d, 4)
     re_ = crossings(t, ref, vdd / 2)
     fe = crossings(t, fb, vdd / 2)
-    off = np.array([fe[np.argmin(abs(fe - r))] - r for r in re_[-11:-1]])
-    print(f"# behavioural settle: offset {off.mean() * 1e12:.2f} ps, drift over ten cycles "
-          f"{(off[-1] - off[0]) * 1e12:.2f} ps, vtune {vt[-1]:.4f} V", flush=True)
-    return float(off.mean())
+    if len(re_) != n or len(fe) < n:
+        raise SystemExit(f"hand-over run: {len(re_)} ref and {len(fe)} fb edges, {n} expected")
+    sk, q = [], []
+    for k in range(n):
+        f_k = fe[np.argmin(abs(fe - re_[k]))]
+        sel = (t >= re_[k] - 3e-9) & (t < re_[k] + 7e-9)
+        sk.append(f_k - re_[k])
+        q.append(np.trapezoid(icp[sel], t[sel]))
+    sk, q = np.array(sk), np.array(q)
+    # each skew: the mean of the last HO_USE cycles of its segment (the first ones let the pump settle)
+    ss, qs = [], []
+    for i in range(len(HO_SKEWS)):
+        k1 = HO_WARM + (i + 1) * HO_CYCLES
+        ss.append(sk[k1 - HO_USE:k1].mean())
+        qs.append(q[k1 - HO_USE:k1].mean())
+        say(f"# hand-over: skew {ss[-1] * 1e12:+.2f} ps: net charge {qs[-1] * 1e15:+.3f} fC a cycle")
+    ss, qs = np.array(ss), np.array(qs)
+    order = np.argsort(ss)
+    ss, qs = ss[order], qs[order]
+    # the zero between the two neighbouring skews whose charges bracket it (the charge is piecewise linear in
+    # the skew: slope I_up for a late fb, I_dn for an early one); else the line through the nearest two
+    j = next((i for i in range(len(ss) - 1) if qs[i] <= 0 <= qs[i + 1]), None)
+    if j is None:
+        j = 0 if abs(qs[0]) < abs(qs[-1]) else len(ss) - 2
+        say("# hand-over: no pair of skews brackets zero charge: extrapolated")
+    slope = (qs[j + 1] - qs[j]) / (ss[j + 1] - ss[j])
+    skew0 = ss[j] - qs[j] / slope if slope != 0 else float("nan")
+    say(f"# hand-over: slope {slope * 1e6:.2f} uA, zero-charge skew {skew0 * 1e12:+.2f} ps, vtune "
+        f"{vt[0]:.4f} V at the start, {vt[-1]:.4f} V at the end")
+    return float(skew0), float(slope)
+
+
+# ---------------------------------------------------------------- 3. settling run
+
+def settle_run(c, cal, cvt, c1_node, folder):
+    """pfd + cp + lpf on transistors, a behavioural oscillator and dividers, from the preset voltages with fb
+    1 ns after ref. Returns dict(settled, settle_k, settle_us, offset, drift, vtune)."""
+    vdd = c["vdd"]
+    pts = cal["points"]
+    v = np.array([p["v"] for p in pts])
+    f = np.array([p["f"] for p in pts])
+    a2, a1, a0 = np.polyfit(v, f - F_VCO, 2)
+    rise = cal["template"]["rise"]
+    sharp = 2.197 / (2 * np.pi * F_REF * max(rise, 5e-12))     # tanh(sharp sin) has fb's 10-90% rise time
+    td = 3e-9            # the reference's first edge; fb (4 ns) is low at t = 0, so the detector starts idle
+    t_stop = td + (SETTLE_MAX + 1) * T_REF
+    vh = vdd / 2
+    fb_src = f"""* oscillator and dividers: excess phase in oscillator cycles, d(phx)/dt = f(vtune) - 32 f_ref, f from the
+* calibration points of band {cal['band']} (a quadratic); fb rises when the divided phase crosses an integer,
+* first {SETTLE_ERR * 1e9:.1f} ns after the reference's first edge
+Bphx 0 phx I = ({a2:.6e}*v(vtune)*v(vtune) + {a1:.6e}*v(vtune) + {a0:.6e})*1e-9
+Cphx phx 0 1e-9
+Rphx phx 0 1e12
+Bfb fb 0 V = {vdd}*(1+tanh({sharp:.3f}*sin(2*pi*({F_REF:.6e}*(time-{td + SETTLE_ERR:.6e}) + v(phx)/{N_DIV}))))/2"""
+    ref = f"pulse(0 {vdd} {td - 10e-12:.6e} 20p 20p 4.98n 10n)"
+    control = f"""let k = 0
+let settled = 0
+let kset = -1
+let offs = vector({SETTLE_MAX + 1}) * 0
+let tnext = {td + 5e-9:.6e}
+stop when time > $&tnext
+tran 2p {t_stop:.6e} 0 {SETTLE_STEP:.3e}
+while k < {SETTLE_MAX}
+  let tfrom = {td - 5e-9:.6e} + k * 10n
+  let tref = {td:.6e} + k * 10n
+  meas tran dfb trig at=$&tref targ v(fb) val={vh} rise=1 td=$&tfrom
+  let offs[k] = dfb
+  let o = dfb * 1e12
+  let vt = v(vtune)[length(v(vtune)) - 1]
+  echo "# settle: cycle $&k offset_ps $&o vtune $&vt" >> progress.txt
+  if k >= 20
+    if abs(offs[k] - offs[k - 10]) < {SETTLE_DRIFT:.3e}
+      if abs(offs[k - 10] - offs[k - 20]) < {SETTLE_DRIFT:.3e}
+        let kset = k
+        let settled = 1
+        break
+      end
+    end
+  end
+  let k = k + 1
+  delete all
+  let tnext = {td + 5e-9:.6e} + k * 10n
+  stop when time > $&tnext
+  resume
+end
+echo settle_k = $&kset
+echo settled = $&settled"""
+    deck = pd_deck(c, cal["band"], cal["code"], vdd / 2, cvt, c1_node, "settling run (behavioural oscillator)",
+                   fb_src, ref, ".save v(fb) v(vtune) v(ref)\n", control)
+    deck = deck.replace(".ic v(vtune)", ".ic v(phx)=0 v(vtune)")
+    d = Path(folder) / "settle"
+    with Progress(Path(folder) / "settle_progress.txt") as pg:
+        deck = deck.replace(">> progress.txt", f">> {pg.path}")
+        figs = sl.run(deck, d, "settle", timeout=3600)
+    offs, vts = [], []
+    for line in pg.path.read_text().splitlines():
+        m = re.match(rf"# settle: cycle (\d+) offset_ps ({sl.NUM}) vtune ({sl.NUM})", line)
+        if m:
+            offs.append(float(m.group(2)) * 1e-12)
+            vts.append(float(m.group(3)))
+    if "settled" not in figs or not offs:
+        raise SystemExit("the settling run printed no settled / offsets")
+    offs = np.array(offs)
+    settled = int(figs["settled"])
+    k = len(offs) - 1
+    final = offs[-10:].mean()
+    drift = (offs[-1] - offs[-11]) / 10 if len(offs) > 10 else float("nan")
+    out = np.nonzero(np.abs(offs - final) > SETTLE_BAND)[0]
+    k_in = int(out[-1] + 1) if len(out) else 0
+    return dict(settled=settled, settle_k=k, settle_us=k_in * T_REF * 1e6, offset=final, drift=drift,
+                vtune=vts[-1])
+
+
+# ---------------------------------------------------------------- 4. transistor run
+
+def loop_deck(c, cal, vt, c1_node, ref_edges, en_at, t_stop, progress, cp_en=True):
+    """The whole loop: pll.spice with its blocks, the PHY's 40 fF on each phase, static controls; ngspice stops
+    at each progress time and appends a line to the progress file."""
+    vdd = c["vdd"]
+    ic = [f"v(xpll.vtune)={vt:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vt:.6f}",
+          f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
+    cpen = (f"pwl(0 0 {en_at:.6e} 0 {en_at + 50e-12:.6e} {vdd})" if cp_en else "0")
+    stops = "\n".join(f"""delete all
+stop when time > {tp:.6e}
+{'tran %.3e %.6e 0 %.3e' % (STEP, t_stop, STEP) if i == 0 else 'resume'}
+echo "# loop: {label}, simulated to {tp * 1e9:.1f} ns" >> {progress}""" for i, (tp, label) in enumerate(progress_points(progress, ref_edges)))
+    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}Vref ref 0 {pwl(ref_points(vdd, ref_edges, t_stop))}
+Vcpen cp_en 0 {cpen}
+Vhold hold 0 0
+xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en
++ rstb_div vt_hi vt_lo vdd 0 pll
+.ic {' '.join(ic)}
+.option method=trap klu
+.save v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
+.control
+set num_threads=1
+{stops}
+delete all
+resume
+echo "# loop: reference edge {len(ref_edges) - 1} of {len(ref_edges) - 1}, simulated to {t_stop * 1e9:.1f} ns, done" >> {progress}
+wrdata wave.txt v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
+.endc
+.end
+"""
+
+
+def progress_points(progress, ref_edges):
+    """(time, label) after each reference edge of the transistor run: the detector's reset edge, the ten
+    measured cycles and the known-error cycle."""
+    n = len(ref_edges)
+    out = [(ref_edges[0] + 3e-9, f"reference edge 0 of {n - 1}, resets the detector, pump on 1 ns later")]
+    for k in range(1, n - 1):
+        what = "measured cycle" if k <= MEASURED else "cycle"
+        out.append((ref_edges[k] + 3e-9, f"reference edge {k} of {n - 1}, {what} {k}"))
+    return out
+
+
+def phase_figures(t, ph, w0, w1, vdd):
+    """Duty (%) of each phase, worst spacing error (deg) and worst mean-period error (ps) over [w0, w1)."""
+    rises, duties, periods = [], [], []
+    for name, v in ph.items():
+        r = crossings(t, v, vdd / 2)
+        fl = crossings(t, v, vdd / 2, rising=False)
+        r = r[(r >= w0) & (r < w1)]
+        if len(r) < 16 * MEASURED - 2:
+            raise SystemExit(f"{name} has {len(r)} rising edges in the ten measured cycles, not 160")
+        highs = []
+        for a, b in zip(r[:-1], r[1:]):
+            f_ = fl[(fl > a) & (fl < b)]
+            if len(f_) != 1:
+                raise SystemExit(f"{name}: not one falling edge between two rising edges at {a * 1e9:.3f} ns")
+            highs.append((f_[0] - a) / (b - a))
+        duties.append(100 * np.mean(highs))
+        periods.append((r[-1] - r[0]) / (len(r) - 1))
+        rises.append(r)
+    # spacing: each phase's rising edge to the next phase's first rising edge after it, in degrees
+    sp = []
+    for i in range(4):
+        a, b = rises[i], rises[(i + 1) % 4]
+        for x in a[:-1]:
+            nxt = b[b > x]
+            if len(nxt):
+                sp.append((nxt[0] - x) / T_OUT * 360)
+    sp = np.array(sp)
+    return (min(duties), max(duties), duties, float(np.max(np.abs(sp - 90))),
+            float(np.max(np.abs(np.array(periods) - T_OUT))))
+
+
+def transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True, extra_cycles=None, step=None):
+    """The whole transistor loop from the hand-over. extra_cycles/step are for the agree bench: after the
+    reference edge that resets the detector, the edges are placed on the hand-over for `pre` cycles, then
+    delayed by step (s) for the rest. Returns (figures dict, arrays)."""
+    vdd = c["vdd"]
+    fb1, fb2 = conf["fb"][0], conf["fb"][1]
+    t_fb = N_DIV / conf["f"]                       # fb's period at the calibrated frequency
+    edges = [fb1 - skew0]
+    if extra_cycles is None:
+        edges += [fb2 - skew0 + k * t_fb for k in range(MEASURED)]
+        edges.append(fb2 - skew0 + MEASURED * t_fb - E_KNOWN)
+    else:
+        pre, n = extra_cycles
+        edges += [fb2 - skew0 + k * t_fb + (step if k >= pre else 0.0) for k in range(pre + n)]
+    t_stop = edges[-1] + 3e-9
+    d = Path(folder) / "loop"
+    d.mkdir(parents=True, exist_ok=True)
+    with Progress(Path(folder) / "loop_progress.txt") as pg:
+        deck = loop_deck(c, cal, conf["v"], c1_node, edges, edges[0] + 1e-9, t_stop, str(pg.path), cp_en)
+        sl.run(deck, d, "loop", timeout=7200)
+    t, (ref, fb, p0, p90, p180, p270, vtl, idd, icp) = read_wave(d, 9)
+    return edges, t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl, idd=idd, icp=icp)
+
+
+def fb_offsets(t, w, edges_meas, vdd):
+    re_ = crossings(t, w["ref"], vdd / 2)
+    fe = crossings(t, w["fb"], vdd / 2)
+    offs = []
+    for e in edges_meas:
+        r = re_[np.argmin(abs(re_ - e))]
+        if abs(r - e) > 50e-12:
+            raise SystemExit(f"no reference edge at {e * 1e9:.3f} ns")
+        near = fe[np.abs(fe - r) < 0.5 * T_REF]
+        offs.append(near[np.argmin(abs(near - r))] - r if len(near) else np.nan)
+    return np.array(offs), re_, fe
+
+
+def cycle_charges(t, w, edges, vdd):
+    """The pump's net charge into vtune (C) about each reference edge, from 3 ns before it to 3 ns after it. The
+    pump's output carries the tank's 2f ripple (about +-55 uA, coupled through the varactors' wells), so each
+    window starts and ends on ph0 rising edges: a whole number of tank cycles, over which the ripple cancels."""
+    p = crossings(t, w["ph0"], vdd / 2)
+    qc = np.r_[0.0, np.cumsum(np.diff(t) * (w["icp"][1:] + w["icp"][:-1]) / 2)]
+    out = []
+    for e in edges:
+        a, b = p[p >= e - 3e-9], p[p <= min(e + 3e-9, t[-1])]
+        if not len(a) or not len(b) or b[-1] - a[0] < 4e-9:
+            raise SystemExit(f"no ph0 edges to bound the charge window about {e * 1e9:.3f} ns")
+        out.append(float(np.interp(b[-1], t, qc) - np.interp(a[0], t, qc)))
+    return np.array(out)
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--behav", default="", help="blocks to take as behavioural stand-ins (development only)")
-    ap.add_argument("--band", type=int, default=7, help="the band the calibration starts from")
-    ap.add_argument("--tag", default="", help="a suffix for the run folder, so that runs can go side by side")
-    args = ap.parse_args()
-    behav = [b for b in args.behav.split(",") if b]
+    start = time.time()
     c = sl.corner()
     vdd = c["vdd"]
-    start = time.time()
-    folder = sl.run_folder(f"lock-{c['name']}{'-' + args.tag if args.tag else ''}")
-    c1_node = lpf_c1_node(behav)
+    folder = sl.run_folder(f"lock-{c['name']}" + (f"-{os.environ['LOCK_TAG']}" if os.environ.get("LOCK_TAG") else ""))
+    cp_en = os.environ.get("LOCK_CP_EN", "1") != "0"     # development only: the pump held off in the loop deck
+    if not cp_en and os.environ.get("SIGNOFF_NETLIST"):
+        raise SystemExit("LOCK_CP_EN=0 is for development, never under signoff")
+    c1_node = lpf_c1_node()
+    say(f"# lock bench, corner {c['name']}, folder {folder}")
 
-    band, vt, f_cal, kvco, t_fb2, fb_rise = calibrate(c, behav, args.band, folder)
-    off = behavioural_settle(c, behav, c1_node, vt, kvco, fb_rise, folder)
+    with ThreadPoolExecutor(max_workers=JOBS) as pool:
+        cal = calibrate(c, int(os.environ.get("LOCK_BAND", 7)), c1_node, folder, pool)
+        say(f"# band {cal['band']}, pump code {cal['code']} (ICP_TABLE), vtune estimate {cal['vt']:.5f} V")
+        cvt = c_vtune(c, cal["band"], cal["vt"], folder)
+        say(f"# the vco's capacitance on vtune at band {cal['band']}, {cal['vt']:.4f} V: {cvt * 1e12:.3f} pF")
+        # side by side: the confirming calibration run(s) and the hand-over skew run
+        f_conf = pool.submit(confirm, c, cal, c1_node, folder)
+        f_ho = pool.submit(handover, c, cal, cvt, c1_node, folder)
+        skew0, slope = f_ho.result()
+        i_nom = cal["code"] * 6.25e-6
+        if not slope > 0.5 * i_nom:
+            f_conf.cancel()
+            say(f"# the detector and pump do not correct a phase error: net charge slope {slope * 1e6:.2f} uA "
+                f"against the pump's nominal {i_nom * 1e6:.2f} uA (fb late must charge vtune)")
+            say(f"handover_slope_ua = {slope * 1e6:.3f}")
+            say("correction_ok = 0")
+            say(f"run_seconds = {time.time() - start:.0f}")
+            return 0
+        conf = f_conf.result()
+        pv = np.array([p["v"] for p in cal["points"]])
+        pf = np.array([p["f"] for p in cal["points"]])
+        cal["kvco"] = float(np.polyval(np.polyder(np.polyfit(pv, pf, 2)), conf["v"]))
+        # side by side: the transistor loop and the settling run
+        f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
+        edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=cp_en)
+        st = f_set.result()
 
-    # the reference's first edge pairs with fb's first (short-period) edge and only resets the detector: the pump
-    # is enabled 1 ns after it, and the cycles counted start at the second edge, placed on fb's second edge less
-    # the settled offset
-    t_ref1 = t_fb2 - off
-    d = Path(folder) / "loop"
-    figs = sl.run(loop_deck(c, behav, band, vt, c1_node, t_ref1, t_ref1 - 9e-9), d, "loop")
-    if "settle_k" not in figs or "settled" not in figs:
-        raise SystemExit("the loop run printed no settle_k / settled")
-    k0 = int(figs["settle_k"])
-    t, (ref, fb, ph0, idd, vtl) = read_wave(d, 5)
-    re_ = crossings(t, ref, vdd / 2)
-    re_ = re_[re_ > t_ref1 - 1e-9]          # the counted edges: the first only reset the detector
-    fe = crossings(t, fb, vdd / 2)
-    if k0 + MEASURED >= len(re_):
-        raise SystemExit(f"the loop run ended before the ten measured cycles ({len(re_)} reference edges)")
-    offs = np.array([fe[np.argmin(abs(fe - r))] - r for r in re_])
-    w0, w1 = re_[k0], re_[k0 + MEASURED]
-    fb_offset = np.max(np.abs(offs[k0:k0 + MEASURED]))
-    p0 = crossings(t, ph0, vdd / 2)
+    # ---- the transistor run's figures
+    meas_edges = edges[1:1 + MEASURED]
+    offs, re_, fe = fb_offsets(t, w, edges[1:], vdd)
+    w0, w1 = meas_edges[0], meas_edges[0] + MEASURED * T_REF
+    fb_count, count_err = 0, 0
+    p = crossings(t, w["ph0"], vdd / 2)
+    for k in range(MEASURED):
+        win = fe[(fe >= meas_edges[k] - 0.5 * T_REF) & (fe < meas_edges[k] + 0.5 * T_REF)]
+        fb_count += len(win)
+        ok = len(win) == 1
+        if ok:
+            nxt = fe[(fe > win[0] + 0.5 * T_REF) & (fe < win[0] + 1.5 * T_REF)]
+            ok = len(nxt) == 1 and len(p[(p >= win[0]) & (p < nxt[0])]) == 16
+        count_err += 0 if ok else 1
+    fb_offset = float(np.nanmax(np.abs(offs[:MEASURED]))) if not np.all(np.isnan(offs[:MEASURED])) else float("nan")
+    q = cycle_charges(t, w, edges[1:], vdd)
+    q_lock, q_err = float(q[:MEASURED].mean()), float(q[MEASURED])
+    q_corr = q_err - float(q[MEASURED - 1])
+    correction_ok = int(q_corr > 0.5 * slope * E_KNOWN)
+    p0 = crossings(t, w["ph0"], vdd / 2)
     p0 = p0[(p0 >= w0 - 1e-12) & (p0 < w1 - 1e-12)]
     if len(p0) < 16 * MEASURED - 1:
         raise SystemExit(f"ph0 has {len(p0)} rising edges in the ten measured cycles, not 160")
     n = np.round((p0 - p0[0]) / T_OUT)
-    tie = p0 - (w0 + n * T_OUT)
+    tie = p0 - (p0[0] + n * T_OUT)
     dj = tie.max() - tie.min()
     ppm = ((len(p0) - 1) / (p0[-1] - p0[0]) * T_OUT - 1) * 1e6
     sel = (t >= w0) & (t <= w1)
-    p_mw = -np.trapezoid(idd[sel], t[sel]) / (w1 - w0) * vdd * 1e3
-    print(f"# per-cycle fb - ref offsets (ps): {np.round(offs * 1e12, 2).tolist()}")
-    print(f"band = {band}")
-    print(f"vtune_v = {vt:.5f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"cal_error_khz = {(f_cal - F_VCO) / 1e3:.2f}")
-    print(f"static_offset_ps = {off * 1e12:.2f}")
-    print(f"fb_rise_ps = {fb_rise * 1e12:.1f}")
-    print(f"settle_cycles = {k0}")
-    print(f"settled = {int(figs['settled'])}")
-    print(f"fb_offset_ps = {fb_offset * 1e12:.2f}")
-    print(f"dj_pp_ps = {dj * 1e12:.3f}")
-    print(f"freq_error_ppm = {ppm:.2f}")
-    print(f"power_mw = {p_mw:.3f}")
-    print(f"run_seconds = {time.time() - start:.0f}")
+    p_mw = -np.trapezoid(w["idd"][sel], t[sel]) / (w1 - w0) * vdd * 1e3
+    dmin, dmax, duties, sp_err, per_err = phase_figures(
+        t, {k: w[k] for k in ("ph0", "ph90", "ph180", "ph270")}, w0, w1, vdd)
+    say(f"# per-cycle fb - ref offsets (ps), ten measured then the known-error cycle: "
+        f"{np.round(offs * 1e12, 2).tolist()}")
+    say(f"# per-cycle net pump charge (fC): {np.round(q * 1e15, 3).tolist()}")
+    say(f"# duty of ph0, ph90, ph180, ph270 (%): {np.round(duties, 3).tolist()}")
+    say(f"# settling run: {'settled' if st['settled'] else 'NOT settled'} at cycle {st['settle_k']}, "
+        f"vtune {st['vtune']:.4f} V")
+    figs = [("band", cal["band"], "d"), ("icp_code", cal["code"], "d"), ("vtune_v", conf["v"], ".5f"),
+            ("kvco_mhz_per_v", cal["kvco"] / 1e6, ".2f"), ("cal_error_khz", (conf["f"] - F_VCO) / 1e3, ".2f"),
+            ("c_vtune_pf", cvt * 1e12, ".4f"), ("fb_rise_ps", conf["rise"] * 1e12, ".1f"),
+            ("handover_skew_ps", skew0 * 1e12, ".2f"), ("handover_slope_ua", slope * 1e6, ".3f"),
+            ("settled", st["settled"], "d"), ("settle_us", st["settle_us"], ".3f"),
+            ("settle_cycles", st["settle_k"], "d"), ("settled_offset_ps", st["offset"] * 1e12, ".2f"),
+            ("settled_drift_ps", abs(st["drift"]) * 1e12, ".4f"),
+            ("fb_count", fb_count, "d"), ("fb_count_errors", count_err, "d"),
+            ("q_lock_fc", q_lock * 1e15, ".3f"), ("q_error_fc", q_err * 1e15, ".3f"),
+            ("q_correction_fc", q_corr * 1e15, ".3f"), ("correction_ok", correction_ok, "d"),
+            ("fb_offset_ps", fb_offset * 1e12, ".2f"),
+            ("dj_pp_ps", dj * 1e12, ".3f"), ("freq_error_ppm", ppm, ".2f"), ("power_mw", p_mw, ".3f"),
+            ("duty_min_pct", dmin, ".3f"), ("duty_max_pct", dmax, ".3f"),
+            ("spacing_err_deg", sp_err, ".3f"), ("period_err_ps", per_err * 1e12, ".3f")]
+    for name, val, fmt in figs:
+        say(f"{name} = {val:{fmt}}")
+    say(f"run_seconds = {time.time() - start:.0f}")
+    if not st["settled"]:
+        say("# the settling run never settled: the bench fails")
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,27 +1,66 @@
 #!/usr/bin/env python3
-"""Generator of README.md's results table (between the results markers), from the sign-off's own table
-(build/signoff/kul-strobe-pll/spec/table.md, left by `signoff run signoff/kul-strobe-pll.toml`), the locked
-limits file (row names and figures) and signoff/pending (reasons). Run it after a whole `signoff run`:
+"""Records of a whole sign-off run, and README.md's results table made from them.
 
-    python3 doc/make_results.py            # rewrites the table in README.md
+    python3 doc/make_results.py --save     # after `signoff run signoff/kul-strobe-pll.toml`: copy its record
+    python3 doc/make_results.py            # rewrite README.md's table (between the results markers)
+
+--save copies, from the run's folder build/signoff/kul-strobe-pll/, into doc/runs/signoff/: the verdict line and
+the run's date (verdict.txt), the sign-off's own tables (table.md, values.csv), and the printed output of every
+bench run but the mismatch samples (BENCH-CORNER[-AT].txt; the samples' figures are in values.csv). Each copied
+file opens with a line naming the command that made it. The README's table is then made from these committed
+copies only, with the limits from the locked file and the reasons from signoff/pending.
 """
-import datetime
+import argparse
 import re
+import shutil
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TABLE = ROOT / "build" / "signoff" / "kul-strobe-pll" / "spec" / "table.md"
-REPORT = ROOT / "build" / "signoff" / "kul-strobe-pll" / "report.json"
+RUN = ROOT / "build" / "signoff" / "kul-strobe-pll"
+SAVED = ROOT / "doc" / "runs" / "signoff"
 LIMITS = ROOT / "signoff" / "kul-strobe-pll.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
+COMMAND = "signoff run signoff/kul-strobe-pll.toml"
 
 
-def main():
-    if not TABLE.exists():
-        sys.exit(f"{TABLE} is missing: run 'signoff run signoff/kul-strobe-pll.toml' first")
+def save(log):
+    """Copy the run's record into doc/runs/signoff/ (emptied first, so that no older run's file stays)."""
+    table = RUN / "spec" / "table.md"
+    if not table.exists():
+        sys.exit(f"{table.relative_to(ROOT)} is missing: run '{COMMAND}' first")
+    text = Path(log).read_text()
+    verdicts = re.findall(r"^SIGNOFF (?:PASS|OPEN|FAIL|ERROR|PARTIAL).*$", text, re.M)
+    if not verdicts:
+        sys.exit(f"{log}: no verdict line")
+    if SAVED.exists():
+        shutil.rmtree(SAVED)
+    SAVED.mkdir(parents=True)
+    (SAVED / "verdict.txt").write_text(f"{COMMAND}\n{text}")
+    for name in ["table.md", "values.csv"]:
+        (SAVED / name).write_text(f"<!-- {COMMAND} (its spec/{name}) -->\n" if name.endswith(".md")
+                                  else f"# {COMMAND} (its spec/{name})\n")
+        with open(SAVED / name, "a") as fo:
+            fo.write((RUN / "spec" / name).read_text())
+    n = 0
+    for cmdlog in sorted((RUN / "spec").glob("*/*/command.log")):
+        bench, where = cmdlog.parent.parent.name, cmdlog.parent.name
+        if re.search(r"sample|seed|mc\d", where):
+            continue
+        out = SAVED / f"{bench}-{where}.txt"
+        out.write_text(f"{COMMAND}   (bench {bench}, {where}: its printed output)\n{cmdlog.read_text()}")
+        n += 1
+    print(f"doc/runs/signoff/: verdict, table.md, values.csv and {n} bench outputs")
+
+
+def render():
+    table = SAVED / "table.md"
+    verdict = SAVED / "verdict.txt"
+    if not table.exists() or not verdict.exists():
+        sys.exit("doc/runs/signoff/ holds no saved run: run 'python3 doc/make_results.py --save' after a sign-off")
+    vline = re.findall(r"^SIGNOFF \w+.*$", verdict.read_text(), re.M)[-1]
     specs = tomllib.loads(LIMITS.read_text())["spec"]
     by_about = {s["about"]: s for s in specs}
     pending = {}
@@ -29,11 +68,10 @@ def main():
         if line.strip() and not line.startswith("#"):
             key, _, reason = line.partition(" ")
             pending[key.strip()] = reason.strip()
-    when = datetime.datetime.fromtimestamp(REPORT.stat().st_mtime, datetime.UTC).strftime("%Y-%m-%d %H:%M UTC")
     rows = []
-    for line in TABLE.read_text().splitlines()[2:]:
+    for line in table.read_text().splitlines():
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) < 8:
+        if len(cells) < 8 or cells[0] in ("Row", "---") or set(cells[0]) <= set("-"):
             continue
         about, limit, worst, unit, where, least, greatest, status = cells[:8]
         s = by_about.get(about)
@@ -41,22 +79,28 @@ def main():
             sys.exit(f"table row not in the limits file: {about}")
         name = s["name"]
         bench = s["figure"].split(".")[0]
-        key = f"kul-strobe-pll:spec:{name}"
-        reason = pending.get(key, "")
+        reason = pending.get(f"kul-strobe-pll:spec:{name}", "")
         fig = f"{worst} {unit} ({where})" if worst else "not measured"
         state = status + (f"; pending: {reason}" if reason else "")
         stretch = " (stretch)" if s.get("stretch") else ""
-        rows.append(f"| {name}{stretch} | {limit} {unit} | {fig} | {state} | {bench} bench, signoff run of {when} |")
-    table = ["Generated by `doc/make_results.py` from the sign-off's `spec/table.md`; every figure is from the run "
-             "named in its line (`signoff run signoff/kul-strobe-pll.toml`). Pending rows and their reasons are in "
-             "`signoff/pending`.", "",
-             "| Row | Limit | Figure (worst, where) | Status | Run |", "|---|---|---|---|---|"] + rows
+        rows.append(f"| {name}{stretch} | {limit} {unit} | {fig} | {state} | {bench} |")
+    out = ["Generated by `doc/make_results.py` from the committed record of the last whole sign-off "
+           f"(`{COMMAND}`, doc/runs/signoff/: `{vline}`); each bench's printed output is in "
+           "doc/runs/signoff/BENCH-CORNER.txt. Pending rows and their reasons are in `signoff/pending`.", "",
+           "| Row | Limit | Figure (worst, where) | Status | Bench |", "|---|---|---|---|---|"] + rows
     text = README.read_text()
-    new = re.sub(r"(<!-- results:begin -->\n).*?(<!-- results:end -->)",
-                 lambda m: m.group(1) + "\n".join(table) + "\n" + m.group(2), text, flags=re.S)
+    new, n = re.subn(r"(<!-- results:begin -->\n).*?(<!-- results:end -->)",
+                     lambda m: m.group(1) + "\n".join(out) + "\n" + m.group(2), text, flags=re.S)
+    if n != 1:
+        sys.exit("README.md has no results markers")
     README.write_text(new)
-    print(f"README.md: {len(rows)} rows from {TABLE.relative_to(ROOT)}")
+    print(f"README.md: {len(rows)} rows from doc/runs/signoff/table.md")
 
 
 if __name__ == "__main__":
-    main()
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--save", metavar="LOG", help="the printed output of the whole sign-off run, to save its record")
+    a = ap.parse_args()
+    if a.save:
+        save(a.save)
+    render()

@@ -7,7 +7,7 @@ E {}
 T {bias: PTAT + CTAT current reference, 6.25 uA a unit.
 PTAT loop (beta-multiplier form): pfet mirror M3/M4 over the nfet pair M1/M2 holds x = y, so Q1 (1x) and
 Q2 (8x) carry equal currents and I_p = VT ln8 / R0. CTAT branch: M8 (same current density as M1) copies
-x = V_EB1 onto R2, I_c = V_EB/R2. Each output sums a PTAT mirror (gate pg) and a CTAT mirror (gate pc):
+x = V_EB1 onto R2, I_c = V_EB/R2. ib_cp and ib_div each sum a PTAT mirror (gate pg) and a CTAT mirror (gate pc); ib_vco is PTAT alone (see M6):
 ib_cp = I_p/4 + I_c/4 = (V_EB + (R2/R0) VT ln8) / (4 R2), temperature-flat; all resistors res_high_po W=1.41 (R1's width
 and kind), so ib_cp x R1 is set by V_EB, VT and resistor ratios (DR-2). en=0: pg, pc to vdd, ng to vss,
 start-up held off: no current.} -200 -760 0 0 0.25 0.25 {}
@@ -85,8 +85,8 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l32 lab=vdd}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l33 lab=pg}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l34 lab=ib_cp}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l35 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M6 L=4 W=8 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {M6 + M6C ib_vco: 8 + 8 units = 50 uA} 1040 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=M6 L=4 W=8 nf=1 mult=26 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {M6 ib_vco: 26 PTAT units = 49 uA at tt, PTAT alone (VT ln8 / R0): rises with temperature as the tank's loss does and sits 11 % above tt at slow (125 C, res high) instead of 12 % below, 6 % below at fast; with 8 PTAT + 8 CTAT units (flat, so 1/R) the mirror tail fell to 1.6 mA at slow (L-4)} 1040 -250 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l36 lab=vdd}
 C {devices/lab_pin.sym} 980 -200 0 0 {name=l37 lab=pg}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l38 lab=ib_vco}
@@ -154,12 +154,6 @@ C {devices/lab_pin.sym} 820 -90 0 0 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 780 -60 0 0 {name=l82 lab=pc}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l83 lab=ib_cp}
 C {devices/lab_pin.sym} 820 -60 0 0 {name=l84 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -60 0 0 {name=M6C L=4 W=16 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {M6C: 8 CTAT units (W=16 L=4, as M9)} 1040 -110 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1020 -90 0 0 {name=l85 lab=vdd}
-C {devices/lab_pin.sym} 980 -60 0 0 {name=l86 lab=pc}
-C {devices/lab_pin.sym} 1020 -30 0 0 {name=l87 lab=ib_vco}
-C {devices/lab_pin.sym} 1020 -60 0 0 {name=l88 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -60 0 0 {name=M7C L=4 W=16 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {M7C: 16 CTAT units (W=16 L=4, as M9)} 1240 -110 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -90 0 0 {name=l89 lab=vdd}

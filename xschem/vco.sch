@@ -6,7 +6,7 @@ S {}
 E {}
 T {vco: NMOS cross-coupled pair (sources at vss), PMOS tail from vdd into the coil's centre tap ct, so the tank sits at the pair's V_GS (architecture, vco row; DR-7).} -700 -760 0 0 0.3 0.3 {}
 T {sb = 1: sensing pair (1/85.7 replica of the pair) mirrored against ib/2 drives the tail gate tg through C_load (dynamic self-bias). sb = 0: tg is a 1/85.7 replica diode of the tail fed by ib/2. en = 0: tg pulled to vdd, tail off.} -700 -730 0 0 0.2 0.2 {}
-T {Varactor: four pfet_01v8 segments a side, gate AC-coupled to the tank by a MIM and DC-biased from a res_high_po divider tap (0.44/0.56/0.67/0.78 of vdd), well on vtune, source/drain on vss (no inversion layer, so C-V is monotonic from vtune 0 to vdd; the staggered taps flatten KVCO; DR-8).} -700 -700 0 0 0.2 0.2 {}
+T {Varactor: four pfet_01v8 segments a side, gate AC-coupled to the tank by a MIM and DC-biased from a tap of a string hung from vdd - 1.3 V_SG of a pfet (0.76, 0.98, 1.16, 1.38 V at tt, rising about 2.4 mV/K to follow the varactor's C-V, which moves about -1.5 mV/K, and below the 1.95 V stress limit with the swing at fast; L-3), well on vtune, source/drain on vss (no inversion layer, so C-V is monotonic from vtune 0 to vdd; the staggered taps flatten KVCO; DR-8).} -700 -700 0 0 0.2 0.2 {}
 T {Bank: 4-bit binary, each bit a MIM pair with an NMOS switch between the inner plates and NMOS pull-downs on both inner nodes, all gated by the bit (1 = capacitor in).} -700 -670 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -600 -560 0 0 {name=p2 lab=outn}
@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l10 lab=en}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l11 lab=tg}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M11 L=0.3 W=2.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {sb = 0 replica of the tail, 1/85.7 (W=2.8 vs 240, same L): 25 uA gives about 2.1 mA, as the self-biased loop} 840 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M11 L=0.3 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sb = 0 replica of the tail, 1/133 (W=1.8 vs 240, same L) of the tg sink (0.4 x ib, more at the high bands): about 2.4 mA at tt; W=2.8 (1/85.7 of ib/2) gave 1.6 mA at slow, where band 15 did not start (L-4)} 840 -470 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l14 lab=tg}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l15 lab=rp}
@@ -60,7 +60,7 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=l22 lab=sp}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l23 lab=sp}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1:1 mirror of the sensing current into tg, against the ib/2 sink: tg rises (tail falls) when the pair conducts more than 85.7 x ib/2} 1440 -470 0 0 0.15 0.15 {}
+T {1:1 mirror of the sensing current into tg, against the ib/2 sink: tg rises (tail falls) when the pair conducts more than 85.7 x the tg sink} 1440 -470 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l26 lab=sp}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l27 lab=tg}
@@ -102,18 +102,43 @@ C {devices/lab_pin.sym} 820 -180 0 0 {name=l45 lab=ss}
 C {devices/lab_pin.sym} 780 -150 0 0 {name=l46 lab=sb}
 C {devices/lab_pin.sym} 820 -120 0 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 820 -150 0 0 {name=l48 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=M9 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ib diode: 50 uA, W/L=4/1 puts the pin near 0.75 V} 1040 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=M9 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {ib diode: 50 uA, W/L=8/1 puts the pin near 0.65 V; the reference of M10, M15, M17} 1040 -220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l49 lab=ib}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l50 lab=ib}
 C {devices/lab_pin.sym} 1020 -120 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M10 L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {ib/2 sink on tg: half of M9} 1240 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M10 L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink on tg: 0.4 x ib (W=3.2 vs M9's 8); 0.5 x ib put 1.1 V of swing on band 0 at slow (varactor gate 1.973 V)} 1240 -220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l53 lab=tg}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l54 lab=ib}
 C {devices/lab_pin.sym} 1220 -120 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 -150 0 0 {name=l56 lab=vss}
+T {band-weighted tail: the high bands load the tank more (R_p falls about 1.5x from band 0 to band 15), so b3 adds 30 % and b2 15 % to the tg sink, in both modes; the swing then falls less across the bands} 1400 -260 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M15 L=1 W=0.96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {b3 sink: 0.12 x ib (30 % of M10)} 1440 -220 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1420 -180 0 0 {name=l400 lab=tg}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=l401 lab=ib}
+C {devices/lab_pin.sym} 1420 -120 0 0 {name=l402 lab=s3}
+C {devices/lab_pin.sym} 1420 -150 0 0 {name=l403 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -150 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {b3 switch, W=1: a few mV} 1640 -220 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 -180 0 0 {name=l410 lab=s3}
+C {devices/lab_pin.sym} 1580 -150 0 0 {name=l411 lab=b3}
+C {devices/lab_pin.sym} 1620 -120 0 0 {name=l412 lab=vss}
+C {devices/lab_pin.sym} 1620 -150 0 0 {name=l413 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=M17 L=1 W=0.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {b2 sink: 0.06 x ib (15 % of M10)} 1840 -220 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1820 -180 0 0 {name=l420 lab=tg}
+C {devices/lab_pin.sym} 1780 -150 0 0 {name=l421 lab=ib}
+C {devices/lab_pin.sym} 1820 -120 0 0 {name=l422 lab=s2}
+C {devices/lab_pin.sym} 1820 -150 0 0 {name=l423 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 -150 0 0 {name=M18 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {b2 switch} 2040 -220 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 2020 -180 0 0 {name=l430 lab=s2}
+C {devices/lab_pin.sym} 1980 -150 0 0 {name=l431 lab=b2}
+C {devices/lab_pin.sym} 2020 -120 0 0 {name=l432 lab=vss}
+C {devices/lab_pin.sym} 2020 -150 0 0 {name=l433 lab=vss}
 T {varactor segments, outp side: MIM 13.4 x 13.4 um (0.37 pF, about 4.5 x the segment's gate) couples the gate; pfet W=19 L=0.5 nf=10; res_high_po W=0.35 L=16 (about 17 kOhm) to the tap: loads the tank by about 5% in Q, settles in about 7 ns} 0 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C11 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l57 lab=outp}
@@ -214,27 +239,39 @@ C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=R24 W=0.35 L=16 model=res_hi
 C {devices/lab_pin.sym} 1400 470 0 0 {name=l126 lab=gn4}
 C {devices/lab_pin.sym} 1400 530 0 0 {name=l127 lab=t4}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l128 lab=vss}
-T {bias divider vdd to vss, res_high_po W=0.35: units of L=10 (about 10.9 kOhm); top 2 units, three single units, bottom 4 units: taps at 7/9, 6/9, 5/9, 4/9 of vdd (1.4, 1.2, 1.0, 0.8 V at 1.8 V), 18 uA} 0 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=R1 W=0.35 L=20.97 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 670 0 0 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} 0 730 0 0 {name=l130 lab=t4}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 200 670 0 0 {name=l132 lab=t4}
-C {devices/lab_pin.sym} 200 730 0 0 {name=l133 lab=t3}
-C {devices/lab_pin.sym} 180 700 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=R3 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 400 670 0 0 {name=l135 lab=t3}
-C {devices/lab_pin.sym} 400 730 0 0 {name=l136 lab=t2}
-C {devices/lab_pin.sym} 380 700 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=R4 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 670 0 0 {name=l138 lab=t2}
-C {devices/lab_pin.sym} 600 730 0 0 {name=l139 lab=t1}
-C {devices/lab_pin.sym} 580 700 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=R5 W=0.35 L=42.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 800 670 0 0 {name=l141 lab=t1}
-C {devices/lab_pin.sym} 800 730 0 0 {name=l142 lab=vss}
-C {devices/lab_pin.sym} 780 700 0 0 {name=l143 lab=vss}
+T {varactor gate bias: t4 = vdd - 1.3 V_SG of MT (RTA/RTB multiply its V_SG, so t4 falls about 2.4 mV/K less than vdd: about 1.38 V at tt, 1.43 V at slow (125 C), 1.40 V at fast (-40 C)); string t4 to vss in res_high_po W=1.41 (about 20 kOhm, 65 uA, tap source resistance a few kOhm so the gates' common mode settles in about 10 ns): taps at 1, 0.84, 0.68, 0.52 of t4. A vdd-proportional divider (7/9 .. 4/9 of vdd) put gp4 at 1.989 V at fast and let KVCO's flat part move out of the window's middle half at slow (L-3, DR-8)} 0 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MT L=0.5 W=40 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 670 0 0 {name=l300 lab=vdd}
+C {devices/lab_pin.sym} -20 700 0 0 {name=l301 lab=gx}
+C {devices/lab_pin.sym} 20 730 0 0 {name=l302 lab=t4}
+C {devices/lab_pin.sym} 20 700 0 0 {name=l303 lab=vdd}
+T {MT: lvt W=40 L=0.5 x 40 in weak inversion at 65 uA, V_SG about 0.33 V falling about 1.8 mV/K} 40 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 700 0 0 {name=RTA W=0.35 L=43.08 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 670 0 0 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 1000 730 0 0 {name=l311 lab=gx}
+C {devices/lab_pin.sym} 980 700 0 0 {name=l312 lab=vss}
+T {RTA 40 kOhm, RTB 12 kOhm: V_SD(MT) = V_SG (1 + RTB/RTA), 8 uA} 1040 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=RTB W=0.35 L=12.92 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 670 0 0 {name=l320 lab=gx}
+C {devices/lab_pin.sym} 1200 730 0 0 {name=l321 lab=t4}
+C {devices/lab_pin.sym} 1180 700 0 0 {name=l322 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=R2 W=1.41 L=13.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 200 670 0 0 {name=l330 lab=t4}
+C {devices/lab_pin.sym} 200 730 0 0 {name=l331 lab=t3}
+C {devices/lab_pin.sym} 180 700 0 0 {name=l332 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=R3 W=1.41 L=13.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 670 0 0 {name=l340 lab=t3}
+C {devices/lab_pin.sym} 400 730 0 0 {name=l341 lab=t2}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l342 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=R4 W=1.41 L=13.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 600 670 0 0 {name=l350 lab=t2}
+C {devices/lab_pin.sym} 600 730 0 0 {name=l351 lab=t1}
+C {devices/lab_pin.sym} 580 700 0 0 {name=l352 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=R5 W=1.41 L=45.1 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 800 670 0 0 {name=l360 lab=t1}
+C {devices/lab_pin.sym} 800 730 0 0 {name=l361 lab=vss}
+C {devices/lab_pin.sym} 780 700 0 0 {name=l362 lab=vss}
+T {R2..R4 about 3.2 kOhm each, R5 about 10.4 kOhm (W=1.41)} 200 760 0 0 0.15 0.15 {}
 T {bank: unit MIM 5.5 x 5.5 um = 63.9 fF each side (32 fF differential; 58 fF left band 15 at 2.934 GHz, above 2.92), MF = 1, 2, 4, 8 for b0..b3; switch W=16 nf=4 L=0.15 per unit (W=8 let the swing fall to 0.61 V at band 15; W=24 cost band 0 about 2.5 % in frequency from its off-state junctions), mult = 1, 2, 4, 8; pull-downs W=1 L=0.15 hold the inner nodes at vss when the bit is 1} 0 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=C30 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 920 0 0 {name=l144 lab=outp}

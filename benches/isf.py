@@ -1,0 +1,332 @@
+"""The oscillator's impulse sensitivity function (ISF), measured by charge kicks in one transient.
+
+The tank of the loop (the body of pll_tank in spice/pll.spice: bias, vco, coil and the routes, vtune held by a
+source) with divbuf's input replaced by the osc bench's stand-in (150 fF in series with 30 fF on each tank net,
+which moves the tank's frequency by under 0.03 % against divbuf's netlist, and runs three times faster; the
+dividers' delays are measured on their own, benches/measure.py) runs twice, each its own ngspice run at the
+same fixed step: once unkicked (the reference), once with N_KICK small charge kicks at sampled phases
+of the cycle. Kicks alternate between two places where the tank's noise enters:
+  - 'diff': a differential current pulse from outn into outp (the pair, the coil's loss, divbuf's input),
+  - 'ct':   a current pulse into the coil's centre tap ct (the tail's noise).
+Each kick's phase shift is the change of (kicked - reference) zero-crossing times of outp - outn from just before
+that kick to just before the next one (the amplitude has relaxed by then), and
+
+    Gamma(theta) = dphi * q_max / dq,      dphi = 2 pi dt / T   (rad, positive = phase advance),
+    q_max = C_diff * V_peak,               C_diff = 1 / ((2 pi f0)^2 L_diff)
+
+with V_peak the differential peak of outp - outn, f0 the reference run's frequency and L_diff the coil model's
+differential inductance (spice/coil.spice). theta = 0 at the rising zero crossing of outp - outn.
+
+The reference run also gives the cycle's bias points (outp, outn, ct at sampled phases, the tail gate's mean)
+for the noise runs, and the tank's common mode and swing for the dividers' run.
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+import spicelib as sl
+
+ROOT = sl.ROOT
+STEP = 2.5e-12           # fixed step for both runs: T/125 at 3.2 GHz
+T_START = 15e-9          # start-up: kick, amplitude and self-bias settle
+N_KICK = 32              # kicks a run: 16 differential, 16 at the centre tap, alternating
+KICK_GAP_CYC = 6         # whole tank cycles from one kick to the next (the amplitude relaxes in about 3)
+KICK_W = 6e-12           # kick's flat top; 2 ps edges
+KICK_Q_DIFF = 0.01       # kick charge as a share of q_max
+KICK_Q_CT = 0.03
+MIN_SWING = 0.2          # V differential peak: below it the tank is taken as dead
+
+
+def coil_ldiff():
+    """Differential inductance of the coil model: two halves L coupled by k: 2 L (1 + k)."""
+    t = (ROOT / "spice" / "coil.spice").read_text()
+    l1 = re.search(r"^L1\s+\S+\s+\S+\s+(\S+)", t, re.M | re.I)
+    l2 = re.search(r"^L2\s+\S+\s+\S+\s+(\S+)", t, re.M | re.I)
+    k = re.search(r"^K\S*\s+\S+\s+\S+\s+(\S+)", t, re.M | re.I)
+    if not (l1 and l2 and k):
+        raise RuntimeError("spice/coil.spice: L1, L2 or K not found")
+    val = lambda s: float(s.lower().replace("n", "e-9").replace("p", "e-12"))
+    a, b, kk = val(l1.group(1)), val(l2.group(1)), float(k.group(1))
+    return a + b + 2 * kk * np.sqrt(a * b)
+
+
+STANDIN = """* stand-in for divbuf's input (the osc bench's): 150 fF in series with 30 fF on each tank net
+Csp outp dvp 150f
+Csp2 dvp 0 30f
+Csn outn dvn 150f
+Csn2 dvn 0 30f
+Ribdiv ib_div 0 10k
+"""
+
+
+def tank_body(drop=("xdivbuf", "xdiv16", "xlpf")):
+    """The body of pll_tank (spice/pll.spice) as top-level lines: its ports and inner nets become top nets, so that
+    outp, outn and ct can be kicked and probed. Instances named in drop are left out, and so are wire loads
+    left on nets that only the dropped instances drove."""
+    t = (ROOT / "spice" / "pll.spice").read_text()
+    m = re.search(r"^\.subckt\s+pll_tank\s+(.*?)$(.*?)^\.ends", t, re.M | re.S | re.I)
+    if not m:
+        raise RuntimeError("spice/pll.spice: no .subckt pll_tank")
+    lines = [ln for ln in m.group(2).strip().splitlines()
+             if ln.strip() and not ln.startswith("*") and ln.split()[0].lower() not in drop]
+    if "xdivbuf" in drop:
+        lines = [ln for ln in lines if not re.match(r"cw_(ph|fb)", ln.split()[0].lower())]
+    for need in ("xvco", "xcoil", "xdivbuf"):
+        if need not in [ln.split()[0].lower() for ln in m.group(2).splitlines() if ln.strip()]:
+            raise RuntimeError(f"pll_tank has no {need}")
+    return "\n".join(lines) + "\n"
+
+
+def bits(value, n):
+    return [(value >> (n - 1 - i)) & 1 for i in range(n)]
+
+
+def statics(c, band, sb, vtune):
+    vdd = c["vdd"]
+    b = bits(band, 4)
+    s = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    s += [f"Vb{3 - i} b{3 - i} 0 {vdd * b[i]}" for i in range(4)]
+    s += [f"Vsb sb 0 {vdd * sb}", f"Venb en_bias 0 {vdd}", f"Venv en_vco 0 {vdd}",
+          f"Vtune vtune 0 {vtune:.5f}", "Ribcp ib_cp 0 100k"]
+    return "\n".join(s) + "\n"
+
+
+def kick_times(f0):
+    """Kick start times: KICK_GAP_CYC cycles apart plus a phase offset from the golden-ratio sequence (0.618 k mod
+    1 of a cycle), so that each kind of kick samples the cycle evenly even when f0 is only estimated."""
+    T = 1.0 / f0
+    g = (np.sqrt(5) - 1) / 2
+    times = [T_START + (k * KICK_GAP_CYC + (k // 2 * g) % 1.0) * T for k in range(N_KICK)]
+    return times, times[-1] + (KICK_GAP_CYC + 1) * T + 0.5e-9
+
+
+def pwl_pulses(times, amp):
+    pts = ["0 0"]
+    for t in times:
+        pts.append(f"{t:.6e} 0 {t + 2e-12:.6e} {amp:.6e} {t + 2e-12 + KICK_W:.6e} {amp:.6e} "
+                   f"{t + 4e-12 + KICK_W:.6e} 0")
+    return "pwl(" + " ".join(pts) + ")"
+
+
+def deck(c, band, sb, vtune, t_stop, kick_d=None, kick_c=None):
+    """kick_d / kick_c: (times, amplitude) of the differential and centre-tap kicks (amplitude 0 in the reference
+    run, so that both runs have the same breakpoints)."""
+    d = [f"* ISF run: band {band}, sb {sb}, vtune {vtune:.3f}, {c['name']}", sl.header_text(c), sl.cells_text(),
+         f".include {ROOT / 'spice' / 'coil.spice'}", tank_body(), STANDIN, statics(c, band, sb, vtune),
+         # start: the same 2 mA, 150 ps differential pulse as the osc bench
+         "Istart outn outp pulse(0 2m 0.05n 10p 10p 150p 1)"]
+    if kick_d:
+        d.append(f"Ikd outn outp {pwl_pulses(*kick_d)}")
+        d.append(f"Ikc 0 ct {pwl_pulses(*kick_c)}")
+    d += [".option method=trap klu", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+          "save v(outp) v(outn) v(ct) v(xvco.tg)",
+          f"tran {STEP:.4e} {t_stop:.5e} 0 {STEP:.4e}",
+          "wrdata wave.txt v(outp) v(outn) v(ct) v(xvco.tg)", ".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def crossings(t, v, level=0.0, rising=True):
+    s = v - level
+    if rising:
+        i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
+    else:
+        i = np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def read_wave(path):
+    a = np.loadtxt(path, skiprows=1)
+    return dict(t=a[:, 0], outp=a[:, 1], outn=a[:, 2], ct=a[:, 3], tg=a[:, 4])
+
+
+def steady(w, t0):
+    """Frequency, differential peak, and means over the steady part (from t0) of a wave."""
+    vd = w["outp"] - w["outn"]
+    tc = crossings(w["t"], vd)
+    tc = tc[tc >= t0]
+    if len(tc) < 8:
+        raise RuntimeError("tank dead: fewer than 8 cycles in the steady window")
+    f0 = (len(tc) - 1) / (tc[-1] - tc[0])
+    sel = w["t"] >= t0
+    vpk = float((vd[sel].max() - vd[sel].min()) / 2)
+    if vpk < MIN_SWING:
+        raise RuntimeError(f"tank dead: differential peak {vpk:.3f} V < {MIN_SWING} V")
+    return f0, vpk, tc
+
+
+def measure(c, band, sb, vtune, folder):
+    """Reference and kicked runs; returns dict(f0, vpeak, q_max, theta_d, gamma_d, theta_c, gamma_c, ref_wave,
+    tg_mean, ct_mean, cycle points). Raises when a run fails, the tank is dead or a kick can't be read."""
+    folder = Path(folder)
+    L = coil_ldiff()
+    # a first estimate of f0 places the kicks; the reference run measures it
+    f_est = 3.2e9
+    times, t_stop = kick_times(f_est)
+    # q_max estimated from the architecture's tank (1.24 pF, 0.7 V) only to size the kicks; the ISF is
+    # normalised with the measured q_max below
+    q_est = 1.0 / ((2 * np.pi * f_est) ** 2 * L) * 0.7
+    amp_d = KICK_Q_DIFF * q_est / (KICK_W + 2e-12)
+    amp_c = KICK_Q_CT * q_est / (KICK_W + 2e-12)
+    td, tcen = times[0::2], times[1::2]
+    sl.run(deck(c, band, sb, vtune, t_stop, (td, 0.0), (tcen, 0.0)), folder / "ref", "isf_ref", timeout=1800)
+    sl.run(deck(c, band, sb, vtune, t_stop, (td, amp_d), (tcen, amp_c)), folder / "kick", "isf_kick",
+           timeout=1800)
+    wr = read_wave(folder / "ref" / "wave.txt")
+    wk = read_wave(folder / "kick" / "wave.txt")
+    f0, vpk, tcr = steady(wr, T_START - 4e-9)
+    _, vpk_k, tck = steady(wk, T_START - 4e-9)
+    T = 1.0 / f0
+    C = 1.0 / ((2 * np.pi * f0) ** 2 * L)
+    q_max = C * vpk
+    n = min(len(tcr), len(tck))
+    tcr, tck = tcr[:n], tck[:n]
+    if np.max(np.abs(tcr - tck)) > 0.3 * T:
+        raise RuntimeError("kicked run lost cycle alignment with the reference")
+    shift = tcr - tck          # > 0: kicked crossings early = phase advance
+    q_kick = KICK_W + 2e-12    # charge per unit amplitude of a trapezoid with 2 ps edges
+    res = {"d": ([], []), "c": ([], [])}
+    # each kick's settled shift: the (kicked - reference) shift at the last crossing before the next kick, plus the
+    # geometric extrapolation of what is still settling (the self-bias loop's slow amplitude-to-phase part);
+    # kick k's share is its settled shift less kick k-1's
+    settled = [0.0]
+    for k, tk in enumerate(times):
+        t_next = times[k + 1] if k + 1 < len(times) else t_stop - 0.3e-9
+        win = shift[(tcr < t_next) & (tcr > tk + 2 * T)]
+        if len(win) < 3:
+            raise RuntimeError(f"kick {k}: too few crossings after it")
+        d1, d2 = win[-2] - win[-3], win[-1] - win[-2]
+        tail = 0.0
+        if d1 * d2 > 0 and abs(d2) < abs(d1):
+            r = min(d2 / d1, 0.9)
+            tail = d2 * r / (1 - r)
+        settled.append(win[-1] + tail)
+    for k, tk in enumerate(times):
+        kind = "d" if k % 2 == 0 else "c"
+        amp = amp_d if kind == "d" else amp_c
+        dphi = 2 * np.pi * (settled[k + 1] - settled[k]) / T
+        # phase of the kick's centre in the reference cycle
+        tm = tk + 2e-12 + KICK_W / 2
+        prev = tcr[tcr <= tm][-1]
+        theta = 2 * np.pi * ((tm - prev) / T % 1.0)
+        res[kind][0].append(theta)
+        res[kind][1].append(dphi * q_max / (amp * q_kick))
+    # cycle points for the noise runs: outp, outn, ct at 16 phases of one steady cycle late in the reference run
+    t0 = tcr[-4]
+    pts = []
+    for j in range(16):
+        tj = t0 + j * T / 16
+        pts.append(dict(theta=2 * np.pi * j / 16, outp=float(np.interp(tj, wr["t"], wr["outp"])),
+                        outn=float(np.interp(tj, wr["t"], wr["outn"])), ct=float(np.interp(tj, wr["t"], wr["ct"]))))
+    sel = wr["t"] >= T_START - 4e-9
+    out = dict(f0=f0, vpeak=vpk, vpeak_kicked=vpk_k, q_max=q_max, c_diff=C, l_diff=L,
+               theta_d=np.array(res["d"][0]), gamma_d=np.array(res["d"][1]),
+               theta_c=np.array(res["c"][0]), gamma_c=np.array(res["c"][1]),
+               tg_mean=float(wr["tg"][sel].mean()), ct_mean=float(wr["ct"][sel].mean()),
+               cm_mean=float(((wr["outp"] + wr["outn"]) / 2)[sel].mean()), points=pts, wave=wr)
+    return out
+
+
+def harmonics(theta, g, n=64):
+    """Periodic interpolation of samples g(theta) onto n even phases; returns (grid, values)."""
+    o = np.argsort(theta)
+    th, gg = np.asarray(theta)[o], np.asarray(g)[o]
+    th2 = np.concatenate([th - 2 * np.pi, th, th + 2 * np.pi])
+    g2 = np.concatenate([gg, gg, gg])
+    grid = np.arange(n) * 2 * np.pi / n
+    return grid, np.interp(grid, th2, g2)
+
+
+def isf_stats(theta, g):
+    grid, gi = harmonics(theta, g)
+    return dict(rms=float(np.sqrt(np.mean(gi ** 2))), dc=float(np.mean(gi)), peak=float(np.max(np.abs(gi))))
+
+
+def coil_rs():
+    """Series loss of the coil model, both halves (Ohm)."""
+    t = (ROOT / "spice" / "coil.spice").read_text()
+    r = re.findall(r"^R\d\s+\S+\s+\S+\s+([\d.eE+-]+)\s*$", t, re.M | re.I)
+    if len(r) < 2:
+        raise RuntimeError("spice/coil.spice: series resistors not found")
+    return sum(float(x) for x in r)
+
+
+NOISE_F = [1e4, 1e5, 1e6, 1e7, 1e8, 1e9]
+
+
+def noise_deck(c, band, sb, vtune, iso):
+    """.noise at the cycle's bias points: outp, outn and ct held by sources at the reference run's values at 16
+    phases of a cycle (the coil removed: its loss noise is added in closed form), bias, vco and the stand-in load
+    as in the ISF runs. The tail gate tg is held at its mean over the reference run: in mirror mode (sb = 0)
+    through 1 MH, open at every noise frequency, so the mirror's and the bias block's noise reach the tail; in
+    self-biased mode (sb = 1) directly, because with the tank held the self-bias loop (tank amplitude -> sense
+    pair -> tg) is open and tg, a high-impedance node, would integrate its own noise without the loop's
+    regulation: there the tail counts its own channel noise, and the self-bias drive's noise is not counted. Outputs:
+    the differential current into the tank, i_d = (i_outp - i_outn)/2, and the current into ct, each through a
+    noiseless current-controlled source. Default matrix solver (KLU breaks .noise)."""
+    d = [f"* noise at the cycle's bias points: band {band}, sb {sb}, {c['name']}", sl.header_text(c),
+         sl.cells_text(), tank_body(drop=("xdivbuf", "xdiv16", "xlpf", "xcoil")), STANDIN,
+         statics(c, band, sb, vtune),
+         "Rdvp dvp 0 1e9 noisy=0", "Rdvn dvn 0 1e9 noisy=0",
+         "Vhp outp 0 0", "Vhn outn 0 0", "Vhc ct 0 0",
+         f"Vtgh tgh 0 {iso['tg_mean']:.5f}", f"Ltgh tgh xvco.tg {1e6 if sb == 0 else 0}",
+         "Hd hd 0 poly(2) Vhp Vhn 0 0.5 -0.5", "Hc hc 0 Vhc 1",
+         ".control", "option numdgt=8"]
+    k = 0
+    for j, p in enumerate(iso["points"]):
+        d += [f"alter vhp dc = {p['outp']:.5f}", f"alter vhn dc = {p['outn']:.5f}", f"alter vhc dc = {p['ct']:.5f}"]
+        for out in ("hd", "hc"):
+            # each noise analysis makes two plots: noise<2k+1> the spectrum, noise<2k+2> the integral
+            d += [f"noise v({out}) vtune dec 1 {NOISE_F[0]:.0e} {NOISE_F[-1]:.0e}",
+                  f"setplot noise{2 * k + 1}", f"wrdata n{j}_{out}.txt onoise_spectrum"]
+            k += 1
+    d += [".endc", ".end"]
+    return "\n".join(d) + "\n"
+
+
+def white_fit(f, s, f_lo=1e5, f_hi=1e9):
+    """S(f) = S_w + K/f fitted (relative least squares) to the points in f_lo .. f_hi. Returns (S_w, K)."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    sel = (f >= f_lo * 0.999) & (f <= f_hi * 1.001)
+    a = np.stack([1 / s[sel], 1 / (f[sel] * s[sel])], axis=1)
+    sw, k = np.linalg.lstsq(a, np.ones(sel.sum()), rcond=None)[0]
+    return max(float(sw), 0.0), max(float(k), 0.0)
+
+
+def split_white_flicker(f, s):
+    """(S_w, K) of S(f) ~ S_w + K/f for the oscillator's phase noise: S_w the density at the highest frequency
+    (1 GHz: what the harmonics of the ISF mix down), K the largest excess f (S - S_w) at 1 and 10 MHz (the
+    offsets near the loop's bandwidth, where the oscillator's upconverted low-frequency noise counts; the tail's
+    noise is not 1/f there but a filtered mirror noise, and this keeps its level near the bandwidth)."""
+    f, s = np.asarray(f, float), np.asarray(s, float)
+    sw = float(s[np.argmax(f)])
+    sel = (f >= 0.999e6) & (f <= 1.001e7)
+    k = float(np.max(f[sel] * (s[sel] - sw))) if sel.any() else 0.0
+    return sw, max(k, 0.0)
+
+
+def noise(c, band, sb, vtune, iso, folder):
+    """Runs noise_deck; returns dict(theta, sw_diff, kf_diff, sw_ct, kf_ct, f, s_diff, s_ct): at each of the
+    cycle's bias points the white level S_w (A^2/Hz) and flicker coefficient K (A^2; S = S_w + K/f,
+    split_white_flicker) of the differential tank current and of the current into ct."""
+    folder = Path(folder)
+    deck = noise_deck(c, band, sb, vtune, iso).replace(f"Vtune vtune 0 {vtune:.5f}", f"Vtune vtune 0 dc {vtune:.5f} ac 1")
+    sl.run(deck, folder, "noise", timeout=900)
+    out = dict(theta=[], sw_diff=[], kf_diff=[], sw_ct=[], kf_ct=[], s_diff=[], s_ct=[])
+    for j, p in enumerate(iso["points"]):
+        out["theta"].append(p["theta"])
+        for out_name, key in (("hd", "diff"), ("hc", "ct")):
+            a = np.loadtxt(folder / f"n{j}_{out_name}.txt")
+            if a.ndim != 2 or len(a) < len(NOISE_F):
+                raise RuntimeError(f"noise point {j} {key}: spectrum incomplete")
+            f, s = a[:, 0], a[:, 1] ** 2
+            sw, kf = split_white_flicker(f, s)
+            if not sw > 0:
+                raise RuntimeError(f"noise point {j} {key}: no white level")
+            out[f"sw_{key}"].append(sw)
+            out[f"kf_{key}"].append(kf)
+            out[f"s_{key}"].append(s)
+            out["f"] = f
+    for k in list(out):
+        out[k] = np.asarray(out[k])
+    return out

@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+"""model bench: the blocks measured at this corner and temperature, then the loop model (model/) on them.
+
+Started from the repository root, at the corner of $SIGNOFF_CORNER / $CORNER and the temperature $SIGNOFF_TEMP
+(the model's rows run at -40, 27 and 125 C at each corner). Every parameter comes from the simulations of this
+run (no cache, no committed figure):
+
+  1. the oscillator's bands (benches/osc.py, measure(): the loaded tank's vtune staircase, self-biased):
+     a first look at bands 0 and 15 at vdd/2 places the bands on a 1/f^2-linear scale; the bands whose span
+     may reach the targets 3.12 .. 3.28 GHz are then run at five vtune points across 0.4 .. vdd - 0.4 V, and
+     more bands are added until the outermost band run on each side reaches no target (the model's rule,
+     model.linear.reachable) or is band 0 / 15; KVCO of a band is the centred slope at vdd/2;
+  2. the band the search keeps (f at vdd/2 nearest 32 x 100 MHz) and its pump code (model.icp_table.code);
+  3. pump, detector and filter (benches/measure.py: pump): I_up, I_dn and both at 0.4 V, vdd/2, vdd - 0.4 V
+     with the bias block, the pump's .noise with up and dn on, the detector's reset pulse, R1, C1, C2;
+  4. the ISF and the oscillator's noise (benches/isf.py) in the kept band at its 3.2 GHz vtune, self-biased and
+     in mirror mode; mirror-mode tuning of the kept band (and a neighbour if it reaches no target);
+  5. the dividers' delays (measure.dividers) from a sine of the tank's frequency, swing and common mode;
+  6. the vco's capacitance on vtune (measure.cvtune) at 0.4 V, vdd/2 and vdd - 0.4 V: the model takes the worst.
+Then the parameter set (model.params; saved as params.json in the run folder) and model.rows.figures: the loop
+rows (worst over the reachable bands), the random jitter (an estimate from simulated sensitivities and device
+noise: .noise at the oscillator's bias points and the ISF, the pump's .noise, R1's 4kTR, and two stated floors
+below), and the cold-start lock time: the edge model (model.edge.lock_time) closed at vdd/2 with no phase
+alignment in the kept band, plus the logic's own time before CLOSE, counted from rtl/pll_ctrl.sv's constants and
+reset values (BIAS wait, AMP wait, four binary-search windows and two comparison windows, each after its
+settling cycles). It is not a run of the RTL.
+
+Stated floors (not simulated here; the model's other noise terms are): the reference's phase-noise floor
+REF_L_DBC_HZ (the reference is outside this IP) and the dividers' and detector's floor DIV_L_DBC_HZ.
+
+Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters
+and run_seconds. Fails (exit 1, nothing printed for the rows) when a run fails, an oscillator or divider is dead,
+or a parameter is missing. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
+after a reference phase step against the model). --plots: doc/plots/isf_<corner>.png and
+doc/plots/phase_noise_<corner>.png from this run.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+# the model package (ROOT/model) must win over this script's own name
+sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != BENCHES]
+sys.path.insert(0, str(ROOT))
+sys.path.append(str(BENCHES))
+import model.params as P  # noqa: E402
+from model import rows, icp_table, linear, noise as mnoise  # noqa: E402
+import spicelib as sl  # noqa: E402
+import osc  # noqa: E402
+import isf  # noqa: E402
+import measure  # noqa: E402
+
+F_REF = 100e6
+N_DIV = 32
+F_TARGET = N_DIV * F_REF
+VT_LO = 0.5                # cp's window comparators (architecture, cp row)
+VT_HI_MARGIN = 0.5
+N_VPOINTS = 5
+REF_L_DBC_HZ = -150.0      # stated: the reference's floor (a crystal oscillator's at 100 MHz), not simulated
+DIV_L_DBC_HZ = -150.0      # stated: dividers and detector, referred to fb, not simulated
+K_B = 1.380649e-23
+
+
+def vpoints(vdd):
+    return [round(float(x), 4) for x in np.linspace(0.4, vdd - 0.4, N_VPOINTS)]
+
+
+def check_alive(res, what):
+    for band, pts in res.items():
+        for v, f, sw in pts:
+            if not (sw >= osc.SWING_MIN and math.isfinite(f) and f > 0):
+                raise RuntimeError(f"{what}: band {band} dead at vtune {v} (swing {sw} V)")
+
+
+def band_entry(band, pts, vdd, sb):
+    pts = sorted(pts)
+    v = [float(x[0]) for x in pts]
+    f = [float(x[1]) for x in pts]
+    cur = linear.tuning_curve(dict(vtune=v, freq_hz=f))
+    k = float(cur.derivative()(vdd / 2))
+    if not k > 0:
+        raise RuntimeError(f"band {band} sb {sb}: KVCO at vdd/2 is {k / 1e6:.1f} MHz/V")
+    return dict(band=int(band), sb=int(sb), vtune=v, freq_hz=f, kvco_hz_per_v=k)
+
+
+def reach_set(entries, vdd, sb=1):
+    p = dict(bands=entries, vt_lo_v=VT_LO, vt_hi_v=vdd - VT_HI_MARGIN)
+    return {r["band"] for r in _reachable(p, sb)}
+
+
+def _reachable(p, sb):
+    out = []
+    for b in p["bands"]:
+        if b.get("sb", 1) != sb:
+            continue
+        fv = linear.tuning_curve(b)
+        fa, fb = float(fv(p["vt_lo_v"])), float(fv(p["vt_hi_v"]))
+        if max(min(fa, fb), linear.TARGET_LO_HZ) <= min(max(fa, fb), linear.TARGET_HI_HZ):
+            out.append(dict(band=b["band"]))
+    return out
+
+
+def bands_self(c, folder):
+    """Self-biased band entries of the bands that reach a target, and the neighbour on each side checked to
+    reach none (one point at the threshold that decides it) unless the run stops at band 0 or 15."""
+    vdd = c["vdd"]
+    vt_lo, vt_hi = VT_LO, vdd - VT_HI_MARGIN
+    coarse = osc.measure(c, [0, 15], 1, [vdd / 2], folder / "osc-coarse")
+    check_alive(coarse, "first look")
+    f0, f15 = coarse[0][0][1], coarse[15][0][1]
+    # capacitance grows linearly with the code: 1/f^2 = a + b band
+    a, b = 1 / f0 ** 2, (1 / f15 ** 2 - 1 / f0 ** 2) / 15
+    fest = {k: (a + b * k) ** -0.5 for k in range(16)}
+    step = (f0 - f15) / 15
+    lo, hi = linear.TARGET_LO_HZ - 0.5 * step, linear.TARGET_HI_HZ + 0.5 * step
+    todo = sorted(k for k, f in fest.items() if lo <= f <= hi)
+    if not todo:
+        todo = [min(fest, key=lambda k: abs(fest[k] - F_TARGET))]
+    vp = vpoints(vdd)
+    got, checked = {}, {}
+    while todo:
+        res = osc.measure(c, todo, 1, vp, folder / "osc-sb1")
+        check_alive(res, "self-biased bands")
+        got.update(res)
+        entries = [band_entry(k, got[k], vdd, 1) for k in sorted(got)]
+        reach = reach_set(entries, vdd)
+        if not reach:
+            raise RuntimeError(f"no measured band reaches the targets (bands {sorted(got)})")
+        todo = []
+        # the neighbour above in frequency (lower code) reaches a target if f(vt_lo) <= 3.28 GHz
+        k = min(got) - 1
+        if min(got) in reach and k >= 0:
+            r = osc.measure(c, [k], 1, [vt_lo], folder / "osc-nb")
+            check_alive(r, "neighbour band")
+            checked[k] = r[k][0]
+            if r[k][0][1] <= linear.TARGET_HI_HZ:
+                todo.append(k)
+        k = max(got) + 1
+        if max(got) in reach and k <= 15:
+            r = osc.measure(c, [k], 1, [vt_hi], folder / "osc-nb")
+            check_alive(r, "neighbour band")
+            checked[k] = r[k][0]
+            if r[k][0][1] >= linear.TARGET_LO_HZ:
+                todo.append(k)
+    return entries, coarse, sorted(reach), {k: v for k, v in checked.items() if k not in got}
+
+
+def kept_band(entries, vdd, sb=1):
+    return min((e for e in entries if e["sb"] == sb),
+               key=lambda e: abs(float(linear.tuning_curve(e)(vdd / 2)) - F_TARGET))["band"]
+
+
+def lock_vtune(entry, vdd):
+    """vtune where the band runs at 3.2 GHz, kept inside the window."""
+    from scipy.optimize import brentq
+    fv = linear.tuning_curve(entry)
+    try:
+        v = brentq(lambda x: float(fv(x)) - F_TARGET, 0.4, vdd - 0.4)
+    except ValueError:
+        v = vdd / 2
+    return float(v)
+
+
+def logic_time_before_close():
+    """The logic's cold-start time (s) from reset to CLOSE with its reset values: (bias wait) + (amp wait) +
+    4 x (SETTLE + W_SEARCH) + 2 x (SETTLE + W_FINE) reference cycles, read from rtl/pll_ctrl.sv."""
+    src = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+
+    def const(name):
+        m = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)", src)
+        if not m:
+            raise RuntimeError(f"rtl/pll_ctrl.sv: localparam {name} not found")
+        return int(m.group(1))
+
+    def reset_val(reg):
+        m = re.search(rf"{reg}\s*<=\s*\d+'d(\d+)\s*;", src)
+        if not m:
+            raise RuntimeError(f"rtl/pll_ctrl.sv: reset value of {reg} not found")
+        return int(m.group(1))
+
+    m_bias = re.search(r"assign\s+bias_last\s*=.*?\*\s*17'd(\d+)\)", src)
+    m_amp = re.search(r"assign\s+amp_last\s*=\s*\(17'd(\d+)\s*<<\s*r_amp_wait\)", src)
+    if not (m_bias and m_amp):
+        raise RuntimeError("rtl/pll_ctrl.sv: bias_last / amp_last not found")
+    bias = (reset_val("r_bias_wait") + 1) * int(m_bias.group(1))
+    amp = int(m_amp.group(1)) << reset_val("r_amp_wait")
+    settle, w_s, w_f = const("SETTLE"), const("W_SEARCH"), const("W_FINE")
+    cycles = 1 + bias + amp + 4 * (settle + w_s) + 2 * (settle + w_f) + 1
+    return cycles / F_REF, cycles
+
+
+def vco_noise(iso, nz):
+    """The oscillator's noise terms (model.params noise.vco) from the ISF and the .noise at the bias points."""
+    L, rs = iso["l_diff"], isf.coil_rs()
+    w0 = 2 * math.pi * iso["f0"]
+    rp = (w0 * L) ** 2 / rs
+    coil_in2 = 4 * K_B * (iso["temp_k"]) / rp
+    srcs = []
+    stats = {}
+    for kind, key in (("d", "diff"), ("c", "ct")):
+        grid, g = isf.harmonics(iso[f"theta_{kind}"], iso[f"gamma_{kind}"])
+        _, sw = isf.harmonics(nz["theta"], nz[f"sw_{key}"])
+        _, kf = isf.harmonics(nz["theta"], nz[f"kf_{key}"])
+        if kind == "d":
+            sw = sw + coil_in2       # the coil's loss, stationary
+        sw_m, kf_m = float(np.mean(sw)), float(np.mean(kf))
+        g_rms = math.sqrt(float(np.mean(g ** 2 * sw)) / sw_m)
+        g_dc = float(np.mean(g * np.sqrt(kf))) / math.sqrt(kf_m) if kf_m > 0 else 0.0
+        srcs.append(dict(isf_rms=g_rms, isf_dc=g_dc, in2_white_a2_hz=sw_m, in2_flicker_a2=kf_m))
+        stats[key] = dict(isf_rms_eff=g_rms, isf_dc_eff=g_dc, in2_white=sw_m, in2_flicker=kf_m,
+                          fc_hz=kf_m / sw_m if sw_m > 0 else 0.0, **isf.isf_stats(iso[f"theta_{kind}"],
+                                                                                   iso[f"gamma_{kind}"]))
+    stats["coil_in2"] = coil_in2
+    return dict(qmax_c=iso["q_max"], sources=srcs), stats
+
+
+def osc_noise(c, band, sb, vt, folder):
+    iso = isf.measure(c, band, sb, vt, folder / f"isf-s{sb}")
+    iso["temp_k"] = c["temp"] + 273.15
+    nz = isf.noise(c, band, sb, vt, iso, folder / f"noise-s{sb}")
+    vco, st = vco_noise(iso, nz)
+    return iso, nz, vco, st
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--agree", action="store_true", help="then the transistor loop's phase step (agree bench)")
+    ap.add_argument("--plots", action="store_true", help="write doc/plots/isf_<corner>.png and phase_noise_<corner>.png")
+    ap.add_argument("--folder", default=None)
+    args = ap.parse_args()
+    t_start = time.time()
+    c = sl.corner()
+    vdd = c["vdd"]
+    tname = f"{int(round(c['temp']))}C".replace("-", "m")
+    folder = sl.run_folder(args.folder or f"model-{c['name']}-{tname}")
+    print(f"# model bench: corner {c['name']}, {vdd} V, {c['temp']} C", flush=True)
+
+    # 1. bands
+    entries, coarse, reach, nbrs = bands_self(c, folder)
+    band = kept_band(entries, vdd)
+    entry = next(e for e in entries if e["band"] == band)
+    vt_lock = lock_vtune(entry, vdd)
+    code = icp_table.code(band)
+    print(f"# bands run {[e['band'] for e in entries]}, reachable {reach}, neighbours reaching no target "
+          + ", ".join(f"{k} ({f / 1e9:.4f} GHz at {v:.2f} V)" for k, (v, f, _) in nbrs.items())
+          + f"; kept band {band} (code {code}), vtune at 3.2 GHz {vt_lock:.3f} V", flush=True)
+
+    # 2. pump, detector, filter
+    pump = measure.pump(c, code, folder / "pump")
+    # 3. oscillator noise, both modes
+    iso1, nz1, vco1, st1 = osc_noise(c, band, 1, vt_lock, folder)
+    mir = osc.measure(c, [band], 0, vpoints(vdd), folder / "osc-sb0")
+    check_alive(mir, "mirror mode")
+    m_entries = [band_entry(band, mir[band], vdd, 0)]
+    if not reach_set(m_entries, vdd, sb=0):
+        f_mid = float(linear.tuning_curve(m_entries[0])(vdd / 2))
+        nb = band + 1 if f_mid > F_TARGET else band - 1
+        if 0 <= nb <= 15:
+            extra = osc.measure(c, [nb], 0, vpoints(vdd), folder / "osc-sb0")
+            check_alive(extra, "mirror mode")
+            m_entries.append(band_entry(nb, extra[nb], vdd, 0))
+    m_band = kept_band(m_entries, vdd, sb=0)
+    iso0, nz0, vco0, st0 = osc_noise(c, m_band, 0, lock_vtune(next(e for e in m_entries if e["band"] == m_band),
+                                                               vdd), folder)
+    # 4. dividers, vtune capacitance
+    div = measure.dividers(c, iso1["f0"], iso1["vpeak"], iso1["cm_mean"], folder / "div")
+    cv = measure.cvtune(c, [band], 1, folder / "cvtune")[band]
+
+    # 5. the parameter set
+    params = dict(
+        corner=c["name"], temp_c=float(c["temp"]), vdd=float(vdd), f_ref=F_REF, n_div=N_DIV,
+        bands=entries + m_entries,
+        icp_unit_a=float(pump["icp_unit_a"]), icp_mismatch=float(pump["mismatch"][1]),
+        r1_ohm=float(pump["r1_ohm"]), c1_f=float(pump["c1_f"]), c2_f=float(pump["c2_f"]),
+        c_vtune_f=[float(x) for x in cv], pfd_reset_s=float(pump["pfd_reset_s"]),
+        div_delay_s=float(div["div_delay_s"]), vt_lo_v=VT_LO, vt_hi_v=vdd - VT_HI_MARGIN,
+        noise=dict(vco=vco1, vco_mirror=vco0, cp_in2_a2_hz=float(pump["cp_in2_a2_hz"]),
+                   ref_l_dbc_hz=REF_L_DBC_HZ, div_l_dbc_hz=DIV_L_DBC_HZ),
+        generated_by=f"benches/model.py at {c['name']}, {c['temp']} C (run folder {folder.name})")
+    P.validate(params)
+    P.save(params, folder / "params.json")
+    t_before, n_before = logic_time_before_close()
+    codes = {b: icp_table.code(b) for b in range(16)}
+    figs = rows.figures(params, codes=codes, t_before_s=t_before)
+    rjs = mnoise.rj_rows(params, sb=1, codes=codes)
+
+    # 6. print
+    out = {}
+    out.update({k: figs[k] for k in ("bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_mirror_ps",
+                                     "lock_time_us")})
+    out["lock_band"] = figs["lock_band"]
+    out["reachable_bands"] = figs["reachable_bands"]
+    for src, v in rjs["parts"].items():
+        out[f"rj_{src}_ps"] = v
+    out["logic_before_close_us"] = t_before * 1e6
+    for e in entries:
+        out[f"kvco_b{e['band']:02d}_mhz_per_v"] = e["kvco_hz_per_v"] / 1e6
+        out[f"fmid_b{e['band']:02d}_ghz"] = float(linear.tuning_curve(e)(vdd / 2)) / 1e9
+    out["kvco_mirror_mhz_per_v"] = m_entries[0]["kvco_hz_per_v"] / 1e6
+    out["swing_min_v"] = min(sw for e in coarse.values() for _, _, sw in e)
+    out["icp_code"] = code
+    out["icp_ua"] = pump["icp_a"] * 1e6
+    out["icp_unit_ua"] = pump["icp_unit_a"] * 1e6
+    for i, name in enumerate(("lo", "mid", "hi")):
+        out[f"icp_up_{name}_ua"] = pump["i_up"][i] * 1e6
+        out[f"icp_dn_{name}_ua"] = pump["i_dn"][i] * 1e6
+        out[f"mismatch_{name}_pct"] = pump["mismatch"][i] * 100
+    out["mismatch_pct"] = params["icp_mismatch"] * 100
+    out["mismatch_worst_pct"] = max(abs(m) for m in pump["mismatch"]) * 100
+    out["r1_kohm"] = pump["r1_ohm"] / 1e3
+    out["c1_pf"] = pump["c1_f"] * 1e12
+    out["c2_pf"] = pump["c2_f"] * 1e12
+    out["icp_r1"] = pump["icp_unit_a"] * pump["r1_ohm"]
+    out["icp_r1_code_v"] = pump["icp_a"] * pump["r1_ohm"]
+    out["reset_ps"] = pump["pfd_reset_s"] * 1e12
+    out["cp_in2_a2_hz"] = pump["cp_in2_a2_hz"]
+    out["divbuf_delay_ps"] = div["divbuf_delay_s"] * 1e12
+    out["div16_delay_ps"] = div["div16_delay_s"] * 1e12
+    out["div_delay_ps"] = div["div_delay_s"] * 1e12
+    for i, name in enumerate(("lo", "mid", "hi")):
+        out[f"c_vtune_{name}_pf"] = cv[i] * 1e12
+    out["c_vtune_pf"] = max(cv) * 1e12
+    for iso, st, pre in ((iso1, st1, ""), (iso0, st0, "mirror_")):
+        out[f"{pre}f0_ghz"] = iso["f0"] / 1e9
+        out[f"{pre}vpeak_v"] = iso["vpeak"]
+        out[f"{pre}qmax_pc"] = iso["q_max"] * 1e12
+        out[f"isf_rms{'_mirror' if pre else ''}"] = st["diff"]["rms"]
+        out[f"isf_dc{'_mirror' if pre else ''}"] = st["diff"]["dc"]
+        out[f"isf_peak{'_mirror' if pre else ''}"] = st["diff"]["peak"]
+        out[f"{pre}isf_ct_rms"] = st["ct"]["rms"]
+        out[f"{pre}isf_ct_dc"] = st["ct"]["dc"]
+        out[f"{pre}in2_tank_a2_hz"] = st["diff"]["in2_white"]
+        out[f"{pre}in2_tail_a2_hz"] = st["ct"]["in2_white"]
+        out[f"{pre}fc_tank_mhz"] = st["diff"]["fc_hz"] / 1e6
+        out[f"{pre}fc_tail_mhz"] = st["ct"]["fc_hz"] / 1e6
+        vco = vco1 if not pre else vco0
+        out[f"{pre}vco_l1m_dbc_hz"] = 10 * math.log10(float(mnoise.vco_psd(vco, np.array([1e6]))[0]) / 2)
+    out["mirror_band"] = m_band
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    print(f"# lock time: edge model cold start (model.edge.lock_time: CLOSE at vdd/2, no phase alignment, band "
+          f"{figs['lock_band']:.0f}) plus the logic's {n_before} reference cycles before CLOSE "
+          f"(rtl/pll_ctrl.sv reset values); not an RTL run")
+    print(f"# floors stated, not simulated: reference {REF_L_DBC_HZ} dBc/Hz, dividers and detector "
+          f"{DIV_L_DBC_HZ} dBc/Hz (referred to fb)")
+    sys.stdout.flush()
+    if args.plots:
+        plots(c, iso1, iso0, params, codes, rjs)
+    if args.agree:
+        import agree
+        agree.run_agree(c, params, folder)
+    print(f"run_seconds = {time.time() - t_start:.1f}")
+
+
+def plots(c, iso1, iso0, params, codes, rjs):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, 2, figsize=(10, 4), sharex=True)
+    for ax, kind, title in ((axs[0], "d", "differential kick (outn -> outp)"), (axs[1], "c", "kick into ct (tail)")):
+        for iso, lab, col in ((iso1, "self-biased (sb=1)", "C0"), (iso0, "mirror (sb=0)", "C3")):
+            th, g = iso[f"theta_{kind}"], iso[f"gamma_{kind}"]
+            grid, gi = isf.harmonics(th, g, 256)
+            ax.plot(grid / (2 * np.pi), gi, "-", color=col, lw=1, label=lab)
+            ax.plot(np.asarray(th) / (2 * np.pi), g, "o", color=col, ms=3)
+        ax.axhline(0, color="k", lw=0.5)
+        ax.set_title(title, fontsize=9)
+        ax.set_xlabel("phase of the kick (cycles from the rising zero crossing of outp - outn)")
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel("ISF Gamma = dphi q_max / dq")
+    axs[0].legend(fontsize=8)
+    fig.suptitle(f"ISF from charge kicks, {c['name']} {c['temp']:.0f} C (benches/model.py --plots)", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "plots" / f"isf_{c['name']}.png", dpi=100)
+    plt.close(fig)
+    # phase noise by source at the output (closed loop), at the worst band's lock point
+    icp = codes[rjs["band"]] * params["icp_unit_a"]
+    f, psd = mnoise.source_psds(params, icp, rjs["kvco_hz_per_v"], rjs["c_vtune_f"])
+    fig, ax = plt.subplots(figsize=(7, 4.5))
+    for k, v in psd.items():
+        ax.semilogx(f, 10 * np.log10(v / 2), lw=1, label=k)
+    ax.semilogx(f, 10 * np.log10(sum(psd.values()) / 2), "k", lw=1.5, label="total")
+    ax.semilogx(f, 10 * np.log10(mnoise.vco_psd(params["noise"]["vco"], f) / 2), "k:", lw=1,
+                label="vco free-running")
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) at 3.2 GHz (dBc/Hz)")
+    ax.set_ylim(-170, -60)
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=8)
+    ax.set_title(f"phase noise by source, band {rjs['band']}, {c['name']} {c['temp']:.0f} C: rj {rjs['rj_ps']:.3f} ps "
+                 f"(10 kHz .. 50 MHz; an estimate)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "plots" / f"phase_noise_{c['name']}.png", dpi=100)
+    plt.close(fig)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as e:  # a check that can't run is never a pass
+        print(f"# model bench failed: {type(e).__name__}: {e}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,249 @@
+#!/usr/bin/env python3
+"""pump bench: static phase error of the detector and pump at lock, one mismatch sample a run.
+
+pfd + cp + lpf on transistors, with the bias block feeding the pump's ib (ib_cp), at the corner of
+$SIGNOFF_CORNER / $CORNER. vtune is held at 0.4 V, vdd/2 and vdd - 0.4 V in turn by a 1 nF capacitor
+(precharged through 100 kOhm, a 100 us time constant) with the loop filter on it; a 0 V source between the
+pump's vtune pin and the node reads the pump's output current. ref and fb are ideal 100 MHz clocks (40 ps
+edges); fb's rising edge is skewed by s = t_fb - t_ref, one value a cycle, in one transient a vtune point:
+
+    cycle 0: s = 0 (start-up), cycles 1..3: s = -20, 0, +20 ps
+
+The net pump charge of a cycle (10 ns window from 2 ns before the ref edge) is linear in s near zero; the line
+through cycles 1..3 gives the skew of zero net charge, s0, which is where the loop settles: the static phase
+error (fb minus ref). Its slope must be near the pump current (a dead detector or pump, or up and down swapped,
+fail). The aligned cycle 2 gives the detector's reset pulse width (up and dn both above vdd/2).
+After each transient, ideal switches hand the pump's four inputs from the detector to ideal levels (the same
+pump, so the same mismatch sample) and two operating points with vtune held give the UP and DN currents (UP
+alone, DN alone) and their mismatch, the dummy node's distance from vtune while the whole of the other current is
+steered into or out of it (the first cut's buffer railed there), and the window comparators' outputs, which
+sense vtune: held at vdd/2 both must stay low, at 0.4 V vt_lo high, at vdd - 0.4 V vt_hi high.
+
+Pump code: the code of band MID_BAND in the pump-code table (model.icp_table), a fixed mid band.
+Prints phase_error_ps (the signed worst of the three points), the three values, reset_ps, the currents and
+mismatch at each point, run_seconds. Exits non-zero on a failed run or a failed check.
+"""
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))          # first, so that 'model' is the package model/, not benches/model.py
+import spicelib as sl  # noqa: E402
+from model.icp_table import code as icp_code  # noqa: E402  (the generated pump-code table; fails when missing)
+
+MID_BAND = 7            # a fixed mid band of the 16 (the lock bench's default start band)
+T_REF = 10e-9           # 100 MHz reference
+T0 = 4e-9               # first ref edge
+TR = 40e-12 / 0.8       # 0-100 % edge of an ideal 40 ps (10-90 %) edge
+T_HIGH = 4.5e-9         # clock high time (the TSPC flop holds up only while its clock is high)
+SKEWS = [0.0, -20e-12, 0.0, 20e-12]
+ZERO_CYCLES = [1, 2, 3]
+TSTOP = T0 + len(SKEWS) * T_REF - 1e-9
+MAX_STEP = float(os.environ.get('PUMP_MAX_STEP', 100e-12))
+
+
+def pump_code(band=MID_BAND):
+    """The pump code of the band, from the generated table (model/icp_table.csv)."""
+    return int(icp_code(band))
+
+
+def vpoints(vdd):
+    return [0.4, round(vdd / 2, 4), round(vdd - 0.4, 4)]
+
+
+def pwl_clock(edges, vdd):
+    """A clock whose rising edges are at 'edges', high for T_HIGH."""
+    pts = [(0.0, 0.0)]
+    for e in edges:
+        pts += [(e, 0.0), (e + TR, vdd), (e + T_HIGH, vdd), (e + T_HIGH + TR, 0.0)]
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+
+
+def deck(c, code, skews, vts, hold="cap", tstop=None, extra="", dc=False):
+    """The bench's deck: one transient a vtune point (vts), fb skewed by skews[k] in cycle k.
+    hold = 'cap': vtune held by 1 nF with the filter on it; 'free': the filter alone (spur bench).
+    dc: after each transient, the DC UP and DN currents with ideal levels on the pump's inputs."""
+    vdd = c["vdd"]
+    tstop = tstop or (T0 + len(skews) * T_REF - 1e-9)
+    refs = [T0 + k * T_REF for k in range(len(skews))]
+    fbs = [r + s for r, s in zip(refs, skews)]
+    bits = [(code >> b) & 1 for b in range(5)]
+    lines = [f"* pump bench at {c['name']}, code {code}", sl.header_text(c) + sl.cells_text(["bias", "pfd", "cp", "lpf"]),
+             ".option method=trap " + os.environ.get("PUMP_OPTS", "reltol=1e-4 trtol=1"),
+             f"Vdd vdd 0 {vdd}", f"Venb en_bias 0 {vdd}", f"Vcpen cp_en 0 {vdd}", "Vhold hold 0 0"]
+    lines += [f"Vi{b} icp{b} 0 {vdd * bits[b]}" for b in range(5)]
+    lines += ["xbias en_bias ib_vco ib_cp ib_div vdd 0 bias",
+              "* the oscillator's and divider's bias inputs: resistive stand-ins at their pin voltage",
+              "Rlv ib_vco 0 10k", "Rld ib_div 0 5k",
+              f"Vref ref 0 PWL({pwl_clock(refs, vdd)})",
+              f"Vfb fb 0 PWL({pwl_clock(fbs, vdd)})",
+              "xpfd ref fb hold up_p upb_p dn_p dnb_p vdd 0 pfd",
+              "* the pump's inputs: the detector's outputs (sel0 high), or ideal levels for the DC currents (sel1 high)",
+              "Vs0 sel0 0 1", "Vs1 sel1 0 0", ".model swsel sw vt=0.5 vh=0 ron=0.01 roff=1e12"]
+    for n in ("up", "upb", "dn", "dnb"):
+        lines += [f"S{n}p {n}_p {n} sel0 0 swsel", f"S{n}i {n}_i {n} sel1 0 swsel", f"V{n}i {n}_i 0 0"]
+    lines += [
+              "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 hold cp_en ib_cp vtcp vt_hi vt_lo vdd 0 cp",
+              "* the pump's output current into vtune",
+              "Vm vtcp vtune 0",
+              "* its integral, v(qn) = charge / 1 fF (an ideal integrator, zero at the operating point)",
+              "Fq 0 qn Vm 1", "Cq qn 0 1f", "Rq qn 0 1e15", ".ic v(qn)=0",
+              "xlpf vtune 0 lpf",
+              "* wire loads as in the loop (spice/pll.spice)",
+              "Cw_ref ref 0 15f", "Cw_fb fb 0 20f", "Cw_up up 0 5f", "Cw_upb upb 0 5f", "Cw_dn dn 0 5f",
+              "Cw_dnb dnb 0 5f", "Cw_vt vtune 0 10f", "Cw_ib ib_cp 0 15f"]
+    if hold == "cap":
+        lines += ["Vt vts 0 dc 0.9", "Rt vts vtune 100k", "Ch vtune 0 1n"]
+    else:
+        # the filter alone holds vtune; 1 MOhm sets the operating point (30 us with C1, so over the run it
+        # carries under 1 nA for 1 mV, against the pump's 100 nA a fC a cycle)
+        lines += ["Vt vts 0 dc 0.9", "Rt vts vtune 1Meg"]
+    lines.append(extra)
+    ctl = [".control", "set wr_singlescale", "set wr_vecnames"]
+    for i, v in enumerate(vts):
+        ctl += [f"alter Vt dc={v}", f"tran 1p {tstop:.6e} 0 {MAX_STEP:.3e}"]
+        ctl += [f"wrdata w{i}.txt v(ref) v(fb) v(up) v(dn) i(Vm) v(vtune) v(xcp.dum) v(vt_hi) v(vt_lo) v(ib_cp) v(qn)"]
+        if dc:
+            # DC currents at this vtune (same devices, same mismatch sample): ideal levels on the pump's inputs,
+            # vtune held by the source; UP alone, then DN alone
+            ctl += ["alter Vs0 dc=0", "alter Vs1 dc=1", "alter Rt resistance=1e-3"]
+            for nm, up, dn, sign in (("iup", 1, 0, ""), ("idn", 0, 1, "-")):
+                ctl += [f"alter Vupi dc={vdd * up}", f"alter Vupbi dc={vdd * (1 - up)}",
+                        f"alter Vdni dc={vdd * dn}", f"alter Vdnbi dc={vdd * (1 - dn)}", "op",
+                        f"let {nm}{i} = {sign}i(Vm)", f"print {nm}{i}",
+                        f"let {nm}dum{i} = v(xcp.dum) - v(vtune)", f"print {nm}dum{i}",
+                        f"let {nm}hi{i} = v(vt_hi)", f"print {nm}hi{i}", f"let {nm}lo{i} = v(vt_lo)", f"print {nm}lo{i}"]
+            ctl += ["alter Vs0 dc=1", "alter Vs1 dc=0", "alter Rt resistance=100e3"]
+    ctl += [".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def read(folder, i):
+    f = Path(folder) / f"w{i}.txt"
+    if not f.exists():
+        raise RuntimeError(f"{f} is missing")
+    a = np.loadtxt(f, skiprows=1)
+    names = ["t", "ref", "fb", "up", "dn", "im", "vtune", "dum", "vt_hi", "vt_lo", "ib", "qn"]
+    return {n: a[:, j] for j, n in enumerate(names)}
+
+
+def crossings(t, v, level, rising=True):
+    s = v - level
+    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] >= 0) & (s[1:] < 0))[0]
+    return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
+
+
+def integ(t, y, a, b):
+    m = (t >= a) & (t <= b)
+    return np.trapezoid(y[m], t[m])
+
+
+def measure_point(w, vdd, code):
+    """Figures of one vtune point from its waveforms; raises on a dead or wrong circuit."""
+    t = w["t"]
+    h = vdd / 2
+    icp = code * 6.25e-6
+    refs = [T0 + k * T_REF for k in range(len(SKEWS))]
+    qn = lambda x: np.interp(x, t, w["qn"]) * 1e-15
+    q = [qn(r + 8e-9) - qn(r - 2e-9) if r + 8e-9 <= t[-1] else np.nan for r in refs]
+    s = np.array([SKEWS[k] for k in ZERO_CYCLES])
+    qz = np.array([q[k] for k in ZERO_CYCLES])
+    slope, q0 = np.polyfit(s, qz, 1)
+    out = {"s0": -q0 / slope, "slope": slope, "q": qz}
+    # reset pulse: up and dn both high in the aligned cycle 2
+    ur, uf = crossings(t, w["up"], h, True), crossings(t, w["up"], h, False)
+    dr, df = crossings(t, w["dn"], h, True), crossings(t, w["dn"], h, False)
+    r2 = refs[2]
+    sel = lambda x: x[(x > r2 - 0.5e-9) & (x < r2 + 1.5e-9)]
+    if min(len(sel(ur)), len(sel(uf)), len(sel(dr)), len(sel(df))) == 0:
+        raise RuntimeError("no up or dn pulse in the aligned cycle: detector dead")
+    out["reset"] = min(sel(uf)[0], sel(df)[0]) - max(sel(ur)[0], sel(dr)[0])
+    out["vt_hi_max"] = np.max(w["vt_hi"][t > refs[1] - 2e-9])
+    out["vt_lo_max"] = np.max(w["vt_lo"][t > refs[1] - 2e-9])
+    out["vt_hi_min"] = np.min(w["vt_hi"][t > refs[1] - 2e-9])
+    out["vt_lo_min"] = np.min(w["vt_lo"][t > refs[1] - 2e-9])
+    out["ib_v"] = np.min(w["ib"][t > 1e-9])
+    if out["ib_v"] < 0.3:
+        raise RuntimeError(f"ib_cp pin at {out['ib_v']:.3f} V: bias dead")
+    return out
+
+
+def zero_skews(c, code, folder, vts=None):
+    """Run the three points; returns (list of per-point dicts, vtune points)."""
+    vts = vts or vpoints(c["vdd"])
+    vals = sl.run(deck(c, code, SKEWS, vts, dc=True), folder, "pump")
+    res = []
+    for i in range(len(vts)):
+        r = measure_point(read(folder, i), c["vdd"], code)
+        for nm in ("iup", "idn", "iupdum", "idndum", "iuphi", "iuplo", "idnhi", "idnlo"):
+            if f"{nm}{i}" not in vals:
+                raise RuntimeError(f"{nm}{i} missing from the run's output")
+            r[f"{nm}_dc"] = vals[f"{nm}{i}"]
+        if not (0.5 * code * 6.25e-6 < min(r["iup_dc"], r["idn_dc"]) and max(r["iup_dc"], r["idn_dc"]) < 1.5 * code * 6.25e-6):
+            raise RuntimeError(f"DC pump currents {r['iup_dc']:.3e} / {r['idn_dc']:.3e} A against code {code}: "
+                               "pump or bias dead")
+        # the net charge must grow with fb's lag at about the pump current (the detector's net width tracks
+        # the skew with a gain near 1, the pulse edges add up to about 40 %): a dead detector or pump, or up
+        # and down swapped, fail here
+        r["slope_ratio"] = r["slope"] / ((r["iup_dc"] + r["idn_dc"]) / 2)
+        if not (0.5 < r["slope_ratio"] < 2.0):
+            raise RuntimeError(f"net charge slope {r['slope']:.3e} A against the pump current: detector or pump "
+                               "dead, or up and down swapped")
+        # window comparators, in the transient and with the whole of one current steered into the dummy (DC)
+        r["vt_hi_max"] = max(r["vt_hi_max"], r["iuphi_dc"], r["idnhi_dc"])
+        r["vt_lo_max"] = max(r["vt_lo_max"], r["iuplo_dc"], r["idnlo_dc"])
+        r["vt_hi_min"] = min(r["vt_hi_min"], r["iuphi_dc"], r["idnhi_dc"])
+        r["vt_lo_min"] = min(r["vt_lo_min"], r["iuplo_dc"], r["idnlo_dc"])
+        res.append(r)
+    return res, vts
+
+
+def main():
+    start = time.time()
+    c = sl.corner()
+    vdd = c["vdd"]
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    folder = sl.run_folder(f"pump-{c['name']}{'-s' + seed if seed else ''}")
+    code = pump_code()
+    res, vts = zero_skews(c, code, folder)
+    worst = max((r["s0"] for r in res), key=abs)
+    print(f"# pump bench, corner {c['name']}, band {MID_BAND}, code {code} (I_cp nominal {code * 6.25:.2f} uA)")
+    print(f"phase_error_ps = {worst * 1e12:.3f}")
+    names = ["lo", "mid", "hi"]
+    mm = []
+    for n, v, r in zip(names, vts, res):
+        iu, idn = r["iup_dc"], r["idn_dc"]
+        mm.append(100 * (iu - idn) / ((iu + idn) / 2))
+        print(f"# vtune {v} V")
+        print(f"phase_error_{n}_ps = {r['s0'] * 1e12:.3f}")
+        print(f"reset_{n}_ps = {r['reset'] * 1e12:.2f}")
+        print(f"iup_{n}_ua = {iu * 1e6:.3f}")
+        print(f"idn_{n}_ua = {idn * 1e6:.3f}")
+        print(f"mismatch_{n}_pct = {mm[-1]:.3f}")
+        print(f"gain_{n} = {r['slope_ratio']:.4f}")
+        print(f"# dummy minus vtune with the other current steered into it: {r['iupdum_dc'] * 1e3:.2f} mV "
+              f"(UP alone), {r['idndum_dc'] * 1e3:.2f} mV (DN alone); vt_hi {r['vt_hi_max']:.2f} V, "
+              f"vt_lo {r['vt_lo_min']:.2f} to {r['vt_lo_max']:.2f} V")
+        print(f"dum_dc_{n}_mv = {max(abs(r['iupdum_dc']), abs(r['idndum_dc'])) * 1e3:.2f}")
+    print(f"reset_ps = {max(r['reset'] for r in res) * 1e12:.2f}")
+    print(f"mismatch_pct = {max(mm, key=abs):.3f}")
+    print(f"dum_dc_mv = {max(max(abs(r['iupdum_dc']), abs(r['idndum_dc'])) for r in res) * 1e3:.2f}")
+    # window comparators on vtune: held at vdd/2 they must stay low through the one-sided pulses; held at
+    # 0.4 V vt_lo must be high, at vdd - 0.4 V vt_hi must be high
+    flags_ok = (res[1]["vt_hi_max"] < vdd / 2 and res[1]["vt_lo_max"] < vdd / 2
+                and res[0]["vt_lo_min"] > vdd / 2 and res[2]["vt_hi_min"] > vdd / 2
+                and res[0]["vt_hi_max"] < vdd / 2 and res[2]["vt_lo_max"] < vdd / 2)
+    print(f"window_flags_ok = {int(flags_ok)}")
+    print(f"run_seconds = {time.time() - start:.1f}")
+    if not flags_ok:
+        print("FAIL: window comparators do not follow vtune", file=sys.stderr)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""rtl bench: pll_ctrl's cocotb bench (Icarus) with the edge model as its plant, no transistor corner.
+
+Runs tests/rtl/test_pll_ctrl.py through tests/rtl/runner.py: the main build (the product's RTL, every test) and
+the meta build (the fb synchroniser replaced by its randomised metastability model, the fb-near-ref test). Parses
+each build's results.xml and prints one comment line a test, the cold-start lock times the tests wrote, then
+
+    tests = N        test runs (both builds)
+    failures = N     test runs that failed (a failing case stays listed; rtl_bench asks 0)
+    run_seconds = N
+
+Exits non-zero when the bench itself cannot run or its results can't be read (a missing results file, a test
+without a result, a simulator that stops); failing tests are figures, not errors. Writes under $SIGNOFF_DIR when
+signoff runs it, else build/runs/rtl.
+
+    build/venv/bin/python benches/rtl.py
+"""
+import os
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "rtl"))
+
+import runner  # noqa: E402
+
+
+def main():
+    t0 = time.time()
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "rtl")
+    os.chdir(ROOT)
+    for f in ("rtl/pll_ctrl.sv", "rtl/pll_sync.sv", "rtl/icp_table.svh", "tests/rtl/test_pll_ctrl.py",
+              "tests/rtl/pll_sync_meta.sv"):
+        if not (ROOT / f).is_file():
+            print(f"rtl: {f} is missing", file=sys.stderr)
+            return 1
+    try:
+        res = runner.run(folder)
+    except Exception as e:  # a crash of the runner or an unreadable results file is no result
+        print(f"rtl: the cocotb bench did not run to its results: {e!r}", file=sys.stderr)
+        return 1
+    expected = {"main": len(runner.test_names()), "meta": len(runner.META_TESTS)}
+    n = nfail = 0
+    for build, rows in res.items():
+        if len(rows) != expected[build]:
+            print(f"rtl: build {build} has {len(rows)} results, expected {expected[build]}", file=sys.stderr)
+            return 1
+        for name, ok, msg, sim_ns, real_s in rows:
+            n += 1
+            nfail += not ok
+            line = f"# {'PASS' if ok else 'FAIL'} {build}:{name}  sim {sim_ns / 1e3:.1f} us  real {real_s:.1f} s"
+            if not ok:
+                line += "  " + (msg.strip().splitlines() or [""])[0][:300]
+            print(line)
+    if set(res) != set(expected):
+        print(f"rtl: builds run {sorted(res)}, expected {sorted(expected)}", file=sys.stderr)
+        return 1
+    figs = folder / "figures.txt"
+    if figs.exists():
+        for ln in figs.read_text().splitlines():
+            if "=" in ln:
+                print(ln)
+    print(f"tests = {n}")
+    print(f"failures = {nfail}")
+    print(f"run_seconds = {time.time() - t0:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

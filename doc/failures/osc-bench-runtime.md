@@ -1,0 +1,13 @@
+# osc bench: 40 core-minutes a corner, out of the sign-off
+
+- Seen: the first loop's osc bench took about 40 core-minutes a corner (32 transients of 126.5 ns at 3 ps,
+  107 s each), over the 15-minute budget of one bench run, so it stayed out of the sign-off.
+- Cause: divbuf's netlist (the tank load the loop has) costs about four times the vco a time step
+  (doc/failures/vco-bench-divbuf-slow.md), and several bands in one transient are not clean with it
+  (doc/failures/vco-divbuf-later-runs.md).
+- Changes, each measured (doc/runs/osc-step-check.txt): the step 3 -> 6 ps (T/52; trap's frequency error
+  0.12 % calibrated out to 10 .. 13 ppm of the 3 ps run); the staircase starts at 0.4 V from the operating point
+  (no 0 V point: it bears on no figure), settles 3 ns (4 ns to the vdd rail), windows 1.6 ns: 48 ns a
+  transient, 28 s instead of 107 s; the frequencies are taken at vtune_eff (doc/failures/osc-staircase-settle.md).
+- Now: 32 staircases, two AC start-up decks and one or two temperature-drift staircases a corner, two
+  ngspice runs side by side: run_seconds and core_minutes in doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt.

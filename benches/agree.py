@@ -61,6 +61,7 @@ def run_agree(c, params, folder):
     start = time.time()
     vdd = c["vdd"]
     folder = Path(folder)
+    lock.freeze_cells(folder)
     c1_node = lock.lpf_c1_node()
     with ThreadPoolExecutor(max_workers=lock.JOBS) as pool:
         cal = lock.calibrate(c, start_band(params), c1_node, folder, pool)

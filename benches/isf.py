@@ -8,8 +8,10 @@ same fixed step: once unkicked (the reference), once with N_KICK small charge ki
 of the cycle. Kicks alternate between two places where the tank's noise enters:
   - 'diff': a differential current pulse from outn into outp (the pair, the coil's loss, divbuf's input),
   - 'ct':   a current pulse into the coil's centre tap ct (the tail's noise).
-Each kick's phase shift is the change of (kicked - reference) zero-crossing times of outp - outn from just before
-that kick to just before the next one (the amplitude has relaxed by then), and
+Kicks are KICK_GAP_CYC cycles apart (6 to 8 with the phase offsets); each kick's phase shift is the change of the
+(kicked - reference) zero-crossing times of outp - outn from just before that kick to just before the next one,
+the part still settling then (the self-bias loop's slow amplitude-to-phase path) added as the geometric sum of
+the last two cycles' increments, and
 
     Gamma(theta) = dphi * q_max / dq,      dphi = 2 pi dt / T   (rad, positive = phase advance),
     q_max = C_diff * V_peak,               C_diff = 1 / ((2 pi f0)^2 L_diff)
@@ -17,8 +19,9 @@ that kick to just before the next one (the amplitude has relaxed by then), and
 with V_peak the differential peak of outp - outn, f0 the reference run's frequency and L_diff the coil model's
 differential inductance (spice/coil.spice). theta = 0 at the rising zero crossing of outp - outn.
 
-The reference run also gives the cycle's bias points (outp, outn, ct at sampled phases, the tail gate's mean)
-for the noise runs, and the tank's common mode and swing for the dividers' run.
+The reference run also gives the cycle's bias points (outp, outn, ct at 16 phases, the tail gate's mean) for
+noise() (.noise at those points: noise_deck), and the tank's common mode and swing for the dividers' run.
+measure(), noise(), isf_stats() and harmonics() are used by benches/model.py.
 """
 import re
 from pathlib import Path
@@ -269,7 +272,8 @@ def noise_deck(c, band, sb, vtune, iso):
          statics(c, band, sb, vtune),
          "Rdvp dvp 0 1e9 noisy=0", "Rdvn dvn 0 1e9 noisy=0",
          "Vhp outp 0 0", "Vhn outn 0 0", "Vhc ct 0 0",
-         f"Vtgh tgh 0 {iso['tg_mean']:.5f}", f"Ltgh tgh xvco.tg {1e6 if sb == 0 else 0}",
+         *([f"Vtgh tgh 0 {iso['tg_mean']:.5f}", "Ltgh tgh xvco.tg 1e6"] if sb == 0 else
+           [f"Vtgh xvco.tg 0 {iso['tg_mean']:.5f}"]),
          "Hd hd 0 poly(2) Vhp Vhn 0 0.5 -0.5", "Hc hc 0 Vhc 1",
          ".control", "option numdgt=8"]
     k = 0

@@ -3,19 +3,22 @@
 would take over 30 minutes a corner), each showing the loop acting.
 
 1. Calibration: open-loop runs of the loaded transistor tank (pll_tank of spice/pll.spice: bias, vco, coil,
-   divbuf, div16, the routes and the loop filter precharged as in the loop) at the loop's fixed step, two at a
-   time. The tank's frequency is still settling after the kick that starts it (about 7 ns time constant), so each
-   run's frequency is fitted per tank cycle with f(t) = f_inf + A exp(-t / tau) and taken as its mean over the
-   span the loop run measures. They solve for the band whose f at vdd/2 is nearest 32 f_ref and the vtune at
-   which the tank runs at 32 f_ref within 30 kHz (a confirming run of its own). The band's f(vtune) points give
-   the behavioural oscillator of run 2; the vco's capacitance on vtune is measured at the calibrated band and
-   vtune (small-signal, as benches/blocks/vco_cvtune.py does).
-2. Hand-over skew (transistors): bias + pfd + cp (pll_pd of spice/pll.spice, as the loop wires them) + lpf + the
-   vco's measured vtune capacitance, vtune precharged to the calibrated value; fb is the calibration run's own
-   fb waveform (its edge shape), ref a 20 ps edge; the skew fb - ref steps through three values, and the pump's
-   net charge a cycle (the current through the 0 V source at the pump's output) is fitted against the skew. The
-   skew at zero net charge is the hand-over offset. A slope below half the pump's nominal current, or of the
-   wrong sign (a dead or swapped pump or detector), prints correction_ok = 0 and stops here.
+   divbuf, div16, the routes and the loop filter; fb loaded by a detector's input as in the loop) at the loop's
+   fixed step. vtune and C1 are precharged to the run's vtune and held there through the tank's start-up (until
+   T_HOLD), as in the loop. The tank's frequency is still settling when div16's reset is released, so each run's
+   per-cycle frequency is fitted with f(t) = f_inf + A exp(-t / tau) from 14 ns and taken as its mean over the
+   span the loop run measures. Two runs a band at 0.5 V and vdd - 0.5 V (side by side) pick the band whose
+   f(vdd/2) is nearest 32 f_ref; secant steps from there find the vtune at which the tank runs at 32 f_ref within
+   30 kHz (the confirming run). These points give the behavioural oscillator of the settling run; the vco's
+   capacitance on vtune is measured at the calibrated band and vtune (small-signal, as
+   benches/blocks/vco_cvtune.py does). The pump code is the band's from ICP_TABLE (model/icp_table.py).
+2. Hand-over skew (transistors), side by side with the confirming runs: bias + pfd + cp (pll_pd of
+   spice/pll.spice, as the loop wires them) + lpf + the vco's measured vtune capacitance, vtune precharged;
+   fb is a calibration run's own fb waveform (its edge shape, repeated every 10 ns), ref a 20 ps edge; the skew
+   fb - ref steps through +40, 0, -40, -80 ps, and the pump's net charge a cycle (through the 0 V source Vicp at
+   the pump's output) is read at each. The skew at zero net charge (between the two skews that bracket it) is the
+   hand-over offset. A slope below half the pump's nominal current, or of the wrong sign (a dead or swapped pump
+   or detector), prints correction_ok = 0 and stops here: the fast failure.
 3. Settling run (transistor pfd, cp, lpf; behavioural oscillator and dividers): the oscillator's phase integrates
    f(vtune) - 32 f_ref, f from the calibration points of the band (a quadratic), its fb edge given fb's measured
    rise time; started from the preset voltages (vtune and C1 at vdd/2, as hold leaves them) and the band's
@@ -36,9 +39,10 @@ the PHY's 40 fF loads included), duty_min_pct / duty_max_pct (over the four phas
 |spacing - 90 deg| of ph0 -> ph90 -> ph180 -> ph270 -> ph0), period_err_ps (worst |mean period - 625 ps|);
 fb_count (fb edges in the ten cycles) and fb_count_errors (cycles without exactly one fb edge, or without 16
 ph0 cycles = 32 tank cycles between fb edges); q_lock_fc (mean net pump charge a measured cycle), q_error_fc
-(net charge in the known-error cycle), q_correction_fc (its excess over the last measured cycle's, expected I_cp x 40 ps, positive:
-more charge into vtune, the vco speeds up and fb moves earlier, reducing the error) and correction_ok (1 when
-q_correction_fc is positive and at least half of the hand-over's slope x 40 ps). Also band, icp_code, vtune_v,
+(net charge in the known-error cycle), q_correction_fc (its excess over the last measured cycle's, expected I_cp x 40 ps; positive: more charge
+into vtune, the vco speeds up and fb moves earlier, reducing the error) and correction_ok (1 when q_correction_fc
+is at least half of the hand-over's slope x 40 ps). Each charge window runs between ph0 edges (whole tank cycles,
+over which the tank's 2f ripple on the pump's output cancels). Also band, icp_code, vtune_v,
 kvco_mhz_per_v, cal_error_khz, c_vtune_pf, handover_skew_ps, handover_slope_ua, settle figures, run_seconds.
 """
 import itertools
@@ -69,6 +73,7 @@ BAND_STEP_HZ = 40e6            # about one band's step, to move to the band near
 MEASURED = 10                  # reference cycles measured in the transistor run
 E_KNOWN = 40e-12               # the known phase error of the last reference edge (fb late by this much)
 KICK = (0.95, 0.65)            # the tank's start: 0.3 V differential about its common mode
+T_HOLD = 12e-9                 # vtune and C1 are held at the calibrated vtune (100 Ohm switches) until here
 HO_SKEWS = (40e-12, 0.0, -40e-12, -80e-12)   # hand-over run: fb - ref skews, HO_CYCLES each, after HO_WARM
 HO_WARM, HO_CYCLES, HO_USE = 3, 4, 2           # cycles at the first skew; the last HO_USE of each are measured
 HO_STEP = 5e-12                # the hand-over run's largest step (the pwl edges are breakpoints)
@@ -78,7 +83,35 @@ SETTLE_DRIFT = 1e-12           # settled: offset moved less than this over each 
                                # (0.1 ps a cycle, about the drift of the calibration's 30 kHz tolerance)
 SETTLE_STEP = 100e-12          # the settling run's largest step (its edges set their own steps)
 SETTLE_BAND = 10e-12           # settle_us: from the first edge after which every offset stays this close
-JOBS = 2                       # ngspice processes side by side
+JOBS = int(os.environ.get("LOCK_JOBS", 2))   # ngspice processes side by side (2; 1 to share the machine)
+
+
+NETLIST = None                 # the blocks' netlists this run reads (frozen at its start), see freeze_cells()
+
+
+def freeze_cells(folder):
+    """Under signoff, its cells file; else a copy of build/netlist/*.spice taken now, so that a `make netlist`
+    while this bench runs cannot give its calibration and its loop different blocks. Fails if one is missing."""
+    global NETLIST
+    if os.environ.get("SIGNOFF_NETLIST"):
+        NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+        if not NETLIST.exists():
+            raise SystemExit(f"{NETLIST} is missing")
+        return
+    text = ""
+    for b in sl.BLOCKS:
+        f = sl.ROOT / "build" / "netlist" / f"{b}.spice"
+        if not f.exists():
+            raise SystemExit(f"{f} is missing: run 'make netlist'")
+        text += f"* ---- {b}: copy of build/netlist/{b}.spice\n" + f.read_text() + "\n"
+    NETLIST = Path(folder) / "cells.spice"
+    NETLIST.write_text(text)
+
+
+def cells():
+    if NETLIST is None:
+        raise RuntimeError("freeze_cells() was not called")
+    return f".include {NETLIST}\n"
 
 
 def say(msg):
@@ -105,9 +138,7 @@ def pump_code(band):
 
 def lpf_c1_node():
     """The lpf's inner node (R1 to C1), read from its netlist, so that C1 can be precharged."""
-    src = Path(os.environ.get("SIGNOFF_NETLIST") or (sl.ROOT / "build/netlist/lpf.spice"))
-    if not src.exists():
-        raise SystemExit(f"{src} is missing: run 'make netlist'")
+    src = NETLIST
     m = re.search(r"^\.subckt\s+lpf\s+(.*?)$(.*?)^\.ends", src.read_text(), re.M | re.S | re.I)
     if not m:
         raise SystemExit(f"no .subckt lpf in {src}")
@@ -135,7 +166,7 @@ def controls(c, band, code, phy=True):
 
 
 def head(c, title):
-    return (f"* lock bench: {title}, {c['name']}\n{sl.header_text(c)}{sl.cells_text()}"
+    return (f"* lock bench: {title}, {c['name']}\n{sl.header_text(c)}{cells()}"
             f".include {sl.ROOT}/spice/coil.spice\n.include {sl.ROOT}/spice/pll.spice\nVdd vdd 0 {c['vdd']}\n")
 
 
@@ -209,18 +240,33 @@ class Progress:
 
 # ---------------------------------------------------------------- 1. calibration
 
-def tank_deck(c, band, code, vtune, c1_node):
-    """Open loop: the loaded tank and the dividers, vtune held by the precharged filter as in the loop."""
+def hold_lines(vtune, vt_node, c1_full):
+    """Switches that hold vtune and C1 at vtune through the tank's start-up: the swing's build-up moves the
+    varactors' mean charge, which would kick vtune on C2 and leave it to creep back through R1 (R1 C2 about
+    40 ns) during the measured cycles (doc/failures/lock-vco-start-drift.md). Released at T_HOLD, before div16's
+    reset ends; the loop and its calibration runs hold alike."""
+    return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 100e-12:.4e} 0)\n"
+            f".model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e13\n"
+            f"Shv hv {vt_node} hctl 0 swhold\nShc hv {c1_full} hctl 0 swhold\n")
+
+
+def tank_deck(c, band, code, vtune, c1_node, stop=CAL_STOP, save=None):
+    """Open loop: the loaded tank and the dividers, vtune on the precharged filter (held until T_HOLD) as in the
+    loop."""
     ic = f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]} v(vtune)={vtune:.6f} v(xtank.xlpf.{c1_node})={vtune:.6f}"
+    vecs = save or "v(fb) v(xtank.outp) v(xtank.outn)"
     return f"""{head(c, 'calibration, open loop')}{controls(c, band, code)}Ribcp ib_cp 0 100k
+{hold_lines(vtune, 'vtune', f'xtank.xlpf.{c1_node}')}* fb's load as in the loop: the detector's input (its reference held low, so it only latches dn)
+Vref0 ref0 0 0
+xpfdload ref0 fb 0 up0 upb0 dn0 dnb0 vdd 0 pfd
 xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd 0 pll_tank
 .ic {ic}
 .option method=trap klu
-.save v(fb) v(xtank.outp) v(xtank.outn)
+.save {vecs}
 .control
 set num_threads=1
-tran {STEP:.3e} {CAL_STOP:.4e} 0 {STEP:.3e}
-wrdata wave.txt v(fb) v(xtank.outp) v(xtank.outn)
+tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}
+wrdata wave.txt {vecs}
 .endc
 .end
 """
@@ -308,20 +354,23 @@ def calibrate(c, band, c1_node, folder, pool):
     vt0 = lo + (F_VCO - a["f"]) * (hi - lo) / (b["f"] - a["f"])
     if not 0.1 < vt0 < vdd - 0.1:
         raise SystemExit(f"calibration: band {band} reaches 3.2 GHz only at vtune {vt0:.3f} V")
-    return dict(band=band, code=pump_code(band), vt=vt0, kvco=(b["f"] - a["f"]) / (hi - lo),
-                points=list(tried[band]), template=a, runs=runs)
+    # two runs side by side about the estimate give the local slope for the secant steps of confirm()
+    p1, p2 = many(band, [vt0 - 0.005, vt0 + 0.005])
+    kvco = (p2["f"] - p1["f"]) / (p2["v"] - p1["v"])
+    if not kvco > 0:
+        raise SystemExit(f"calibration: KVCO {kvco:.3e} Hz/V at vtune {vt0:.3f} V in band {band}")
+    vt = p1["v"] + (F_VCO - p1["f"]) / kvco
+    return dict(band=band, code=pump_code(band), vt=vt, kvco=kvco, points=list(tried[band]) + [p1, p2],
+                template=a, runs=runs)
 
 
 def confirm(c, cal, c1_node, folder):
-    """Runs from the first estimate until one is within 30 kHz (secant steps, five at most). The runs are added
-    to cal's points, and cal's KVCO becomes the slope between the last two runs."""
+    """Runs from the estimate until one is within 30 kHz (steps with the local KVCO, four at most); they are
+    added to cal's points."""
     vt = cal["vt"]
-    for _ in range(5):
+    for _ in range(4):
         r = cal_run(c, cal["band"], cal["code"], vt, c1_node, Path(folder) / f"cal{next(cal['runs']):02d}")
-        prev = min(cal["points"], key=lambda p: abs(p["v"] - vt))
         cal["points"].append(r)
-        if abs(prev["v"] - r["v"]) > 1e-4 and (r["f"] - prev["f"]) / (r["v"] - prev["v"]) > 0:
-            cal["kvco"] = (r["f"] - prev["f"]) / (r["v"] - prev["v"])
         if abs(r["f"] - F_VCO) < CAL_TOL_HZ:
             return r
         vt = vt + (F_VCO - r["f"]) / cal["kvco"]
@@ -334,7 +383,7 @@ def c_vtune(c, band, vt, folder):
     vdd = c["vdd"]
     b = bits(band, 4)
     deck = f"""* lock bench: the vco's capacitance on vtune, {c['name']}
-{sl.header_text(c)}{sl.cells_text()}.include {sl.ROOT}/spice/coil.spice
+{sl.header_text(c)}{cells()}.include {sl.ROOT}/spice/coil.spice
 Vdd vdd 0 {vdd}
 {chr(10).join(f'Vb{3 - i} b{3 - i} 0 {vdd * b[i]}' for i in range(4))}
 Vsb sb 0 {vdd}
@@ -367,7 +416,7 @@ def pd_deck(c, band, code, vt, cvt, c1_node, title, fb_src, ref_src, extra, cont
     """bias + pll_pd (pfd and cp as the loop wires them) + lpf + the vco's vtune capacitance."""
     vdd = c["vdd"]
     return f"""* lock bench: {title}, {c['name']}
-{sl.header_text(c)}{sl.cells_text()}.include {sl.ROOT}/spice/coil.spice
+{sl.header_text(c)}{cells()}.include {sl.ROOT}/spice/coil.spice
 .include {sl.ROOT}/spice/pll.spice
 Vdd vdd 0 {vdd}
 {controls(c, band, code, phy=False)}Vcpen cp_en 0 {vdd}
@@ -557,7 +606,7 @@ def loop_deck(c, cal, vt, c1_node, ref_edges, en_at, t_stop, progress, cp_en=Tru
 stop when time > {tp:.6e}
 {'tran %.3e %.6e 0 %.3e' % (STEP, t_stop, STEP) if i == 0 else 'resume'}
 echo "# loop: {label}, simulated to {tp * 1e9:.1f} ns" >> {progress}""" for i, (tp, label) in enumerate(progress_points(progress, ref_edges)))
-    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}Vref ref 0 {pwl(ref_points(vdd, ref_edges, t_stop))}
+    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}')}Vref ref 0 {pwl(ref_points(vdd, ref_edges, t_stop))}
 Vcpen cp_en 0 {cpen}
 Vhold hold 0 0
 xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en
@@ -676,15 +725,14 @@ def main():
     c = sl.corner()
     vdd = c["vdd"]
     folder = sl.run_folder(f"lock-{c['name']}" + (f"-{os.environ['LOCK_TAG']}" if os.environ.get("LOCK_TAG") else ""))
-    cp_en = os.environ.get("LOCK_CP_EN", "1") != "0"     # development only: the pump held off in the loop deck
-    if not cp_en and os.environ.get("SIGNOFF_NETLIST"):
-        raise SystemExit("LOCK_CP_EN=0 is for development, never under signoff")
+    freeze_cells(folder)
     c1_node = lpf_c1_node()
-    say(f"# lock bench, corner {c['name']}, folder {folder}")
+    say(f"# lock bench, corner {c['name']}")
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         cal = calibrate(c, int(os.environ.get("LOCK_BAND", 7)), c1_node, folder, pool)
-        say(f"# band {cal['band']}, pump code {cal['code']} (ICP_TABLE), vtune estimate {cal['vt']:.5f} V")
+        say(f"# band {cal['band']}, pump code {cal['code']} (ICP_TABLE), vtune estimate {cal['vt']:.5f} V, "
+            f"local KVCO {cal['kvco'] / 1e6:.2f} MHz/V")
         cvt = c_vtune(c, cal["band"], cal["vt"], folder)
         say(f"# the vco's capacitance on vtune at band {cal['band']}, {cal['vt']:.4f} V: {cvt * 1e12:.3f} pF")
         # side by side: the confirming calibration run(s) and the hand-over skew run
@@ -701,12 +749,9 @@ def main():
             say(f"run_seconds = {time.time() - start:.0f}")
             return 0
         conf = f_conf.result()
-        pv = np.array([p["v"] for p in cal["points"]])
-        pf = np.array([p["f"] for p in cal["points"]])
-        cal["kvco"] = float(np.polyval(np.polyder(np.polyfit(pv, pf, 2)), conf["v"]))
         # side by side: the transistor loop and the settling run
         f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
-        edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=cp_en)
+        edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True)
         st = f_set.result()
 
     # ---- the transistor run's figures
@@ -769,5 +814,40 @@ def main():
     return 0
 
 
+def plot(folder, out):
+    """doc/plots/lock_CORNER.png from a run folder: the settling run's fb - ref offset a cycle, and the transistor
+    run's offsets and net pump charge a cycle (`python3 benches/lock.py --plot RUN_FOLDER OUT.png`)."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    folder = Path(folder)
+    offs = [float(m.group(1)) for m in re.finditer(rf"offset_ps ({sl.NUM})",
+                                                   (folder / "settle_progress.txt").read_text())]
+    vdd = max(np.loadtxt(folder / "loop" / "wave.txt")[:, 1])
+    t, wv = read_wave(folder / "loop", 9)
+    w = dict(zip(["ref", "fb", "ph0", "ph90", "ph180", "ph270", "vtune", "idd", "icp"], wv))
+    re_ = crossings(t, w["ref"], vdd / 2)
+    lo, _, _ = fb_offsets(t, w, list(re_[1:]), vdd)
+    q = cycle_charges(t, w, list(re_[1:]), vdd)
+    fig, ax = plt.subplots(1, 2, figsize=(9, 3.2))
+    ax[0].plot(np.arange(len(offs)) * T_REF * 1e6, offs)
+    ax[0].set_xlabel("time from the loop's closing (us)")
+    ax[0].set_ylabel("fb - ref (ps)")
+    ax[0].set_title("settling run (behavioural oscillator)", fontsize=9)
+    ax[0].set_ylim(-500, 1100)
+    k = np.arange(len(lo))
+    ax[1].plot(k, lo * 1e12, "o-", label="fb - ref (ps)")
+    ax[1].plot(k, q * 1e15, "s-", label="net pump charge (fC)")
+    ax[1].axvline(MEASURED - 0.5, color="gray", lw=0.8)
+    ax[1].set_xlabel("reference cycle (the last: 40 ps known error)")
+    ax[1].set_title("transistor loop", fontsize=9)
+    ax[1].legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) == 4 and sys.argv[1] == "--plot":
+        plot(sys.argv[2], sys.argv[3])
+        sys.exit(0)
     sys.exit(main())

@@ -11,6 +11,7 @@
 
 Each raises RuntimeError when a run fails, a figure is missing, or a block is dead.
 """
+import math
 import re
 from pathlib import Path
 
@@ -20,7 +21,6 @@ import spicelib as sl
 import isf
 
 ROOT = sl.ROOT
-K_B = 1.380649e-23
 
 
 def bits(value, n):
@@ -209,24 +209,34 @@ def pump(c, code, folder):
 
 # ---- dividers ----------------------------------------------------------------------------------------------
 
-DIV_STOP = 26e-9
-DIV_STEP = 2.5e-12
-DIV_T0 = 1e-9
+DIV_MAIN = 26e-9         # steady running at f0: fbclk's offset and two fb periods
+DIV_D0_FROM = 18e-9      # fbclk's offset read from here (divbuf's AC-coupled input settles for about 15 ns)
+DIV_SLOW_SETTLE = 2.5e-9 # at f0/2: settle, then read the offset over the rest
+DIV_STOP = DIV_MAIN + 7.5e-9
+DIV_STEP = 4e-12
+DIV_T0 = 0.2e-9
+
+
+def slow_time(f0):
+    """The first rising crossing after DIV_MAIN: the sine runs at f0/2 from here."""
+    T = 1 / f0
+    return DIV_T0 + math.ceil((DIV_MAIN - DIV_T0) / T) * T
 
 
 def dividers_deck(c, f0, vpk, cm):
     vdd = c["vdd"]
     a = vpk / 2
+    t1 = slow_time(f0)
     return f"""* model bench: divbuf + div16 from a tank-like source, {c['name']}
 {sl.header_text(c)}{sl.cells_text(["bias", "divbuf", "div16"])}
 Vdd vdd 0 {vdd}
 Xbias vdd ib_vco ib_cp ib_div vdd 0 bias
 Rlv ib_vco 0 12k
 Rlc ib_cp 0 100k
-* the tank: a differential sine of the measured frequency, differential peak and common mode, starting at
-* DIV_T0 with a rising zero crossing (the common mode alone before it)
-Vp outp 0 sin({cm:.4f} {a:.4f} {f0:.6e} {DIV_T0:.4e} 0 0)
-Vn outn 0 sin({cm:.4f} {-a:.4f} {f0:.6e} {DIV_T0:.4e} 0 0)
+* the tank: a differential sine of the measured frequency f0, differential peak and common mode, with its rising
+* zero crossings at DIV_T0 + k T; from t1 (a rising crossing) on, at f0/2, phase-continuous
+Bp outp 0 v = {cm:.4f} + {a:.4f} * sin(2 * pi * {f0:.6e} * (time - {DIV_T0:.4e} - 0.5 * max(time - {t1:.6e}, 0)))
+Bn outn 0 v = {cm:.4f} - {a:.4f} * sin(2 * pi * {f0:.6e} * (time - {DIV_T0:.4e} - 0.5 * max(time - {t1:.6e}, 0)))
 Xdivbuf outp outn ph0 ph90 ph180 ph270 fbclk vdd ib_div vdd 0 divbuf
 Xdiv16 fbclk vdd fb vdd 0 div16
 * routes (spice/pll.spice) and the PHY's 40 fF on each phase
@@ -248,10 +258,11 @@ wrdata div.txt v(fbclk) v(fb) v(ph0)
 
 
 def dividers(c, f0, vpk, cm, folder):
-    """Delays (s) of the dividers in steady state, from a tank-like sine that starts at DIV_T0:
-      divbuf: tank rising zero crossing -> fbclk rising edge. fbclk's rising edges sit d0 (0 <= d0 < T) after a
-              tank crossing; the whole number of tank periods is read from the first fbclk transition after the
-              sine starts (its first rising crossing at DIV_T0): delay = d0 + T round((t_first - DIV_T0 - d0) / T);
+    """Delays (s) of the dividers, from a tank-like sine (rising zero crossings at DIV_T0 + k T):
+      divbuf: tank rising zero crossing -> fbclk rising edge, d = d0 + k T. d0 (0 <= d0 < T) is the circular mean
+              of fbclk's rising edges' offset from the crossings in settled running at f0; the whole periods k
+              come from the same offset at f0/2 (T' = 2 T, so latencies up to 625 ps are read whole), run on in
+              the same transient: k = round((d_half - d0) / T) (the latency moves little with the clock's slope);
       div16:  fbclk rising -> fb rising (the latest fbclk edge before it; fbclk's period is 625 ps).
     Raises when a divider is dead or miscounts (fbclk edges against f0/2, fb periods against 32 tank cycles)."""
     folder = Path(folder)
@@ -260,30 +271,33 @@ def dividers(c, f0, vpk, cm, folder):
     t, fbclk, fb, ph0 = a[:, 0], a[:, 1], a[:, 2], a[:, 3]
     vdd = c["vdd"]
     T = 1 / f0
-    t_from = DIV_T0 + 3e-9
-    first = np.sort(np.concatenate([isf.crossings(t, fbclk, vdd / 2, True), isf.crossings(t, fbclk, vdd / 2, False)]))
-    first = first[first > DIV_T0]
-    if not len(first):
-        raise RuntimeError("divbuf dead: fbclk never switches")
-    ec = isf.crossings(t, fbclk, vdd / 2)
-    ec = ec[ec > t_from]
+    t_from, t1 = DIV_T0 + 3e-9, slow_time(f0)
+    ec_all = isf.crossings(t, fbclk, vdd / 2)
+    ec = ec_all[(ec_all > t_from) & (ec_all < DIV_MAIN)]
     ef = isf.crossings(t, fb, vdd / 2)
-    ef = ef[ef > t_from]
-    n_expect = (DIV_STOP - t_from) * f0 / 2
+    ef = ef[(ef > t_from) & (ef < DIV_MAIN)]
+    n_expect = (DIV_MAIN - t_from) * f0 / 2
     if len(ec) < 0.9 * n_expect or len(ec) > 1.1 * n_expect + 1:
         raise RuntimeError(f"divbuf dead or miscounting: {len(ec)} fbclk edges, {n_expect:.0f} expected")
-    sw = ph0[t > t_from]
+    sw = ph0[(t > t_from) & (t < DIV_MAIN)]
     if sw.max() - sw.min() < 0.8 * vdd:
         raise RuntimeError(f"divbuf's ph0 swings {sw.max() - sw.min():.2f} V only")
     if len(ef) < 2:
-        raise RuntimeError(f"div16 dead: {len(ef)} fb edges in {DIV_STOP * 1e9:.0f} ns")
+        raise RuntimeError(f"div16 dead: {len(ef)} fb edges in {DIV_MAIN * 1e9:.0f} ns")
     per = np.diff(ef)
     if np.any(np.abs(per * f0 - 32) > 0.5):
         raise RuntimeError(f"div16 miscounts: fb periods {per * f0} tank cycles")
-    # the sine's rising zero crossings are at DIV_T0 + k T; circular mean of the edges' offsets
-    ang = 2 * np.pi * (ec - DIV_T0) / T
-    d0 = (np.angle(np.mean(np.exp(1j * ang))) % (2 * np.pi)) * T / (2 * np.pi)
-    d_buf = d0 + T * round((first[0] - DIV_T0 - d0) / T)
+
+    def offset(edges, t_ref0, period):
+        ang = 2 * np.pi * (edges - t_ref0) / period
+        return (np.angle(np.mean(np.exp(1j * ang))) % (2 * np.pi)) * period / (2 * np.pi)
+
+    d0 = offset(ec[ec > DIV_D0_FROM], DIV_T0, T)
+    slow = ec_all[ec_all > t1 + DIV_SLOW_SETTLE]
+    if len(slow) < 2 or np.any(np.abs(np.diff(slow) * f0 / 4 - 1) > 0.1):
+        raise RuntimeError(f"divbuf at f0/2: fbclk edges {np.diff(slow) * 1e12} ps apart, {4e12 / f0:.0f} expected")
+    d_half = offset(slow, t1, 2 * T)
+    d_buf = d0 + T * round((d_half - d0) / T)
     d16 = []
     for e in ef:
         prev = ec[ec < e]
@@ -293,7 +307,7 @@ def dividers(c, f0, vpk, cm, folder):
         raise RuntimeError("no fbclk edge before an fb edge")
     d_16 = float(np.mean(d16))
     return dict(divbuf_delay_s=float(d_buf), div16_delay_s=d_16, div_delay_s=float(d_buf) + d_16,
-                divbuf_first_s=float(first[0] - DIV_T0), fb_edges=len(ef), fbclk_edges=len(ec))
+                divbuf_delay_half_s=float(d_half), fb_edges=len(ef), fbclk_edges=len(ec))
 
 
 # ---- the vco's capacitance on vtune ------------------------------------------------------------------------

@@ -32,12 +32,11 @@ Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_tim
 and run_seconds. Fails (exit 1, nothing printed for the rows) when a run fails, an oscillator or divider is dead,
 or a parameter is missing. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
 after a reference phase step against the model). --plots: doc/plots/isf_<corner>.png and
-doc/plots/phase_noise_<corner>.png from this run.
+doc/plots/phase_noise_<corner>.png from this run. Under --agree, model_seconds (the measurements and the model),
+agree's own run_seconds (the transistor part) and total_seconds are printed.
 """
 import argparse
-import json
 import math
-import os
 import re
 import sys
 import time
@@ -135,22 +134,23 @@ def bands_self(c, folder):
         if not reach:
             raise RuntimeError(f"no measured band reaches the targets (bands {sorted(got)})")
         todo = []
-        # the neighbour above in frequency (lower code) reaches a target if f(vt_lo) <= 3.28 GHz
-        k = min(got) - 1
-        if min(got) in reach and k >= 0:
-            r = osc.measure(c, [k], 1, [vt_lo], folder / "osc-nb")
+        # the neighbour above in frequency (lower code) reaches a target if f(vt_lo) <= 3.28 GHz, the one below if
+        # f(vt_hi) >= 3.12 GHz; osc.measure reports the vtune the varactors saw, so the point is carried to the
+        # threshold with the local KVCO of the adjacent band run
+        by_band = {e["band"]: e for e in entries}
+        for k, edge, thr, reaches in ((min(got) - 1, min(got), vt_lo, lambda f: f <= linear.TARGET_HI_HZ),
+                                      (max(got) + 1, max(got), vt_hi, lambda f: f >= linear.TARGET_LO_HZ)):
+            if edge not in reach or not 0 <= k <= 15:
+                continue
+            r = osc.measure(c, [k], 1, [thr], folder / "osc-nb")
             check_alive(r, "neighbour band")
-            checked[k] = r[k][0]
-            if r[k][0][1] <= linear.TARGET_HI_HZ:
+            v, f, _ = r[k][0]
+            kv = float(linear.tuning_curve(by_band[edge]).derivative()(v))
+            f_thr = f + kv * (thr - v)
+            checked[k] = (thr, f_thr, v, f)
+            if reaches(f_thr):
                 todo.append(k)
-        k = max(got) + 1
-        if max(got) in reach and k <= 15:
-            r = osc.measure(c, [k], 1, [vt_hi], folder / "osc-nb")
-            check_alive(r, "neighbour band")
-            checked[k] = r[k][0]
-            if r[k][0][1] >= linear.TARGET_LO_HZ:
-                todo.append(k)
-    return entries, coarse, sorted(reach), {k: v for k, v in checked.items() if k not in got}
+    return entries, coarse, sorted(reach), {k: v for k, v in checked.items() if k not in got}, got
 
 
 def kept_band(entries, vdd, sb=1):
@@ -244,13 +244,14 @@ def main():
     print(f"# model bench: corner {c['name']}, {vdd} V, {c['temp']} C", flush=True)
 
     # 1. bands
-    entries, coarse, reach, nbrs = bands_self(c, folder)
+    entries, coarse, reach, nbrs, swings = bands_self(c, folder)
     band = kept_band(entries, vdd)
     entry = next(e for e in entries if e["band"] == band)
     vt_lock = lock_vtune(entry, vdd)
     code = icp_table.code(band)
     print(f"# bands run {[e['band'] for e in entries]}, reachable {reach}, neighbours reaching no target "
-          + ", ".join(f"{k} ({f / 1e9:.4f} GHz at {v:.2f} V)" for k, (v, f, _) in nbrs.items())
+          + ", ".join(f"{k} ({f / 1e9:.4f} GHz at {v:.2f} V, {fm / 1e9:.4f} GHz read at {vm:.2f} V)"
+                      for k, (v, f, vm, fm) in nbrs.items())
           + f"; kept band {band} (code {code}), vtune at 3.2 GHz {vt_lock:.3f} V", flush=True)
 
     # 2. pump, detector, filter
@@ -266,6 +267,7 @@ def main():
         if 0 <= nb <= 15:
             extra = osc.measure(c, [nb], 0, vpoints(vdd), folder / "osc-sb0")
             check_alive(extra, "mirror mode")
+            mir.update(extra)
             m_entries.append(band_entry(nb, extra[nb], vdd, 0))
     m_band = kept_band(m_entries, vdd, sb=0)
     iso0, nz0, vco0, st0 = osc_noise(c, m_band, 0, lock_vtune(next(e for e in m_entries if e["band"] == m_band),
@@ -305,7 +307,7 @@ def main():
         out[f"kvco_b{e['band']:02d}_mhz_per_v"] = e["kvco_hz_per_v"] / 1e6
         out[f"fmid_b{e['band']:02d}_ghz"] = float(linear.tuning_curve(e)(vdd / 2)) / 1e9
     out["kvco_mirror_mhz_per_v"] = m_entries[0]["kvco_hz_per_v"] / 1e6
-    out["swing_min_v"] = min(sw for e in coarse.values() for _, _, sw in e)
+    out["swing_min_v"] = min(sw for res in (coarse, swings, mir) for pts in res.values() for _, _, sw in pts)
     out["icp_code"] = code
     out["icp_ua"] = pump["icp_a"] * 1e6
     out["icp_unit_ua"] = pump["icp_unit_a"] * 1e6
@@ -319,7 +321,6 @@ def main():
     out["c1_pf"] = pump["c1_f"] * 1e12
     out["c2_pf"] = pump["c2_f"] * 1e12
     out["icp_r1"] = pump["icp_unit_a"] * pump["r1_ohm"]
-    out["icp_r1_code_v"] = pump["icp_a"] * pump["r1_ohm"]
     out["reset_ps"] = pump["pfd_reset_s"] * 1e12
     out["cp_in2_a2_hz"] = pump["cp_in2_a2_hz"]
     out["divbuf_delay_ps"] = div["divbuf_delay_s"] * 1e12
@@ -355,9 +356,13 @@ def main():
     if args.plots:
         plots(c, iso1, iso0, params, codes, rjs)
     if args.agree:
+        # agree prints its own run_seconds (the transistor part); the whole run is total_seconds
+        print(f"model_seconds = {time.time() - t_start:.1f}", flush=True)
         import agree
         agree.run_agree(c, params, folder)
-    print(f"run_seconds = {time.time() - t_start:.1f}")
+        print(f"total_seconds = {time.time() - t_start:.1f}")
+    else:
+        print(f"run_seconds = {time.time() - t_start:.1f}")
 
 
 def plots(c, iso1, iso0, params, codes, rjs):
@@ -373,7 +378,7 @@ def plots(c, iso1, iso0, params, codes, rjs):
             ax.plot(np.asarray(th) / (2 * np.pi), g, "o", color=col, ms=3)
         ax.axhline(0, color="k", lw=0.5)
         ax.set_title(title, fontsize=9)
-        ax.set_xlabel("phase of the kick (cycles from the rising zero crossing of outp - outn)")
+        ax.set_xlabel("kick phase (cycles after outp - outn rises through 0)", fontsize=9)
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("ISF Gamma = dphi q_max / dq")
     axs[0].legend(fontsize=8)

@@ -656,12 +656,12 @@ def plot(data, modes, bands, c, vdd):
         for band in bands:
             rs = [r for r in data[(band, sb)] if r["alive"]]
             ax.plot([r["vtune_eff"] for r in rs], [r["f"] / 1e9 for r in rs], ".-", lw=0.8, ms=3,
-                    label=f"{band}" if band % 3 == 0 or band == 15 else None)
+                    color=plt.cm.viridis(band / 15), label=f"{band}" if band % 3 == 0 or band == 15 else None)
         for y in (3.12, 3.28):
             ax.axhline(y, color="k", ls="--", lw=0.8)
         for x in (0.4, vdd - 0.4):
             ax.axvline(x, color="r", ls=":", lw=0.8)
-        ax.set_xlabel("vtune (V)")
+        ax.set_xlabel("vtune as the varactors see it (V)")
         ax.set_title(f"{'self-biased (sb=1)' if sb else 'mirror (sb=0)'}, {c['name']}, divbuf netlist load",
                      fontsize=9)
         ax.grid(alpha=0.3)

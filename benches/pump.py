@@ -14,10 +14,14 @@ through cycles 1..3 gives the skew of zero net charge, s0, which is where the lo
 error (fb minus ref). Its slope must be near the pump current (a dead detector or pump, or up and down swapped,
 fail). The aligned cycle 2 gives the detector's reset pulse width (up and dn both above vdd/2).
 After each transient, ideal switches hand the pump's four inputs from the detector to ideal levels (the same
-pump, so the same mismatch sample) and two operating points with vtune held give the UP and DN currents (UP
-alone, DN alone) and their mismatch, the dummy node's distance from vtune while the whole of the other current is
-steered into or out of it (the first cut's buffer railed there), and the window comparators' outputs, which
-sense vtune: held at vdd/2 both must stay low, at 0.4 V vt_lo high, at vdd - 0.4 V vt_hi high.
+pump, so the same mismatch sample) and three operating points with vtune held (idle, UP alone, DN alone) give the
+DC UP and DN currents and their mismatch, how far the dummy node moves from its idle level (which carries the
+buffer's designed offset) while the whole of the other current is steered into or out of it (the first cut's
+buffer railed there), and the window comparators' outputs, which sense vtune: held at vdd/2 both must stay low
+(in the transient and the one-sided states), at 0.4 V vt_lo high, at vdd - 0.4 V vt_hi high.
+Trap at a 100 ps maximum step with reltol 1e-4 and trtol 1 (the zero-charge skews agree within 0.05 ps with a
+25 ps maximum step); about 15 to 25 s of one core a run. Bench-only ideal parts: the clocks, the holding source
+and capacitor, the switches and levels of the DC part, the integrator.
 
 Pump code: the code of band MID_BAND in the pump-code table (model.icp_table), a fixed mid band.
 Prints phase_error_ps (the signed worst of the three points), the three values, reset_ps, the currents and
@@ -43,8 +47,7 @@ TR = 40e-12 / 0.8       # 0-100 % edge of an ideal 40 ps (10-90 %) edge
 T_HIGH = 4.5e-9         # clock high time (the TSPC flop holds up only while its clock is high)
 SKEWS = [0.0, -20e-12, 0.0, 20e-12]
 ZERO_CYCLES = [1, 2, 3]
-TSTOP = T0 + len(SKEWS) * T_REF - 1e-9
-MAX_STEP = float(os.environ.get('PUMP_MAX_STEP', 100e-12))
+MAX_STEP = 100e-12
 
 
 def pump_code(band=MID_BAND):
@@ -74,7 +77,7 @@ def deck(c, code, skews, vts, hold="cap", tstop=None, extra="", dc=False):
     fbs = [r + s for r, s in zip(refs, skews)]
     bits = [(code >> b) & 1 for b in range(5)]
     lines = [f"* pump bench at {c['name']}, code {code}", sl.header_text(c) + sl.cells_text(["bias", "pfd", "cp", "lpf"]),
-             ".option method=trap " + os.environ.get("PUMP_OPTS", "reltol=1e-4 trtol=1"),
+             ".option method=trap reltol=1e-4 trtol=1",
              f"Vdd vdd 0 {vdd}", f"Venb en_bias 0 {vdd}", f"Vcpen cp_en 0 {vdd}", "Vhold hold 0 0"]
     lines += [f"Vi{b} icp{b} 0 {vdd * bits[b]}" for b in range(5)]
     lines += ["xbias en_bias ib_vco ib_cp ib_div vdd 0 bias",
@@ -112,7 +115,7 @@ def deck(c, code, skews, vts, hold="cap", tstop=None, extra="", dc=False):
             # DC currents at this vtune (same devices, same mismatch sample): ideal levels on the pump's inputs,
             # vtune held by the source; UP alone, then DN alone
             ctl += ["alter Vs0 dc=0", "alter Vs1 dc=1", "alter Rt resistance=1e-3"]
-            for nm, up, dn, sign in (("iup", 1, 0, ""), ("idn", 0, 1, "-")):
+            for nm, up, dn, sign in (("idle", 0, 0, ""), ("iup", 1, 0, ""), ("idn", 0, 1, "-")):
                 ctl += [f"alter Vupi dc={vdd * up}", f"alter Vupbi dc={vdd * (1 - up)}",
                         f"alter Vdni dc={vdd * dn}", f"alter Vdnbi dc={vdd * (1 - dn)}", "op",
                         f"let {nm}{i} = {sign}i(Vm)", f"print {nm}{i}",
@@ -138,16 +141,10 @@ def crossings(t, v, level, rising=True):
     return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
-def integ(t, y, a, b):
-    m = (t >= a) & (t <= b)
-    return np.trapezoid(y[m], t[m])
-
-
 def measure_point(w, vdd, code):
     """Figures of one vtune point from its waveforms; raises on a dead or wrong circuit."""
     t = w["t"]
     h = vdd / 2
-    icp = code * 6.25e-6
     refs = [T0 + k * T_REF for k in range(len(SKEWS))]
     qn = lambda x: np.interp(x, t, w["qn"]) * 1e-15
     q = [qn(r + 8e-9) - qn(r - 2e-9) if r + 8e-9 <= t[-1] else np.nan for r in refs]
@@ -180,7 +177,7 @@ def zero_skews(c, code, folder, vts=None):
     res = []
     for i in range(len(vts)):
         r = measure_point(read(folder, i), c["vdd"], code)
-        for nm in ("iup", "idn", "iupdum", "idndum", "iuphi", "iuplo", "idnhi", "idnlo"):
+        for nm in ("iup", "idn", "idledum", "iupdum", "idndum", "iuphi", "iuplo", "idnhi", "idnlo"):
             if f"{nm}{i}" not in vals:
                 raise RuntimeError(f"{nm}{i} missing from the run's output")
             r[f"{nm}_dc"] = vals[f"{nm}{i}"]
@@ -226,13 +223,15 @@ def main():
         print(f"idn_{n}_ua = {idn * 1e6:.3f}")
         print(f"mismatch_{n}_pct = {mm[-1]:.3f}")
         print(f"gain_{n} = {r['slope_ratio']:.4f}")
-        print(f"# dummy minus vtune with the other current steered into it: {r['iupdum_dc'] * 1e3:.2f} mV "
-              f"(UP alone), {r['idndum_dc'] * 1e3:.2f} mV (DN alone); vt_hi {r['vt_hi_max']:.2f} V, "
+        r["dum_move"] = max(abs(r["iupdum_dc"] - r["idledum_dc"]), abs(r["idndum_dc"] - r["idledum_dc"]))
+        print(f"# dummy minus vtune: {r['idledum_dc'] * 1e3:.2f} mV idle (the buffer's designed offset), "
+              f"{r['iupdum_dc'] * 1e3:.2f} mV with UP alone, {r['idndum_dc'] * 1e3:.2f} mV with DN alone (the whole "
+              f"other current steered into the dummy); vt_hi {r['vt_hi_max']:.2f} V, "
               f"vt_lo {r['vt_lo_min']:.2f} to {r['vt_lo_max']:.2f} V")
-        print(f"dum_dc_{n}_mv = {max(abs(r['iupdum_dc']), abs(r['idndum_dc'])) * 1e3:.2f}")
+        print(f"dum_dc_{n}_mv = {r['dum_move'] * 1e3:.2f}")
     print(f"reset_ps = {max(r['reset'] for r in res) * 1e12:.2f}")
     print(f"mismatch_pct = {max(mm, key=abs):.3f}")
-    print(f"dum_dc_mv = {max(max(abs(r['iupdum_dc']), abs(r['idndum_dc'])) for r in res) * 1e3:.2f}")
+    print(f"dum_dc_mv = {max(r['dum_move'] for r in res) * 1e3:.2f}")
     # window comparators on vtune: held at vdd/2 they must stay low through the one-sided pulses; held at
     # 0.4 V vt_lo must be high, at vdd - 0.4 V vt_hi must be high
     flags_ok = (res[1]["vt_hi_max"] < vdd / 2 and res[1]["vt_lo_max"] < vdd / 2

@@ -15,7 +15,8 @@ mid-supply crossings of the waveforms:
   duty_ph*_pct         each phase's high time over its period; duty_min_pct, duty_max_pct
   period_ps_min/max    the shortest and longest single period of any phase in the window
   edges_*              rising edges of each phase in the window (must be WINDOW or WINDOW +- 1)
-  fb_periods_ok        div16's output: every fb period is 16 fbclk periods (at least two fb periods seen)
+  fb_periods_ok        div16's output (held in reset for the first 1 ns): every whole fb period is 16 fbclk
+                       periods, at least one whole period seen
   stress_v             worst voltage across any two terminals of any divbuf device (bulk included), after 1 ns
   power_mw             divbuf from its own vdd (ib's 100 uA is drawn from another supply), over the window
   cin_ff, rin_kohm     the tank-side input of each of inp and inn at 3.2 GHz (capacitance and parallel resistance)
@@ -90,13 +91,15 @@ def main():
 {sl.header_text(c)}
 {sl.cells_text(['divbuf', 'div16'])}
 X1 inp inn ph0 ph90 ph180 ph270 fbclk en ib vdd vss divbuf
-Xd16 fbclk vdd fb vdd16 vss div16
+Xd16 fbclk rstb fb vdd16 vss div16
 Vdd vdd 0 {vdd}
 Vdd16 vdd16 0 {vdd}
 Vss vss 0 0
 Vib vddib 0 {vdd}
 Iib vddib ib 100u
 Ven en 0 {vdd}
+* div16 held in reset for the first 1 ns, so that its count starts from a known state
+Vrstb rstb 0 pwl(0 0 1n 0 1.05n {vdd})
 Vinp inp 0 sin({VCM} {swing / 2} {F_IN} 0 0 0)
 Vinn inn 0 sin({VCM} {swing / 2} {F_IN} 0 0 180)
 C0 ph0 0 40f
@@ -194,8 +197,9 @@ wrdata stress.txt {" ".join(vec[n] for n in nodes)}
     print(f"duty_min_pct = {min(duty):.3f}")
     print(f"duty_max_pct = {max(duty):.3f}")
 
-    # div16 on fbclk: every fb period is 16 fbclk periods
+    # div16 on fbclk: every fb period after reset is 16 fbclk periods
     fr = crossings(t, fb, h, True)
+    fr = fr[fr > 1.05e-9]
     cr = crossings(t, fbclk, h, True)
     counts = [int(np.sum((cr > fr[j]) & (cr <= fr[j + 1]))) for j in range(len(fr) - 1)]
     ok16 = len(counts) >= 1 and all(n == 16 for n in counts) and fb.max() > 0.9 * vdd and fb.min() < 0.1 * vdd

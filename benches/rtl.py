@@ -3,7 +3,8 @@
 
 Runs tests/rtl/test_pll_ctrl.py through tests/rtl/runner.py: the main build (the product's RTL, every test) and
 the meta build (the fb synchroniser replaced by its randomised metastability model, the fb-near-ref test). Parses
-each build's results.xml and prints one comment line a test, the cold-start lock times the tests wrote, then
+each build's results.xml and prints, as comment lines, each test's outcome and the findings the tests logged
+(lock times, bands, vtune, window counts), then the lock times the tests wrote as figures, then
 
     tests = N        test runs (both builds)
     failures = N     test runs that failed (a failing case stays listed; rtl_bench asks 0)
@@ -53,6 +54,13 @@ def main():
             if not ok:
                 line += "  " + (msg.strip().splitlines() or [""])[0][:300]
             print(line)
+    for build in res:
+        log = folder / f"sim_{build}" / "sim.log"
+        if log.exists():
+            for ln in log.read_text(errors="replace").splitlines():
+                if "cocotb.pll_ctrl" in ln and " state " not in ln and ("INFO" in ln or "WARNING" in ln):
+                    t, _, rest = ln.partition("cocotb.pll_ctrl")
+                    print(f"# {build} {t.split()[0]}: {rest.strip()}")
     if set(res) != set(expected):
         print(f"rtl: builds run {sorted(res)}, expected {sorted(expected)}", file=sys.stderr)
         return 1

@@ -10,4 +10,6 @@
     rows.py         figures(params): every figure of the model bench from one parameter set
     make_cases.py   tests/cases/plant_<corner>.json from run records
     report_linear.py  bandwidth and peaking per band of one set (doc/runs/model-*-linear.txt)
+    table_attempts.py the pump-code table's rules compared at three corners (doc/runs/model-icp-table-attempts.txt)
+    plot_loop.py    |H| of the reachable bands and the phase-step response (doc/plots/model_*_loop.png)
 """

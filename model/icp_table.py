@@ -3,12 +3,12 @@
     code(band) = round(CODE_REF x KVCO_REF / KVCO(band)), clipped to 1 .. 31 (5 bits, never 0)
     I_cp = code x 6.25 uA
 
-CODE_REF x KVCO_REF sets the loop gain. The architecture's first estimate was 18 x 90 MHz/V; with the osc
-bench's tuning tables at tt (doc/runs/osc-tt.txt) the local KVCO at the lock points the search gives is 2 to
-8 % under each band's middle-of-window KVCO, and 18 x 92.8 MHz/V (I_cp 112.5 uA at 92.8 MHz/V) centres the
-bandwidths of the reachable bands, 2.40 to 2.92 MHz with C2 + C_vtune of 0.58 to 1.0 pF, on a log scale in
-the specification's 2 to 3.5 MHz (a margin of 1.20 each side; 18 x 90 gives 2.32 to 2.83 MHz, margins 1.16
-and 1.24). Model: model/linear.py; run record doc/runs/model-tt-linear.txt.
+KVCO is the oscillator's gain where the band is locked: the local KVCO at the lock points pll_ctrl's search
+gives that band at each corner whose osc record reaches it (geometric middle of the lowest and highest), see
+model/make_icp_table.py. CODE_REF x KVCO_REF sets the loop gain: 18 x 92.8 MHz/V (I_cp 112.5 uA at
+92.8 MHz/V; the architecture's first estimate was 18 x 90) centres the bandwidths of the reachable bands at the
+three corners' records in the specification's 2 to 3.5 MHz (doc/runs/model-tt-linear.txt,
+model-slow-linear.txt, model-fast-linear.txt; doc/failures/model-icp-table-corners.md).
 
 The table itself is model/icp_table.csv (band,kvco_mhz_per_v,code), generated with rtl/icp_table.svh by
 model/make_icp_table.py from the osc bench's KVCO per band at tt (a committed run record under doc/runs/).

@@ -18,7 +18,7 @@
 
 module pll_ctrl #(
   // NO_BAND miss limit and search tolerance, in counts of the 1024-cycle band comparison (one count is
-  // 32 x f_ref / 1024 = 3.125 MHz of VCO at 100 MHz): half the largest band step at any corner (45 MHz at slow)
+  // 32 x f_ref / 1024 = 3.125 MHz of VCO at 100 MHz): half the largest band step at any corner (about 45 MHz)
   // plus the count error, about 30 MHz (doc/pll_ctrl.md).
   parameter int TOL_CNT = 10
 ) (

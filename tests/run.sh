@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# The project's test command (the README's `make test`): netlists and ports, then the sign-off.
-# Prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and closes with 'N passed, N failed'.
+# The project's test command (the README's `make test`): netlists and ports, the model's own tests, the logic's
+# synthesis test, then the sign-off. Prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and closes with
+# 'N passed, N failed'.
 set -uo pipefail
 cd "$(dirname "$0")/.."
+mkdir -p build
 pass=0; fail=0
 ok()  { echo "PASS $1"; pass=$((pass + 1)); }
 bad() { echo "FAIL $1"; fail=$((fail + 1)); }
@@ -10,7 +12,15 @@ bad() { echo "FAIL $1"; fail=$((fail + 1)); }
 # 1. every block netlists, with the architecture's ports in order
 python3 tests/check_ports.py && ok "ports of every block as in the architecture" || bad "ports"
 
-# 2. the sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off
+# 2. the model's tests with known answers (closed-form loop, known noise integral, bad parameters fail)
+echo "== python3 -m pytest tests/model -q"
+python3 -m pytest tests/model -q -p no:cacheprovider && ok "model tests" || bad "model tests"
+
+# 3. the logic: Verilator lint and Yosys (read_slang) synthesis to sky130hd cells
+echo "== tests/rtl/synth.sh"
+bash tests/rtl/synth.sh && ok "pll_ctrl lint and synthesis" || bad "pll_ctrl lint and synthesis"
+
+# 4. the sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off
 echo "== signoff/pending (what is not met or not built yet)"
 cat signoff/pending
 echo "== signoff run signoff/kul-strobe-pll.toml"

@@ -16,7 +16,7 @@ T {C1 = 30.0 pF: 17 units of 29.55 x 29.55 um (the kit's MIM is at most 30 um a 
 C {devices/lab_pin.sym} 0 30 0 0 {name=l4 lab=nz}
 C {devices/lab_pin.sym} 0 90 0 0 {name=l5 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=C2 model=cap_mim_m3_1 W=12.86 L=12.86 MF=1 spiceprefix=X}
-T {C2 = 0.35 pF: one 12.86 x 12.86 um unit (0.350 pF at tt from the kit model, benches/blocks/lpf_check.py, doc/runs/lpf-tt.txt); with the vco's 0.23 to 0.65 pF on vtune C1/C2 is 30 to 52: the loop reads 2.40 to 2.92 MHz and 0.70 dB at tt over the reachable bands (model/linear.py, doc/runs/model-tt-linear.txt); top plate on vtune, bottom plate on vss} 340 -120 0 0 0.2 0.2 {}
+T {C2 = 0.35 pF: one 12.86 x 12.86 um unit (0.350 pF at tt from the kit model, benches/blocks/lpf_check.py, doc/runs/lpf-tt.txt); with the vco's 0.23 to 0.65 pF on vtune C1/C2 is 30 to 52: the loop reads 2.17 to 3.39 MHz and at most 0.87 dB over the reachable bands at tt, slow and fast (model/linear.py, doc/runs/model-CORNER-linear.txt); top plate on vtune, bottom plate on vss} 340 -120 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l6 lab=vtune}
 C {devices/lab_pin.sym} 300 -70 0 0 {name=l7 lab=vss}
 C {devices/iopin.sym} -300 -160 0 0 {name=p1 lab=vtune}

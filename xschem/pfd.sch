@@ -7,7 +7,7 @@ E {}
 T {pfd: two TSPC rising-edge flops (D high) with a NAND reset and a delay; rst forces up and dn low.
 Flop: X (ux/dx) precharges while its clock is low and r = 0; Y (uy/dy) falls on the clock edge; r pulls X low,
 then Y high through MU7/MD7. Outputs: up = INV(TG(Y)), upb = INV(INV(Y)); the always-on TG matches one inverter.
-Reset: r = NAND(NAND(ui, di), rstb); the loop ui, n1, r, X, Y (five transitions) is the delay: 154 ps at tt, 196 at slow, 118 at fast (gate delays spread 1.65x over the corners, the 150 to 200 ps window 1.33x: sized for at most 200 ps at slow).} -400 -400 0 0 0.3 0.3 {}
+Reset: r = NAND(NAND(ui, di), rstb); the loop ui, n1, r, X, Y (five transitions) is the delay: about 152 ps at tt, 193 at slow, 198 at slow and cold, 115 at fast (gate delays spread 1.65x over the corners, the 150 to 200 ps window 1.33x: sized for at most 200 ps at slow).} -400 -400 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -200 0 0 {name=p1 lab=ref}
 C {devices/ipin.sym} -400 -160 0 0 {name=p2 lab=fb}
 C {devices/ipin.sym} -400 -120 0 0 {name=p3 lab=rst}
@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=ua}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=ref}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=ux}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MU3 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2.5: pulls X low in the reset loop (10.5 um of gate); sized with the loop for a reset of at most 200 ps at slow} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MU3 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2.6: pulls X low in the reset loop (about 10.5 um of gate); the loop sized for a reset of at most 200 ps at slow and at slow and cold} 60 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=ux}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=r}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=vss}
@@ -42,8 +42,8 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=ref}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 lab=uy}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MU7 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=7.5: pulls Y high (~20 fF) when X falls: reset loop, also holds up low} 460 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MU7 L=0.15 W=7.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=7.75: pulls Y high (~20 fF) when X falls: reset loop, also holds up low} 460 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 170 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l18 lab=ux}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l19 lab=uy}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l65 lab=da}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=fb}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l67 lab=dx}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MD3 L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MD3 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MU3} 60 1380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l69 lab=dx}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l70 lab=r}
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 420 970 0 0 {name=l73 lab=vdd}
 C {devices/lab_pin.sym} 380 1000 0 0 {name=l74 lab=fb}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l75 lab=dy}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l76 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MD7 L=0.15 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MD7 L=0.15 W=7.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MU7} 460 1180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 1170 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l78 lab=dx}
@@ -212,20 +212,20 @@ C {devices/lab_pin.sym} 420 1970 0 0 {name=l125 lab=vdd}
 C {devices/lab_pin.sym} 380 2000 0 0 {name=l126 lab=di}
 C {devices/lab_pin.sym} 420 2030 0 0 {name=l127 lab=n1}
 C {devices/lab_pin.sym} 420 2000 0 0 {name=l128 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MR3 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=4: NAND series pull-down, n1 fall is in the reset loop (sets the width)} 60 2180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MR3 L=0.15 W=4.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=4.25: NAND series pull-down, n1 fall is in the reset loop (sets the width)} 60 2180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 2170 0 0 {name=l129 lab=n1}
 C {devices/lab_pin.sym} -20 2200 0 0 {name=l130 lab=ui}
 C {devices/lab_pin.sym} 20 2230 0 0 {name=l131 lab=m1}
 C {devices/lab_pin.sym} 20 2200 0 0 {name=l132 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MR4 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=4: second series nfet, as MR3} 60 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2400 0 0 {name=MR4 L=0.15 W=4.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=4.25: second series nfet, as MR3} 60 2380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 2370 0 0 {name=l133 lab=m1}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l134 lab=di}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=MR9 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=5: raises r (6 um of gate) when n1 falls: reset loop} 1660 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=MR9 L=0.15 W=5.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=5.25: raises r (6 um of gate) when n1 falls: reset loop} 1660 1980 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 1970 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 1580 2000 0 0 {name=l154 lab=n1}
 C {devices/lab_pin.sym} 1620 2030 0 0 {name=l155 lab=r}

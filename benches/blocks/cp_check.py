@@ -3,7 +3,7 @@
 One ngspice run (cp + lpf netlists), several analyses:
   - op at vtune = 0.4 V, vdd/2 and vdd - 0.4 V (0.4, 0.9, 1.4 V at tt; held by a source): UP and DN currents
     into vtune, mismatch in %; vdum_minus_vt is read in the DN-only state, where the whole UP current is
-    pushed into the dummy (the buffer cannot hold it there; see the report);
+    pushed into the dummy (the two-stage dummy buffer holds it within a few mV of its designed offset);
   - codes 14 and 24 at vdd/2;
   - en = 0 leakage into vtune (up and dn asserted);
   - supply current (vdd pin only; the ideal ib source is on its own supply);
@@ -12,6 +12,9 @@ One ngspice run (cp + lpf netlists), several analyses:
   - hold: vtune released from 0.4 V and vdd - 0.4 V with the lpf on it, hold = 1; settling to vdd/2;
   - window comparators: DC sweep of vtune with the pump disabled, trip points of vt_hi and vt_lo.
 Prints `name = value` lines.  Bench-only ideal parts: sources, two switches, the ib current source.
+With --step (design aid, its own run): the pump idle (code 18), vtune driven 0.4 -> vdd - 0.4 V in 10 ns at 20 ns
+and back at 220 ns; how long the dummy node and the replica's mid node take to come within 10 mV of vtune (of the
+level they hold before the step: the buffer's designed offset and the servo's static error) after each edge.
 """
 import sys
 from pathlib import Path
@@ -108,6 +111,9 @@ xf lfv 0 lpf
         ctl += state(0, 1, en=0) + ["op", f"let ileak_dn{i} = i(vt)", f"print ileak_dn{i}"]
     ctl += [f"alter Vt dc={vpts[1]}"] + state(0, 0) + ["op", "let idd = -i(vdd)", "let vib = v(ib)",
                                                  "print idd vib"]
+    if "--step" in sys.argv:
+        step(c, folder, net, code, state)
+        return
     if QUICK:
         ctl += [".endc", ".end"]
         print(spicelib.run(net + "\n".join(ctl) + "\n", folder, "cpq"))
@@ -191,6 +197,29 @@ xf lfv 0 lpf
     for k, v in out.items():
         name = k.replace(".", "p")
         print(f"{name} = {v:.4g}")
+    print(f"# run folder {folder}")
+
+
+def step(c, folder, net, code, state):
+    """vtune stepped by 1 V (0.4 <-> vdd - 0.4) with the pump idle: recovery of the dummy and the replica node."""
+    vdd = c["vdd"]
+    lo, hi = 0.4, round(vdd - 0.4, 3)
+    deck = net.replace("Vt vts 0 dc 0.9 ac 1", f"Vt vts 0 pwl(0 {lo} 20n {lo} 30n {hi} 220n {hi} 230n {lo})")
+    ctl = [".control", "set wr_singlescale"] + code(18) + state(0, 0)
+    ctl += ["tran 0.1n 420n 0 0.5n", "wrdata step.txt v(vtune) v(xcp.dum) v(xcp.mid)", ".endc", ".end"]
+    spicelib.run(deck + "\n".join(ctl) + "\n", folder, "step")
+    t, vt, dum, mid = read_table(folder / "step.txt")
+    print(f"corner = {c['name']}")
+    for nm, x in (("dum", dum), ("mid", mid)):
+        for edge, t0, t1 in (("rise", 30e-9, 220e-9), ("fall", 230e-9, 420e-9)):
+            ref = np.mean((x - vt)[(t > t0 - 12e-9) & (t < t0 - 10e-9)])   # the level held before the edge
+            w = (t > t0) & (t < t1)
+            e = np.abs(x[w] - vt[w] - ref)
+            bad = np.where(e > 0.01)[0]
+            ts = t[w][bad[-1]] - t0 if len(bad) else 0.0
+            print(f"{nm}_{edge}_peak_mv = {e.max() * 1e3:.1f}")
+            print(f"{nm}_{edge}_within_10mv_ns = {ts * 1e9:.1f}" + ("" if len(bad) == 0 or bad[-1] < len(e) - 1
+                                                                 else "  # not within 10 mV by the end"))
     print(f"# run folder {folder}")
 
 

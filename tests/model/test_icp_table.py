@@ -1,6 +1,8 @@
 """ICP_TABLE's generator on a small record (tests/cases/osc-kvco-small.txt), and the committed table."""
 import re
 
+import numpy as np
+
 import pytest
 
 from model import icp_table as T
@@ -52,3 +54,23 @@ def test_committed_table_is_consistent():
     assert svh[0][3:] == first[2:]                   # the same header: the same run
     for b, _, c in rows:
         assert f"4'd{b}: icp_table = 5'd{c};" in "\n".join(svh)
+
+
+def test_lock_point_rule(tmp_path):
+    """A record with tuning lines: each band's code from the local KVCO at the lock points the search gives it.
+    Straight lines of slope k_b (MHz/V) 38 MHz apart: the kept bands get round(ref / k_b); the others take
+    their nearest kept band's."""
+    lines = ["# test record", "# corner tt, vdd 1.8, temp 27.0"]
+    slopes = {b: 80.0 + 4 * b for b in range(16)}
+    for b in range(16):
+        fc = 2.95 + 0.038 * b
+        pts = " ".join(f"{v:.2f}:{fc + slopes[b] * 1e-3 * (v - 0.9):.6f}" for v in np.linspace(0.3, 1.5, 7))
+        lines.append(f"# tune {b:02d} 1 {pts}")
+    rec = tmp_path / "rec.txt"
+    rec.write_text("\n".join(lines) + "\n")
+    rows = G.write([rec], tmp_path / "t.csv", tmp_path / "t.svh")
+    kept = sorted({min(range(16), key=lambda b: abs(2.95e9 + 38e6 * b - f)) for f in np.linspace(3.12e9, 3.28e9, 161)})
+    for b, k, c in rows:
+        near = b if b in kept else min(kept, key=lambda x: (abs(x - b), x))
+        assert k == pytest.approx(slopes[near], rel=1e-3)
+        assert c == round(T.CODE_REF * T.KVCO_REF / slopes[near])

@@ -103,6 +103,7 @@ class Loop:
         self.k = 1
         self.pending_ref = None       # a new reference, applied at the next falling edge
         self.fb_snap_ps = 0.0
+        self.fb_mute = False          # True: no fb edge reaches the logic (a dead divider)
         self.snap_rng = random.Random(seed)
         self.cycles = 0               # reference periods simulated
         self.task = None
@@ -168,7 +169,7 @@ class Loop:
             seq += 1
             heapq.heappush(ev, (t0 + round(t_rise * 1e12), seq, "ref", 1))
             high_ps = round(0.4e12 / self.f_ref)
-            for e in edges:
+            for e in ([] if self.fb_mute else edges):
                 tr = t0 + round(self._snap(e) * 1e12)
                 seq += 1
                 heapq.heappush(ev, (tr, seq, "fb", 1))

@@ -223,12 +223,28 @@ async def _no_band(dut, corner, f_ref, what):
     watch = Watch(dut)
     await write(dut, A_CTRL, CTRL_RESET | CTRL_ENABLE)
     await wait_until(dut, lambda: dut.no_band_r.value == 1, LOCK_BOUND, f"{what}: NO_BAND")
-    dut._log.info(f"{what}: NO_BAND at {now_us():.2f} us, band {value(dut.band)}")
+    await cycles(dut, 2)
+    dut._log.info(f"{what}: NO_BAND at {now_us():.2f} us, band {value(dut.band)} (its frequency at vdd/2 "
+                  f"{fmid(p, value(dut.band)) / 1e9:.4f} GHz, target {N_DIV * f_ref / 1e9:.4f} GHz)")
     await cycles(dut, 2000)
     st = await read(dut, A_STATUS)
     assert st >> 5 == S_NOBAND and st & 0x04, f"{what}: STATUS {st:#04x}, expected NO_BAND with no_band set"
     assert st & 0x01 == 0 and not watch.lock_rises, f"{what}: locked rose at {watch.lock_rises} us"
     assert value(dut.hold) == 1 and value(dut.cp_en) == 0, f"{what}: loop not left open in NO_BAND"
+
+
+@cocotb.test()
+async def test_fb_dead(dut):
+    """No fb edge at all (a dead divider): the search counts nothing, so NO_BAND, locked never rises, no hang."""
+    p, loop = await start(dut, "tt", 100e6)
+    loop.fb_mute = True
+    watch = Watch(dut)
+    await write(dut, A_CTRL, CTRL_RESET | CTRL_ENABLE)
+    await wait_until(dut, lambda: dut.no_band_r.value == 1, LOCK_BOUND, "fb dead: NO_BAND")
+    await cycles(dut, 1000)
+    st = await read(dut, A_STATUS)
+    dut._log.info(f"fb dead: NO_BAND at {now_us():.2f} us, STATUS {st:#04x}")
+    assert st >> 5 == S_NOBAND and st & 0x04 and not watch.lock_rises, f"fb dead: STATUS {st:#04x}"
 
 
 def top_bottom(p):
@@ -268,7 +284,7 @@ async def _manual_no_lock(dut, corner, f_ref, band, lock_win, what):
     await write(dut, A_BAND, band)
     await write(dut, A_LOCKWIN, 0x30 | lock_win)
     await write(dut, A_WAITS, 0x10)                     # LOCK_TIMEOUT code 0: 512 cycles
-    counts = []
+    counts, vts = [], []
 
     async def window_counts():
         while True:
@@ -276,6 +292,7 @@ async def _manual_no_lock(dut, corner, f_ref, band, lock_win, what):
             await ReadOnly()
             if dut.win_done.value == 1 and int(dut.state.value) in (S_LOCKING, S_LOCKED):
                 counts.append(int(dut.cnt_fin.value))
+                vts.append(loop.plant.vtune)
 
     mon = cocotb.start_soon(window_counts())
     await write(dut, A_CTRL, CTRL_RESET | CTRL_MANUAL | CTRL_ENABLE)
@@ -283,7 +300,8 @@ async def _manual_no_lock(dut, corner, f_ref, band, lock_win, what):
     mon.cancel()
     await cycles(dut, 500)
     st = await read(dut, A_STATUS)
-    dut._log.info(f"{what}: vtune {loop.plant.vtune:.3f} V, window counts {counts}, STATUS {st:#04x}")
+    dut._log.info(f"{what}: lock windows counted {counts} with vtune from {min(vts):.3f} to {max(vts):.3f} V "
+                  f"(window {p['vt_lo_v']} to {p['vt_hi_v']} V) at their ends; then STATUS {st:#04x}")
     assert not watch.lock_rises, f"{what}: locked rose at {watch.lock_rises} us"
     assert st >> 5 == S_NOBAND and st & 0x04, f"{what}: STATUS {st:#04x}"
     assert value(dut.band) == band, f"{what}: band moved from the manual {band} to {value(dut.band)}"
@@ -338,7 +356,8 @@ async def test_fb_edges_near_ref(dut):
     await check_locked(dut, loop, 40, "fb within +-100 ps of ref")
     f1 = flips()
     dut._log.info("fb within +-100 ps of ref's rising edge for 40 windows: locked held; "
-                  + (f"randomised first-stage captures of the fb synchroniser meanwhile: {f1 - f0}"
+                  + (f"randomised first-stage captures of the fb synchroniser: {f0} during the cold start "
+                     f"(search and pull-in), {f1 - f0} during the 40 windows"
                      if f0 is not None else "product synchroniser (no metastability model in this build)"))
     assert lol0 == 0
 

@@ -70,8 +70,8 @@ counted over W = 1024 (3.125 MHz a count) and the one whose count is nearest 102
 frequency at vdd/2 is nearest 32·f_ref. Search time: 4 × 264 + 2 × 1032 = 3120 cycles (31.2 µs at 100 MHz).
 
 **NO_BAND and TOL** (second review, case 1): the kept band's count must be within `TOL_CNT` = 10 counts of 1024
-(31.25 MHz of VCO at 100 MHz): half the largest band step at any corner (45 MHz at slow with the oscillator's
-first cut) plus the count error. Otherwise NO_BAND: no_band = 1, the loop stays open and locked never rises.
+(31.25 MHz of VCO at 100 MHz): half the largest band step at any corner (44.6, 44.7 and 45.3 MHz at vdd/2 at tt,
+slow and fast in the plant sets made from the osc runs) plus the count error. Otherwise NO_BAND: no_band = 1, the loop stays open and locked never rises.
 A target between two bands misses the nearer by at most half a step plus a count, so it is never rejected;
 what a band cannot hold inside its window is left to the window comparators and LOCK_TIMEOUT.
 
@@ -128,28 +128,61 @@ starts the loop and locks it: CTRL = 0x03 (the reset value with enable set).
 ## Cold start
 
 At 100 MHz with the defaults: BIAS 2.08 µs, AMP 1.28 µs, SEARCH 31.2 µs, then the pull-in and four good windows
-(at least 2.56 µs): about 37 to 39 µs from the enable write to locked, against the stretch row's 40 µs. The bench's
-cold starts print their lock times (run record `doc/runs/rtl.txt`).
+(at least 2.56 µs). The rtl bench's cold starts with the tt set read 38.77, 37.80 and 36.25 µs from the enable
+write to locked at 97.5, 100 and 102.5 MHz (`doc/runs/rtl.txt`), against the stretch row lock_time's 40 µs.
 
 ## Tests
 
 - `tests/rtl/test_pll_ctrl.py`: cocotb in Icarus, the loop closed around the edge model (`model.plant.Plant`)
-  with the parameter sets `tests/cases/plant_<corner>.json` (written by `model/make_cases.py`); the harness
-  (`tests/rtl/harness.py`) drives ref and fb from the plant, one plant step a reference period. Every test starts
-  from reset with a fixed seed and waits for nothing without a cycle bound. Cases: reset with no X or Z on any
-  output; registers (fields, reserved bits, unused addresses, STATUS read-only); cold start at 97.5, 100 and
-  102.5 MHz (tt) and at 100 MHz with the slow and fast sets; every reference midway between two bands inside
-  97.5 to 102.5 MHz with the slow set's band table; targets 10 MHz beyond band 0 and band 15 (no band covers
-  them: NO_BAND, locked never rises, the logic stays put); a 0.3% slip with LOCK_WIN = 1; band 0 forced with
-  vtune locked beyond vt_hi; fb within ±100 ps of ref for 40 windows; a LOCKING timeout that locks on the
-  neighbouring band, and one that ends in NO_BAND; vtune drifting out of its window (loss of lock, lol sticky
-  and write-1-to-clear, relock on the neighbour); loss of lock and relock with auto_relock; a change from
-  self-biased to mirror while locked; bad register writes while locked.
-- `tests/rtl/runner.py`: the two builds (the product; the fb synchroniser replaced by
-  `tests/rtl/pll_sync_meta.sv`, whose first flop resolves at random, seeded, when its input changes within
-  150 ps before or 50 ps after the sampling edge: it runs the ±100 ps case). `benches/rtl.py` is the sign-off
-  bench `rtl` (figures `tests`, `failures`, `run_seconds`; row rtl_bench asks failures = 0).
-- `tests/rtl/synth.sh`: Verilator lint (-Wall), then Yosys with read_slang to sky130_fd_sc_hd (tt) with no latch,
-  no warning and no unmapped cell; output in `doc/runs/rtl-synth.txt`.
+  with the parameter sets `tests/cases/plant_<corner>.json` (written by `model/make_cases.py`). The harness
+  (`tests/rtl/harness.py`) drives ref and fb from the plant: one plant step a reference period, from one falling
+  edge of ref to the next, with the logic's outputs of that moment as the plant's controls; fb high for 40% of a
+  period; edge times rounded to the 1 ps simulator step. Every test starts from reset with a fixed seed and waits
+  for nothing without a bound in reference cycles. Cases:
+  - reset: no X or Z on any output during and after reset, and the reset values above;
+  - registers: every field, reserved bits, unused addresses, STATUS read-only;
+  - cold start with defaults and one write of enable: 97.5, 100 and 102.5 MHz (tt set), 100 MHz (slow and fast
+    sets); the band kept must be the one nearest the target at vdd/2;
+  - every reference midway between two bands inside 97.5 to 102.5 MHz, with the slow set's band table and with
+    the tt set's: never NO_BAND, locked on one of the two (second review, case 1);
+  - targets 10 MHz beyond the highest frequency of band 0 and the lowest of band 15 (no band covers them), and no
+    fb at all: NO_BAND, locked never rises, the logic stays put;
+  - band 0 forced with the target 0.3% beyond its reach and LOCK_WIN = 1 (most windows count 64, vtune at its
+    rail), and band 0 forced with vtune locked beyond vt_hi: locked never rises, LOCKING times out (DR-3 case A);
+  - fb edges within ±100 ps of ref's rising edge for 40 windows: lock holds (DR-3 case B), in both builds;
+  - a LOCKING timeout that locks on the neighbouring band, and one where the neighbour fails too (NO_BAND);
+  - vtune drifting out of its window while locked: loss of lock, lol sticky and write-1-to-clear, relock on the
+    neighbouring band; loss of lock with auto_relock: a new search and relock;
+  - a change from self-biased to mirror while locked: a new search, relock, lol unchanged;
+  - bad register writes while locked (unused addresses, reserved and read-only bits): nothing changes.
+- `tests/rtl/runner.py` runs two builds: the product, and one with the fb synchroniser replaced by
+  `tests/rtl/pll_sync_meta.sv`, whose first flop resolves at random (seeded) when its input changes within 150 ps
+  before or 50 ps after the sampling edge (it runs the ±100 ps case). `benches/rtl.py` is the sign-off bench
+  `rtl`: it prints each test's outcome and findings, then `tests`, `failures` and `run_seconds`; the row
+  rtl_bench asks failures = 0.
+- `tests/rtl/synth.sh`: Verilator lint (-Wall), then Yosys (read_slang) to sky130_fd_sc_hd at tt 25 °C 1.80 V,
+  failing on any warning, latch or unmapped cell: 955 cells, 165 flip-flops, 8955 µm² (`doc/runs/rtl-synth.txt`).
 - Fault `tests/faults/rtl_fb_sample_edge.patch` (in `signoff/parts/rtl.toml`): the Gray count sampled on ref's
-  rising edge; the ±100 ps case catches it.
+  rising edge. Applied to a copy, the bench reads 5 failures of 22 against none unpatched, the ±100 ps case
+  failing in both builds (`doc/runs/rtl-fault-fb-sample-edge.txt`).
+
+## Results
+
+The rtl bench (`PATH=build/venv/bin:$PATH signoff sim signoff/kul-strobe-pll.toml rtl`, `doc/runs/rtl.txt`):
+22 test runs (21 tests in the main build, the ±100 ps case again in the meta build), 0 failures, 216 s on one
+core; rtl_bench met. From that run:
+
+| Case | Outcome |
+|---|---|
+| cold start, tt, 97.5 / 100 / 102.5 MHz | locked 38.77 / 37.80 / 36.25 µs after enable on bands 9 / 7 / 5, the nearest at vdd/2 |
+| cold start, 100 MHz, slow / fast | locked 37.80 µs on band 3 / 13, the nearest |
+| midway between bands, slow (1/2, 2/3, 3/4, 4/5) | all locked, 19.3 to 22.2 MHz off at vdd/2, vtune 0.65 to 0.66 V (vt_lo 0.5 V) |
+| midway between bands, tt (5/6 to 8/9) | all locked, 17.0 to 19.3 MHz off at vdd/2, vtune 0.73 to 0.75 V |
+| beyond band 0 / band 15 by 10 MHz; fb dead | NO_BAND, locked never rose |
+| 0.3% slip, LOCK_WIN = 1 | windows counted 63 and 64 with vtune at 1.78 to 1.80 V: no lock, NO_BAND after the timeout |
+| band 0 with vtune beyond vt_hi | windows counted 64 with vtune 1.40 to 1.45 V: no lock |
+| fb within ±100 ps of ref | lock held 40 windows; meta build: 124 randomised captures during the cold start, none in the 40 windows |
+| LOCKING timeout | neighbouring band 6 locked (vtune 1.05 V); with the target 3.5 steps away, NO_BAND on band 6 |
+| vtune leaving its window | loss of lock at vtune 1.312 V, lol sticky, relock on the neighbouring band |
+| auto_relock after a 2.5-step jump | relock on the nearest band 33.4 µs after the loss of lock |
+| self-biased to mirror while locked | relock in mirror mode 35.7 µs after the write, lol 0 |

@@ -12,3 +12,6 @@
   check-fast.out), z and ph0 both kicked. inv2 p6/n3: 1.951. inv2 p4/n2 (kept): 1.946 at fast, worst at inv2's
   output z (kicked by y through inv2's Cgd). Margin is 4 mV: extraction or a lighter load can eat it, so the quad
   and extracted runs must keep printing stress. The kick is generic to fast CMOS edges at ff, -40 C, 1.89 V.
+- Since: with the differential buffers, the loop's wire loads and the larger fbclk tap, the quad bench reads
+  stress_v 1.938 V at fast, nominal (doc/runs/divbuf-attempts.txt, attempt 5; the samples in doc/runs/quad-fast.txt),
+  worst at inv3's output; inv2 p8/n4 would read 1.947 V (attempt 4c).

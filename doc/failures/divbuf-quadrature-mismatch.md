@@ -16,3 +16,5 @@
   rose (~1.6 to ~2.5 mW at tt, by difference from the tails' current).
 - Still open: a differential CML-to-CMOS stage (both latch outputs into one decision, twice the input slope,
   larger input pair) would cut both the offset and its timing effect; not tried for lack of time.
+- Since: the differential stage is built (divbuf-differential-buffers.md), and `benches/quad.py` (one mismatch
+  sample a run, under signoff) replaces `benches/blocks/divbuf_mismatch.py`, which is removed.

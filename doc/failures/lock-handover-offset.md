@@ -19,6 +19,22 @@ hand-over and the twenty settling cycles are not enough. Attempts:
 Cause: the offset the pump and detector leave depends on the transistor fb and ref edges at the detector's own
 switching points and on the pump's charge-sharing, which a behavioural fb edge does not carry; the RC edge made it
 worse at tt and fast.
-Status: open (pending row `lock-handover`). Next to try: take the hand-over offset from the transistor loop
-itself (a first short closed-loop run, or the pump bench's zero-charge skew once it exists) rather than from the
-behavioural settle.
+
+3. The hand-over taken from the transistor detector and pump (benches/lock.py, hand-over run): bias + pll_pd (pfd
+   and cp as spice/pll.spice wires them) + lpf + the vco's vtune capacitance measured at the calibrated band and
+   vtune, vtune precharged to the calibrated value; fb is the calibration run's own fb waveform (its edge shape,
+   repeated every 10 ns), ref a 20 ps edge; the skew fb - ref steps through +40, 0, -40, -80 ps (four cycles
+   each, the last two measured) and the zero of the net charge a cycle (through the 0 V source at the pump's
+   output) is interpolated between the two skews that bracket it. The transistor loop's reference edges are
+   placed on the calibration's fb edges less that skew; the loop is no longer settled in the transistor run,
+   which measures ten cycles from the hand-over (the settling is the settling run's job).
+   - First try (scratch run of the hand-over deck alone, not kept): fb started high at t = 0, so the detector
+     began with dn on; vtune fell from 0.90 to 0.32 V in the first 10 ns and the charges were read while it
+     recovered (+15.1, +4.1, -0.01 fC at +30, 0, -30 ps: no straight line). Fix: fb starts low (the template from
+     its low part), two more warm cycles at the first skew.
+   - Development run doc/runs/lock-tt-dev1.txt (tt, band 7, pump code 15): +6.85, +3.46, -0.61, -4.67 fC a cycle
+     at +40, 0, -40, -80 ps, slope 101.6 uA, zero-charge skew -33.96 ps. The settling run of the same bench
+     settled at -26.57 ps (7.4 ps from it). The transistor loop read -18.0 ps at its first measured edge, 16 ps
+     later than placed: the fb edge in the loop also drives the detector's input and the calibration run's fb
+     does not; the loop then drifted 0.8 ps a cycle later (the vco's own start-up drift,
+     doc/failures/lock-vco-start-drift.md).

@@ -25,6 +25,18 @@ not fit. Attempts, each with its run and figure:
    did not settle, 22 at slow). The whole CI run on a clean clone took 32 minutes on 8 cores (the three corners
    run side by side).
 
-Status: unmet; pending row `lock-runtime` with the best figure (1403 s, slow). What would bring it under 10 minutes: fewer
-devices in the loop deck (cp holds 108, divbuf 77), or a shorter measured span than ten reference cycles, which the
-specification fixes; neither was done.
+4. The two-run bench of the lock that proves itself (benches/lock.py): no settling cycles in the transistor run
+   (it starts at the transistor detector and pump's zero-charge skew and runs the ten measured cycles and one
+   known-error cycle: about 134 ns in all, against 250 to 330 ns before); the settling is done by the settling
+   run (transistor pfd, cp, lpf with a behavioural oscillator, 0.5 to 1.2 s a reference cycle at a 100 ps largest
+   step) side by side with the transistor loop; calibration two runs at a time, the hand-over run side by side
+   with the confirming runs; `.save` of only the vectors read.
+   Run: doc/runs/lock-tt-dev1.txt: run_seconds 1045 at tt with the machine's load average about 7.5 on 8 cores:
+   calibration 4.6 minutes (5 runs), hand-over 2 minutes, transistor loop 11.3 minutes for 134 ns (5 s a
+   simulated ns), the settling run 2.6 minutes beside it (307 cycles).
+   RUNTIME_TT_PLACEHOLDER
+
+Status: unmet; pending row `lock-runtime` with the best figure. The transistor loop sets it: 134 ns at 5 to 8 s a
+simulated ns on this machine under load (the cp netlist of this step is larger than the first loop's), against the
+2 s a ns measured on an idle machine. What would bring it under 10 minutes: an idle core (the loop is one ngspice
+process), or fewer devices in the loop deck; the measured span is fixed by the specification.

@@ -8,10 +8,12 @@ just below the tuning table's first point) and about 70 % at vt_hi (1.3 V) in th
 **How the rows count it.** The bandwidth and peaking rows take the worst over the bands the search can reach
 (model/linear.py, reachable(), rule search): for every target 3.12 .. 3.28 GHz, the band whose frequency at
 vdd/2 is nearest (as pll_ctrl's search keeps it), locked where f = target, with the local KVCO there. Those
-lock points lie within half a band step (about 19 MHz) of the band's centre: at tt 2.40 to 2.92 MHz and
-0.70 dB (doc/runs/model-tt-linear.txt).
+lock points lie within half a band step (about 19 MHz) of the band's centre: 2.53 to 3.39 MHz at tt, 2.17 to
+3.07 at slow, 2.39 to 3.03 at fast, at most 0.87 dB (doc/runs/model-tt-linear.txt, model-slow-linear.txt,
+model-fast-linear.txt).
 
 **What is left.** Over every target inside each band's whole usable span (rule span: a lock after the
-neighbouring-band retry, or a drift to the window's edge), the same set reads 1.34 to 2.92 MHz and 0.99 dB at
-tt (span_* lines of doc/runs/model-tt-linear.txt): under 2 MHz at the edges. No row judges that case; it is
+neighbouring-band retry, or a drift to the window's edge), the same sets read down to 1.34 MHz at tt, 1.68 at
+slow and 1.30 at fast, with up to 1.29 dB at fast (span_* lines of the same records): under 2 MHz at the
+edges. No row judges that case; it is
 a flatter varactor (the osc part) or a pump code that follows vtune, not a filter change. Not attempted here.

@@ -1,7 +1,7 @@
 # osc bench: figures read from a dead tank; a stand-in load when divbuf's netlist was missing (L-5)
 
 - Seen: the first loop's osc bench printed mirror_cover_high_ghz = 6.80866 at slow from a tank swinging
-  64 uV (doc/runs/osc-slow.txt, before this step), and silently used 150 fF + 30 fF on each tank net when
+  64 uV (doc/runs/osc-slow-first-loop.txt), and silently used 150 fF + 30 fF on each tank net when
   build/netlist/divbuf.spice was missing.
 - Cause: the frequency of a point was taken from any zero crossings, with no check on the swing; the load
   fell back to a stand-in.

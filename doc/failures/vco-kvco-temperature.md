@@ -1,6 +1,6 @@
 # vco: KVCO's flat part moves with temperature; flatness missed at slow (DR-8)
 
-- Seen: the first loop's osc run at slow read kvco_flat_pct 11.9 % (doc/runs/osc-slow.txt, before this step;
+- Seen: the first loop's osc run at slow read kvco_flat_pct 11.9 % (doc/runs/osc-slow-first-loop.txt;
   DR-8 asks +-10 % over the window's middle half). With the taps lowered for stress (v1) it read 24.5 % at slow
   and 24.6 % at tt, 1.8 V, 125 C alone (doc/runs/vco-tap-attempts.txt): temperature, not process or supply.
 - Cause: the pfet varactor's accumulation-to-depletion edge moves to lower vtune as the temperature rises,

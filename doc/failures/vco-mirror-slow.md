@@ -1,7 +1,7 @@
 # vco: the mirror (fallback) tail starved at slow; band 15 did not start (L-4)
 
 - Seen: first loop, slow corner: mirror tail 1.58 .. 1.66 mA, band 15 dead, bands 7 .. 15 under 0.2 V; the
-  self-biased swing 0.46 V (doc/runs/osc-slow.txt, before this step).
+  self-biased swing 0.46 V (doc/runs/osc-slow-first-loop.txt).
 - Cause: every bias output was V/R on res_high_po (ib_vco = 8 PTAT + 8 CTAT units, flat in temperature), so
   ib_vco fell 12 % with the resistor corner at slow while the tank lost R_p (cap high, 125 C) and the pair gm
   (ss, 125 C). The mirror ratio (1/85.7) gave 1.95 mA even at tt, below the self-biased loop's 2.4 .. 2.9 mA.

@@ -2,8 +2,9 @@
 
 - Cause: the gates of the varactor segments are AC-coupled to the tank and DC-biased from taps of a vdd
   divider (0.44 .. 0.78 of vdd). At fast the top tap sits at 1.47 V and the coupled swing adds about 0.52 V:
-  gp4 to vss (the segment's diffusions) read 1.989 V in the first loop's osc run, 1.978 V in the staircase of
-  the osc bench (band 0, sb = 1; doc/runs/vco-tap-attempts.txt, v0). Limit 1.95 V.
+  gp4 to vss (the segment's diffusions) read 1.989 V in the first loop's fast run (stand-in load, not
+  recorded), 1.978 V in this step's staircase with divbuf's netlist (band 0, sb = 1; doc/runs/vco-tap-attempts.txt,
+  v0). Limit 1.95 V.
 - Attempt 1 (v1): taps lowered to 0.40 .. 0.73 of vdd. Fast: gp4 under 1.89 V (the worst pair became sb to
   vss, i.e. vdd), but KVCO's flat part moved out of the window's middle half: 10.4 % at tt, 24.5 % at slow
   (band 8; doc/failures/vco-kvco-temperature.md).

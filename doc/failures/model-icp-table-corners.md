@@ -1,0 +1,28 @@
+# ICP_TABLE: a table from tt's KVCO misses bw_low at slow
+
+**Cause.** The architecture's rule sets each band's pump code from the band's KVCO at the middle of the window
+at tt (code = round(CODE_REF x KVCO_REF / KVCO)). That flattens I_cp x KVCO across the bands at tt, where KVCO
+grows with the band's frequency (94 to 144 MHz/V, doc/runs/osc-tt.txt). But a locked band always runs at 3.12
+to 3.28 GHz, so its KVCO there follows the corner's varactor more than the band, and the band the search keeps
+moves with the corner: bands 1 to 5 at slow, 5 to 9 at tt, 10 to 15 at fast (doc/runs/osc-slow.txt,
+osc-fast.txt). At slow the kept bands are the ones tt gives low codes (their tt KVCO is high), while their KVCO
+at 3.2 GHz is the lowest of the three corners (85 to 113 MHz/V): the loop is narrowest exactly there.
+
+**Attempts** (linear model, every band the search keeps, local KVCO at each lock point, C_vtune 0.23 and 0.65
+pF, detector delay exp(-s T/2); parameter sets tests/cases/plant_<corner>.json; all in
+doc/runs/model-icp-table-attempts.txt):
+1. The architecture's rule, 18 x 90 and 18 x 92.8 MHz/V: slow 1.69 to 2.29 MHz (bw_low, 2 MHz, missed);
+   tt 2.32 to 2.92, fast 2.56 to 3.34 MHz.
+2. The same rule with the one reference constant that best centres the three corners (1800, scanned 1400 to
+   2000): 1.89 MHz at slow and 3.64 MHz at fast: the spread, 1.92 : 1, is wider than the limits' 1.75 : 1,
+   so no constant fits.
+3. Each band's code from its KVCO at its own lock points, over every corner's record that reaches it
+   (geometric middle of the lowest and highest; model/make_icp_table.py, committed): tt 2.53 to 3.39, slow
+   2.17 to 3.07, fast 2.39 to 3.03 MHz, peaking at most 0.87 dB. Met at the three records' temperatures
+   (27, 125 and -40 C).
+
+**What is left.** The margins are thin: 3 % under 3.5 MHz at tt and 9 % over 2 MHz at slow, both set by band 5,
+which the search keeps at tt (KVCO 116 to 126 MHz/V) and at slow (85 to 95 MHz/V) with one code. The model
+bench judges every corner at -40, 27 and 125 C with the blocks it measures; this table was made from three of
+those nine. A KVCO at 3.2 GHz that holds across the corners (the varactor) or a pump current that follows it
+would widen the margins; neither is the model's to change.

@@ -1,0 +1,19 @@
+# model bench: the oscillator's noise at the cycle's bias points
+
+- Tried: .noise with outp, outn and ct held by sources at 16 points of the cycle (the reference run's
+  voltages) and the tail gate tg held at its mean through 1 MH (open at every noise frequency), both modes;
+  each point's current density fitted as S_w + K/f over 100 kHz to 1 GHz.
+  Run: development runs at tt, band 8 and band 7 (not kept).
+- Figure (1), self-biased: the current into ct read 1.3e-13 A^2/Hz at 10 kHz, falling about 1/f^2 to 4e-18 at
+  10 MHz. Cause: with the tank held, the self-bias loop (tank amplitude -> sense pair -> tg -> tail) is open;
+  tg is a high-impedance node driven by two mirror currents and integrates their noise. In the running
+  oscillator that loop regulates tg. Fix: in self-biased mode tg is held by a source (benches/isf.py,
+  noise_deck): the tail counts its own channel noise (2.8e-22 A^2/Hz white, corner about 1.4 MHz); the noise
+  of the self-bias drive itself is not counted. This is a limit of the estimate, said in the bench's docstring.
+- Figure (2), mirror mode: the current into ct falls as about f^-0.75 from 3.9e-17 A^2/Hz at 10 kHz to
+  3.9e-22 at 1 GHz (the bias and mirror noise, low-passed at tg); the S_w + K/f fit returned a negative white
+  level and the bench stopped ("noise point 0 ct: no white level"). Fix: S_w is the density at 1 GHz (what the
+  ISF's harmonics mix down) and K the largest excess f (S - S_w) at 1 and 10 MHz, the offsets near the loop's
+  bandwidth where the upconverted low-frequency noise counts (isf.split_white_flicker).
+- Status: the bench runs (doc/runs/model-bench-tt.txt). Open: the self-bias drive's noise in self-biased mode
+  is not in rj_ps.

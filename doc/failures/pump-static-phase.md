@@ -1,0 +1,30 @@
+# pump: static phase error after the dummy buffer was rebuilt (row static_phase)
+
+The pump bench (benches/pump.py) reads, per mismatch sample, the fb-minus-ref skew of zero net pump charge at
+vtune = 0.4 V, vdd/2 and vdd - 0.4 V, and prints the signed worst of the three; the row takes mean +- 3 sigma
+over the samples (limit +-50 ps).
+
+- Attempt 1 (two-stage dummy buffer, cp-dummy-buffer-drive.md, equal input pairs): nominal +13.0 / -3.4 /
+  -7.0 ps at tt (doc/runs/pump-tt-attempt1.txt). Cause of the vtune-dependent part: the steering switches' source
+  nodes sp and sn (about 0.1 pF each, the current-source arrays' drains) sit at the dummy's level between pulses
+  and at vtune's during them, so any dummy-to-vtune offset moves charge into vtune at each hand-over (1 to 2 ps a
+  mV), and the switches' own charge error changes sign across the window (net charge negative at 0.4 V, positive
+  at 1.4 V). The first cut's buffer offsets (+5.7 mV at 0.4 V, -10 mV at 1.4 V, cp-pulse-charge.md) had been
+  cancelling it; the new buffer's offset is under 1 mV. A five-sample run of the row at slow missed it in this
+  state (that record was overwritten by attempt 3's; no figure is quoted from it).
+- Attempt 2 (a design-aid netlist, not kept): the DN steering switches 4x in area (W=8, L=0.3) against their
+  random mismatch; the longer switches shifted the nominal error at vdd - 0.4 V by tens of ps at slow. Dropped.
+- Attempt 3 (kept, xschem/cp.sch): the buffer's input pairs 4 in parallel (random offset halved) and a designed
+  offset from the pairs' widths: the feedback device of the NMOS pair W=10.6 against 8 (the dummy about 9 mV below
+  vtune at vdd - 0.4 V, where that pair works alone), of the PMOS pair W=17.5 against 16 (about 6 mV above vtune
+  at 0.4 V). Nominal: +4.1 / +3.3 / +1.5 ps at tt, and the rows at five samples each
+  (doc/runs/pump-tt.txt, pump-slow.txt, pump-fast.txt, `signoff sim ... pump --corner C --samples 5 -j 2`):
+  tt -27.1 to +37.4 ps, slow -35.8 to +45.0 ps, fast -18.4 to +27.6 ps: met at five samples.
+- Still open: the row is judged over 30 samples; at slow the five-sample band reaches 45 ps. The largest random
+  term is at vdd - 0.4 V (sigma 13 ps at slow over those five samples): the DN steering switches' (MDA/MDB, W=4,
+  L=0.15 low-Vt) threshold mismatch through sn's capacitance, and the replica's current mismatch against the main
+  arrays (the printed DC up/down mismatch spreads about 1.5 % sigma). Further levers, not taken: smaller
+  capacitance on sn (bit switches above the array, only the selected units on sn), a full-scale replica, larger
+  DN switches with their drive re-timed.
+- The statistic is the signed worst of three points, so it is bimodal when the points' errors differ in sign; a
+  vtune-flat systematic error keeps its spread down.

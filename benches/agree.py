@@ -14,6 +14,7 @@ params; it prints its figures as `name = value` lines (step_error_pct, and band,
 step_peak_ps, model_peak_ps, run_seconds for the record) and returns them as a dict. Run alone
 (`python3 benches/agree.py PARAMS.json`), it reads the parameter set from a JSON file (model.params.load).
 """
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -81,6 +82,8 @@ def run_agree(c, params, folder):
         raise SystemExit(f"agree: an fb edge is missing near a reference edge: {np.round(offs * 1e12, 1).tolist()}")
     tr = offs[PRE:PRE + N_CYCLES] - offs[:PRE].mean()
     err = 100 * np.max(np.abs(tr - m)) / np.max(np.abs(m))
+    if N_CYCLES * lock.T_REF < 400e-9:
+        print(f"# agree: only {N_CYCLES} cycles after the step: a development check, under the 400 ns required")
     print(f"# agree: transistor fb - ref after the step, less the offset before it (ps): "
           f"{np.round(tr * 1e12, 2).tolist()}")
     print(f"# agree: model (ps): {np.round(m * 1e12, 2).tolist()}", flush=True)
@@ -93,8 +96,15 @@ def run_agree(c, params, folder):
 
 
 def main():
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: agree.py PARAMS.json (benches/model.py --agree builds the set and calls run_agree)")
+    """agree.py PARAMS.json [N_CYCLES]: N_CYCLES below 40 is a short check of the plumbing, never a figure."""
+    global N_CYCLES
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: agree.py PARAMS.json [N_CYCLES] (benches/model.py --agree builds the set and "
+                         "calls run_agree)")
+    if len(sys.argv) == 3:
+        N_CYCLES = int(sys.argv[2])
+        if os.environ.get("SIGNOFF_NETLIST"):
+            raise SystemExit("a shortened agree run is a development check, never under signoff")
     if str(sl.ROOT) not in sys.path:
         sys.path.insert(0, str(sl.ROOT))
     from model.params import load

@@ -6,10 +6,14 @@ Started from the repository root, at the corner of $SIGNOFF_CORNER / $CORNER and
 run (no cache, no committed figure):
 
   1. the oscillator's bands (benches/osc.py, measure(): the loaded tank's vtune staircase, self-biased):
-     a first look at bands 0 and 15 at vdd/2 places the bands on a 1/f^2-linear scale; the bands whose span
-     may reach the targets 3.12 .. 3.28 GHz are then run at five vtune points across 0.4 .. vdd - 0.4 V, and
-     more bands are added until the outermost band run on each side reaches no target (the model's rule,
-     model.linear.reachable) or is band 0 / 15; KVCO of a band is the centred slope at vdd/2;
+     a first look at bands 0 and 15 at vdd/2 places the bands on a 1/f^2-linear scale; the bands whose
+     frequency at vdd/2 lies within half a band step of the targets 3.12 .. 3.28 GHz are run at five vtune
+     points across 0.4 .. vdd - 0.4 V; the neighbour beyond each outermost reachable band (the model's rule,
+     model.linear.reachable: the span vt_lo .. vt_hi overlaps the targets) is checked with one point at the
+     threshold that decides it (f(vt_lo) for the faster neighbour, f(vt_hi) for the slower), carried to the
+     threshold with the adjacent band's local KVCO (osc.measure reports the vtune the varactors saw), and run
+     in full if it reaches a target, until a neighbour reaches none or band 0 / 15 is run; KVCO of a band is
+     the slope of its tuning curve (PCHIP) at vdd/2;
   2. the band the search keeps (f at vdd/2 nearest 32 x 100 MHz) and its pump code (model.icp_table.code);
   3. pump, detector and filter (benches/measure.py: pump): I_up, I_dn and both at 0.4 V, vdd/2, vdd - 0.4 V
      with the bias block, the pump's .noise with up and dn on, the detector's reset pulse, R1, C1, C2;

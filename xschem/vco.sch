@@ -6,7 +6,7 @@ S {}
 E {}
 T {vco: NMOS cross-coupled pair (sources at vss), PMOS tail from vdd into the coil's centre tap ct, so the tank sits at the pair's V_GS (architecture, vco row; DR-7).} -700 -760 0 0 0.3 0.3 {}
 T {sb = 1: sensing pair (1/85.7 replica of the pair) mirrored against ib/2 drives the tail gate tg through C_load (dynamic self-bias). sb = 0: tg is a 1/85.7 replica diode of the tail fed by ib/2. en = 0: tg pulled to vdd, tail off.} -700 -730 0 0 0.2 0.2 {}
-T {Varactor: four pfet_01v8 segments a side, gate AC-coupled to the tank by a MIM and DC-biased from a tap of a string hung from vdd - 1.3 V_SG of a pfet (0.76, 0.98, 1.16, 1.38 V at tt, rising about 2.4 mV/K to follow the varactor's C-V, which moves about -1.5 mV/K, and below the 1.95 V stress limit with the swing at fast; L-3), well on vtune, source/drain on vss (no inversion layer, so C-V is monotonic from vtune 0 to vdd; the staggered taps flatten KVCO; DR-8).} -700 -700 0 0 0.2 0.2 {}
+T {Varactor: four pfet_01v8 segments a side, gate AC-coupled to the tank by a MIM and DC-biased from taps of a string under a supply-independent reference (0.72, 0.94, 1.16, 1.38 V at tt, rising about 0.5 mV/K against the varactor's C-V, which moves about -1.5 mV/K, and below the 1.95 V stress limit with the swing at 1.89 V and 125 C; L-3), well on vtune, source/drain on vss (no inversion layer, so C-V is monotonic from vtune 0 to vdd; the staggered taps flatten KVCO; DR-8).} -700 -700 0 0 0.2 0.2 {}
 T {Bank: 4-bit binary, each bit a MIM pair with an NMOS switch between the inner plates and NMOS pull-downs on both inner nodes, all gated by the bit (1 = capacitor in).} -700 -670 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -600 -600 0 0 {name=p1 lab=outp}
 C {devices/iopin.sym} -600 -560 0 0 {name=p2 lab=outn}
@@ -239,22 +239,7 @@ C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=R24 W=0.35 L=16 model=res_hi
 C {devices/lab_pin.sym} 1400 470 0 0 {name=l126 lab=gn4}
 C {devices/lab_pin.sym} 1400 530 0 0 {name=l127 lab=t4}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l128 lab=vss}
-T {varactor gate bias: t4 = vdd - 1.3 V_SG of MT (RTA/RTB multiply its V_SG, so t4 falls about 2.4 mV/K less than vdd: about 1.38 V at tt, 1.43 V at slow (125 C), 1.40 V at fast (-40 C)); string t4 to vss in res_high_po W=1.41 (about 20 kOhm, 65 uA, tap source resistance a few kOhm so the gates' common mode settles in about 10 ns): taps at 1, 0.84, 0.68, 0.52 of t4. A vdd-proportional divider (7/9 .. 4/9 of vdd) put gp4 at 1.989 V at fast and let KVCO's flat part move out of the window's middle half at slow (L-3, DR-8)} 0 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 700 0 0 {name=MT L=0.5 W=40 nf=1 mult=40 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 670 0 0 {name=l300 lab=vdd}
-C {devices/lab_pin.sym} -20 700 0 0 {name=l301 lab=gx}
-C {devices/lab_pin.sym} 20 730 0 0 {name=l302 lab=t4}
-C {devices/lab_pin.sym} 20 700 0 0 {name=l303 lab=vdd}
-T {MT: lvt W=40 L=0.5 x 40 in weak inversion at 65 uA, V_SG about 0.33 V falling about 1.8 mV/K} 40 760 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 700 0 0 {name=RTA W=0.35 L=43.08 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 670 0 0 {name=l310 lab=vdd}
-C {devices/lab_pin.sym} 1000 730 0 0 {name=l311 lab=gx}
-C {devices/lab_pin.sym} 980 700 0 0 {name=l312 lab=vss}
-T {RTA 40 kOhm, RTB 12 kOhm: V_SD(MT) = V_SG (1 + RTB/RTA), 8 uA} 1040 640 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 700 0 0 {name=RTB W=0.35 L=12.92 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1200 670 0 0 {name=l320 lab=gx}
-C {devices/lab_pin.sym} 1200 730 0 0 {name=l321 lab=t4}
-C {devices/lab_pin.sym} 1180 700 0 0 {name=l322 lab=vss}
+T {varactor gate bias: t4 is a supply-independent reference, rfs = V_EB(QR) + I1 x RX (I1 a PTAT share of ib: about +0.5 mV/K, 1.36 V at 27 C), copied onto t4 by the source follower MF whose V_SG cancels the diode MR's (both lvt, weak inversion, bulk on source); string t4 to vss in res_high_po W=1.41 (about 20 kOhm): taps at 1, 0.84, 0.68, 0.52 of t4 (about 1.38 / 1.16 / 0.94 / 0.72 V at tt, 1.39 V at slow, 1.35 V at fast). A vdd divider (7/9 .. 4/9 of vdd) put gp4 at 1.989 V at fast; vdd - 1.3 V_SG of a pfet followed KVCO over temperature but reached 2.13 V at 1.89 V, 125 C (L-3, DR-8)} 0 600 0 0 0.15 0.15 {}
 C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=R2 W=1.41 L=13.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l330 lab=t4}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l331 lab=t3}
@@ -272,6 +257,58 @@ C {devices/lab_pin.sym} 800 670 0 0 {name=l360 lab=t1}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l361 lab=vss}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l362 lab=vss}
 T {R2..R4 about 3.2 kOhm each, R5 about 10.4 kOhm (W=1.41)} 200 760 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRN L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MRN: 0.4 x ib (W=3.2 vs M9's 8) into the pfet mirror MRP} 40 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 770 0 0 {name=l500 lab=rfp}
+C {devices/lab_pin.sym} -20 800 0 0 {name=l501 lab=ib}
+C {devices/lab_pin.sym} 20 830 0 0 {name=l502 lab=vss}
+C {devices/lab_pin.sym} 20 800 0 0 {name=l503 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 800 0 0 {name=MRP L=4 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MRP: diode of the mirror, L=4 for output resistance} 240 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 220 770 0 0 {name=l510 lab=vdd}
+C {devices/lab_pin.sym} 180 800 0 0 {name=l511 lab=rfp}
+C {devices/lab_pin.sym} 220 830 0 0 {name=l512 lab=rfp}
+C {devices/lab_pin.sym} 220 800 0 0 {name=l513 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=MS1 L=4 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MS1: I_p = 1.25 x MRN's current into rfs (about 25 uA)} 440 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 420 770 0 0 {name=l520 lab=vdd}
+C {devices/lab_pin.sym} 380 800 0 0 {name=l521 lab=rfp}
+C {devices/lab_pin.sym} 420 830 0 0 {name=l522 lab=rfs}
+C {devices/lab_pin.sym} 420 800 0 0 {name=l523 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 800 0 0 {name=MR L=1 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MR: diode from rfs down to rfd, the follower's replica (about 10 uA)} 640 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 620 770 0 0 {name=l530 lab=rfs}
+C {devices/lab_pin.sym} 580 800 0 0 {name=l531 lab=rfd}
+C {devices/lab_pin.sym} 620 830 0 0 {name=l532 lab=rfd}
+C {devices/lab_pin.sym} 620 800 0 0 {name=l533 lab=rfs}
+C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=MB L=1 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {MB: 0.2 x ib sink under MR} 840 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 770 0 0 {name=l540 lab=rfd}
+C {devices/lab_pin.sym} 780 800 0 0 {name=l541 lab=ib}
+C {devices/lab_pin.sym} 820 830 0 0 {name=l542 lab=vss}
+C {devices/lab_pin.sym} 820 800 0 0 {name=l543 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MS2 L=4 W=400 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MS2: about 175 uA into t4: the string's 70 uA and MF's share} 1040 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1020 770 0 0 {name=l550 lab=vdd}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l551 lab=rfp}
+C {devices/lab_pin.sym} 1020 830 0 0 {name=l552 lab=t4}
+C {devices/lab_pin.sym} 1020 800 0 0 {name=l553 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 800 0 0 {name=MF L=1 W=152 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {MF: source follower, 9.5 x MR at about the same current density: t4 = rfs within tens of mV} 1240 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 770 0 0 {name=l560 lab=t4}
+C {devices/lab_pin.sym} 1180 800 0 0 {name=l561 lab=rfd}
+C {devices/lab_pin.sym} 1220 830 0 0 {name=l562 lab=vss}
+C {devices/lab_pin.sym} 1220 800 0 0 {name=l563 lab=t4}
+C {sky130_fd_pr/res_high_po.sym} 1400 800 0 0 {name=RX W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
+T {RX about 42 kOhm: I1 x RX = 0.62 V, PTAT, against V_EB} 1440 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1400 770 0 0 {name=l570 lab=rfs}
+C {devices/lab_pin.sym} 1400 830 0 0 {name=l571 lab=rfe}
+C {devices/lab_pin.sym} 1380 800 0 0 {name=l572 lab=vss}
+C {sky130_fd_pr/pnp_05v5.sym} 1600 800 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
+T {QR: one 3.4 x 3.4 pnp at about 15 uA, V_EB about 0.75 V, -1.8 mV/K} 1640 730 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1620 770 0 0 {name=l580 lab=rfe}
+C {devices/lab_pin.sym} 1580 800 0 0 {name=l581 lab=vss}
+C {devices/lab_pin.sym} 1620 830 0 0 {name=l582 lab=vss}
 T {bank: unit MIM 5.5 x 5.5 um = 63.9 fF each side (32 fF differential; 58 fF left band 15 at 2.934 GHz, above 2.92), MF = 1, 2, 4, 8 for b0..b3; switch W=16 nf=4 L=0.15 per unit (W=8 let the swing fall to 0.61 V at band 15; W=24 cost band 0 about 2.5 % in frequency from its off-state junctions), mult = 1, 2, 4, 8; pull-downs W=1 L=0.15 hold the inner nodes at vss when the bit is 1} 0 860 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 950 0 0 {name=C30 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 920 0 0 {name=l144 lab=outp}

@@ -11,8 +11,18 @@
   200 ns warm-up run left 1.1 MHz of drift between 15 and 75 ns; adding switches that hold vtune and C1 at the
   calibrated value through the start-up (released at 12 ns) left 0.8 MHz between 15 and 65 ns, with vtune
   itself moving only 2 mV after 25 ns (0.24 MHz of it at 120 MHz/V).
-- Cause: the vco's own settling after the kick that starts it (time constant about 30 ns, about 1 MHz at tt),
-  which a 33 ns calibration run cannot see, plus the kick on vtune (the varactors' mean charge moves as the
+- Run with the fitted calibration and the hold: doc/runs/lock-tt-dev2.txt. Calibration 3.200000 GHz (-0.27 kHz)
+  at 0.75768 V by the fit (the run's last 8 ns read 3.2014 GHz); in the loop ph0 x 2 read 3.2004 GHz at 30 to
+  35 ns, 3.1985 GHz at 75 ns and 3.1986 to 3.1991 GHz after, with vtune's mean 0.770 to 0.772 V throughout:
+  fb drifted 4.4 ps a cycle late (offsets -9.3 to +21.6 ps), dj_pp_ps 35.56, freq_error_ppm -353.5; the pump
+  answered (net charge 1.2 rising to 4.0 fC a cycle, correction_ok 1).
+- Which nodes (scratch open-loop run of 120 ns at a 5 ps step, tt, band 7, 0.7577 V, all nodes saved, not kept):
+  the bank's off cell (b3 = 0 in band 7) inner nodes moved from 0.707 / 0.862 V (25 to 35 ns) to 0.756 / 0.799 V
+  (105 to 119 ns), its sink's source s3 from 0.315 to 0.361 V, the varactor gates gp1/gn1 by about +20 mV; the
+  bias block's nodes did not move.
+- Cause: the vco's own settling after the kick that starts it: the bank's off-state bias (100 kOhm to ct on each
+  inner node, with the cell's MIM: about 50 ns for the 8-unit cell) and the varactor gates follow the swing
+  slowly, moving the tank by 1 to 3 MHz over the first 100 ns at tt, which a 33 ns calibration run cannot see, plus the kick on vtune (the varactors' mean charge moves as the
   swing builds up; vtune on C2 then creeps back through R1, about 40 ns).
 - Fix so far: the calibration fits each run's per-cycle frequency with f_inf + A exp(-t/tau) from 14 ns and
   takes its mean over the span the loop measures (fb's second edge to 110 ns after it); vtune and C1 are held

@@ -14,7 +14,7 @@
   after the start (24 ps to -17 ps over 20 ns).
 - Fix: the offset is read only after 18 ns (settled within 0.3 ps an edge), and the whole periods come from the
   same offset with the sine at f0/2 in the same transient (period 625 ps, longer than any latency here):
-  k = round((d_half - d0) / T). Rerun at tt: 295.2 ps (d_half 284 to 288 ps) at 3.178 and 3.201 GHz;
-  div16 240 ps; sign-off run doc/runs/model-bench-tt.txt.
+  k = round((d_half - d0) / T). Development reruns at tt: 295.2 ps at 3.178 and at 3.201 GHz, the f0/2 offsets
+  284 and 288 ps. The bench at tt under signoff: divbuf 295.6 ps, div16 240.3 ps (doc/runs/model-bench-tt.txt).
 - Status: closed. The model only needs the delay for the loop's extra phase lag (0.5 ns against the
   detector's 5 ns sampling delay).

@@ -8,12 +8,13 @@
   10 MHz. Cause: with the tank held, the self-bias loop (tank amplitude -> sense pair -> tg -> tail) is open;
   tg is a high-impedance node driven by two mirror currents and integrates their noise. In the running
   oscillator that loop regulates tg. Fix: in self-biased mode tg is held by a source (benches/isf.py,
-  noise_deck): the tail counts its own channel noise (2.8e-22 A^2/Hz white, corner about 1.4 MHz); the noise
-  of the self-bias drive itself is not counted. This is a limit of the estimate, said in the bench's docstring.
+  noise_deck): the tail counts its own channel noise (2.6e-22 A^2/Hz white, corner 1.3 MHz at tt,
+  doc/runs/model-bench-tt.txt); the noise of the self-bias drive itself is not counted. This is a limit of the estimate, said in the bench's docstring.
 - Figure (2), mirror mode: the current into ct falls as about f^-0.75 from 3.9e-17 A^2/Hz at 10 kHz to
   3.9e-22 at 1 GHz (the bias and mirror noise, low-passed at tg); the S_w + K/f fit returned a negative white
   level and the bench stopped ("noise point 0 ct: no white level"). Fix: S_w is the density at 1 GHz (what the
   ISF's harmonics mix down) and K the largest excess f (S - S_w) at 1 and 10 MHz, the offsets near the loop's
   bandwidth where the upconverted low-frequency noise counts (isf.split_white_flicker).
-- Status: the bench runs (doc/runs/model-bench-tt.txt). Open: the self-bias drive's noise in self-biased mode
-  is not in rj_ps.
+- Status: the bench runs (doc/runs/model-bench-tt.txt, -slow.txt, -fast.txt). Open: the self-bias drive's
+  noise in self-biased mode is not in rj_ps (the mirror mode's tail, which carries its drive's noise, reads
+  4.1e-22 A^2/Hz at 1 GHz and rj_mirror_ps 0.61 against rj_ps 0.47 at tt).

@@ -12,4 +12,7 @@
   10.1 %, and the span of a band fell 8 % (band 8 at tt 81 against 88 MHz), which the overlap row cannot spare.
 - Attempt 3 (v8, v9): the diode made a V_SG multiplier (V_SD = 1.3 V_SG: +2.4 mV/K at t4), string 1 / 0.84 /
   0.68 / 0.52 of t4: slow band 0 6.3 %, fast band 0 7.0 %, tt bands 0 and 15 3.7 / 3.5 %.
-- Fix: attempt 3 (xschem/vco.sch). Every band at every corner: kvco_flat_pct in doc/runs/osc-CORNER.txt.
+- Attempt 3 held the corners but over-stressed the gate at 1.89 V and 125 C (doc/failures/vco-stress-hot-high-vdd.md).
+- Fix (vB3): t4 from a supply-independent reference with +0.5 mV/K (V_EB + PTAT x R through a follower),
+  string 1 / 0.84 / 0.68 / 0.52 of t4: slow 7.8 .. 8.0 %, tt 3.4 %, fast 6.4 % in the variant runs; every band at every
+  corner: kvco_flat_pct in doc/runs/osc-CORNER.txt. At 1.89 V and 125 C (not a corner) 10.6 .. 11.0 %.

@@ -750,9 +750,13 @@ def main():
             return 0
         conf = f_conf.result()
         # side by side: the transistor loop and the settling run
-        f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
-        edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True)
-        st = f_set.result()
+        if JOBS >= 2:
+            f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
+            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True)
+            st = f_set.result()
+        else:
+            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True)
+            st = settle_run(c, cal, cvt, c1_node, folder)
 
     # ---- the transistor run's figures
     meas_edges = edges[1:1 + MEASURED]

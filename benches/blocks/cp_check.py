@@ -14,7 +14,8 @@ One ngspice run (cp + lpf netlists), several analyses:
 Prints `name = value` lines.  Bench-only ideal parts: sources, two switches, the ib current source.
 With --step (design aid, its own run): the pump idle (code 18), vtune driven 0.4 -> vdd - 0.4 V in 10 ns at 20 ns
 and back at 220 ns; how long the dummy node and the replica's mid node take to come within 10 mV of vtune (of the
-level they hold before the step: the buffer's designed offset and the servo's static error) after each edge.
+level they settle to, over the last 10 ns before the next edge: the buffer's designed offset and the servo's static
+error at that vtune) after each edge.
 """
 import sys
 from pathlib import Path
@@ -212,7 +213,7 @@ def step(c, folder, net, code, state):
     print(f"corner = {c['name']}")
     for nm, x in (("dum", dum), ("mid", mid)):
         for edge, t0, t1 in (("rise", 30e-9, 220e-9), ("fall", 230e-9, 420e-9)):
-            ref = np.mean((x - vt)[(t > t0 - 12e-9) & (t < t0 - 10e-9)])   # the level held before the edge
+            ref = np.mean((x - vt)[(t > t1 - 10e-9) & (t < t1)])   # the level it settles to (its static offset)
             w = (t > t0) & (t < t1)
             e = np.abs(x[w] - vt[w] - ref)
             bad = np.where(e > 0.01)[0]

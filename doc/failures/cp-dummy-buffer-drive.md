@@ -17,12 +17,15 @@
   code-weighted NMOS sink of 1.25 x I_cp (5 source units a code step, MK0 to MK4), Miller capacitor 1.8 pF from
   the dummy to bo. The sink is larger than the pump current at every code, and the PMOS sources several times it,
   so the buffer holds the dummy with the whole of either current steered into or out of it.
-- Figures (pump bench, the dummy's move from its idle level with UP alone or DN alone, DC): 1.18 mV at tt,
-  2.08 mV at slow, 1.09 mV at fast (doc/runs/pump-tt.txt, pump-slow.txt, pump-fast.txt, row dummy_held,
-  limit 10 mV). The pump's capacitance on vtune stays at about 0.1 pF at 1 MHz (cp_check c_vtune_cp_ff,
+- Figures (pump bench, the dummy's move from its idle level with UP alone or DN alone, DC; row dummy_held,
+  limit 10 mV): see dum_dc_mv in doc/runs/pump-tt.txt, pump-slow.txt, pump-fast.txt (about 1 to 2 mV). The
+  block bench's DN-alone state reads the dummy 6.9 / -2.8 / -7.6 mV from vtune at 0.4 / 0.9 / 1.4 V at tt, the
+  buffer's designed offset (pump-static-phase.md), where the first cut railed (vdum_minus_vt_mv,
+  doc/runs/cp-tt.txt). The pump's capacitance on vtune stays at about 0.1 pF at 1 MHz (cp_check c_vtune_cp_ff,
   doc/runs/cp-tt.txt).
-- Cost: the output stage's sink, 1.25 x I_cp (110 uA at code 14): the pump's static supply current rose from
-  214 to about 370 uA at code 18 (cp_check idd_ua, doc/runs/cp-tt.txt).
+- Cost: the output stage's sink, 1.25 x I_cp (about 140 uA at code 18): the pump's static supply current is
+  372 uA at code 18 (cp_check idd_ua, power_uw_static 669 uW, doc/runs/cp-tt.txt), over the architecture's
+  0.6 mW allocation for pfd + cp (the pfd adds 86 uW, doc/runs/pfd-tt.txt).
 - Not fixed by this: a fast, large vtune step. The first stage slews into the Miller capacitor, and the replica
   servo's mid node into its 1 pF; see cp-slow-tracking.md for the step figures.
 - Side effect found and handled: the first cut's buffer offsets (cp-pulse-charge.md: +5.7 / -1.7 / -10 mV at

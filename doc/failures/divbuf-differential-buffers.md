@@ -31,16 +31,26 @@ signoff, five mismatch samples a corner).
    (slow), 49.17 % (fast); tt seeds 1 to 5: error 1.34 to 2.47 deg, duty 48.94 to 50.11 %. The signoff figures at
    each corner are in quad-CORNER.txt.
 
+## Under signoff (five samples a corner, doc/runs/quad-tt.txt, quad-slow.txt, quad-fast.txt)
+
+Source: 0.75 V common mode and the smallest differential peak swing the osc bench reports at the corner (0.70, 0.75,
+0.60 V at tt, slow, fast). 3sigma of five samples: quadrature 3.33 / 3.74 / 2.98 deg (limit 5); duty_min 48.36 /
+49.33 / 48.19 % (at least 48); duty_max 50.44 / 51.73 / 49.96 % (at most 52). All met on five samples, duty_min at
+fast and tt and duty_max at slow with little room: thirty samples may move them either way.
+
 ## What stands
 
 - Duty is centred between slow and fast; its spread over the corners (about 1.9 %) is trip/vdd of a CMOS inverter,
   which no resistor network around the self-bias can remove (any average of rail-to-rail nodes gives the same
-  target). A duty-cycle corrector (an integrator comparing each phase's average with vdd/2 and trimming x's bias) is
-  the next step if the corners or the extraction push it out of 48 to 52 %.
+  target). At the crossings of the ranges divbuf's own bench reads 48.24 % (ss, 1.71 V, -40 C) and 51.59 % (ff,
+  1.71 V, 125 C), nominal (doc/runs/crossings-divbuf-div16.txt): 0.24 and 0.41 % from the limits, against a 3sigma
+  spread under mismatch of about 0.8 to 1.0 % at the corners (not run with mismatch at the crossings).
+  A duty-cycle corrector (an integrator comparing each phase's average with vdd/2 and trimming x's bias) is the
+  next step.
 - The quadrature error under mismatch is about twice that of the single-ended buffers at tt (mean of five seeds
   1.9 deg against 0.94 deg). Per-stage timing of seed 5 (attempt 5): the latch itself up to 0.5 deg, the new pair up
   to 0.6 deg, inv1's stage up to 1.5 deg (through the duty servo: an offset or edge-shape mismatch of inv1 moves y's
-  average and so both its edges), inv2 up to 1.25 deg (its delay into inv3's 30 fF). It stays under the 5 deg limit
+  average and so both its edges), inv2 up to 1.25 deg (its delay into inv3's gate). It stays under the 5 deg limit
   in the runs listed; a larger inv2 needs a gentler kick into inv3 first (stress at fast).
 - Power: divbuf 6.77 mW at tt (nominal run): the CML divider and replica about 2.06 mW (tail and replica currents
   at the operating point) and the four buffers about 4.7 mW, about 0.3 mW over their 4.4 mW share and inside the

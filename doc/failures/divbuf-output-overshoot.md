@@ -13,5 +13,5 @@
   output z (kicked by y through inv2's Cgd). Margin is 4 mV: extraction or a lighter load can eat it, so the quad
   and extracted runs must keep printing stress. The kick is generic to fast CMOS edges at ff, -40 C, 1.89 V.
 - Since: with the differential buffers, the loop's wire loads and the larger fbclk tap, the quad bench reads
-  stress_v 1.938 V at fast, nominal (doc/runs/divbuf-attempts.txt, attempt 5; the samples in doc/runs/quad-fast.txt),
-  worst at inv3's output; inv2 p8/n4 would read 1.947 V (attempt 4c).
+  stress_v 1.937 to 1.940 V at fast over five mismatch samples (doc/runs/quad-fast.txt), worst at inv3's output;
+  inv2 p8/n4 read 1.947 V nominal (doc/runs/divbuf-attempts.txt, attempt 4c), so inv2 stays p4/n2.

@@ -38,3 +38,9 @@ worse at tt and fast.
      later than placed: the fb edge in the loop also drives the detector's input and the calibration run's fb
      does not; the loop then drifted 0.8 ps a cycle later (the vco's own start-up drift,
      doc/failures/lock-vco-start-drift.md).
+   - With the detector's input loading fb in the calibration runs too (so that the calibration's fb edge is the
+     loop's): doc/runs/lock-tt.txt: zero-charge skew -29.23 ps (slope 106.2 uA); the loop's first measured
+     offset -23.37 ps (6 ps from it), the second -23.33 ps; after that the vco's start-up drift moves fb later
+     (lock-vco-start-drift.md). The settling run of the same bench settled at -35.18 ps (6 ps the other side).
+Status: the hand-over itself is within about 6 ps of the transistor detector and pump's own zero; what the loop
+still shows over its ten cycles is the tank's start-up drift, not the hand-over.

@@ -34,7 +34,12 @@ not fit. Attempts, each with its run and figure:
    Run: doc/runs/lock-tt-dev1.txt: run_seconds 1045 at tt with the machine's load average about 7.5 on 8 cores:
    calibration 4.6 minutes (5 runs), hand-over 2 minutes, transistor loop 11.3 minutes for 134 ns (5 s a
    simulated ns), the settling run 2.6 minutes beside it (307 cycles).
-   RUNTIME_TT_PLACEHOLDER
+   Run: doc/runs/lock-tt.txt (`signoff sim ... lock --corner tt`, 13:43 UTC, load average about 7.5): run_seconds
+   1255: calibration 6.6 minutes (two runs at 0.5 and 1.3 V, two about the estimate, one confirming run, side by
+   side in pairs; the confirming run beside the hand-over run, 3.0 minutes for 220 ns of pfd + cp), the
+   transistor loop 13.4 minutes for 133.8 ns (6.0 s a simulated ns), the settling run 2.7 minutes beside it
+   (326 cycles). The planted fault (doc/runs/lock-tt-fault-swapped-updn.txt, one process at a time) stops after
+   the hand-over run: 814 s.
 
 Status: unmet; pending row `lock-runtime` with the best figure. The transistor loop sets it: 134 ns at 5 to 8 s a
 simulated ns on this machine under load (the cp netlist of this step is larger than the first loop's), against the

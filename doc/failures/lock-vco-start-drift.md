@@ -30,3 +30,12 @@
   a corner for little change). Not removed: the rest of the drift; a longer lead-in before the hand-over would
   cost about 4 s a simulated ns of the whole loop. For the osc bench's owner: the self-biased tank's frequency
   takes about 100 ns to settle within 0.1 MHz after start-up.
+- Final run of this step: doc/runs/lock-tt.txt: calibration 3.200000 GHz at 0.75781 V (+0.12 kHz by the fit),
+  offsets -23.4 ps at the first measured edge rising to +19.6 ps at the tenth, dj_pp_ps 48.83,
+  freq_error_ppm -488.9; the pump answered every cycle (net charge -0.25 rising to 3.54 fC, the known-error
+  cycle 6.49 fC, correction_ok 1).
+Status: open: det_jitter (5 ps) is missed at tt by this bench; the figure is the vco's start-up drift seen
+through a loop handed over at 31 ns, not the loop's ripple in a settled lock. Next to try: start the vco's slow
+nodes (the bank's off cells, s2/s3, the varactor gates) from the values they reach in lock (one warm-up run of
+the loaded tank a corner, about 200 ns at a coarse step), checked by the open-loop drift over 30 to 130 ns; or a
+faster off-state bias in the vco (100 kOhm x the cell's MIM), which is the osc part's.

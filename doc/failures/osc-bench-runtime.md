@@ -10,4 +10,7 @@
   (no 0 V point: it bears on no figure), settles 3 ns (4 ns to the vdd rail), windows 1.6 ns: 48 ns a
   transient, 28 s instead of 107 s; the frequencies are taken at vtune_eff (doc/failures/osc-staircase-settle.md).
 - Now: 32 staircases, two AC start-up decks and one or two temperature-drift staircases a corner, two
-  ngspice runs side by side: run_seconds and core_minutes in doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt.
+  ngspice runs side by side: core_minutes 15.6 (tt, two drift runs), 14.3 (slow), 18.7 (fast), run_seconds
+  495 / 474 / 644 (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt), on a machine running six to eight other
+  ngspice processes; the same bench on the previous vco read 12.4 core-minutes at fast. Still at or over the
+  15-minute mark: the next lever is fewer staircase points (the rail point) or a shorter start-up settle.

@@ -17,11 +17,13 @@ over the samples (limit +-50 ps).
 - Attempt 3 (kept, xschem/cp.sch): the buffer's input pairs 4 in parallel (random offset halved) and a designed
   offset from the pairs' widths: the feedback device of the NMOS pair W=10.6 against 8 (the dummy about 9 mV below
   vtune at vdd - 0.4 V, where that pair works alone), of the PMOS pair W=17.5 against 16 (about 6 mV above vtune
-  at 0.4 V). Nominal: +4.1 / +3.3 / +1.5 ps at tt, and the rows at five samples each
-  (doc/runs/pump-tt.txt, pump-slow.txt, pump-fast.txt, `signoff sim ... pump --corner C --samples 5 -j 2`):
-  tt -27.1 to +37.4 ps, slow -35.8 to +45.0 ps, fast -18.4 to +27.6 ps: met at five samples.
-- Still open: the row is judged over 30 samples; at slow the five-sample band reaches 45 ps. The largest random
-  term is at vdd - 0.4 V (sigma 13 ps at slow over those five samples): the DN steering switches' (MDA/MDB, W=4,
+  at 0.4 V). With the detector as now (pfd-reset-width-corners.md, attempt 3), the nominal errors are +5.4 /
+  +3.3 / +1.1 ps at tt, +7.9 / +3.7 / -0.6 ps at slow, +3.5 / +3.0 / +1.8 ps at fast, and the row at five
+  samples (`signoff sim signoff/kul-strobe-pll.toml pump --corner C --samples 5 -j 1`, doc/runs/pump-tt.txt,
+  pump-slow.txt, pump-fast.txt) reads tt -26.1 to +36.2 ps, slow -35.1 to +46.4 ps, fast -17.2 to +26.6 ps:
+  met at five samples.
+- Still open: the row is judged over 30 samples; at slow the five-sample band reaches 46 ps. The largest random
+  term is at vdd - 0.4 V (see phase_error_hi_ps's sigma in doc/runs/pump-slow.txt): the DN steering switches' (MDA/MDB, W=4,
   L=0.15 low-Vt) threshold mismatch through sn's capacitance, and the replica's current mismatch against the main
   arrays (the printed DC up/down mismatch spreads about 1.5 % sigma). Further levers, not taken: smaller
   capacitance on sn (bit switches above the array, only the selected units on sn), a full-scale replica, larger

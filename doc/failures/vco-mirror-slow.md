@@ -13,5 +13,8 @@
   where a flat V/R current gives -12 % and +18 %): with 1/141 slow band 15 mirror 0.55 .. 0.62 V, fast mirror
   stress 1.961 V; with 1/120 (taken) fast mirror 1.910 V, tt band 15 mirror margin 1.51. The self-biased tail
   follows ib too: slow band 15 swing 0.69 .. 0.75 V (was 0.46 V), fast band 0 0.81 .. 0.87 V (was 1.0 V).
-- Fix: attempt 3: xschem/bias.sch M6 = 26 PTAT units, M6C removed (ib_cp and ib_div unchanged);
-  xschem/vco.sch M11 W=2.0. Start-up margin per band and mode: startup_margin_bBB in doc/runs/osc-CORNER.txt.
+- Fix: attempt 3, then with the tg sink cut to 0.4 x ib and weighted by band (doc/failures/vco-swing-corners.md)
+  and the mirror at 1/133 of the tg sink (M11 W=1.8: about 53 x ib before the band weighting): xschem/bias.sch M6 =
+  26 PTAT units, M6C removed (ib_cp and ib_div unchanged). Mirror mode at slow: every band alive, swing
+  0.60 .. 0.92 V, start-up margin 1.27 (band 15); at fast its stress 1.915 V (doc/runs/osc-slow.txt, osc-fast.txt).
+  Start-up margin per band and mode: startup_margin_bBB / mirror_startup_margin_bBB in doc/runs/osc-CORNER.txt.

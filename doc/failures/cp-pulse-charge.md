@@ -1,8 +1,8 @@
 # cp: net charge with lock-like pulses (up and dn both high 200 ps every 10 ns)
 
-- Bench: `CORNER=tt python3 benches/blocks/cp_check.py --pulse` (design aid: AC and pulse parts only), run folder
-  build/runs/cp-check-tt/ (cpp.sp / cpp.log, overwritten each try; the schematics of the earlier tries are kept
-  there as cp.sch.iter1, cp.sch.iter2, cp.sch.iter3). Figures are net charge into vtune a cycle, code 18
+- Bench: `CORNER=tt python3 benches/blocks/cp_check.py --pulse` (design aid: AC and pulse parts only), first-cut
+  runs in the bench's own run folder, overwritten each try and not kept as records (nor are the earlier tries'
+  schematics). Figures are net charge into vtune a cycle, code 18
   (112.5 uA), vtune held at 0.4 / 0.9 / 1.4 V; 1 fC is 8.9 ps of static phase offset.
 - Try 1 (cp.sch.iter1): standard-Vt steering switches (pfet W=8, nfet W=4, L=0.15), minimum NAND/NOR drivers:
   +3.7 / +3.9 / +2.7 fC (33 / 35 / 24 ps). Cause: the DN switches' source sits near vtune and their threshold

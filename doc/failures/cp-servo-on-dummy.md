@@ -2,8 +2,8 @@
 
 - Tried: the servo amplifier compared the replica's mid node with the dummy node (held at vtune by the unity-gain
   buffer), to keep its gates off vtune.
-- Run: `CORNER=tt python3 benches/blocks/cp_check.py --quick` in build/runs/cp-check-tt/ (first cut; the folder
-  was overwritten by later runs).
+- Run: `CORNER=tt python3 benches/blocks/cp_check.py --quick` (first cut; the run was overwritten by later
+  runs and not kept as a record).
 - Figure: with only UP steered into vtune, the whole DN current is drawn from the dummy, and with only DN steered,
   the whole UP current is pushed into it. The buffer reaches only about 25 uA, so the dummy railed at 1.76 to
   1.78 V; the servo then matched against the rail: UP 93.5 uA against DN 109.3 uA at vtune = 0.4 V (-16%),

@@ -1,6 +1,6 @@
 # cp: dummy node and replica servo track a large vtune step slowly (open)
 
-- First cut: a one-off design-aid deck, build/runs/cp-check-tt/step.sp (not kept), tt, code 18, pump idle:
+- First cut: a one-off design-aid deck (not kept as a record), tt, code 18, pump idle:
   vtune driven 0.4 -> 1.4 V in 10 ns at 20 ns and back at 220 ns. The dummy was off by -620 mV at the end of the
   ramp, overshot to +218 mV at 70 ns and was within 11 mV at 150 ns; the replica mid node lagged by up to 930 mV
   and was within its static -60 mV at about 100 ns. After the fall the dummy undershot to -313 mV at 300 ns and

@@ -12,5 +12,7 @@
 - Now: 32 staircases, two AC start-up decks and one or two temperature-drift staircases a corner, two
   ngspice runs side by side: core_minutes 15.6 (tt, two drift runs), 14.3 (slow), 18.7 (fast), run_seconds
   495 / 474 / 644 (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt), on a machine running six to eight other
-  ngspice processes; the same bench on the previous vco read 12.4 core-minutes at fast. Still at or over the
+  ngspice processes; the same bench on the previous vco read 12.4 core-minutes at fast, and one band 8
+  staircase side by side on the previous and the present vco took 28.7 and 26.5 s of CPU: the spread is the
+  shared machine, not the circuit. Still at or over the
   15-minute mark: the next lever is fewer staircase points (the rail point) or a shorter start-up settle.

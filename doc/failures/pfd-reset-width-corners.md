@@ -4,8 +4,8 @@ The architecture's pfd row asks a reset pulse of 150 to 200 ps at every corner; 
 slow (the static phase error budget's 200 ps) and asks no dead zone.
 
 - Attempt 1 (first cut): the reset loop of plain kit logic (ui, n1 = NAND, r = NAND(n1, rstb), X, Y), sized for
-  175 ps at tt. `CORNER=tt|slow|fast python3 benches/blocks/pfd_check.py` (folders build/runs/pfd-check-*, not
-  kept as records): reset_width_ps 175.2 at tt, 223.5 at slow, 135.3 at fast. An earlier sizing gave 198.9,
+  175 ps at tt. `CORNER=tt|slow|fast python3 benches/blocks/pfd_check.py` (not kept as
+  records): reset_width_ps 175.2 at tt, 223.5 at slow, 135.3 at fast. An earlier sizing gave 198.9,
   261.5, 152.4. Misses both ends.
 - Cause: every stage of the loop is a gate delay, and gate delay moves 1.65x from fast (ff, 1.89 V, -40 C) to slow
   (ss, 1.71 V, 125 C); the window allows 200/150 = 1.33x. An RC delay from res_high_po and cap_mim_m3_1 spreads

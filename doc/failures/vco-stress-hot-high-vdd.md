@@ -1,6 +1,6 @@
 # vco: the vdd-referenced top tap over-stressed the varactor at hot and high supply
 
-- Seen (doc/runs/vco-stress-hot-checks.txt): with t4 = vdd - 1.3 V_SG (attempt 2 of
+- Seen (doc/runs/vco-stress-hot-checks.txt, doc/runs/vco-crossings-v13.txt): with t4 = vdd - 1.3 V_SG (attempt 2 of
   doc/failures/vco-varactor-tap-stress.md) stress_v read 2.132 V at tt, 1.89 V, 125 C; 2.214 V at ff, 1.89 V,
   125 C; 2.087 V at ff, 1.71 V, 125 C (2.245 V in mirror mode); gp4 to vss each time, while the three corners passed.
 - Cause: t4 followed vdd one to one and rose about 2.4 mV/K (the weak-inversion V_SG falls to about 0.15 V at
@@ -10,3 +10,5 @@
 - Fix: a supply-independent t4 (rfs = V_EB + I1 x RX, +0.5 mV/K, through a replica-matched pfet follower):
   1.895 V and 1.915 V at the two 1.89 V, 125 C points; KVCO flatness there 11.0 % and 10.6 % (the window widens
   with vdd while the taps stay), the three corners in doc/runs/osc-*.txt.
+- Left: at the crossing ff, 1.71 V, 125 C the self-biased stress is 1.889 V, but the mirror (debug) mode's swing
+  of 1.2 to 1.3 V puts gp4 at 2.057 V (doc/runs/crossings-bias-vco.txt); binding rows apply in self-biased mode.

@@ -6,4 +6,4 @@
 - Cause: the loaded tank's R_p is higher than the architecture's 440 Ohm estimate (about 580 Ohm at band 0 from
   V = (2/pi) I R_p).
 - Fix: pair W=36 um (ratio 85.7, about 2.1 mA at rest; the sb = 0 replica scaled to match). The architecture's
-  "2.5 to 3 mA for 0.70 V" does not hold for this tank; reported to the lead.
+  "2.5 to 3 mA for 0.70 V" does not hold for this tank.

@@ -10,9 +10,10 @@
 - Attempt 2 (v8, v9, taken for a while): t4 = vdd - 1.3 V_SG of a weak-inversion lvt pfet (+2.4 mV/K): the three
   corners passed (1.845 / 1.902 / 1.915 V with the tail of doc/failures/vco-mirror-slow.md), but t4 follows vdd
   one to one and V_SG collapses at 125 C: 2.132 V at tt, 1.89 V, 125 C; 2.214 V at ff, 1.89 V, 125 C; 2.087 V at
-  the crossing ff, 1.71 V, 125 C (doc/runs/vco-stress-hot-checks.txt, doc/runs/crossings-bias-vco.txt of then).
+  the crossing ff, 1.71 V, 125 C (doc/runs/vco-stress-hot-checks.txt, doc/runs/vco-crossings-v13.txt).
 - Attempt 3 (vB3, the design): t4 from a supply-independent reference, rfs = V_EB + I1 x RX (+0.5 mV/K), copied
   by a pfet source follower with a replica diode (xschem/vco.sch MRN .. MF, RX, QR); the W=1.41 string below it
   gives the other taps. 1.895 V at tt, 1.89 V, 125 C and 1.915 V at ff, 1.89 V, 125 C (doc/runs/vco-tap-attempts.txt).
-- Stress at every corner and crossing: doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt (stress_v, both modes,
+- Now stress_v 1.838 V (tt), 1.857 V (slow), 1.915 V (fast, the b3 switch's gate to its inner node in mirror
+  mode; 1.909 V self-biased). Stress at every corner and crossing: doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt (stress_v, both modes,
   every band, every point but the start-up's) and doc/runs/crossings-bias-vco.txt.

@@ -15,4 +15,9 @@
   must settle from the preset voltages and a 1 ns error (`settled`, else a non-zero exit). Rows lock_correction,
   lock_fb_edges, lock_fb_count, lock_settled, lock_settle_time in signoff/parts/lock.toml; the fault
   tests/faults/lock_swapped_updn.patch.
-- The same check on the repaired bench: doc/runs/lock-tt-pump-dead.txt (correction_ok = 0).
+- The same check on the repaired bench: doc/runs/lock-tt-pump-dead.txt (cp_en held at 0 in the loop deck by a
+  temporary edit in a copy, tt): fb_offset_ps 29.22 (inside 200 ps again), net pump charge 0.2 fC or less every
+  cycle, q_correction_fc -0.005, correction_ok = 0: row lock_correction fails. With the pump on
+  (doc/runs/lock-tt.txt): q_correction_fc 2.946 against 2.1 fC required, correction_ok = 1. With up and dn
+  swapped (the planted fault, doc/runs/lock-tt-fault-swapped-updn.txt): hand-over slope -99.6 uA,
+  correction_ok = 0, the bench stops after the hand-over run.

@@ -6,8 +6,8 @@ would take over 30 minutes a corner), each showing the loop acting.
    divbuf, div16, the routes and the loop filter; fb loaded by a detector's input as in the loop) at the loop's
    fixed step. vtune and C1 are precharged to the run's vtune and held there through the tank's start-up (until
    T_HOLD), as in the loop. The tank's frequency is still settling when div16's reset is released, so each run's
-   per-cycle frequency is fitted with f(t) = f_inf + A exp(-t / tau) from 14 ns and taken as its mean over the
-   span the loop run measures. Two runs a band at 0.5 V and vdd - 0.5 V (side by side) pick the band whose
+   per-cycle frequency is fitted with f(t) = f_inf + A exp(-t / 25 ns) from 14 ns and taken as its mean over
+   the span the loop run measures. Two runs a band at 0.5 V and vdd - 0.5 V (side by side) pick the band whose
    f(vdd/2) is nearest 32 f_ref; secant steps from there find the vtune at which the tank runs at 32 f_ref within
    30 kHz (the confirming run). These points give the behavioural oscillator of the settling run; the vco's
    capacitance on vtune is measured at the calibrated band and vtune (small-signal, as
@@ -67,6 +67,7 @@ T_OUT = 2.0 / F_VCO            # 625 ps: the 1.6 GHz output period
 STEP = 1.5e-12                 # the loop's fixed step: T_vco/208, <= 2 ps (DR-5)
 T_RST = 20e-9                  # div16's reset is released here, once the tank has settled
 FIT_FROM = 14e-9               # the tank's frequency is fitted per cycle from here to the run's end
+TAU_SETTLE = 15e-9             # its settling time constant: the value whose fit matched the loop at tt (lock-vco-start-drift.md)
 CAL_STOP = T_RST + 13e-9       # a calibration run ends here, after the first two fb edges
 CAL_TOL_HZ = 30e3
 BAND_STEP_HZ = 40e6            # about one band's step, to move to the band nearest the target
@@ -273,26 +274,19 @@ wrdata wave.txt {vecs}
 
 
 def tank_frequency(zc, t_from, t_to):
-    """The tank's mean frequency over [t_from, t_to] from its rising zero crossings: the per-cycle frequency
-    fitted with f_inf + A exp(-t/tau) (the start-up's settling), the plain mean over the last 8 ns if the fit
-    fails. Returns (f, f_last8ns, fitted)."""
-    from scipy.optimize import curve_fit
+    """The tank's mean frequency over [t_from, t_to] from its rising zero crossings: the per-cycle frequency from
+    FIT_FROM on is fitted (least squares) with f_inf + A exp(-t / TAU_SETTLE), the start-up's settling with its
+    time constant fixed (a free one did not converge on every run, and runs of one band must be read alike), and
+    that curve's mean over the span is taken. Returns (f, f_last8ns)."""
     z = zc[zc > FIT_FROM]
     f_i = 1.0 / np.diff(z)
-    t_i = 0.5 * (z[1:] + z[:-1]) - FIT_FROM
+    t_i = 0.5 * (z[1:] + z[:-1])
     zl = z[z > z[-1] - 8e-9]
     f_last = (len(zl) - 1) / (zl[-1] - zl[0])
-    try:
-        p, _ = curve_fit(lambda t, fi, a, tau: fi + a * np.exp(-t / tau), t_i, f_i,
-                         p0=(f_i[-1], f_i[0] - f_i[-1], 7e-9), maxfev=5000)
-        fi, a, tau = p
-        if not 1e-9 < tau < 200e-9:
-            raise RuntimeError(f"tau {tau}")
-        t0, t1 = t_from - FIT_FROM, t_to - FIT_FROM
-        f = fi + a * tau * (np.exp(-t0 / tau) - np.exp(-t1 / tau)) / (t1 - t0)
-        return float(f), float(f_last), True
-    except (RuntimeError, ValueError):
-        return float(f_last), float(f_last), False
+    a = np.column_stack([np.ones_like(t_i), np.exp(-t_i / TAU_SETTLE)])
+    (fi, amp), *_ = np.linalg.lstsq(a, f_i, rcond=None)
+    f = fi + amp * TAU_SETTLE * (np.exp(-t_from / TAU_SETTLE) - np.exp(-t_to / TAU_SETTLE)) / (t_to - t_from)
+    return float(f), float(f_last)
 
 
 def cal_run(c, band, code, v, c1_node, d):
@@ -312,13 +306,13 @@ def cal_run(c, band, code, v, c1_node, d):
         raise SystemExit(f"calibration run {d}: fewer than two fb edges after div16's reset ({len(fbe)})")
     # the first period after the reset is short (doc/failures/lock-first-fb-period.md): the loop's cycles are
     # counted from the second edge, so the frequency that matters is the mean over the ten measured cycles
-    f, f_last, fitted = tank_frequency(zc, fbe[1], fbe[1] + (MEASURED + 1) * T_REF)
+    f, f_last = tank_frequency(zc, fbe[1], fbe[1] + (MEASURED + 1) * T_REF)
     r10 = crossings(t, fb, 0.1 * vdd)
     r90 = crossings(t, fb, 0.9 * vdd)
     rise = r90[r90 > fbe[1]][0] - r10[r10 < fbe[1]][-1]
     sel = t >= fbe[1] - 8e-9
     say(f"# calibration {d.name}: band {band}, vtune {v:.5f} V: {f / 1e9:.6f} GHz over the measured span "
-        f"({f_last / 1e9:.6f} GHz over the run's last 8 ns{'' if fitted else ', settling fit failed'}), "
+        f"({f_last / 1e9:.6f} GHz over the run's last 8 ns), "
         f"swing {sw:.3f} V")
     return dict(v=v, f=f, f_last=f_last, fb=fbe, rise=rise, wave=(t[sel], fb[sel]), swing=sw)
 

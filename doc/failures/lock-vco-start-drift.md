@@ -25,7 +25,13 @@
   slowly, moving the tank by 1 to 3 MHz over the first 100 ns at tt, which a 33 ns calibration run cannot see, plus the kick on vtune (the varactors' mean charge moves as the
   swing builds up; vtune on C2 then creeps back through R1, about 40 ns).
 - Fix so far: the calibration fits each run's per-cycle frequency with f_inf + A exp(-t/tau) from 14 ns and
-  takes its mean over the span the loop measures (fb's second edge to 110 ns after it); vtune and C1 are held
+  takes its mean over the span the loop measures (fb's second edge to 110 ns after it). With tau free the fit
+  failed on some runs (at slow, one run of a pair fell back to its last 8 ns, and the secant steps went astray:
+  a slow run at 14:21 UTC, stopped, not kept); tau is now fixed at 15 ns, the value whose prediction for the
+  confirming run of doc/runs/lock-tt.txt (-1.37 MHz from its 3.200000 GHz) matches the mean frequency the loop
+  then ran at (freq_error_ppm -488.9, -1.56 MHz, of which about 0.2 MHz the pump's pull over the ten cycles);
+  tau 10, 20, 25 ns would have predicted -0.13, -2.48, -3.46 MHz. This centres the calibration on the loop's
+  span; it does not remove the ramp within it. vtune and C1 are held
   through the start-up in the calibration and the loop alike (12 ns). The warm-up snapshot was dropped (2 minutes
   a corner for little change). Not removed: the rest of the drift; a longer lead-in before the hand-over would
   cost about 4 s a simulated ns of the whole loop. For the osc bench's owner: the self-biased tank's frequency

@@ -24,6 +24,7 @@ LIMITS = ROOT / "signoff" / "kul-strobe-pll.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
 COMMAND = "signoff run signoff/kul-strobe-pll.toml"
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def save(log):
@@ -88,13 +89,20 @@ def render():
            f"(`{COMMAND}`, doc/runs/signoff/: `{vline}`); each bench's printed output is in "
            "doc/runs/signoff/BENCH-CORNER.txt. Pending rows and their reasons are in `signoff/pending`.", "",
            "| Row | Limit | Figure (worst, where) | Status | Bench |", "|---|---|---|---|---|"] + rows
+    times = ["Each bench's run time in that run (its own `run_seconds`, wall time of one run; the mismatch "
+             "samples' times are in values.csv):", "", "| Bench | Where | run_seconds |", "|---|---|---|"]
+    for f in sorted(SAVED.glob("*-*.txt")):
+        m = re.findall(rf"^run_seconds\s*=\s*({NUM})", f.read_text(), re.M)
+        bench, _, where = f.stem.partition("-")
+        times.append(f"| {bench} | {where} | {float(m[-1]):.0f} |" if m else f"| {bench} | {where} | not printed |")
     text = README.read_text()
-    new, n = re.subn(r"(<!-- results:begin -->\n).*?(<!-- results:end -->)",
-                     lambda m: m.group(1) + "\n".join(out) + "\n" + m.group(2), text, flags=re.S)
-    if n != 1:
-        sys.exit("README.md has no results markers")
-    README.write_text(new)
-    print(f"README.md: {len(rows)} rows from doc/runs/signoff/table.md")
+    for mark, body in (("results", out), ("runtimes", times)):
+        text, n = re.subn(rf"(<!-- {mark}:begin -->\n).*?(<!-- {mark}:end -->)",
+                          lambda m: m.group(1) + "\n".join(body) + "\n" + m.group(2), text, flags=re.S)
+        if n != 1:
+            sys.exit(f"README.md has no {mark} markers")
+    README.write_text(text)
+    print(f"README.md: {len(rows)} rows from doc/runs/signoff/table.md, {len(times) - 4} bench run times")
 
 
 if __name__ == "__main__":

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tuning tables of the bands the search can reach, at a corner and a temperature the osc bench's records do
-not hold (the osc bench runs each corner at its own temperature only): input to model/make_icp_table.py.
+not hold (the osc bench runs each corner at its own temperature only): the records behind attempt 4 of
+doc/failures/modelbench-bw-low-hot.md (a pump-code table over the temperatures).
 
     CORNER=tt build/venv/bin/python benches/blocks/osc_tune_temps.py --temp -40 [--jobs 4]
 

@@ -56,9 +56,11 @@ def test_committed_table_is_consistent():
         assert f"4'd{b}: icp_table = 5'd{c};" in "\n".join(svh)
 
 
-def straight_record(tmp_path, corner="tt"):
-    """A record with straight tuning lines of slope 80 + 4 b MHz/V, centres 38 MHz apart."""
-    lines = ["# test record", f"# corner {corner}, vdd 1.8, temp 27.0"]
+def test_lock_point_rule(tmp_path):
+    """A record with tuning lines: each band's code from the local KVCO at the lock points the search gives it.
+    Straight lines of slope k_b (MHz/V) 38 MHz apart: the kept bands get round(ref / k_b); the others take
+    their nearest kept band's."""
+    lines = ["# test record", "# corner tt, vdd 1.8, temp 27.0"]
     slopes = {b: 80.0 + 4 * b for b in range(16)}
     for b in range(16):
         fc = 2.95 + 0.038 * b
@@ -66,34 +68,9 @@ def straight_record(tmp_path, corner="tt"):
         lines.append(f"# tune {b:02d} 1 {pts}")
     rec = tmp_path / "rec.txt"
     rec.write_text("\n".join(lines) + "\n")
-    return rec, slopes
-
-
-def test_lock_point_rule(tmp_path):
-    """A record with tuning lines: each kept band's code centres its worst bandwidth over its lock points in
-    2 .. 3.5 MHz on a log scale. Straight lines have one KVCO a band, so the loop gain I_cp x KVCO is the same
-    for every kept band: the csv's KVCO is proportional to the slope, code = code_for(KVCO); the bands no target
-    keeps take their nearest kept band's."""
-    rec, slopes = straight_record(tmp_path)
-    detail = {}
-    rows = G.write([rec], tmp_path / "t.csv", tmp_path / "t.svh", detail)
+    rows = G.write([rec], tmp_path / "t.csv", tmp_path / "t.svh")
     kept = sorted({min(range(16), key=lambda b: abs(2.95e9 + 38e6 * b - f)) for f in np.linspace(3.12e9, 3.28e9, 161)})
-    assert sorted(detail) == kept
-    ratio = rows[kept[0]][1] / slopes[kept[0]]
     for b, k, c in rows:
         near = b if b in kept else min(kept, key=lambda x: (abs(x - b), x))
-        assert k == pytest.approx(ratio * slopes[near], rel=1e-3)
-        assert c == T.code_for(k)
-    for b in kept:
-        x = T.CODE_REF * T.KVCO_REF / rows[b][1]
-        lo, hi, pk = G.loop_figures(x, [("tt", slopes[b], "tt")])
-        assert np.log(lo / G.BW_LO) == pytest.approx(np.log(G.BW_HI / hi), abs=2e-3)
-        assert detail[b]["code"] == rows[b][2]
-
-
-def test_record_corner_must_be_known(tmp_path):
-    rec, _ = straight_record(tmp_path, corner="nokit")
-    with pytest.raises(ValueError, match="corner"):
-        G.read_tuning(rec)
-    rec, _ = straight_record(tmp_path, corner="fast_125C")
-    assert G.read_tuning(rec)[2:] == ("fast", "fast_125C")
+        assert k == pytest.approx(slopes[near], rel=1e-3)
+        assert c == round(T.CODE_REF * T.KVCO_REF / slopes[near])

@@ -70,7 +70,8 @@ correction, the osc bench's start-up and temperature-drift margins, the pump's r
 <!-- results:begin -->
 <!-- results:end -->
 
-RESULTS_NOTES
+<!-- runtimes:begin -->
+<!-- runtimes:end -->
 
 ## Layout of the repository
 

@@ -16,7 +16,7 @@ its first version: calibration on the whole loop deck with the pump off, a 1.5 Â
 | swap 4: div16 | cp vco divbuf | `doc/runs/lock-tt-swap4-div16.txt` | 40.26 | 4.07 | 39.9 | 0.61 | 513 s |
 | swap 5: cp | vco divbuf | `doc/runs/lock-tt-swap5-cp.txt` | 33.89 | 3.06 | 22.1 | 1.01 | 797 s |
 | swap 6: divbuf | vco | `doc/runs/lock-tt-swap6-divbuf.txt` | 33.79 | 0.87 | 4.8 | 6.09 | 966 s |
-| swap 7: vco (all transistors) | none | sign-off run, report 2026-12-20 10:19 UTC (`build/signoff/kul-strobe-pll/spec/lock/tt/command.log`; README) | 37.74 | 2.30 | 1.3 | 11.03 | 1787 s |
+| swap 7: vco (all transistors) | none | sign-off run, report 2026-12-20 10:19 UTC (run folder kul-strobe-pll/spec/lock/tt/command.log (not kept); README) | 37.74 | 2.30 | 1.3 | 11.03 | 1787 s |
 
 The behavioural stand-ins' jitter (5 to 9 ps) is their own: smooth-step logic and track-and-hold dividers sampled
 at the 1.5 ps step; it falls as the transistor dividers replace them.

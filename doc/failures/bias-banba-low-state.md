@@ -2,7 +2,7 @@
 
 - Tried: a single self-biased loop, Banba style: R2 from x and from y to vss, so each branch carries
   V_EB/R2 + VT ln8/R0 (temperature-flat within +-1.1% at tt in the prototype).
-- Run: build/runs/bias-check-tt, first run of benches/blocks/bias_check.py (tt; folder since reused).
+- Run: run folder bias-check-tt (not kept), first run of benches/blocks/bias_check.py (tt; folder since reused).
 - Figure: t_settle 4.7 us; the transient sat at ib_cp 2.8 to 3.3 uA, creeping, against 6.25 uA at the
   DC point. Supply: +-1.8% for vdd +-5% with L=2 mirrors.
 - Cause: below pnp turn-on both branches are the same resistor, so the loop gain is ~1 from zero up to

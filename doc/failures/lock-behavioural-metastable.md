@@ -2,7 +2,7 @@
 
 - Tried: behavioural divide-by-2 (track-and-hold master and slave) tracking analogue targets (vdd - s, m), the
   behavioural tank starting with sin(0) = 0 differential.
-- Run: `CORNER=tt python3 benches/lock.py --behav ...all seven...`, folder build/runs/lock-tt/loop (overwritten).
+- Run: `CORNER=tt python3 benches/lock.py --behav ...all seven...`, folder run folder lock-tt/loop (not kept) (overwritten).
   Figure: ph0 and fb stuck at 0.90 V from 20 ns; per-cycle offsets -9923, -19923, ... ps (no fb edge after the
   first); the divider alone with a 0.7 V differential clock divided (/tmp check deck, not kept).
 - Cause: with 0 differential at t = 0 both latches tracked at once and found the balanced point m = s = vdd/2;

@@ -5,7 +5,7 @@ transistors, behavioural oscillator and dividers) left. When that offset is off,
 hand-over and the twenty settling cycles are not enough. Attempts:
 
 1. Behavioural fb edge of about 30 ps (a smooth step): settled offsets tt -16.8, slow -22.5, fast -13.4 ps.
-   Run: sign-off run started 09:19 (build/signoff/kul-strobe-pll/spec/lock/*/command.log, overwritten). Slow
+   Run: sign-off run started 09:19 (run folder kul-strobe-pll/spec/lock (not kept)*/command.log, overwritten). Slow
    started at -16.1 ps and wandered to -6 and back past -24 ps; the drift test met 0.5 ps a cycle on a turning
    point (cycle 4), and the ten cycles read 17.7 ps of TIE and 172 ppm. tt and fast did not settle in 20 cycles
    (that bench version then stopped with an error).

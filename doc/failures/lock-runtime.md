@@ -6,14 +6,14 @@ not fit. Attempts, each with its run and figure:
 1. First version: calibration on the whole loop deck with the pump off (about 380 devices), a 1.5 µs behavioural
    settle at a 10 ps maximum step, and a fixed 33-cycle transistor loop. With every block but the oscillator,
    divbuf and the pump still behavioural it already took 513 s (doc/runs/lock-tt-swap4-div16.txt); the first
-   whole-transistor calibration run took 210 s for 33 ns (build/runs/lock-tt-s7, removed since). The loop's
+   whole-transistor calibration run took 210 s for 33 ns (run folder lock-tt-s7 (not kept), removed since). The loop's
    evaluation was read from ngspice's accounting (`.option acct`, a 4 ns piece of that deck in a scratch folder):
    28.0 s of analysis, of which 19.7 s loading the devices, 2675 time points at 3.1 iterations each, about
    2.3 ms an iteration for about 380 BSIM4 devices. The step is fixed by DR-5 (at most 2 ps; 1.5 ps is T/208).
 2. Calibration on the loaded tank alone (`pll_tank`: no pfd, no cp), three vtune points of a band run side by
    side (one thread each), a 0.6 µs behavioural settle at a 20 ps maximum step, and the transistor loop run
    cycle by cycle in ngspice, stopping ten cycles after it has settled instead of after a fixed 33.
-   Run: doc/runs/lock-tt-full-attempt1.txt (build/runs/lock-tt-full): calibration 4 minutes (six runs), settle
+   Run: doc/runs/lock-tt-full-attempt1.txt (run folder lock-tt-full (not kept)): calibration 4 minutes (six runs), settle
    about 1 minute, loop 24 minutes for 250 ns; it then failed to settle within 20 cycles, because the tank deck
    held vtune with an ideal source while the loop's vtune, on about 1 pF, took the start-up's kick through the
    varactor: the first fb edge came 386 ps late.
@@ -38,7 +38,8 @@ not fit. Attempts, each with its run and figure:
    1255: calibration 6.6 minutes (two runs at 0.5 and 1.3 V, two about the estimate, one confirming run, side by
    side in pairs; the confirming run beside the hand-over run, 3.0 minutes for 220 ns of pfd + cp), the
    transistor loop 13.4 minutes for 133.8 ns (6.0 s a simulated ns), the settling run 2.7 minutes beside it
-   (326 cycles). The planted fault (doc/runs/lock-tt-fault-swapped-updn.txt, one process at a time) stops after
+   (326 cycles). At slow (doc/runs/lock-slow.txt, 14:33 UTC, the fixed-tau calibration): run_seconds 1354, a
+   band move (7 to 3) and three confirming runs, the loop 13 minutes, the settling run 148 cycles. The planted fault (doc/runs/lock-tt-fault-swapped-updn.txt, one process at a time) stops after
    the hand-over run: 814 s.
 
 Status: unmet; pending row `lock-runtime` with the best figure. The transistor loop sets it: 134 ns at 5 to 8 s a

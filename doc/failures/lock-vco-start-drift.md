@@ -45,3 +45,6 @@ through a loop handed over at 31 ns, not the loop's ripple in a settled lock. Ne
 nodes (the bank's off cells, s2/s3, the varactor gates) from the values they reach in lock (one warm-up run of
 the loaded tank a corner, about 200 ns at a coarse step), checked by the open-loop drift over 30 to 130 ns; or a
 faster off-state bias in the vco (100 kOhm x the cell's MIM), which is the osc part's.
+- At slow with tau fixed at 15 ns (doc/runs/lock-slow.txt, band 3): calibration -26.5 kHz by the fit, the loop
+  ran at freq_error_ppm -596.5, dj_pp_ps 59.36 (offsets in the log); the tt-matched tau does not carry to slow,
+  so the calibration cannot stand in for the missing settling.

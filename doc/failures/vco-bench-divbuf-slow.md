@@ -1,7 +1,7 @@
 # osc bench: over 10 minutes at one corner with divbuf's netlist as the load
 
 - Tried: benches/osc.py with build/netlist/divbuf.spice (77 devices at the time) as the tank load (DR-6).
-- Run: build/runs/vco-speed (same deck as build/runs/vco-try2, one band, sb = 1, 126 ns at a 3 ps step):
+- Run: run folder vco-speed (not kept) (same deck as run folder vco-try2 (not kept), one band, sb = 1, 126 ns at a 3 ps step):
   67 s with divbuf's netlist and no stress measures, 14 s with the stand-in load (150 fF + 30 fF a side).
 - Figure: 32 runs (16 bands x 2 modes) would take about 32 minutes with divbuf, against the 10-minute limit.
 - Cause: divbuf's switching latches and buffers cost about four times the vco per time step.

@@ -9,7 +9,7 @@ cycles (>= 400 ns), and compares fb - ref at each reference edge after the step,
 model.edge.phase_step_response(params, band, icp_code, STEP_S, N_CYCLES) less the model's own offset before its
 step: step_error_pct = 100 x max|transistor - model| / max|model|.
 
-It is called by benches/model.py --agree after that script has measured the blocks at this corner and built
+It is called by benches/model_bench.py --agree after that script has measured the blocks at this corner and built
 params; it prints its figures as `name = value` lines (step_error_pct, and band, icp_code, handover_skew_ps,
 step_peak_ps, model_peak_ps, run_seconds for the record) and returns them as a dict. Run alone
 (`python3 benches/agree.py PARAMS.json`), it reads the parameter set from a JSON file (model.params.load).
@@ -99,7 +99,7 @@ def main():
     """agree.py PARAMS.json [N_CYCLES]: N_CYCLES below 40 is a short check of the plumbing, never a figure."""
     global N_CYCLES
     if len(sys.argv) not in (2, 3):
-        raise SystemExit("usage: agree.py PARAMS.json [N_CYCLES] (benches/model.py --agree builds the set and "
+        raise SystemExit("usage: agree.py PARAMS.json [N_CYCLES] (benches/model_bench.py --agree builds the set and "
                          "calls run_agree)")
     if len(sys.argv) == 3:
         N_CYCLES = int(sys.argv[2])

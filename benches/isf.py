@@ -21,7 +21,7 @@ differential inductance (spice/coil.spice). theta = 0 at the rising zero crossin
 
 The reference run also gives the cycle's bias points (outp, outn, ct at 16 phases, the tail gate's mean) for
 noise() (.noise at those points: noise_deck), and the tank's common mode and swing for the dividers' run.
-measure(), noise(), isf_stats() and harmonics() are used by benches/model.py.
+measure(), noise(), isf_stats() and harmonics() are used by benches/model_bench.py.
 """
 import re
 from pathlib import Path

@@ -127,9 +127,6 @@ def pump_code(band):
     """The pump code of a band from ICP_TABLE (model/icp_table.csv through model/icp_table.py); fails if missing."""
     if str(sl.ROOT) not in sys.path:
         sys.path.insert(0, str(sl.ROOT))
-    mod = sys.modules.get("model")
-    if mod is not None and not hasattr(mod, "__path__"):
-        del sys.modules["model"]       # benches/model.py imported as 'model': the package is wanted here
     try:
         from model.icp_table import code
         return int(code(band))

@@ -1,4 +1,4 @@
-"""Block measurements for the model bench (benches/model.py): each a short ngspice run of this corner.
+"""Block measurements for the model bench (benches/model_bench.py): each a short ngspice run of this corner.
 
     pump(c, code, folder)          bias + cp (DC: up alone, dn alone, both, at 0.4 V, vdd/2, vdd - 0.4 V), the
                                    pump's .noise with up and dn on, pfd driving a cp (reset pulse, transient),

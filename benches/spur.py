@@ -24,7 +24,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT))          # first, so that 'model' is the package model/, not benches/model.py
+sys.path.insert(0, str(ROOT))          # the project root, for the package model/
 import spicelib as sl  # noqa: E402
 import pump  # noqa: E402
 import osc  # noqa: E402

@@ -4,8 +4,8 @@
     f = figures(params)          # dict of name -> number, in the units of the figure names
 
     bw_mhz          the bandwidth of the reachable band furthest out of the middle of 2 .. 3.5 MHz on a log
-                    scale: bw_min_mhz when bw_min/2.0 < 3.5/bw_max, else bw_max_mhz (one figure for bw_low and
-                    bw_high; the bench may also print bw_min_mhz and bw_max_mhz as rows of its own)
+                    scale: bw_min_mhz when bw_min/2.0 < 3.5/bw_max, else bw_max_mhz (for reports; the model
+                    bench prints bw_mhz twice, as bw_min_mhz and as bw_max_mhz, for the rows bw_low and bw_high)
     bw_min_mhz, bw_max_mhz, peaking_db   linear.loop_rows (worst over the reachable bands, local KVCO at each
                     lock point, the table's code, every vtune capacitance of the set; delay exp(-s T/2))
     rj_ps           noise.rj_rows, self-biased (worst over the reachable bands); an estimate from simulated

@@ -50,10 +50,8 @@ import numpy as np
 
 BENCHES = Path(__file__).resolve().parent
 ROOT = BENCHES.parent
-# the model package (ROOT/model) must win over this script's own name
-sys.path[:] = [p for p in sys.path if Path(p or ".").resolve() != BENCHES]
-sys.path.insert(0, str(ROOT))
-sys.path.append(str(BENCHES))
+sys.path.insert(0, str(ROOT))      # the package model/
+sys.path.append(str(BENCHES))      # spicelib, osc, measure, isf, agree
 import model.params as P  # noqa: E402
 from model import rows, icp_table, linear, noise as mnoise  # noqa: E402
 import spicelib as sl  # noqa: E402
@@ -290,7 +288,7 @@ def main():
         div_delay_s=float(div["div_delay_s"]), vt_lo_v=VT_LO, vt_hi_v=vdd - VT_HI_MARGIN,
         noise=dict(vco=vco1, vco_mirror=vco0, cp_in2_a2_hz=float(pump["cp_in2_a2_hz"]),
                    ref_l_dbc_hz=REF_L_DBC_HZ, div_l_dbc_hz=DIV_L_DBC_HZ),
-        generated_by=f"benches/model.py at {c['name']}, {c['temp']} C (run folder {folder.name})")
+        generated_by=f"benches/model_bench.py at {c['name']}, {c['temp']} C (run folder {folder.name})")
     P.validate(params)
     P.save(params, folder / "params.json")
     t_before, n_before = logic_time_before_close()
@@ -300,7 +298,7 @@ def main():
 
     # 6. print
     out = {}
-    out.update({k: figs[k] for k in ("bw_mhz", "bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_mirror_ps",
+    out.update({k: figs[k] for k in ("bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_mirror_ps",
                                      "lock_time_us")})
     out["lock_band"] = figs["lock_band"]
     out["reachable_bands"] = figs["reachable_bands"]
@@ -351,6 +349,10 @@ def main():
     out["mirror_band"] = m_band
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
+    # bw_low and bw_high judge the one figure bw_mhz: print it for the lowest and the highest reachable band's
+    # bandwidth both, so that each row sees the value it bounds
+    print(f"bw_mhz = {figs['bw_min_mhz']:.6g}")
+    print(f"bw_mhz = {figs['bw_max_mhz']:.6g}")
     print(f"# lock time: edge model cold start (model.edge.lock_time: CLOSE at vdd/2, no phase alignment, band "
           f"{figs['lock_band']:.0f}) plus the logic's {n_before} reference cycles before CLOSE "
           f"(rtl/pll_ctrl.sv reset values); not an RTL run")
@@ -386,7 +388,7 @@ def plots(c, iso1, iso0, params, codes, rjs):
         ax.grid(alpha=0.3)
     axs[0].set_ylabel("ISF Gamma = dphi q_max / dq")
     axs[0].legend(fontsize=8)
-    fig.suptitle(f"ISF from charge kicks, {c['name']} {c['temp']:.0f} C (benches/model.py --plots)", fontsize=10)
+    fig.suptitle(f"ISF from charge kicks, {c['name']} {c['temp']:.0f} C (benches/model_bench.py --plots)", fontsize=10)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "plots" / f"isf_{c['name']}.png", dpi=100)
     plt.close(fig)

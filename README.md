@@ -70,6 +70,50 @@ correction, the osc bench's start-up and temperature-drift margins, the pump's r
 <!-- results:begin -->
 <!-- results:end -->
 
+The lock bench at each corner, from the same sign-off run (doc/runs/signoff/lock-CORNER.txt): the settling run
+(transistor pfd, cp and lpf with a behavioural oscillator fitted at the corner, from vtune = vdd/2 and fb 1 ns late),
+then ten reference cycles of the whole transistor loop started at the transistor pump's zero-charge skew, then one
+cycle with a known 40 ps error.
+
+| Corner | band / code | vtune (V) | settle_us | fb count | correction (fC, needs ≥ 2.1) | fb_offset_ps | dj_pp_ps | freq_error_ppm | power_mw | duty (%) | spacing error (°) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 / 15 | 0.765 | 2.72 | 10, 0 errors | 2.97 | 29.71 | 23.99 | −188 | 12.74 | 49.59 to 49.60 | 0.14 |
+| slow | 3 / 17 | 0.832 | 1.18 | 10, 0 errors | 2.95 | 51.19 | 59.36 | −597 | 12.12 | 50.89 to 50.90 | 0.35 |
+| fast | 13 / 15 | 0.892 | 2.02 | 10, 0 errors | 3.57 | 26.16 | 7.18 | −11 | 14.45 | 48.99 | 0.06 |
+
+What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
+
+- **det_jitter** (5 ps): 24.0 / 59.4 / 7.2 ps. The ten cycles begin about 31 ns after the tank starts, while the
+  oscillator's slow nodes (the bank's off cells, the varactor gates) still move it 1 to 3 MHz; the loop acts (the
+  correction row), but the cycles carry that drift (freq_error_ppm −188 / −597 / −11).
+- **bw_low, bw_high** (2 to 3.5 MHz): 1.82 MHz at fast 125 °C, 1.96 MHz at tt 125 °C, 3.60 MHz at tt −40 °C; the
+  other points 2.04 to 3.48 MHz, peaking at most 0.94 dB. ICP_TABLE does not yet follow the KVCO's temperature
+  spread.
+- **agreement**: the agree bench is built but its 400 ns of the whole transistor loop do not fit a bench run.
+- The plan's own rows: the detector's reset 117 ps at fast (window 150 to 200 ps), the pump's DC mismatch 2.7% at
+  fast 125 °C; the stretch swing rows (0.60 to 0.93 V against 0.63 to 0.77 V).
+- Not built yet: the divider's layout (quadrature and spur are judged on the schematic), the logic's OpenROAD
+  flow, the ISF bench, the datasheet.
+
+The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search and lock rules, register map) passes its 22 cocotb
+cases against the edge model as its plant (doc/runs/signoff/rtl-tt.txt); a cold start locks in 35.2 to 37.1 µs
+(model bench, all nine points); Yosys maps it to 990 sky130hd cells with no latch (tests/rtl/synth.sh). The
+model's tests (tests/model) check the loop against closed forms. Three planted faults (a swapped pump in the loop,
+R1 drawn narrow, fb's count sampled on the wrong edge) are each caught by the sign-off.
+
+Tuning curves at tt, every band in both modes, the tank loaded with divbuf's netlist and its routes, drawn by
+`benches/osc.py --tuning` on the oscillator as it now stands (that bench's tt figures: `doc/runs/osc-tt.txt`); the
+lock bench's transistor run at tt (`doc/plots/lock_tt.png`); the phase noise
+by source at tt, an estimate from `.noise` and the ISF (`doc/plots/phase_noise_tt.png`):
+
+![tuning curves at tt](doc/plots/tuning_tt.png)
+
+![lock transient at tt](doc/plots/lock_tt.png)
+
+![phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+## Run times
+
 <!-- runtimes:begin -->
 <!-- runtimes:end -->
 

@@ -4,7 +4,7 @@
     python3 doc/make_results.py --save     # after `signoff run signoff/kul-strobe-pll.toml`: copy its record
     python3 doc/make_results.py            # rewrite README.md's table (between the results markers)
 
---save copies, from the run's folder build/signoff/kul-strobe-pll/, into doc/runs/signoff/: the verdict line and
+--save copies, from the run's folder (build/, not kept), into doc/runs/signoff/: the verdict line and
 the run's date (verdict.txt), the sign-off's own tables (table.md, values.csv), and the printed output of every
 bench run but the mismatch samples (BENCH-CORNER[-AT].txt; the samples' figures are in values.csv). Each copied
 file opens with a line naming the command that made it. The README's table is then made from these committed
@@ -27,6 +27,11 @@ COMMAND = "signoff run signoff/kul-strobe-pll.toml"
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
+def local(text):
+    """The run's printed output with its run-folder paths shortened to <run>/ (the folder is not committed)."""
+    return re.sub(r"(?:/[\w.\-]+)*/?build/signoff/kul-strobe-pll/?", "<run>/", text)
+
+
 def save(log):
     """Copy the run's record into doc/runs/signoff/ (emptied first, so that no older run's file stays)."""
     table = RUN / "spec" / "table.md"
@@ -39,7 +44,8 @@ def save(log):
     if SAVED.exists():
         shutil.rmtree(SAVED)
     SAVED.mkdir(parents=True)
-    (SAVED / "verdict.txt").write_text(f"{COMMAND}\n{text}")
+    (SAVED / "verdict.txt").write_text(f"{COMMAND}   (its printed output; <run>/ is the run's folder, not kept)\n"
+                                        f"{local(text)}")
     for name in ["table.md", "values.csv"]:
         (SAVED / name).write_text(f"<!-- {COMMAND} (its spec/{name}) -->\n" if name.endswith(".md")
                                   else f"# {COMMAND} (its spec/{name})\n")
@@ -51,7 +57,7 @@ def save(log):
         if re.search(r"sample|seed|mc\d", where):
             continue
         out = SAVED / f"{bench}-{where}.txt"
-        out.write_text(f"{COMMAND}   (bench {bench}, {where}: its printed output)\n{cmdlog.read_text()}")
+        out.write_text(f"{COMMAND}   (bench {bench}, {where}: its printed output)\n{local(cmdlog.read_text())}")
         n += 1
     print(f"doc/runs/signoff/: verdict, table.md, values.csv and {n} bench outputs")
 

@@ -160,8 +160,10 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
 The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search and lock rules, register map) passes its 22 cocotb
 cases against the edge model as its plant (doc/runs/signoff/rtl-tt.txt); a cold start locks in 35.2 to 37.1 µs
 (model bench, all nine points); Yosys maps it to 990 sky130hd cells with no latch (tests/rtl/synth.sh). The
-model's tests (tests/model) check the loop against closed forms. Three planted faults (a swapped pump in the loop,
-R1 drawn narrow, fb's count sampled on the wrong edge) are each caught by the sign-off.
+model's tests (tests/model) check the loop against closed forms. Three planted faults: a swapped pump in the loop and fb's count
+sampled on the wrong edge were caught in CI's second run (doc/runs/signoff/verdict.txt); R1 drawn narrow caught
+nothing there for want of a netlist step, and with the step added it moved peaking to 5.0 to 5.2 dB in a
+fault-only run (doc/runs/fault-model-r1-narrow.txt, not finished when recorded).
 
 Tuning curves at tt, every band in both modes, the tank loaded with divbuf's netlist and its routes, drawn by
 `benches/osc.py --tuning` on the oscillator as it now stands (that bench's tt figures: `doc/runs/osc-tt.txt`); the

@@ -162,7 +162,7 @@ cases against the edge model as its plant (doc/runs/signoff/rtl-tt.txt); a cold 
 (model bench, all nine points); Yosys maps it to 990 sky130hd cells with no latch (tests/rtl/synth.sh). The
 model's tests (tests/model) check the loop against closed forms. Three planted faults: a swapped pump in the loop and fb's count
 sampled on the wrong edge were caught in CI's second run (doc/runs/signoff/verdict.txt); R1 drawn narrow caught
-nothing there for want of a netlist step, and with the step added it moved peaking to 5.0 to 5.2 dB in a
+nothing there for want of a netlist step, and with the step added it moved peaking to 3.4 to 5.7 dB (limit 1.5) at the seven points finished in a
 fault-only run (doc/runs/fault-model-r1-narrow.txt, not finished when recorded).
 
 Tuning curves at tt, every band in both modes, the tank loaded with divbuf's netlist and its routes, drawn by

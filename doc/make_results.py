@@ -29,7 +29,8 @@ NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 def local(text):
     """The run's printed output with its run-folder paths shortened to <run>/ (the folder is not committed)."""
-    return re.sub(r"(?:/[\w.\-]+)*/?build/signoff/kul-strobe-pll/?", "<run>/", text)
+    folder = re.escape("/".join(RUN.parts[-3:]))          # the run folder, relative to the project
+    return re.sub(rf"(?:/[\w.\-]+)*/?{folder}/?", "<run>/", text)
 
 
 def save(log):

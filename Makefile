@@ -2,6 +2,8 @@
 # first and runs every script in it.
 #   make netlist   xschem schematics -> build/netlist/NAME.spice (one .subckt a block)
 #   make lock      the typical-corner lock run (benches/lock.py), printing its progress and figures
+#   make layout    divbuf's layout: layout/divbuf.tcl run by Magic -> build/layout/divbuf.gds
+#   make layout-plot  doc/plots/layout_divbuf.png from that GDS (KLayout's Python module: PYTHON_EXE)
 #   make tuning    tuning curves of every band, both modes, at tt (doc/plots/tuning_tt.png), JOBS runs at once
 #   make signoff   the sign-off: signoff run signoff/kul-strobe-pll.toml
 #   make test      what CI runs: ports, the logic's and the model's own tests, the sign-off, the pending list
@@ -14,8 +16,8 @@ PYTHON  := $(CURDIR)/$(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist lock tuning signoff test clean
-all: netlist
+.PHONY: all venv netlist layout layout-plot lock tuning signoff test clean
+all: netlist layout
 
 venv: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -32,16 +34,33 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { cat build/netlist/$*.xschem.log; echo "no netlist for $*"; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
+layout: build/layout/divbuf.gds
+
+# Magic in batch mode, in build/layout: the script draws with the kit's device generators and writes the GDS;
+# a Tcl error, or no GDS at the end, fails the target.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+build/layout/divbuf.gds: layout/divbuf.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/divbuf.tcl \
+	  </dev/null >divbuf.magic.log 2>&1 || { tail -n 30 divbuf.magic.log; exit 1; }
+	@! grep -E '^(Error|Tcl error)|invalid command name|can.t read' build/layout/divbuf.magic.log || \
+	  { echo "Magic reported an error drawing divbuf"; exit 1; }
+	@test -s $@ || { tail -n 30 build/layout/divbuf.magic.log; echo "no GDS for divbuf"; exit 1; }
+
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
+
 lock: venv netlist
 	CORNER=tt $(PYTHON) benches/lock.py
 
 tuning: venv netlist
 	CORNER=tt $(PYTHON) benches/osc.py --tuning --jobs $(JOBS) --folder osc-tt-tuning
 
-signoff: venv netlist
+signoff: venv netlist layout
 	signoff run signoff/kul-strobe-pll.toml
 
-test: venv netlist
+test: venv netlist layout
 	bash tests/run.sh
 
 clean:

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""Records of a whole sign-off run, and README.md's results table made from them.
+"""Records of whole sign-off runs, and README.md's results table made from them.
 
-    python3 doc/make_results.py --save     # after `signoff run signoff/kul-strobe-pll.toml`: copy its record
-    python3 doc/make_results.py            # rewrite README.md's table (between the results markers)
+    python3 doc/make_results.py --save LOG                 # after `signoff run signoff/kul-strobe-pll.toml`
+    python3 doc/make_results.py --save LOG --config divbuf # after `signoff run signoff/divbuf.toml`
+    python3 doc/make_results.py                            # rewrite README.md's tables (between the markers)
 
---save copies, from the run's folder (build/, not kept), into doc/runs/signoff/: the verdict line and
+--save copies, from the run's folder (build/, not kept), into doc/runs/signoff/ (the loop) or
+doc/runs/signoff-divbuf/ (the drawn divider alone): the verdict line and
 the run's date (verdict.txt), the sign-off's own tables (table.md, values.csv), and the printed output of every
 bench run but the mismatch samples (BENCH-CORNER[-AT].txt; the samples' figures are in values.csv). Each copied
 file opens with a line naming the command that made it. The README's table is then made from these committed
@@ -18,23 +20,32 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUN = ROOT / "build" / "signoff" / "kul-strobe-pll"
-SAVED = ROOT / "doc" / "runs" / "signoff"
-LIMITS = ROOT / "signoff" / "kul-strobe-pll.limits.toml"
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
-COMMAND = "signoff run signoff/kul-strobe-pll.toml"
+# each configuration: its run folder (not kept), where its record is committed, its locked limits
+CONFIGS = {
+    "kul-strobe-pll": (ROOT / "build" / "signoff" / "kul-strobe-pll", ROOT / "doc" / "runs" / "signoff",
+                       ROOT / "signoff" / "kul-strobe-pll.limits.toml"),
+    "divbuf": (ROOT / "build" / "signoff" / "divbuf", ROOT / "doc" / "runs" / "signoff-divbuf",
+               ROOT / "signoff" / "divbuf.limits.toml"),
+}
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def local(text):
+def command(config):
+    return f"signoff run signoff/{config}.toml"
+
+
+def local(text, run):
     """The run's printed output with its run-folder paths shortened to <run>/ (the folder is not committed)."""
-    folder = re.escape("/".join(RUN.parts[-3:]))          # the run folder, relative to the project
+    folder = re.escape("/".join(run.parts[-3:]))          # the run folder, relative to the project
     return re.sub(rf"(?:/[\w.\-]+)*/?{folder}/?", "<run>/", text)
 
 
-def save(log):
-    """Copy the run's record into doc/runs/signoff/ (emptied first, so that no older run's file stays)."""
+def save(log, config):
+    """Copy the run's record into its doc/runs/ folder (emptied first, so that no older run's file stays)."""
+    RUN, SAVED, _ = CONFIGS[config]
+    COMMAND = command(config)
     table = RUN / "spec" / "table.md"
     if not table.exists():
         sys.exit(f"{table.relative_to(ROOT)} is missing: run '{COMMAND}' first")
@@ -46,7 +57,7 @@ def save(log):
         shutil.rmtree(SAVED)
     SAVED.mkdir(parents=True)
     (SAVED / "verdict.txt").write_text(f"{COMMAND}   (its printed output; <run>/ is the run's folder, not kept)\n"
-                                        f"{local(text)}")
+                                        f"{local(text, RUN)}")
     for name in ["table.md", "values.csv"]:
         (SAVED / name).write_text(f"<!-- {COMMAND} (its spec/{name}) -->\n" if name.endswith(".md")
                                   else f"# {COMMAND} (its spec/{name})\n")
@@ -58,26 +69,25 @@ def save(log):
         if re.search(r"sample|seed|mc\d", where):
             continue
         out = SAVED / f"{bench}-{where}.txt"
-        out.write_text(f"{COMMAND}   (bench {bench}, {where}: its printed output)\n{local(cmdlog.read_text())}")
+        out.write_text(f"{COMMAND}   (bench {bench}, {where}: its printed output)\n{local(cmdlog.read_text(), RUN)}")
         n += 1
-    print(f"doc/runs/signoff/: verdict, table.md, values.csv and {n} bench outputs")
+    print(f"{SAVED.relative_to(ROOT)}/: verdict, table.md, values.csv and {n} bench outputs")
 
 
-def render():
+def rows_of(config, pending):
+    """The README's rows of one configuration's saved record, and its verdict line."""
+    _, SAVED, LIMITS = CONFIGS[config]
     table = SAVED / "table.md"
     verdict = SAVED / "verdict.txt"
     if not table.exists() or not verdict.exists():
-        sys.exit("doc/runs/signoff/ holds no saved run: run 'python3 doc/make_results.py --save' after a sign-off")
+        sys.exit(f"{SAVED.relative_to(ROOT)}/ holds no saved run: run 'python3 doc/make_results.py --save LOG "
+                 f"--config {config}' after '{command(config)}'")
     vline = re.findall(r"^SIGNOFF \w+.*$", verdict.read_text(), re.M)[-1]
     specs = tomllib.loads(LIMITS.read_text())["spec"]
-    for part in sorted((ROOT / "signoff" / "parts").glob("*.toml")):      # the project's own rows
-        specs += [dict(r, project=True) for r in tomllib.loads(part.read_text()).get("spec", [])]
+    if config == "kul-strobe-pll":
+        for part in sorted((ROOT / "signoff" / "parts").glob("*.toml")):      # the project's own rows
+            specs += [dict(r, project=True) for r in tomllib.loads(part.read_text()).get("spec", [])]
     by_about = {s["about"]: s for s in specs}
-    pending = {}
-    for line in PENDING.read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            pending[key.strip()] = reason.strip()
     rows = []
     for line in table.read_text().splitlines():
         cells = [c.strip().replace("\\|", "|") for c in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
@@ -89,16 +99,30 @@ def render():
             sys.exit(f"table row not in the limits file: {about}")
         name = s["name"]
         bench = s["figure"].split(".")[0]
-        reason = pending.get(f"kul-strobe-pll:spec:{name}", "")
+        reason = pending.get(f"{config}:spec:{name}", "")
         fig = f"{worst} {unit} ({where})" if worst else "not measured"
         state = status + (f"; pending: {reason}" if reason else "")
         stretch = " (stretch)" if s.get("stretch") else ""
         stretch += " (project)" if s.get("project") else ""
         rows.append(f"| {name}{stretch} | {limit} {unit} | {fig} | {state} | {bench} |")
-    out = ["Generated by `doc/make_results.py` from the committed record of the last whole sign-off "
-           f"(`{COMMAND}`, doc/runs/signoff/: `{vline}`); each bench's printed output is in "
-           "doc/runs/signoff/BENCH-CORNER.txt. Pending rows and their reasons are in `signoff/pending`.", "",
-           "| Row | Limit | Figure (worst, where) | Status | Bench |", "|---|---|---|---|---|"] + rows
+    return rows, vline
+
+
+def render():
+    pending = {}
+    for line in PENDING.read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            pending[key.strip()] = reason.strip()
+    out = []
+    for config, (_, SAVED, _) in CONFIGS.items():
+        rows, vline = rows_of(config, pending)
+        where = SAVED.relative_to(ROOT)
+        out += [f"Generated by `doc/make_results.py` from the committed record of the last whole `{command(config)}` "
+                f"({where}/: `{vline}`); each bench's printed output is in {where}/BENCH-CORNER.txt.", "",
+                "| Row | Limit | Figure (worst, where) | Status | Bench |", "|---|---|---|---|---|"] + rows + [""]
+    out.append("Pending rows and their reasons are in `signoff/pending`.")
+    SAVED = CONFIGS["kul-strobe-pll"][1]
     times = ["Each bench's run time in that run (its own `run_seconds`, wall time of one run; the mismatch "
              "samples' times are in values.csv):", "", "| Bench | Where | run_seconds |", "|---|---|---|"]
     for f in sorted(SAVED.glob("*-*.txt")):
@@ -112,13 +136,14 @@ def render():
         if n != 1:
             sys.exit(f"README.md has no {mark} markers")
     README.write_text(text)
-    print(f"README.md: {len(rows)} rows from doc/runs/signoff/table.md, {len(times) - 4} bench run times")
+    print(f"README.md: {sum(l.startswith('| ') for l in out) - 2 * len(CONFIGS)} rows, {len(times) - 4} bench run times")
 
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--save", metavar="LOG", help="the printed output of the whole sign-off run, to save its record")
+    ap.add_argument("--config", default="kul-strobe-pll", choices=sorted(CONFIGS), help="the run's configuration")
     a = ap.parse_args()
     if a.save:
-        save(a.save)
+        save(a.save, a.config)
     render()

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # The project's test command (the README's `make test`): netlists and ports, the model's own tests, the logic's
-# synthesis test, then the sign-off. Prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and closes with
+# synthesis test, then the sign-off of each configuration. Prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and closes with
 # 'N passed, N failed'.
 set -uo pipefail
 cd "$(dirname "$0")/.."
@@ -23,14 +23,20 @@ bash tests/rtl/synth.sh && ok "pll_ctrl lint and synthesis" || bad "pll_ctrl lin
 # 4. the sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off
 echo "== signoff/pending (what is not met or not built yet)"
 cat signoff/pending
-echo "== signoff run signoff/kul-strobe-pll.toml"
-signoff run signoff/kul-strobe-pll.toml 2>&1 | tee build/signoff-run.log
-rc=${PIPESTATUS[0]}
-verdict=$(grep -E '^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL)' build/signoff-run.log | tail -n 1)
-case "$verdict" in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$rc" -eq 0 ] && ok "signoff: $verdict" || bad "signoff exit $rc" ;;
-  *) bad "signoff: ${verdict:-no verdict line} (exit $rc)" ;;
-esac
+# every configuration in signoff/ (the locked *.limits.toml files are included by them, not run alone):
+# divbuf.toml (the drawn divider on its own extraction) and kul-strobe-pll.toml (the loop)
+for cfg in signoff/*.toml; do
+  case "$cfg" in *.limits.toml) continue ;; esac
+  name=$(basename "$cfg" .toml)
+  echo "== signoff run $cfg"
+  signoff run "$cfg" 2>&1 | tee "build/signoff-run-$name.log"
+  rc=${PIPESTATUS[0]}
+  verdict=$(grep -E '^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL)' "build/signoff-run-$name.log" | tail -n 1)
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ "$rc" -eq 0 ] && ok "signoff $name: $verdict" || bad "signoff $name exit $rc" ;;
+    *) bad "signoff $name: ${verdict:-no verdict line} (exit $rc)" ;;
+  esac
+done
 
 echo "$pass passed, $fail failed"
 [ "$fail" -eq 0 ]

@@ -72,6 +72,21 @@ def divbuf_devices():
     return devs
 
 
+def cells():
+    """divbuf and div16's netlists. In the loop's configuration signoff hands over both; in divbuf's own
+    (signoff/divbuf.toml, which judges the drawn divbuf alone) it hands over divbuf's extraction only, and div16,
+    the load on fbclk, comes from its schematic netlist (build/netlist/div16.spice)."""
+    text = sl.cells_text(["divbuf", "div16"])
+    src = os.environ.get("SIGNOFF_NETLIST")
+    if src and not any(l.lower().startswith(".subckt div16 ") for l in Path(src).read_text().splitlines()):
+        load = sl.ROOT / "build" / "netlist" / "div16.spice"
+        if not load.exists():
+            raise SystemExit(f"{load} is missing: run 'make netlist'")
+        text += f".include {load}\n"
+        print("# div16 (fbclk's load) from its schematic netlist; divbuf as signoff hands it over")
+    return text
+
+
 def crossings(t, v, level, rising):
     s = v - level
     idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
@@ -89,7 +104,7 @@ def main():
     vec = {n: (f"v({n})" if n in PORTS else f"v(x1.{n})") for n in nodes}
     deck = f"""* quad bench: divbuf + div16 from a tank-like source, corner {c['name']}, sample {seed}
 {sl.header_text(c)}
-{sl.cells_text(['divbuf', 'div16'])}
+{cells()}
 X1 inp inn ph0 ph90 ph180 ph270 fbclk en ib vdd vss divbuf
 Xd16 fbclk rstb fb vdd16 vss div16
 Vdd vdd 0 {vdd}

@@ -2,7 +2,8 @@
 # first and runs every script in it.
 #   make netlist   xschem schematics -> build/netlist/NAME.spice (one .subckt a block)
 #   make lock      the typical-corner lock run (benches/lock.py), printing its progress and figures
-#   make layout    divbuf's layout: layout/divbuf.tcl run by Magic -> build/layout/divbuf.gds
+#   make layout    divbuf's layout: layout/divbuf.tcl run by Magic -> build/layout/divbuf.gds, and its
+#                  extraction for simulation (layout/extract.tcl) -> build/layout/divbuf_pex.spice
 #   make layout-plot  doc/plots/layout_divbuf.png from that GDS (KLayout's Python module: PYTHON_EXE)
 #   make tuning    tuning curves of every band, both modes, at tt (doc/plots/tuning_tt.png), JOBS runs at once
 #   make signoff   the sign-off: signoff run signoff/kul-strobe-pll.toml
@@ -34,7 +35,7 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@test -s $@ || { cat build/netlist/$*.xschem.log; echo "no netlist for $*"; exit 1; }
 	@grep -qi '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
 
-layout: build/layout/divbuf.gds
+layout: build/layout/divbuf.gds build/layout/divbuf_pex.spice
 
 # Magic in batch mode, in build/layout: the script draws with the kit's device generators and writes the GDS;
 # a Tcl error, or no GDS at the end, fails the target.
@@ -46,6 +47,16 @@ build/layout/divbuf.gds: layout/divbuf.tcl
 	@! grep -E '^(Error|Tcl error)|invalid command name|can.t read' build/layout/divbuf.magic.log || \
 	  { echo "Magic reported an error drawing divbuf"; exit 1; }
 	@test -s $@ || { tail -n 30 build/layout/divbuf.magic.log; echo "no GDS for divbuf"; exit 1; }
+
+# its extraction for simulation (capacitance; layout/extract.tcl, also in build/layout), with each device's
+# fingers merged into one instance (layout/pex_merge.py)
+build/layout/divbuf_pex.spice: build/layout/divbuf.gds layout/extract.tcl layout/pex_merge.py
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl \
+	  </dev/null >divbuf.extract.log 2>&1 || { tail -n 30 divbuf.extract.log; exit 1; }
+	@! grep -E '^(Error|Tcl error)|invalid command name|can.t read' build/layout/divbuf.extract.log || \
+	  { echo "Magic reported an error extracting divbuf"; exit 1; }
+	@test -s build/layout/divbuf_flat.spice || { tail -n 30 build/layout/divbuf.extract.log; echo "no extraction of divbuf"; exit 1; }
+	python3 layout/pex_merge.py build/layout/divbuf_flat.spice $@
 
 PYTHON_EXE ?= python3
 layout-plot: layout

@@ -24,10 +24,10 @@ loop (edge by edge and linear) takes its parameters from the benches of each cor
 
 ## Quick start
 
-On a fresh clone (a Debian machine with the EDA image: ngspice 45, xschem, Icarus, Verilator, Yosys and the
-sky130A kit under `$PDK_ROOT`, default `/opt/pdk`; and the sign-off command `signoff`), two commands do all the
-set-up and the work. Each builds the Python venv (`build/venv`, from `requirements.txt`) and the netlists first and
-runs every script in that venv.
+On a fresh clone (a Debian machine with the EDA image: ngspice 45, xschem, Magic, netgen, KLayout, Icarus,
+Verilator, Yosys and the sky130A kit under `$PDK_ROOT`, default `/opt/pdk`; and the sign-off command `signoff`), two
+commands do all the set-up and the work. Each builds the Python venv (`build/venv`, from `requirements.txt`), the
+netlists and divbuf's layout with its extraction first, and runs every script in that venv.
 
     make lock    # the lock bench at tt, printing each calibration run and each simulated reference cycle
                  # (21 to 25 minutes on 2 cores; its whole-loop ngspice run peaked at 1.2 GB in CI's run)
@@ -36,13 +36,15 @@ runs every script in that venv.
                  # processes together peaked at 4.0 GB, sampled every 5 s during CI's second run)
 
 `bash .ci/run` installs what is missing (make, rsync, the venv module) and runs `make test`. Other targets:
-`make netlist` (xschem → `build/netlist/NAME.spice`), `make tuning` (tuning curves of every band at tt,
-`doc/plots/tuning_tt.png`), `make signoff` (the sign-off alone).
+`make netlist` (xschem → `build/netlist/NAME.spice`), `make layout` (divbuf's layout and its extraction, in
+`build/layout/`), `make layout-plot` (`doc/plots/layout_divbuf.png`), `make tuning` (tuning curves of every band at
+tt, `doc/plots/tuning_tt.png`), `make signoff` (the loop's sign-off alone).
 
 **The sign-off is `signoff`**, a tool that this project needs and does not contain: `signoff run
-signoff/kul-strobe-pll.toml` judges every row of the specification at every corner. **Only `SIGNOFF PASS`, its last
-line, is signed off**; `SIGNOFF OPEN` means that everything that failed stands on the pending list
-`signoff/pending`, which CI prints.
+signoff/kul-strobe-pll.toml` judges every row of the specification at every corner, and `signoff run
+signoff/divbuf.toml` the drawn divider alone (DRC, LVS, its extraction and its quadrature row); `make test` runs
+both. **Only `SIGNOFF PASS`, its last line, is signed off**; `SIGNOFF OPEN` means that everything that failed stands
+on the pending list `signoff/pending`, which CI prints.
 
 ## The specification's rows
 
@@ -176,6 +178,46 @@ by source at tt, an estimate from `.noise` and the ISF (`doc/plots/phase_noise_t
 
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
+## The drawn block: divbuf
+
+divbuf (the CML divide-by-2 and its four CML-to-CMOS buffers) is the one block drawn, because its layout sets the
+quadrature, the duty cycle the PHY sees and the tank's load. `layout/divbuf.tcl` is a short Magic script that places
+the kit's device generators and draws the wires: four identical buffer slices in a row (ph0, ph180, ph90, ph270,
+each output straight down to the bottom edge, shields between the slices), the latch-output bus above them with
+equal drops to every slice, the master and slave latches mirror images with their pairs common-centroid and dummies
+at the row ends inside p-tap rings, and the AC couplings of the two clock inputs mirror images about the axis with
+the bias replica between them. **84.26 × 100.98 µm (8509 µm²)**; DRC clean (Magic's full rules and the kit's
+KLayout deck), LVS matched by netgen, 681.5 fF of wiring capacitance; the planted slip (slice c's inputs crossed)
+is caught by LVS (doc/runs/divbuf-layout-checks.txt). `make layout` draws it (build/layout/divbuf.gds, not kept)
+and extracts it for simulation (`layout/extract.tcl`, `layout/pex_merge.py`: Magic's capacitance netlist with each
+device's fingers merged into one instance, the same figures at a third of the run time,
+doc/failures/divbuf-extraction-runtime.md). `signoff/divbuf.toml` judges it alone (quadrature at tt, slow and fast,
+30 samples each), and the loop's configuration simulates this extraction wherever divbuf is listed.
+
+![divbuf's layout](doc/plots/layout_divbuf.png)
+
+(`make layout-plot`, KLayout's Python module, `layout/plot_layout.py`.)
+
+What the drawing moved (runs named beside each figure):
+
+| Figure | Schematic | Extracted layout |
+|---|---|---|
+| tank-side input of divbuf, each of inp / inn (quad bench, tt) | 25.6 fF ∥ 32 kΩ (doc/runs/divbuf-quad-tt-schematic.txt) | 44.4 fF ∥ 56 kΩ (doc/runs/divbuf-quad-tt-extracted.txt) |
+| tuning cover, tt / slow / fast (osc bench) | 2.922–3.553 / 2.761–3.365 / 3.103–3.767 GHz (doc/runs/signoff/osc-*.txt) | 2.911–3.540 / 2.751–3.354 / 3.092–3.753 GHz (doc/runs/osc-*.txt) |
+| KVCO, bands 0 / 7 / 15 at tt | 144.4 / 113.7 / 89.1 MHz/V | 147.7 / 115.9 / 90.6 MHz/V |
+| quadrature, nominal, tt / slow / fast | 0.07° at tt | 0.32° / 0.12° / 0.60° (doc/runs/divbuf-quadmm-2-nominal.txt) |
+| quadrature, mean + 3σ of 30 samples | 3.50° at tt (doc/runs/signoff/) | 4.99° at tt (met), 5.02° at slow, 5.01° at fast (missed; doc/runs/signoff-divbuf/); 5.51° / 5.85° at tt / fast on Magic's unmerged netlist (doc/runs/divbuf-quadmm-2.txt, -2-fast.txt) |
+| duty of the four phases, mean ± 3σ, tt | 48.8 to 50.3 % | 49.3 to 51.2 % |
+| divbuf's power, tt | 6.77 mW | 8.02 mW (the buffers resized against mismatch) |
+
+The extraction's column also carries the oscillator's faster settling of this step (doc/failures/lock-vco-start-drift.md):
+on divbuf's schematic that change alone read 2.920–3.557 GHz and 149.9 / 117.2 / 91.5 MHz/V at tt
+(doc/runs/osc-tt-drift.txt), so the drawing's own share is the range moved down by 9 to 17 MHz and KVCO by 1 to 1.5%.
+ICP_TABLE is regenerated from these osc records (`model/make_icp_table.py`). The two quadrature figures of the
+drawing differ only in their mismatch draws: the merged netlist draws each device once (its whole width), Magic's
+own draws each finger, so the same seeds give other samples; with 30 samples the mean + 3σ figure is known to
+about ±0.5°, and the row stands at its 5° limit either way (pending `divbuf:spec:quadrature`).
+
 ## Run times
 
 <!-- runtimes:begin -->
@@ -218,6 +260,7 @@ and 30 quad samples of 29 s on average (their folders' `run_seconds`). The whole
 | `rtl/` | `pll_ctrl.sv` and its synchroniser; `icp_table.svh` is generated by `model/make_icp_table.py` |
 | `model/` | the Python model: parameters, linear loop, noise, edge-by-edge loop, the plant of the logic's bench, ICP_TABLE |
 | `benches/` | the sign-off benches (`lock`, `osc`, `pump`, `spur`, `quad`, `model` with `--agree`, `rtl`) and block benches (`benches/blocks/`) |
+| `layout/` | divbuf's layout script (Magic), its extraction for simulation, the plot of the layout |
 | `signoff/` | the sign-off configuration (`kul-strobe-pll.toml` and one part a bench in `parts/`), the locked limits, the pending list |
 | `tests/` | port check, the model's tests (`tests/model`), the logic's cocotb bench and synthesis test (`tests/rtl`), test inputs (`tests/cases`), planted faults (`tests/faults`) |
 | `doc/` | the review table (`design_review.rst`), the logic's description and register map (`pll_ctrl.md`), design failures (`failures/`), run records (`runs/`), plots, the bring-up log |

@@ -6,6 +6,14 @@ fast 6.06 (`doc/runs/divbuf-quadmm-0.txt`), with a nominal extracted error of 0.
 Still missed after the resizing below: 5.51 deg at tt and 5.85 at fast (attempt 2, the sizes left in place);
 slow not rerun.
 
+On the sign-off's own netlist (layout/extract.tcl and layout/pex_merge.py: the same extraction with each device's
+fingers merged into one instance, doc/failures/divbuf-extraction-runtime.md) the same drawing reads 4.992 deg at tt
+(met), 5.017 at slow and 5.007 at fast (missed), in `signoff run signoff/divbuf.toml` of CI's run on a clean clone
+(record doc/runs/signoff-divbuf/). The two differ only in their mismatch draws (the merged netlist draws each device
+once for its whole width, Magic's draws each finger, so one seed gives other samples); with 30 samples the mean +
+3 sigma figure is known to about +-0.5 deg, so the row stands at its limit either way. Status: open, the best
+figure 4.992 / 5.017 / 5.007 deg.
+
 ## Cause (which devices)
 
 Nominal runs of the quad bench at tt on the extraction, with a 10 mV source in series with the gates of one group

@@ -147,28 +147,31 @@ cycle with a known 40 ps error.
 
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
 
-- **det_jitter** (5 ps): 24.0 / 59.4 / 7.2 ps. The ten cycles begin about 31 ns after the tank starts, while the
-  oscillator's slow nodes (the bank's off cells, the varactor gates) still move it 1 to 3 MHz; the loop acts (the
-  correction row), but the cycles carry that drift (freq_error_ppm −188 / −597 / −11).
-- **bw_low, bw_high** (2 to 3.5 MHz): 1.82 MHz at fast 125 °C, 1.96 MHz at tt 125 °C, 3.60 MHz at tt −40 °C; the
-  other points 2.04 to 3.48 MHz, peaking at most 0.94 dB. ICP_TABLE does not yet follow the KVCO's temperature
-  spread.
+- **det_jitter** (5 ps): 24.0 / 59.4 / 7.2 ps in the record above; with the oscillator's faster settling of this step
+  11.2 ps at tt and 10.5 ps at slow (doc/runs/lock-tt-drift.txt, lock-slow-drift.txt): the start-up drift is gone
+  from the ten cycles, and what is left is an offset of the loop's frequency from its calibration (−108 / −75 ppm).
+- **bw_low, bw_high** (2 to 3.5 MHz): with ICP_TABLE regenerated from this step's osc records, 1.72 MHz at tt 125 °C,
+  1.87 MHz at fast 125 °C, 3.71 MHz at tt −40 °C and 3.66 MHz at slow −40 °C; peaking at most 0.93 dB
+  (doc/runs/model-bench-extracted.txt). ICP_TABLE does not follow the KVCO's temperature spread.
+- **quadrature of the drawn divider** (5°, mean + 3σ of 30 samples): 4.99° at tt (met), 5.02° at slow and 5.01° at
+  fast on its extraction (divbuf's own configuration); the loop's quadrature row (tt) is met at 4.99°.
 - **agreement**: the agree bench is built but its 400 ns of the whole transistor loop do not fit a bench run.
 - The plan's own rows: the detector's reset 117 ps at fast (window 150 to 200 ps), the pump's DC mismatch 2.7% at
-  fast 125 °C; the stretch swing rows (0.60 to 0.93 V against 0.63 to 0.77 V).
-- Not built yet: the divider's layout (quadrature and spur are judged on the schematic), the logic's OpenROAD
-  flow, the ISF bench, the datasheet.
+  fast 125 °C; the stretch swing rows (0.56 V at fast, 0.88 V at slow against 0.63 to 0.77 V).
+- Not built yet: the logic's OpenROAD flow, the ISF bench, the datasheet.
 
 The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search and lock rules, register map) passes its 22 cocotb
 cases against the edge model as its plant (doc/runs/signoff/rtl-tt.txt); a cold start locks in 35.2 to 37.1 µs
-(model bench, all nine points); Yosys maps it to 990 sky130hd cells with no latch (tests/rtl/synth.sh). The
-model's tests (tests/model) check the loop against closed forms. Three planted faults: a swapped pump in the loop and fb's count
-sampled on the wrong edge were caught in CI's second run (doc/runs/signoff/verdict.txt); R1 drawn narrow caught
+(model bench, all nine points); Yosys maps it to 970 sky130hd cells with no latch with this step's ICP_TABLE (tests/rtl/synth.sh). The
+model's tests (tests/model) check the loop against closed forms. Four planted faults: a swapped pump in the loop and fb's count
+sampled on the wrong edge were caught in an earlier CI run (doc/runs/signoff/verdict.txt); R1 drawn narrow caught
 nothing there for want of a netlist step, and with the step added it moved peaking to 3.4 to 5.7 dB (limit 1.5) at the seven points finished in a
-fault-only run (doc/runs/fault-model-r1-narrow.txt, not finished when recorded).
+fault-only run (doc/runs/fault-model-r1-narrow.txt, not finished when recorded); slice c's inputs crossed in the
+divider's layout script is caught by LVS (doc/runs/divbuf-layout-checks.txt).
 
 Tuning curves at tt, every band in both modes, the tank loaded with divbuf's netlist and its routes, drawn by
-`benches/osc.py --tuning` on the oscillator as it now stands (that bench's tt figures: `doc/runs/osc-tt.txt`); the
+`benches/osc.py --tuning` on the oscillator before this step's settling change and the drawn divider (its run:
+`doc/runs/osc-tt-tuning.txt`; the tt figures as the oscillator now stands, on divbuf's extraction: `doc/runs/osc-tt.txt`); the
 lock bench's transistor run at tt (`doc/plots/lock_tt.png`); the phase noise
 by source at tt, an estimate from `.noise` and the ISF (`doc/plots/phase_noise_tt.png`):
 

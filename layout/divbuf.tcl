@@ -202,19 +202,17 @@ proc slice {s ox outname tapname} {
     global D
     set X [expr {$ox}]
     # --- inverter band: NMOS row at y 3.6, PMOS row at y 8.6, rails vss (y 0.5) and vdd (y 11.8)
-    # (sizes as the schematic's: inv1 p10/n10.5 in four fingers and inv2 p9/n4, for the mismatch of the devices
-    # on the phase's rising edge; MP2's 4.5 um fingers are the widest this row takes, its nwell starts at y 6.05)
     set yn 3.6; set yp 8.6
     mos MX$s  sky130_fd_pr__nfet_01v8     0.42  0.15 1 [expr {$X + 1.2}]  $yn
-    mos MN1$s sky130_fd_pr__nfet_01v8     2.625 0.15 4 [expr {$X + 3.8}]  $yn
-    mos MP1$s sky130_fd_pr__pfet_01v8     2.5   0.15 4 [expr {$X + 3.8}]  $yp
-    mos MN2$s sky130_fd_pr__nfet_01v8_lvt 2     0.15 2 [expr {$X + 6.8}]  $yn
-    mos MP2$s sky130_fd_pr__pfet_01v8     4.5   0.15 2 [expr {$X + 6.8}]  $yp
+    mos MN1$s sky130_fd_pr__nfet_01v8     3.325 0.15 2 [expr {$X + 3.8}]  $yn
+    mos MP1$s sky130_fd_pr__pfet_01v8     3.5   0.15 2 [expr {$X + 3.8}]  $yp
+    mos MN2$s sky130_fd_pr__nfet_01v8_lvt 1     0.15 2 [expr {$X + 6.8}]  $yn
+    mos MP2$s sky130_fd_pr__pfet_01v8     2     0.15 2 [expr {$X + 6.8}]  $yp
     mos MN3$s sky130_fd_pr__nfet_01v8_lvt 3     0.15 2 [expr {$X + 10.0}] $yn
     mos MP3$s sky130_fd_pr__pfet_01v8     4     0.15 4 [expr {$X + 10.0}] $yp
     mos MN4$s sky130_fd_pr__nfet_01v8_lvt 1     0.15 1 [expr {$X + 13.4}] $yn
     mos MP4$s sky130_fd_pr__pfet_01v8     2     0.15 1 [expr {$X + 13.4}] $yp
-    rect nwell [expr {$X + 2.3}] 6.05 [expr {$X + 14.5}] 12.6
+    rect nwell [expr {$X + 2.3}] 6.2 [expr {$X + 14.5}] 12.6
     tapstrip p [expr {$X + 0.4}] [expr {$X + 18.6}] 0.5
     tapstrip n [expr {$X + 2.7}] [expr {$X + 14.1}] 11.8
     foreach xx {0.8 2.8 4.8 6.8 8.8 10.8 12.8 14.8 16.8 18.4} { v1 [expr {$X + $xx}] 0.5 }
@@ -233,14 +231,12 @@ proc slice {s ox outname tapname} {
         }
     }
     # drains: one m2 strap from the NMOS drain to the PMOS drain (MP3's drains joined by a track first)
-    foreach {nn pp dn dp xd} {MN1 MP1 0.9 -0.9 4.28 MN2 MP2 0.25 -0.5 6.8 MN3 MP3 0.9 -0.9 10.0} {
+    foreach {nn pp dn dp xd} {MN1 MP1 0.9 -0.9 3.8 MN2 MP2 0.25 -0.5 6.8 MN3 MP3 0.9 -0.9 10.0} {
         v1 [expr {$X + $xd}] [expr {$yn + $dn}]
         v1 [expr {$X + $xd}] [expr {$yp + $dp}]
         v2w [expr {$X + $xd}] [expr {$yn + $dn}] [expr {$yp + $dp}] 0.26
     }
     sdtrack MP3$s 0 -0.9
-    # inv1's four fingers a side: drains (odd stripes) joined by a track across the drain strap
-    sdtrack MN1$s 1 0.9; sdtrack MP1$s 1 -0.9
     set xt [sx MN4$s 1]
     v1 $xt [expr {$yn + 0.25}]; v1 $xt [expr {$yp - 0.5}]; v2w $xt [expr {$yn + 0.25}] [expr {$yp - 0.5}] 0.26
     # MX: drain to x (m2 up to y 6.05)
@@ -295,9 +291,8 @@ proc slice {s ox outname tapname} {
     }
     # --- top band: tail MT and input pair MIP/MIN in a p-tap ring, loads RLP/RLN either side
     mos MT$s  sky130_fd_pr__nfet_01v8 2.5 0.5 8 [expr {$X + 9.4}] 29.2
-    # input pair at L 0.3 (half the Vt mismatch of L 0.15)
-    mos MIP$s sky130_fd_pr__nfet_01v8 2   0.3  2 [expr {$X + 7.6}] 33.6 -1
-    mos MIN$s sky130_fd_pr__nfet_01v8 2   0.3  2 [expr {$X + 11.2}] 33.6 1
+    mos MIP$s sky130_fd_pr__nfet_01v8 2   0.15 2 [expr {$X + 7.6}] 33.6 -1
+    mos MIN$s sky130_fd_pr__nfet_01v8 2   0.15 2 [expr {$X + 11.2}] 33.6 1
     res RLP$s sky130_fd_pr__res_high_po_1p41 1.41 11.02 [expr {$X + 1.6}] 34.2
     res RLN$s sky130_fd_pr__res_high_po_1p41 1.41 11.02 [expr {$X + 17.2}] 34.2
     pring [expr {$X + 5.5}] 27.0 [expr {$X + 13.3}] 35.6

@@ -41,8 +41,8 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l10 lab=en}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l11 lab=tg}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l12 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M11 L=0.3 W=3.24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {sb = 0 replica of the tail, 1/74 (W=3.24 vs 240, same L) of the tg sink (0.72 x ib, more at the high bands; scaled with the sink from W=1.8 against 0.4 x ib): about 2.4 mA at tt; W=2.8 (1/85.7 of ib/2) gave 1.6 mA at slow, where band 15 did not start (L-4)} 840 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -400 0 0 {name=M11 L=0.3 W=1.8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {sb = 0 replica of the tail, 1/133 (W=1.8 vs 240, same L) of the tg sink (0.4 x ib, more at the high bands): about 2.4 mA at tt; W=2.8 (1/85.7 of ib/2) gave 1.6 mA at slow, where band 15 did not start (L-4)} 840 -470 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 820 -430 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l14 lab=tg}
 C {devices/lab_pin.sym} 820 -370 0 0 {name=l15 lab=rp}
@@ -59,8 +59,8 @@ C {devices/lab_pin.sym} 1220 -430 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l22 lab=sp}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l23 lab=sp}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l24 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M8 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1:2 mirror (W=4 vs M7's 2) of the sensing current into tg, against the tg sink: tg rises (tail falls) when the pair conducts more than 85.7 x half the tg sink; 1:1 against a sink half as large (W=2) left the swing at slow 2 % above its final value 30 to 40 ns after start-up, and the varactor gates following it moved the tank by about 1.7 MHz after 30 ns (lock-vco-start-drift.md)} 1440 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -400 0 0 {name=M8 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {1:1 mirror of the sensing current into tg, against the ib/2 sink: tg rises (tail falls) when the pair conducts more than 85.7 x the tg sink} 1440 -470 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -430 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l26 lab=sp}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l27 lab=tg}
@@ -108,15 +108,15 @@ C {devices/lab_pin.sym} 1020 -180 0 0 {name=l49 lab=ib}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l50 lab=ib}
 C {devices/lab_pin.sym} 1020 -120 0 0 {name=l51 lab=vss}
 C {devices/lab_pin.sym} 1020 -150 0 0 {name=l52 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M10 L=1 W=5.76 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {sink on tg: 0.72 x ib (W=5.76 vs M9's 8), 1.8 x the 0.4 x ib that the 1:1 mirror had (2 x would raise the swing about 10 % at slow with the 1:2 mirror); 0.5 x ib against the 1:1 mirror put 1.1 V of swing on band 0 at slow (varactor gate 1.973 V)} 1240 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -150 0 0 {name=M10 L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink on tg: 0.4 x ib (W=3.2 vs M9's 8); 0.5 x ib put 1.1 V of swing on band 0 at slow (varactor gate 1.973 V)} 1240 -220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1220 -180 0 0 {name=l53 lab=tg}
 C {devices/lab_pin.sym} 1180 -150 0 0 {name=l54 lab=ib}
 C {devices/lab_pin.sym} 1220 -120 0 0 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1220 -150 0 0 {name=l56 lab=vss}
 T {band-weighted tail: the high bands load the tank more (R_p falls about 1.5x from band 0 to band 15), so b3 adds 30 % and b2 15 % to the tg sink, in both modes; the swing then falls less across the bands} 1400 -260 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M15 L=1 W=1.73 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {b3 sink: W=1.73, 30 % of M10} 1440 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=M15 L=1 W=0.96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {b3 sink: 0.12 x ib (30 % of M10)} 1440 -220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1420 -180 0 0 {name=l400 lab=tg}
 C {devices/lab_pin.sym} 1380 -150 0 0 {name=l401 lab=ib}
 C {devices/lab_pin.sym} 1420 -120 0 0 {name=l402 lab=s3}
@@ -127,8 +127,8 @@ C {devices/lab_pin.sym} 1620 -180 0 0 {name=l410 lab=s3}
 C {devices/lab_pin.sym} 1580 -150 0 0 {name=l411 lab=b3}
 C {devices/lab_pin.sym} 1620 -120 0 0 {name=l412 lab=vss}
 C {devices/lab_pin.sym} 1620 -150 0 0 {name=l413 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=M17 L=1 W=0.86 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {b2 sink: W=0.86, 15 % of M10} 1840 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -150 0 0 {name=M17 L=1 W=0.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {b2 sink: 0.06 x ib (15 % of M10)} 1840 -220 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1820 -180 0 0 {name=l420 lab=tg}
 C {devices/lab_pin.sym} 1780 -150 0 0 {name=l421 lab=ib}
 C {devices/lab_pin.sym} 1820 -120 0 0 {name=l422 lab=s2}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} 2020 -180 0 0 {name=l430 lab=s2}
 C {devices/lab_pin.sym} 1980 -150 0 0 {name=l431 lab=b2}
 C {devices/lab_pin.sym} 2020 -120 0 0 {name=l432 lab=vss}
 C {devices/lab_pin.sym} 2020 -150 0 0 {name=l433 lab=vss}
-T {varactor segments, outp side: MIM 13.4 x 13.4 um (0.37 pF, about 4.5 x the segment's gate) couples the gate; pfet W=19 L=0.5 nf=10; res_high_po W=0.35 L=8 (about 9 kOhm) to the tap: settles in about 4 ns; with the rest of this change band 15's R_p at slow (mirror mode) fell from 261 to 254 Ohm (L=16, 17 kOhm, about 7 ns, left the gates 15 to 35 mV off at 30 ns after start-up, 1.5 to 3 MHz of drift: lock-vco-start-drift.md)} 0 40 0 0 0.15 0.15 {}
+T {varactor segments, outp side: MIM 13.4 x 13.4 um (0.37 pF, about 4.5 x the segment's gate) couples the gate; pfet W=19 L=0.5 nf=10; res_high_po W=0.35 L=16 (about 17 kOhm) to the tap: loads the tank by about 5% in Q, settles in about 7 ns} 0 40 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 100 0 0 {name=C11 model=cap_mim_m3_1 W=13.4 L=13.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l57 lab=outp}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l58 lab=gp1}
@@ -206,57 +206,57 @@ C {devices/lab_pin.sym} 1420 270 0 0 {name=l101 lab=vss}
 C {devices/lab_pin.sym} 1380 300 0 0 {name=l102 lab=gn4}
 C {devices/lab_pin.sym} 1420 330 0 0 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 1420 300 0 0 {name=l104 lab=vtune}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R11 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
-T {gate bias resistors, 8 alike: W=0.35 L=8 (about 9 kOhm); tap t1 to t4 for segments 1 to 4} 40 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=R11 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
+T {gate bias resistors, 8 alike: W=0.35 L=16 (about 17 kOhm); tap t1 to t4 for segments 1 to 4} 40 440 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l105 lab=gp1}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l106 lab=t1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l107 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=R12 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 500 0 0 {name=R12 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 470 0 0 {name=l108 lab=gp2}
 C {devices/lab_pin.sym} 200 530 0 0 {name=l109 lab=t2}
 C {devices/lab_pin.sym} 180 500 0 0 {name=l110 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=R13 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 500 0 0 {name=R13 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 470 0 0 {name=l111 lab=gp3}
 C {devices/lab_pin.sym} 400 530 0 0 {name=l112 lab=t3}
 C {devices/lab_pin.sym} 380 500 0 0 {name=l113 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=R14 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 500 0 0 {name=R14 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 470 0 0 {name=l114 lab=gp4}
 C {devices/lab_pin.sym} 600 530 0 0 {name=l115 lab=t4}
 C {devices/lab_pin.sym} 580 500 0 0 {name=l116 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=R21 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 500 0 0 {name=R21 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 470 0 0 {name=l117 lab=gn1}
 C {devices/lab_pin.sym} 800 530 0 0 {name=l118 lab=t1}
 C {devices/lab_pin.sym} 780 500 0 0 {name=l119 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=R22 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 500 0 0 {name=R22 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 470 0 0 {name=l120 lab=gn2}
 C {devices/lab_pin.sym} 1000 530 0 0 {name=l121 lab=t2}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l122 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=R23 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 500 0 0 {name=R23 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l123 lab=gn3}
 C {devices/lab_pin.sym} 1200 530 0 0 {name=l124 lab=t3}
 C {devices/lab_pin.sym} 1180 500 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=R24 W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 500 0 0 {name=R24 W=0.35 L=16 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 470 0 0 {name=l126 lab=gn4}
 C {devices/lab_pin.sym} 1400 530 0 0 {name=l127 lab=t4}
 C {devices/lab_pin.sym} 1380 500 0 0 {name=l128 lab=vss}
-T {varactor gate bias: t4 is a supply-independent reference, rfs = V_EB(QR) + I1 x RX (I1 a PTAT share of ib: about +0.5 mV/K, 1.36 V at 27 C), copied onto t4 by the source follower MF whose V_SG cancels the diode MR's (both lvt, weak inversion, bulk on source); string t4 to vss in res_high_po W=2.82 (about 10 kOhm, 140 uA: stiff taps, so the gates' start-up charge moves them little): taps at 1, 0.84, 0.68, 0.52 of t4 (about 1.38 / 1.16 / 0.94 / 0.72 V at tt, 1.39 V at slow, 1.35 V at fast). A vdd divider (7/9 .. 4/9 of vdd) put gp4 at 1.989 V at fast; vdd - 1.3 V_SG of a pfet followed KVCO over temperature but reached 2.13 V at 1.89 V, 125 C (L-3, DR-8)} 0 600 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=R2 W=2.82 L=13.9 model=res_high_po spiceprefix=X mult=1}
+T {varactor gate bias: t4 is a supply-independent reference, rfs = V_EB(QR) + I1 x RX (I1 a PTAT share of ib: about +0.5 mV/K, 1.36 V at 27 C), copied onto t4 by the source follower MF whose V_SG cancels the diode MR's (both lvt, weak inversion, bulk on source); string t4 to vss in res_high_po W=1.41 (about 20 kOhm): taps at 1, 0.84, 0.68, 0.52 of t4 (about 1.38 / 1.16 / 0.94 / 0.72 V at tt, 1.39 V at slow, 1.35 V at fast). A vdd divider (7/9 .. 4/9 of vdd) put gp4 at 1.989 V at fast; vdd - 1.3 V_SG of a pfet followed KVCO over temperature but reached 2.13 V at 1.89 V, 125 C (L-3, DR-8)} 0 600 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 200 700 0 0 {name=R2 W=1.41 L=13.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 670 0 0 {name=l330 lab=t4}
 C {devices/lab_pin.sym} 200 730 0 0 {name=l331 lab=t3}
 C {devices/lab_pin.sym} 180 700 0 0 {name=l332 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=R3 W=2.82 L=13.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 700 0 0 {name=R3 W=1.41 L=13.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 670 0 0 {name=l340 lab=t3}
 C {devices/lab_pin.sym} 400 730 0 0 {name=l341 lab=t2}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l342 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=R4 W=2.82 L=13.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 700 0 0 {name=R4 W=1.41 L=13.9 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 670 0 0 {name=l350 lab=t2}
 C {devices/lab_pin.sym} 600 730 0 0 {name=l351 lab=t1}
 C {devices/lab_pin.sym} 580 700 0 0 {name=l352 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=R5 W=2.82 L=45.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 700 0 0 {name=R5 W=1.41 L=45.1 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 670 0 0 {name=l360 lab=t1}
 C {devices/lab_pin.sym} 800 730 0 0 {name=l361 lab=vss}
 C {devices/lab_pin.sym} 780 700 0 0 {name=l362 lab=vss}
-T {R2..R4 about 1.6 kOhm each, R5 about 5.2 kOhm (W=2.82; W=1.41, 20 kOhm, let t1 sag 20 mV for 40 ns after start-up at slow)} 200 760 0 0 0.15 0.15 {}
+T {R2..R4 about 3.2 kOhm each, R5 about 10.4 kOhm (W=1.41)} 200 760 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MRN L=1 W=3.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {MRN: 0.4 x ib (W=3.2 vs M9's 8) into the pfet mirror MRP} 40 730 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 20 770 0 0 {name=l500 lab=rfp}
@@ -287,8 +287,8 @@ C {devices/lab_pin.sym} 820 770 0 0 {name=l540 lab=rfd}
 C {devices/lab_pin.sym} 780 800 0 0 {name=l541 lab=ib}
 C {devices/lab_pin.sym} 820 830 0 0 {name=l542 lab=vss}
 C {devices/lab_pin.sym} 820 800 0 0 {name=l543 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MS2 L=4 W=560 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {MS2: about 245 uA into t4 (1.4 x the 175 uA of W=400), for the string's 140 uA and MF's share} 1040 730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 800 0 0 {name=MS2 L=4 W=400 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {MS2: about 175 uA into t4: the string's 70 uA and MF's share} 1040 730 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1020 770 0 0 {name=l550 lab=vdd}
 C {devices/lab_pin.sym} 980 800 0 0 {name=l551 lab=rfp}
 C {devices/lab_pin.sym} 1020 830 0 0 {name=l552 lab=t4}
@@ -304,10 +304,6 @@ T {RX about 42 kOhm: I1 x RX = 0.62 V, PTAT, against V_EB} 1440 730 0 0 0.15 0.1
 C {devices/lab_pin.sym} 1400 770 0 0 {name=l570 lab=rfs}
 C {devices/lab_pin.sym} 1400 830 0 0 {name=l571 lab=rfe}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l572 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 800 0 0 {name=C5 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
-T {C5: 4 pF MIM (45 x 45 um) from rfs to vss: the varactor gates' start-up charge pulls t4, whose dip reached rfs through MF's gate and MR and was still leaving it after 30 ns (rfs 6 mV off at 30-40 ns; the taps then moved the tank about 0.3 MHz between 40 and 130 ns at tt); 4 pF holds rfs through the kick. A 4 pF on t4 instead slowed t4 itself and did worse (lock-vco-start-drift.md)} 1840 730 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1800 770 0 0 {name=l590 lab=rfs}
-C {devices/lab_pin.sym} 1800 830 0 0 {name=l591 lab=vss}
 C {sky130_fd_pr/pnp_05v5.sym} 1600 800 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 T {QR: one 3.4 x 3.4 pnp at about 15 uA, V_EB about 0.75 V, -1.8 mV/K} 1640 730 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1620 770 0 0 {name=l580 lab=rfe}
@@ -403,36 +399,36 @@ C {devices/lab_pin.sym} 1070 1320 0 0 {name=l204 lab=bb3}
 C {devices/lab_pin.sym} 1030 1350 0 0 {name=l205 lab=b3}
 C {devices/lab_pin.sym} 1070 1380 0 0 {name=l206 lab=vss}
 C {devices/lab_pin.sym} 1070 1350 0 0 {name=l207 lab=vss}
-T {off-state bias: res_high_po W=0.35 from each inner node to ct, so an open cell's nodes sit at the tank's common mode (switch V_GS about -0.7 V, junctions reversed) instead of floating; L = 80, 40, 20, 10 (about 80, 40, 20, 10 kOhm) for b0..b3, inverse to the cell's MIM, so every cell settles in about 6 ns after start-up (L=100 on all, about 50 ns for the 8-unit cell, moved the tank about 0.3 MHz between 30 and 130 ns); costs 10 to 80 uA from ct per closed cell node (about 0.3 mA at band 15) and about 1.7 % of band 7's swing at tt for b3 at 10 kOhm (vco_drift runs)} 0 1470 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1550 0 0 {name=R30 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+T {off-state bias, 8 alike: res_high_po W=0.35 L=100 (about 100 kOhm) from each inner node to ct, so an open cell's nodes sit at the tank's common mode (switch V_GS about -0.7 V, junctions reversed) instead of floating; costs 7 uA from ct per closed cell node and under 1% of tank Q} 0 1470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 1550 0 0 {name=R30 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1520 0 0 {name=l212 lab=ba0}
 C {devices/lab_pin.sym} 0 1580 0 0 {name=l213 lab=ct}
 C {devices/lab_pin.sym} -20 1550 0 0 {name=l214 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 150 1550 0 0 {name=R40 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 150 1550 0 0 {name=R40 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 150 1520 0 0 {name=l215 lab=bb0}
 C {devices/lab_pin.sym} 150 1580 0 0 {name=l216 lab=ct}
 C {devices/lab_pin.sym} 130 1550 0 0 {name=l217 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 300 1550 0 0 {name=R31 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1550 0 0 {name=R31 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1520 0 0 {name=l218 lab=ba1}
 C {devices/lab_pin.sym} 300 1580 0 0 {name=l219 lab=ct}
 C {devices/lab_pin.sym} 280 1550 0 0 {name=l220 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 450 1550 0 0 {name=R41 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 450 1550 0 0 {name=R41 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 450 1520 0 0 {name=l221 lab=bb1}
 C {devices/lab_pin.sym} 450 1580 0 0 {name=l222 lab=ct}
 C {devices/lab_pin.sym} 430 1550 0 0 {name=l223 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 1550 0 0 {name=R32 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1550 0 0 {name=R32 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1520 0 0 {name=l224 lab=ba2}
 C {devices/lab_pin.sym} 600 1580 0 0 {name=l225 lab=ct}
 C {devices/lab_pin.sym} 580 1550 0 0 {name=l226 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 750 1550 0 0 {name=R42 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 750 1550 0 0 {name=R42 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 750 1520 0 0 {name=l227 lab=bb2}
 C {devices/lab_pin.sym} 750 1580 0 0 {name=l228 lab=ct}
 C {devices/lab_pin.sym} 730 1550 0 0 {name=l229 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 900 1550 0 0 {name=R33 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 1550 0 0 {name=R33 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 1520 0 0 {name=l230 lab=ba3}
 C {devices/lab_pin.sym} 900 1580 0 0 {name=l231 lab=ct}
 C {devices/lab_pin.sym} 880 1550 0 0 {name=l232 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1050 1550 0 0 {name=R43 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1050 1550 0 0 {name=R43 W=0.35 L=100 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1050 1520 0 0 {name=l233 lab=bb3}
 C {devices/lab_pin.sym} 1050 1580 0 0 {name=l234 lab=ct}
 C {devices/lab_pin.sym} 1030 1550 0 0 {name=l235 lab=vss}

@@ -147,14 +147,15 @@ cycle with a known 40 ps error.
 
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
 
-- **det_jitter** (5 ps): 24.0 / 59.4 / 7.2 ps in the record above; with the oscillator's faster settling of this step
-  11.2 ps at tt and 10.5 ps at slow (doc/runs/lock-tt-drift.txt, lock-slow-drift.txt): the start-up drift is gone
-  from the ten cycles, and what is left is an offset of the loop's frequency from its calibration (−108 / −75 ppm).
-- **bw_low, bw_high** (2 to 3.5 MHz): with ICP_TABLE regenerated from this step's osc records, 1.72 MHz at tt 125 °C,
-  1.87 MHz at fast 125 °C, 3.71 MHz at tt −40 °C and 3.66 MHz at slow −40 °C; peaking at most 0.93 dB
-  (doc/runs/model-bench-extracted.txt). ICP_TABLE does not follow the KVCO's temperature spread.
-- **quadrature of the drawn divider** (5°, mean + 3σ of 30 samples): 4.99° at tt (met), 5.02° at slow and 5.01° at
-  fast on its extraction (divbuf's own configuration); the loop's quadrature row (tt) is met at 4.99°.
+- **det_jitter** (5 ps): 24.0 / 59.4 / 7.2 ps in the record above; the oscillator's faster settling read 11.2 ps at
+  tt and 10.5 ps at slow (doc/runs/lock-tt-drift.txt, lock-slow-drift.txt) but is held back (below).
+- **bw_low, bw_high** (2 to 3.5 MHz): 1.82 MHz at fast 125 °C, 1.96 MHz at tt 125 °C, 3.60 MHz at tt −40 °C; the
+  other points 2.04 to 3.48 MHz, peaking at most 0.94 dB. ICP_TABLE does not follow the KVCO's temperature spread.
+- **quadrature of the drawn divider** (5°, mean + 3σ of 30 samples, divbuf's own configuration): 6.06° / 5.87° /
+  6.06° on the first drawing's extraction; the buffers resized against it read 4.99° / 5.02° / 5.01°.
+- **the loop on divbuf's extraction**: held back with the oscillator's settling change and the resized buffers after
+  CI's run failed at three places (doc/failures/divbuf-extraction-in-loop.md); the loop's rows are judged on
+  divbuf's schematic.
 - **agreement**: the agree bench is built but its 400 ns of the whole transistor loop do not fit a bench run.
 - The plan's own rows: the detector's reset 117 ps at fast (window 150 to 200 ps), the pump's DC mismatch 2.7% at
   fast 125 °C; the stretch swing rows (0.56 V at fast, 0.88 V at slow against 0.63 to 0.77 V).
@@ -162,7 +163,7 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
 
 The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search and lock rules, register map) passes its 22 cocotb
 cases against the edge model as its plant (doc/runs/signoff/rtl-tt.txt); a cold start locks in 35.2 to 37.1 µs
-(model bench, all nine points); Yosys maps it to 970 sky130hd cells with no latch with this step's ICP_TABLE (tests/rtl/synth.sh). The
+(model bench, all nine points); Yosys maps it to 990 sky130hd cells with no latch (tests/rtl/synth.sh). The
 model's tests (tests/model) check the loop against closed forms. Four planted faults: a swapped pump in the loop and fb's count
 sampled on the wrong edge were caught in an earlier CI run (doc/runs/signoff/verdict.txt); R1 drawn narrow caught
 nothing there for want of a netlist step, and with the step added it moved peaking to 3.4 to 5.7 dB (limit 1.5) at the seven points finished in a
@@ -170,8 +171,8 @@ fault-only run (doc/runs/fault-model-r1-narrow.txt, not finished when recorded);
 divider's layout script is caught by LVS (doc/runs/divbuf-layout-checks.txt).
 
 Tuning curves at tt, every band in both modes, the tank loaded with divbuf's netlist and its routes, drawn by
-`benches/osc.py --tuning` on the oscillator before this step's settling change and the drawn divider (its run:
-`doc/runs/osc-tt-tuning.txt`; the tt figures as the oscillator now stands, on divbuf's extraction: `doc/runs/osc-tt.txt`); the
+`benches/osc.py --tuning` on the oscillator as it now stands (its run: `doc/runs/osc-tt-tuning.txt`; that bench's tt
+figures: `doc/runs/osc-tt.txt`); the
 lock bench's transistor run at tt (`doc/plots/lock_tt.png`); the phase noise
 by source at tt, an estimate from `.noise` and the ISF (`doc/plots/phase_noise_tt.png`):
 
@@ -195,7 +196,10 @@ is caught by LVS (doc/runs/divbuf-layout-checks.txt). `make layout` draws it (bu
 and extracts it for simulation (`layout/extract.tcl`, `layout/pex_merge.py`: Magic's capacitance netlist with each
 device's fingers merged into one instance, the same figures at a third of the run time,
 doc/failures/divbuf-extraction-runtime.md). `signoff/divbuf.toml` judges it alone (quadrature at tt, slow and fast,
-30 samples each), and the loop's configuration simulates this extraction wherever divbuf is listed.
+30 samples each). The loop's configuration still simulates divbuf's schematic: the loop on the extraction, with the
+oscillator's faster settling and resized buffers of the same step, failed in CI at three places (the osc bench's
+time under load, the lock bench's operating point at fast, divbuf's count at slow −40 °C in the model bench), so
+those changes are held back until each is traced (doc/failures/divbuf-extraction-in-loop.md).
 
 ![divbuf's layout](doc/plots/layout_divbuf.png)
 
@@ -206,20 +210,20 @@ What the drawing moved (runs named beside each figure):
 | Figure | Schematic | Extracted layout |
 |---|---|---|
 | tank-side input of divbuf, each of inp / inn (quad bench, tt) | 25.6 fF ∥ 32 kΩ (doc/runs/divbuf-quad-tt-schematic.txt) | 44.4 fF ∥ 56 kΩ (doc/runs/divbuf-quad-tt-extracted.txt) |
-| tuning cover, tt / slow / fast (osc bench) | 2.922–3.553 / 2.761–3.365 / 3.103–3.767 GHz (doc/runs/signoff/osc-*.txt) | 2.911–3.540 / 2.751–3.354 / 3.092–3.753 GHz (doc/runs/osc-*.txt) |
+| tuning cover, tt / slow / fast (osc bench) | 2.922–3.553 / 2.761–3.365 / 3.103–3.767 GHz (doc/runs/signoff/osc-*.txt) | 2.911–3.540 / 2.751–3.354 / 3.092–3.753 GHz (doc/runs/osc-*-extracted.txt) |
 | KVCO, bands 0 / 7 / 15 at tt | 144.4 / 113.7 / 89.1 MHz/V | 147.7 / 115.9 / 90.6 MHz/V |
 | quadrature, nominal, tt / slow / fast | 0.07° at tt | 0.32° / 0.12° / 0.60° (doc/runs/divbuf-quadmm-2-nominal.txt) |
-| quadrature, mean + 3σ of 30 samples | 3.50° at tt (doc/runs/signoff/) | 4.99° at tt (met), 5.02° at slow, 5.01° at fast (missed; doc/runs/signoff-divbuf/); 5.51° / 5.85° at tt / fast on Magic's unmerged netlist (doc/runs/divbuf-quadmm-2.txt, -2-fast.txt) |
-| duty of the four phases, mean ± 3σ, tt | 48.8 to 50.3 % | 49.3 to 51.2 % |
-| divbuf's power, tt | 6.77 mW | 8.02 mW (the buffers resized against mismatch) |
+| quadrature, mean + 3σ of 30 samples | 3.50° at tt (doc/runs/signoff/) | 6.06° / 5.87° / 6.06° at tt / slow / fast, the drawing as it stands (doc/runs/divbuf-quadmm-0.txt); 4.99° / 5.02° / 5.01° with the buffers resized (CI's run of ba45138), held back |
+| duty of the four phases, nominal, tt | 49.56 to 49.59 % | 50.35 to 50.44 % (doc/runs/divbuf-quad-tt-extracted.txt) |
+| divbuf's power, tt | 6.77 mW | 7.39 mW |
 
-The extraction's column also carries the oscillator's faster settling of this step (doc/failures/lock-vco-start-drift.md):
+The tuning and KVCO of the extraction's column also carry the oscillator's faster settling (held back with it; doc/failures/lock-vco-start-drift.md):
 on divbuf's schematic that change alone read 2.920–3.557 GHz and 149.9 / 117.2 / 91.5 MHz/V at tt
 (doc/runs/osc-tt-drift.txt), so the drawing's own share is the range moved down by 9 to 17 MHz and KVCO by 1 to 1.5%.
-ICP_TABLE is regenerated from these osc records (`model/make_icp_table.py`). The two quadrature figures of the
-drawing differ only in their mismatch draws: the merged netlist draws each device once (its whole width), Magic's
-own draws each finger, so the same seeds give other samples; with 30 samples the mean + 3σ figure is known to
-about ±0.5°, and the row stands at its 5° limit either way (pending `divbuf:spec:quadrature`).
+ICP_TABLE regenerated from these records went back with the loop. The resized drawing's figures on Magic's own
+netlist were 5.51° / 5.85° at tt / fast (doc/runs/divbuf-quadmm-2.txt): the merged netlist draws each device's
+mismatch once for its whole width, Magic's each finger, so the same seeds give other samples, and 30 samples know
+the mean + 3σ figure to about ±0.5°.
 
 ## Run times
 

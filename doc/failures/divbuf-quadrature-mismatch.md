@@ -14,6 +14,11 @@ once for its whole width, Magic's draws each finger, so one seed gives other sam
 3 sigma figure is known to about +-0.5 deg, so the row stands at its limit either way. Status: open, the best
 figure 4.992 / 5.017 / 5.007 deg.
 
+Held back: in the same CI run the loop, with this drawing's extraction (and the vco's settling change), read divbuf
+dead or miscounting at slow -40 C in the model bench (32 fbclk edges for 37), a point never run on the resized
+buffers before; the project went back to the first drawing and its sizes (doc/failures/divbuf-extraction-in-loop.md).
+The sizes of attempt 2 are in this note and in the commit history (4df1aee) for the next try.
+
 ## Cause (which devices)
 
 Nominal runs of the quad bench at tt on the extraction, with a 10 mV source in series with the gates of one group

@@ -130,3 +130,9 @@ after 30 ns is down 10x at tt, 8x at slow, 9x at fast, and what the ten cycles s
 frequency offset between the loop and its calibration (-108 ppm at tt, -75 ppm at slow). Next: the
 calibration's settling model (TAU_SETTLE) refitted
 to this vco in lock.py; gate bias L=6 (v18) if the mirror start-up margin at slow allows it.
+
+Held back (after attempt 2): CI's run of commit ba45138, with this vco, divbuf's extraction in the loop and divbuf's
+resized buffers, failed the lock bench at fast: its first calibration run did not converge its operating point
+(gmin and source stepping failed, the transient op ran past 30 minutes). Which change broke it is not traced; the
+vco went back to the earlier sign-off's (commit 6d1c034) with the rest (doc/failures/divbuf-extraction-in-loop.md).
+Attempt 2's vco is in the commit history (0ee24c9) for the next try: first the lock bench at fast with it alone.

@@ -1,6 +1,7 @@
 # The loop on divbuf's extraction failed in CI at three places; held back
 
-- What was run: `.ci/run` on a clean clone of commit ba45138 (21:16 to 22:14 UTC, this machine), whose loop
+- What was run: `.ci/run` on a clean clone of commit ba45138 (21:16 to 22:14 UTC, this machine; its sign-off sections in
+  doc/runs/ci-ba45138-signoff.txt), whose loop
   configuration simulated divbuf's merged extraction in every bench that lists divbuf, with two other changes of the
   same step: the vco's faster settling (doc/failures/lock-vco-start-drift.md, attempt 2) and divbuf's buffers resized
   against mismatch (doc/failures/divbuf-quadrature-mismatch.md, attempt 2). divbuf's own configuration passed

@@ -4,7 +4,7 @@ ports in order, every capacitance kept, and the fingers of each device merged ba
 
     python3 layout/pex_merge.py build/layout/divbuf_flat.spice build/layout/divbuf_pex.spice
 
-Why: Magic writes every finger as a device (276 instances against the schematic's 97), which makes every bench
+Why: Magic writes every finger as a device (226 instances, 191 of them MOS fingers, against the schematic's 97 lines), which makes every bench
 that holds divbuf 2 to 2.5 times slower (the quad bench 94 s against 37 s at tt). Fingers of one device share
 the model, w, l, gate and bulk, and join the same two nets; such a group becomes one instance with
 m = mult = its finger count: m multiplies the device, and mult scales its mismatch as the kit's models do

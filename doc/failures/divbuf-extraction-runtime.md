@@ -6,8 +6,7 @@
   about 45 s with divbuf's schematic, and no record was written (the runs' command.log: "had not finished after
   20 minutes"). The quad bench read 91.9 s against 37 s on the schematic at tt (doc/runs/divbuf-quad-tt-extracted.txt,
   divbuf-quad-tt-schematic.txt).
-- Cause: Magic writes every finger as a device of its own: 191 MOS instances for divbuf's 70 drawn devices (276
-  instances with the resistors and capacitors, against the schematic's 97 lines), each evaluated at every step.
+- Cause: Magic writes every finger as a device of its own: 191 MOS instances for divbuf's 70 drawn devices (226 instances with the resistors and capacitors, against the schematic's 97 lines; the 276 first counted included div16's 50), each evaluated at every step.
   The 357 coupling and ground capacitances (668 fF) cost little beside them.
 - Not the fix: ext2spice's own merging (`merge aggressive`) gives the group the first finger's drain and source
   areas, so the end fingers' larger junctions are counted for every finger or not at all: the nominal quadrature

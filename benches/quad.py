@@ -42,9 +42,9 @@ STARTUP = 12e-9                 # the AC couplings start at their running charge
                                 # mean); 12 ns lets the buffers' self-bias and the latch replica settle
 WINDOW = 16                     # output cycles measured (10 ns)
 TSTOP = STARTUP + WINDOW * T_OUT + 0.2e-9
-VCM = 0.75                      # the tank's common mode (0.71 to 0.82 V at tt, doc/runs/osc-tt.txt)
+VCM = 0.75                      # the tank's common mode (0.71 to 0.82 V at tt, doc/runs/osc-tt-schematic.txt)
 # differential peak swing of the loaded tank at each corner: the smallest over the bands that the osc bench measures
-# (swing_v_min in doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt: 0.696, 0.756, 0.602 V)
+# (swing_v_min in doc/runs/osc-tt-schematic.txt, osc-slow-schematic.txt, osc-fast-schematic.txt: 0.696, 0.756, 0.602 V)
 SWING = {"tt": 0.70, "slow": 0.75, "fast": 0.60}
 NAMES = ["ph0", "ph90", "ph180", "ph270"]
 PORTS = "inp inn ph0 ph90 ph180 ph270 fbclk en ib vdd vss".split()

@@ -208,7 +208,7 @@ proc slice {s ox outname tapname} {
     mos MP1$s sky130_fd_pr__pfet_01v8     3.5   0.15 2 [expr {$X + 3.8}]  $yp
     mos MN2$s sky130_fd_pr__nfet_01v8_lvt 1     0.15 2 [expr {$X + 6.8}]  $yn
     mos MP2$s sky130_fd_pr__pfet_01v8     2     0.15 2 [expr {$X + 6.8}]  $yp
-    mos MN3$s sky130_fd_pr__nfet_01v8_lvt 3     0.15 2 [expr {$X + 10.0}] $yn
+    mos MN3$s sky130_fd_pr__nfet_01v8_lvt 3.3   0.15 2 [expr {$X + 10.0}] $yn
     mos MP3$s sky130_fd_pr__pfet_01v8     4     0.15 4 [expr {$X + 10.0}] $yp
     mos MN4$s sky130_fd_pr__nfet_01v8_lvt 1     0.15 1 [expr {$X + 13.4}] $yn
     mos MP4$s sky130_fd_pr__pfet_01v8     2     0.15 1 [expr {$X + 13.4}] $yp

@@ -4,7 +4,7 @@
 
 For each rule: the codes of bands 0..15 and, at tt, slow and fast (tests/cases/plant_<corner>.json), the
 linear loop's bandwidth range and peaking over the bands the search reaches (model.linear.loop_rows):
-  1. the architecture's rule: KVCO at the middle of the window at tt (kvco_bBB of doc/runs/osc-tt.txt),
+  1. the architecture's rule: KVCO at the middle of the window at tt (kvco_bBB of doc/runs/osc-tt-schematic.txt),
      code = round(18 x 92.8 / KVCO)  (and 18 x 90, the first estimate);
   2. the same rule with the one reference constant that best centres all three corners (scanned);
   3. KVCO at the lock points of every corner's record that reaches the band (model/make_icp_table.py, the

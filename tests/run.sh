@@ -25,11 +25,17 @@ echo "== signoff/pending (what is not met or not built yet)"
 cat signoff/pending
 # every configuration in signoff/ (the locked *.limits.toml files are included by them, not run alone):
 # divbuf.toml (the drawn divider on its own extraction) and kul-strobe-pll.toml (the loop)
+# signoff hands one core to each bench run, but the loop's lock and osc benches run two ngspice processes side by
+# side: the loop's configuration gets about five eighths of the cores as runs (5 on 8), so that the processes
+# do not outnumber the cores; divbuf's quad bench runs one process, so its configuration gets every core.
+cores=$(nproc)
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
   name=$(basename "$cfg" .toml)
-  echo "== signoff run $cfg"
-  signoff run "$cfg" 2>&1 | tee "build/signoff-run-$name.log"
+  jobs=$cores
+  [ "$name" = kul-strobe-pll ] && jobs=$(( cores * 5 / 8 > 0 ? cores * 5 / 8 : 1 ))
+  echo "== signoff run $cfg -j $jobs"
+  signoff run "$cfg" -j "$jobs" 2>&1 | tee "build/signoff-run-$name.log"
   rc=${PIPESTATUS[0]}
   verdict=$(grep -E '^SIGNOFF (PASS|OPEN|FAIL|ERROR|PARTIAL)' "build/signoff-run-$name.log" | tail -n 1)
   case "$verdict" in

@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spicelib as sl  # noqa: E402
 import osc  # noqa: E402
 
-# the bands each corner's own osc record keeps (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt)
+# the bands each corner's own osc record keeps (doc/runs/osc-tt-schematic.txt, osc-slow-schematic.txt, osc-fast-schematic.txt)
 KEPT = {"tt": range(5, 11), "ss": range(0, 6), "ff": range(10, 16)}
 F_LO, F_HI = 3.12e9, 3.28e9
 

@@ -25,3 +25,22 @@
   extraction in the loop stay recorded here and in their notes, to be brought back one at a time: first the lock
   bench at fast with each change alone (which one breaks the operating point), then the model bench at slow -40 C
   on the resized buffers, then the osc bench's minutes against CI's load.
+
+## Traced, one change at a time (next session)
+
+- The extraction alone (the first drawing, with the vco, osc records and ICP_TABLE of the last sign-off):
+  - the lock bench at fast calibrates, settles and locks: 1319 s, fb_offset 38.0 ps, power 15.17 mW, duty 49.77 to
+    49.80 %, spacing error 0.54 deg, det_jitter 7.98 ps (doc/runs/lock-fast-extracted-first.txt). So the
+    operating point that failed at fast came with the vco's settling change (its 4 pF on rfs and stiffer taps), not
+    with the extraction;
+  - the model bench at slow -40 C counts divbuf's edges right and meets its rows
+    (doc/runs/model-slow-m40-extracted-first.txt). So the miscount came with the resized buffers;
+  - the osc bench: 15.7 core-minutes at tt with five processes on the machine (schematic: 15.6), so the extraction
+    does not slow it; what ran it past 20 minutes in CI was the load: signoff hands one core to each bench run,
+    and the lock and osc benches run two ngspice processes each, so eight runs made up to sixteen processes.
+    tests/run.sh now gives the loop's sign-off five eighths of the cores as runs (doc/failures/osc-bench-runtime.md).
+  - the loop's quad bench at slow read duty_max 52.51 % against 52 % (doc/runs/quad-slow-extracted-first.txt):
+    fixed by inv3's NMOS at W 6.6 (doc/failures/divbuf-duty-extraction.md).
+- So the loop now simulates divbuf's extraction (signoff/kul-strobe-pll.toml's [[cell]] divbuf), on the vco of the
+  last sign-off; the vco's settling change and the resized buffers stay out (their notes: lock-vco-start-drift.md,
+  divbuf-quadrature-mismatch.md).

@@ -1,7 +1,7 @@
 # model: the loop's bandwidth at lock points near the window's edges
 
 **What.** The varactor's KVCO is flat within 6.6 % over the middle half of the window at tt
-(doc/runs/osc-tt.txt, kvco_flat_pct), but its slope falls to about 55 % of the middle value at vt_lo (0.5 V,
+(doc/runs/osc-tt-schematic.txt, kvco_flat_pct), but its slope falls to about 55 % of the middle value at vt_lo (0.5 V,
 just below the tuning table's first point) and about 70 % at vt_hi (1.3 V) in the bands that reach 3.2 GHz
 (bands 5 to 9). A loop locked there has that share of the loop gain the pump table was made for.
 

@@ -2,10 +2,10 @@
 
 **Cause.** The architecture's rule sets each band's pump code from the band's KVCO at the middle of the window
 at tt (code = round(CODE_REF x KVCO_REF / KVCO)). That flattens I_cp x KVCO across the bands at tt, where KVCO
-grows with the band's frequency (94 to 144 MHz/V, doc/runs/osc-tt.txt). But a locked band always runs at 3.12
+grows with the band's frequency (94 to 144 MHz/V, doc/runs/osc-tt-schematic.txt). But a locked band always runs at 3.12
 to 3.28 GHz, so its KVCO there follows the corner's varactor more than the band, and the band the search keeps
-moves with the corner: bands 1 to 5 at slow, 5 to 9 at tt, 10 to 15 at fast (doc/runs/osc-slow.txt,
-osc-fast.txt). At slow the kept bands are the ones tt gives low codes (their tt KVCO is high), while their KVCO
+moves with the corner: bands 1 to 5 at slow, 5 to 9 at tt, 10 to 15 at fast (doc/runs/osc-slow-schematic.txt,
+osc-fast-schematic.txt). At slow the kept bands are the ones tt gives low codes (their tt KVCO is high), while their KVCO
 at 3.2 GHz is the lowest of the three corners (85 to 113 MHz/V): the loop is narrowest exactly there.
 
 **Attempts** (linear model, every band the search keeps, local KVCO at each lock point, C_vtune 0.23 and 0.65
@@ -26,3 +26,17 @@ which the search keeps at tt (KVCO 116 to 126 MHz/V) and at slow (85 to 95 MHz/V
 bench judges every corner at -40, 27 and 125 C with the blocks it measures; this table was made from three of
 those nine. A KVCO at 3.2 GHz that holds across the corners (the varactor) or a pump current that follows it
 would widen the margins; neither is the model's to change.
+
+**Attempt 6: the table from the osc records on divbuf's extraction** (the next step after the drawn divider).
+The extraction moved KVCO by 1.0 to 1.3 % (bands 0 / 7 / 15 at tt: 144.4 / 113.7 / 89.1 -> 142.6 / 112.5 / 88.2
+MHz/V; doc/runs/osc-tt-schematic.txt against osc-tt.txt) and the range down by 9 to 17 MHz. The generator's rule on
+those records changed three codes: band 6 14 -> 15, band 10 17 -> 14, band 12 14 -> 15. Band 10's jump is the
+rule's, not the oscillator's: with the range 9 MHz lower, band 10 leaves tt's reach at 27 C, so only fast's lock
+points (KVCO about 118 MHz/V) set its code, while the model bench still keeps band 10 at tt 125 C (KVCO 89.9
+MHz/V there). The model bench at all nine points with that table (doc/runs/model-bench-extracted-table.txt): bw_min
+1.635 MHz at tt 125 C and bw_max 3.720 MHz at tt -40 C, against 1.956 and 3.598 MHz with the table kept (the last
+sign-off on the schematic, doc/runs/signoff/); fast -40 C and fast 27 C improved (2.47 and 2.32 MHz against 2.27
+and 2.14). The table stays as made from the schematic's records (model/make_icp_table.py's default records now
+name them); with the lock bands' codes the same either way (7 / 15 at tt, 3 / 17 at slow, 13 / 15 at fast).
+What it shows: a code per band from 27 C records alone turns on which bands reach a target at 27 C, and a small
+shift of the range moves a band in or out; a rule over the temperatures the search meets is what is left.

@@ -11,8 +11,15 @@
   transient, 28 s instead of 107 s; the frequencies are taken at vtune_eff (doc/failures/osc-staircase-settle.md).
 - Now: 32 staircases, two AC start-up decks and one or two temperature-drift staircases a corner, two
   ngspice runs side by side: core_minutes 15.6 (tt, two drift runs), 14.3 (slow), 18.7 (fast), run_seconds
-  495 / 474 / 644 (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt), on a machine running six to eight other
+  495 / 474 / 644 (doc/runs/osc-tt-schematic.txt, osc-slow-schematic.txt, osc-fast-schematic.txt), on a machine running six to eight other
   ngspice processes; the same bench on the previous vco read 12.4 core-minutes at fast, and one band 8
   staircase side by side on the previous and the present vco took 28.7 and 26.5 s of CPU: the spread is the
   shared machine, not the circuit. Still at or over the
   15-minute mark: the next lever is fewer staircase points (the rail point) or a shorter start-up settle.
+- CI's run of commit ba45138 (doc/runs/ci-ba45138-signoff.txt): the osc bench did not finish in its 20 minutes at
+  any corner with fourteen processes on eight cores. signoff hands one core to each bench run and runs as many
+  runs as it has cores; the lock and osc benches run two ngspice processes each. Fix: tests/run.sh gives the loop's
+  configuration `-j` five eighths of the cores (5 on 8), so the processes do not outnumber the cores; divbuf's
+  configuration, whose quad bench runs one process, keeps every core. On divbuf's extraction the bench took
+  18.0 / 17.5 / 20.1 core-minutes at tt / slow / fast with eight to ten processes on the machine
+  (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt): still over the 15-minute budget (pending, osc-runtime).

@@ -15,5 +15,5 @@
   by a pfet source follower with a replica diode (xschem/vco.sch MRN .. MF, RX, QR); the W=1.41 string below it
   gives the other taps. 1.895 V at tt, 1.89 V, 125 C and 1.915 V at ff, 1.89 V, 125 C (doc/runs/vco-tap-attempts.txt).
 - Now stress_v 1.838 V (tt), 1.857 V (slow), 1.915 V (fast, the b3 switch's gate to its inner node in mirror
-  mode; 1.909 V self-biased). Stress at every corner and crossing: doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt (stress_v, both modes,
+  mode; 1.909 V self-biased). Stress at every corner and crossing: doc/runs/osc-tt-schematic.txt, osc-slow-schematic.txt, osc-fast-schematic.txt (stress_v, both modes,
   every band, every point but the start-up's) and doc/runs/crossings-bias-vco.txt.

@@ -38,7 +38,8 @@ ROOT = Path(__file__).resolve().parent.parent
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # The committed table is made from the osc records on divbuf's schematic: the records on its extraction move KVCO
 # by 1 to 1.3 %, but band 10 then leaves tt's reach at 27 C while the search still keeps it at tt 125 C, and the
-# table they give read worse loop bandwidths (doc/failures/model-icp-table-corners.md, attempt 6).
+# table they give read bw_low 1.635 against 1.918 MHz at tt 125 C, under the kept table's worst, 1.801 MHz at fast
+# 125 C (doc/failures/model-icp-table-corners.md, attempt 6).
 RECORDS = ["doc/runs/osc-tt-schematic.txt", "doc/runs/osc-slow-schematic.txt", "doc/runs/osc-fast-schematic.txt"]
 VT_LO, VT_HI_MARGIN = 0.5, 0.5     # cp's window comparators at 0.5 V and vdd - 0.5 V (architecture, cp row)
 

@@ -26,14 +26,16 @@ cat signoff/pending
 # every configuration in signoff/ (the locked *.limits.toml files are included by them, not run alone):
 # divbuf.toml (the drawn divider on its own extraction) and kul-strobe-pll.toml (the loop)
 # signoff hands one core to each bench run, but the loop's lock and osc benches run two ngspice processes side by
-# side: the loop's configuration gets about five eighths of the cores as runs (5 on 8), so that the processes
-# do not outnumber the cores; divbuf's quad bench runs one process, so its configuration gets every core.
+# side: the loop's configuration gets three quarters of the cores as runs (6 on 8), so that its processes outnumber
+# the cores by at most half (all eight CI cores at once made 14 to 16, and the osc bench ran past its 20 minutes),
+# while each of its three planted faults still gets two cores (signoff divides the cores among the faults);
+# divbuf's quad bench runs one process, so its configuration gets every core.
 cores=$(nproc)
 for cfg in signoff/*.toml; do
   case "$cfg" in *.limits.toml) continue ;; esac
   name=$(basename "$cfg" .toml)
   jobs=$cores
-  [ "$name" = kul-strobe-pll ] && jobs=$(( cores * 5 / 8 > 0 ? cores * 5 / 8 : 1 ))
+  [ "$name" = kul-strobe-pll ] && jobs=$(( cores * 3 / 4 > 0 ? cores * 3 / 4 : 1 ))
   echo "== signoff run $cfg -j $jobs"
   signoff run "$cfg" -j "$jobs" 2>&1 | tee "build/signoff-run-$name.log"
   rc=${PIPESTATUS[0]}

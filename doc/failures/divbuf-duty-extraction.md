@@ -16,4 +16,4 @@
   new drawing. Nominal on its extraction: duty 49.83 to 49.91 % at tt, 50.32 to 50.37 % at slow, 50.19 to
   50.24 % at fast; quadrature error 0.34 / 0.17 / 0.61 deg and stress 1.840 / 1.752 / 1.929 V, as before
   (doc/runs/divbuf-duty-mn3-tt.txt, -slow.txt, -fast.txt); power 7.42 mW at tt (7.39 before).
-- Under mismatch, in the loop's quad bench: see the README's results (the sign-off record doc/runs/signoff/).
+- Under mismatch, in the loop's quad bench at slow: duty_min 49.02 %, duty_max 51.83 % (mean -/+ 3 sigma of 30 samples; doc/runs/quad-slow-extracted.txt); the other corners in the sign-off record (doc/runs/signoff/).

@@ -38,7 +38,7 @@
   - the osc bench: 15.7 core-minutes at tt with five processes on the machine (schematic: 15.6), so the extraction
     does not slow it; what ran it past 20 minutes in CI was the load: signoff hands one core to each bench run,
     and the lock and osc benches run two ngspice processes each, so eight runs made up to sixteen processes.
-    tests/run.sh now gives the loop's sign-off five eighths of the cores as runs (doc/failures/osc-bench-runtime.md).
+    tests/run.sh now gives the loop's sign-off three quarters of the cores as runs (doc/failures/osc-bench-runtime.md).
   - the loop's quad bench at slow read duty_max 52.51 % against 52 % (doc/runs/quad-slow-extracted-first.txt):
     fixed by inv3's NMOS at W 6.6 (doc/failures/divbuf-duty-extraction.md).
 - So the loop now simulates divbuf's extraction (signoff/kul-strobe-pll.toml's [[cell]] divbuf), on the vco of the

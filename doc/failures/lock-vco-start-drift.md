@@ -95,12 +95,12 @@ the gates 1.5 to 5 mV and the taps 1 to 3 mV short of their final values at 30-4
   costs more of R_p on band 15, whose mirror-mode start-up margin at slow is the tightest fallback row
   (doc/runs/vco-drift-startup-slow.txt: 1.27 with the vco of the start, 1.25 with attempt 2, against 1.2).
 - Osc bench at tt with attempt 2 (doc/runs/osc-tt-drift.txt) against the record of the start
-  (doc/runs/signoff/osc-tt-schematic.txt; divbuf's load resistors were redrawn at W=1.41 between the two): every row
+  (doc/runs/signoff-schematic/osc-tt.txt; divbuf's load resistors were redrawn at W=1.41 between the two): every row
   met; cover 2.920 .. 3.557 GHz (2.922 .. 3.553), overlap 55.9 % (53.8), kvco_flat 4.31 % (3.73), KVCO per band
   up 2.7 to 3.8 % (band 0 144.4 -> 149.9, band 7 113.7 -> 117.2, band 15 89.1 -> 91.5 MHz/V), self-biased
   swing 0.644 .. 0.745 V (0.696 .. 0.794), stress 1.844 V (1.838; the mirror mode's, whose tail current rose
   2.22 .. 3.13 -> 2.47 .. 3.27 mA), startup_margin_min 1.687 (1.747), mirror 1.595 (1.624).
-- Osc bench at slow with attempt 2 (doc/runs/osc-slow-drift.txt) against doc/runs/signoff/osc-slow-schematic.txt: every
+- Osc bench at slow with attempt 2 (doc/runs/osc-slow-drift.txt) against doc/runs/signoff-schematic/osc-slow.txt: every
   row met but swing_high (missed before too): cover 2.760 .. 3.369 GHz (2.761 .. 3.365), overlap 38.2 % (35.1),
   kvco_flat 9.08 % (8.03, limit 10), KVCO per band up 4.7 to 6.9 % (band 0 113.2 -> 121.0, band 3 103.7 ->
   109.6, band 15 70.5 -> 73.8 MHz/V), swing 0.699 .. 0.881 V (0.758 .. 0.925), stress 1.881 V (1.857; the
@@ -113,7 +113,7 @@ the gates 1.5 to 5 mV and the taps 1 to 3 mV short of their final values at 30-4
   (doc/runs/vco-drift-swing-fast.txt): the lower R_p of the open cells (b3, b2 at 10 and 20 kOhm) and the
   gates takes about 7 % of the swing there, so swing_low at fast moves further from 0.63 V.
 - Lock bench at tt with attempt 2 (doc/runs/lock-tt-drift.txt) against the sign-off record
-  (doc/runs/signoff/lock-tt.txt): dj_pp_ps 11.19 (23.99), freq_error_ppm -108.4 (-187.9), fb_offset_ps 25.48,
+  (doc/runs/signoff-schematic/lock-tt.txt): dj_pp_ps 11.19 (23.99), freq_error_ppm -108.4 (-187.9), fb_offset_ps 25.48,
   band 7 at 0.77179 V, cal_error 0.05 kHz, correction_ok 1, power 13.02 mW, 1198 s. The offsets now run
   -24.9, -25.5, -25.2, -24.4, -23.2, -21.8, -20.3, -18.7, -17.2, -15.7 ps: no longer the start-up's curve but
   a slope growing to about 1.5 ps a cycle, a loop about 0.35 MHz slower than its calibration predicted
@@ -121,7 +121,7 @@ the gates 1.5 to 5 mV and the taps 1 to 3 mV short of their final values at 30-4
   vco_drift at tt puts the open tank's fall after 30 ns at 0.15 MHz). What moves the loop's tank from the
   calibration's is not found here; lock.py's TAU_SETTLE was matched to the vco of the start and was not
   changed (lock.py is the lock part's).
-- Lock bench at slow with attempt 2 (doc/runs/lock-slow-drift.txt) against doc/runs/signoff/lock-slow.txt:
+- Lock bench at slow with attempt 2 (doc/runs/lock-slow-drift.txt) against doc/runs/signoff-schematic/lock-slow.txt:
   dj_pp_ps 10.50 (59.36), freq_error_ppm -75.1 (-596.5), fb_offset_ps 53.38, band 3 at 0.84628 V, cal_error
   2.67 kHz, correction_ok 1, power 12.42 mW, 1433 s; offsets -50.0, -52.4, -53.3, -53.4, -52.8, -51.7, -50.2,
   -48.5, -46.7, -44.8 ps (before: -51.2 rising to +2.4 ps).

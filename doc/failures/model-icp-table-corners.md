@@ -33,10 +33,12 @@ MHz/V; doc/runs/osc-tt-schematic.txt against osc-tt.txt) and the range down by 9
 those records changed three codes: band 6 14 -> 15, band 10 17 -> 14, band 12 14 -> 15. Band 10's jump is the
 rule's, not the oscillator's: with the range 9 MHz lower, band 10 leaves tt's reach at 27 C, so only fast's lock
 points (KVCO about 118 MHz/V) set its code, while the model bench still keeps band 10 at tt 125 C (KVCO 89.9
-MHz/V there). The model bench at all nine points with that table (doc/runs/model-bench-extracted-table.txt): bw_min
-1.635 MHz at tt 125 C and bw_max 3.720 MHz at tt -40 C, against 1.956 and 3.598 MHz with the table kept (the last
-sign-off on the schematic, doc/runs/signoff/); fast -40 C and fast 27 C improved (2.47 and 2.32 MHz against 2.27
-and 2.14). The table stays as made from the schematic's records (model/make_icp_table.py's default records now
-name them); with the lock bands' codes the same either way (7 / 15 at tt, 3 / 17 at slow, 13 / 15 at fast).
+MHz/V there). The model bench at all nine points with that table (doc/runs/model-bench-extracted-table.txt)
+against the same bench with the table kept, both on the extraction (CI's sign-off run, doc/runs/signoff/model-*.txt):
+bw_min 1.635 against 1.918 MHz at tt 125 C (band 10's code), 1.801 MHz at fast 125 C with either; bw_max 3.720 MHz
+at tt -40 C with either (the extraction's own shift: 3.598 MHz on the schematic), and at fast -40 C 3.07 against
+3.53 MHz (the regenerated table better there). The worst bw_low is lower with the regenerated table, so the table
+stays as made from the schematic's records (model/make_icp_table.py's default records now name them); the lock
+bands' codes are the same either way (7 / 15 at tt, 3 / 17 at slow, 13 / 15 at fast).
 What it shows: a code per band from 27 C records alone turns on which bands reach a target at 27 C, and a small
 shift of the range moves a band in or out; a rule over the temperatures the search meets is what is left.

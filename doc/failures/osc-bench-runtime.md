@@ -19,7 +19,10 @@
 - CI's run of commit ba45138 (doc/runs/ci-ba45138-signoff.txt): the osc bench did not finish in its 20 minutes at
   any corner with fourteen processes on eight cores. signoff hands one core to each bench run and runs as many
   runs as it has cores; the lock and osc benches run two ngspice processes each. Fix: tests/run.sh gives the loop's
-  configuration `-j` five eighths of the cores (5 on 8), so the processes do not outnumber the cores; divbuf's
-  configuration, whose quad bench runs one process, keeps every core. On divbuf's extraction the bench took
+  configuration `-j` three quarters of the cores (6 on 8), so the processes outnumber the cores by at most half;
+  divbuf's configuration, whose quad bench runs one process, keeps every core. Five eighths (5 on 8) was tried
+  first: CI's run of commit c29db50 passed, the osc bench in 10 to 12.5 minutes a corner, but signoff divides the
+  cores among the three planted faults (5 // 3 = one each), so the model-bench fault ran its nine points one at a
+  time and the whole run took 102 minutes of the 120 (doc/runs/ci-c29db50-timing.txt). On divbuf's extraction the bench took
   18.0 / 17.5 / 20.1 core-minutes at tt / slow / fast with eight to ten processes on the machine
   (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt): still over the 15-minute budget (pending, osc-runtime).

@@ -80,8 +80,9 @@ def sources(config):
     """bench -> what its figures were simulated on, from the configuration's benches and [[cell]] entries: signoff's
     own status says 'on the schematic' whenever any cell of a run is a schematic."""
     cfg = tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())
-    parts = [cfg] + [tomllib.loads((ROOT / p).read_text()) for p in cfg.get("include", [])
-                     if isinstance(cfg.get("include"), list) and "/parts/" in p]
+    include = cfg.get("include", [])
+    include = [include] if isinstance(include, str) else include
+    parts = [cfg] + [tomllib.loads((ROOT / p).read_text()) for p in include if "/parts/" in p]
     extracted = {c["name"] for c in cfg.get("cell", []) if c.get("extracted")}
     out = {}
     for part in parts:

@@ -73,6 +73,12 @@ per mV stays 0.073 to 0.078 deg at 4 um, parts 2 and 4, as a shift of inv2's tri
    (mean -/+ 3 sigma), power 9.08 mW mean, stress 1.936 V at most (`doc/runs/divbuf-quadmm-2-fast.txt`). Slow
    not rerun (before 5.88 deg).
 
+5. The loop on the extraction (next step), the first drawing's sizes with inv3's NMOS at W 6.6 to bring the duty
+   back to the middle (doc/failures/divbuf-duty-extraction.md): 5.20 / 5.13 / 5.35 deg at tt / slow / fast, 30
+   samples each (signoff run signoff/divbuf.toml, doc/runs/signoff-divbuf/values.csv; the loop's quad bench draws
+   the same samples, doc/runs/quad-slow-extracted.txt, quad-fast-extracted.txt), against 5.34 / 4.97 / 5.96 with
+   inv3's NMOS at W 6: not a fix for the row, a side effect of the duty's; the row stays open at its limit.
+
 ## What is left
 
 On the drawing of attempt 2 the shares are MN2 0.55, MP1 0.50, the pair 0.31 deg a slice (part 4), and the two

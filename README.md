@@ -33,8 +33,8 @@ netlists and divbuf's layout with its extraction first, and runs every script in
                  # printing each calibration run and each simulated reference cycle (21 to 25 minutes on 2 cores;
                  # its whole-loop ngspice run peaked at 1.2 GB in an earlier CI run)
     make test    # what CI runs: ports, the model's tests, the logic's synthesis, both sign-offs and the
-                 # pending list, closing with 'N passed, N failed' (102 minutes on 8 cores in CI's run of commit
-                 # c29db50, see Run times; the benches' processes together peaked at 4.0 GB in an earlier CI run)
+                 # pending list, closing with 'N passed, N failed' (75 minutes on 8 cores in CI's run of commit
+                 # 8ec8f47, see Run times; the benches' processes together peaked at 4.0 GB in an earlier CI run)
 
 `bash .ci/run` installs what is missing (make, rsync, the venv module) and runs `make test`. Other targets:
 `make netlist` (xschem → `build/netlist/NAME.spice`), `make layout` (divbuf's layout and its extraction, in
@@ -276,7 +276,9 @@ and 30 quad samples of 38.5 s on average (their folders' `run_seconds`). That ru
 of commit c29db50 (01:15 to 02:58 UTC, 102 minutes on 8 cores, doc/runs/ci-c29db50-timing.txt): divbuf's
 configuration 9 minutes, the loop's spec check 40.5 minutes and its faults 52 minutes, because signoff divides the
 cores among the three faults and `-j 5` gave each one core (the model-bench fault ran its nine points one after
-another). tests/run.sh now gives the loop `-j 6` on 8 cores, two cores a fault.
+another). tests/run.sh now gives the loop `-j 6` on 8 cores, two cores a fault: CI's run of commit 8ec8f47 took 75
+minutes (02:59 to 04:15 UTC; the loop's spec check 40 minutes, its faults 26; the osc bench at most 964 s and the
+lock bench at most 1870 s a corner, against their 20- and 40-minute time-outs; doc/runs/ci-8ec8f47-timing.txt).
 
 ## Layout of the repository
 

@@ -23,6 +23,8 @@
   divbuf's configuration, whose quad bench runs one process, keeps every core. Five eighths (5 on 8) was tried
   first: CI's run of commit c29db50 passed, the osc bench in 10 to 12.5 minutes a corner, but signoff divides the
   cores among the three planted faults (5 // 3 = one each), so the model-bench fault ran its nine points one at a
-  time and the whole run took 102 minutes of the 120 (doc/runs/ci-c29db50-timing.txt). On divbuf's extraction the bench took
+  time and the whole run took 102 minutes of the 120 (doc/runs/ci-c29db50-timing.txt). With 6 on 8 (CI's run of commit
+  8ec8f47, doc/runs/ci-8ec8f47-timing.txt): 75 minutes in all, the osc bench 809 / 817 / 964 s at tt / slow / fast
+  (4 minutes inside its 20 at fast), the lock bench at most 1870 s (of 40 minutes). On divbuf's extraction the bench took
   18.0 / 17.5 / 20.1 core-minutes at tt / slow / fast with eight to ten processes on the machine
   (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt): still over the 15-minute budget (pending, osc-runtime).

@@ -3,7 +3,7 @@ and reading 'name = value' lines and wrdata tables back.
 
 Under `signoff run` / `signoff sim` the header and the cells come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside signoff (block benches while designing) the same includes are written
-here for the named corner, and the cells come from build/netlist/.
+here for the named corner, and the cells come from build/netlist/; $SEED=N there draws mismatch sample N.
 """
 import os
 import re
@@ -51,6 +51,8 @@ def header_text(c=None):
         return f".include {os.environ['SIGNOFF_HEADER']}\n"
     c = c or corner()
     p, r, k = c["process"], c["res"], c["cap"]
+    if os.environ.get("SEED"):
+        return mismatch_header(c, int(os.environ["SEED"]))
     lines = [f"* {c['name']}", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1"]
     cont = COMBINED / "continuous"
@@ -67,6 +69,28 @@ def header_text(c=None):
               f".include {COMBINED}/rescap/res_{r}__cap_{k}__lin.spice",
               f".temp {c['temp']}", f".param vdd={c['vdd']}"]
     return "\n".join(lines) + "\n"
+
+
+def mismatch_header(c, seed):
+    """One mismatch sample outside signoff, as signoff draws it: the kit's PROCESS_mm section with the corner's
+    resistor and capacitor corner, and the seed."""
+    lib = (COMBINED / "sky130.lib.spice").read_text()
+    sec = re.search(rf"^\.lib {c['process']}_mm[ \t]*$(.*?)^\.endl", lib, re.S | re.M)[1]
+    lines = [f"* {c['name']} mismatch seed {seed}"]
+    for line in sec.splitlines():
+        w = [x.strip("\"'") for x in line.split()]
+        if line.startswith(".lib "):
+            lines.append(f".lib {COMBINED / w[1]} {w[2]}")
+        elif line.startswith(".include "):
+            lines.append(f".include {COMBINED / w[1]}")
+        elif line.startswith("."):
+            lines.append(line)
+    text = "\n".join(lines)
+    r, k = c["res"], c["cap"]
+    if r != "typical":
+        text = text.replace("res_nom", f"res_{r}").replace("cap_nom", f"cap_{k}")
+        text = text.replace("res_typical__cap_typical", f"res_{r}__cap_{k}")
+    return text + f"\n.option seed={seed}\n.temp {c['temp']}\n.param vdd={c['vdd']}\n"
 
 
 def cells_text(blocks=BLOCKS):

@@ -38,6 +38,12 @@ Printed figures (name = number):
   temp_drift_vtune_v, temp_drift_margin_v: the band chosen at this corner (f at vdd/2 nearest 3.2 GHz) run
       again at the other end of the temperature range (-40 C <-> 125 C; both ends from 27 C): the vtune that
       gives 3.2 GHz there, and its least distance inside vt_lo .. vt_hi (negative: outside);
+  kvco_window_pct: KVCO's flatness over the whole window, self-biased: the largest deviation of the eight
+      slopes between the nine window points from the band's secant over the window (%), worst over every band
+      here and over the lowest, chosen and highest bands at the other end(s) of the temperature range
+      (kvco_window_pct_here, kvco_window_pct_temps and kvco_window_bBB_pct beside it);
+  stress_cross_v: stress_v at the crossings of the supply and temperature ranges (1.71 V and 1.89 V at 125 C,
+      this corner's process, resistors and capacitors), bands 0 and 15, both modes;
   run_seconds (wall) and core_minutes (the ngspice runs' CPU time).
 Writes <run folder>/tuning.csv and kvco.csv; with --tuning also doc/plots/tuning_<corner>.png.
 
@@ -73,6 +79,8 @@ VT_LO = 0.5            # cp's window comparator vt_lo (architecture, cp row; DR-
 VT_HI_MARGIN = 0.5     # cp's window comparator vt_hi at vdd - 0.5 V
 F_TARGET = 3.2e9
 SWING_TARGET = 0.70
+CROSSINGS = [(1.71, 125.0), (1.89, 125.0)]   # supply and temperature of the stress runs, this corner's process
+CROSS_BANDS = [0, 15]                         # the largest swing (band 0) and the largest tail (band 15)
 CELLS = ["bias", "vco", "divbuf"]
 
 
@@ -194,7 +202,7 @@ def circuit(c, band, sb, vtune_src):
     vdd = c["vdd"]
     bits = [(band >> b) & 1 for b in (3, 2, 1, 0)]
     return (sl.header_text(c) + sl.cells_text(CELLS) + f".include {ROOT / 'spice' / 'coil.spice'}\n" + f"""
-Vdd vdd 0 {{vdd}}
+Vdd vdd 0 {vdd}
 Xbias vdd ib ibcp ibd vdd 0 bias
 * ib_cp into a diode-like 100 kOhm (the pump's input is not part of this bench)
 Rcp ibcp 0 100k
@@ -203,7 +211,7 @@ Vb2 b2 0 {bits[1] * vdd}
 Vb1 b1 0 {bits[2] * vdd}
 Vb0 b0 0 {bits[3] * vdd}
 Vsb sb 0 {sb * vdd}
-Ven en 0 {{vdd}}
+Ven en 0 {vdd}
 Vtune vtune 0 {vtune_src}
 Xvco outp outn ctv vtune b3 b2 b1 b0 sb en ib vdd 0 vco
 Vtail ctv ctc 0
@@ -417,6 +425,15 @@ def vtune_for(v, f, ftarget):
     return float(np.interp(ftarget, f, v))
 
 
+def window_flatness(v, f):
+    """Largest deviation of the eight slopes between the nine window points from their secant over the whole
+    window, as a fraction of the secant."""
+    v, f = np.asarray(v), np.asarray(f)
+    k = np.diff(f) / np.diff(v)
+    kbar = (f[-1] - f[0]) / (v[-1] - v[0])
+    return float(np.max(np.abs(k / kbar - 1))), k, kbar
+
+
 def other_temps(temp):
     if temp <= -40 + 1e-6:
         return [125.0]
@@ -435,6 +452,7 @@ def main():
     ap.add_argument("--jobs", type=int, default=2, help="ngspice runs side by side (one thread each)")
     ap.add_argument("--no-drift", action="store_true", help="design iterations only: skip the temperature run")
     ap.add_argument("--no-startup", action="store_true", help="design iterations only: skip the AC start-up")
+    ap.add_argument("--no-cross", action="store_true", help="design iterations only: skip the crossing runs")
     ap.add_argument("--replot", default=None, metavar="FOLDER",
                     help="only draw doc/plots/tuning_<corner>.png from FOLDER/tuning.csv of an earlier run")
     args = ap.parse_args()
@@ -515,7 +533,9 @@ def main():
             slopes = np.diff(fw) / np.diff(vw)
             ks = slopes[2:6]                                  # the window's middle half (points 2 .. 6)
             kc = (fw[5] - fw[3]) / (vw[5] - vw[3])            # centred on vdd/2 (window point 4)
+            wflat, _, kbar = window_flatness(vw, fw)
             kv[(band, sb)] = dict(kvco=kc / 1e6, kmin=ks.min() / 1e6, kmax=ks.max() / 1e6,
+                                  wflat=100 * wflat, kbar=kbar / 1e6,
                                   mono_win=bool(np.all(slopes > 0)), mono_rail=bool(np.all(np.diff(f) > 0)),
                                   f_lo=fw[0] / 1e9, f_hi=fw[-1] / 1e9,
                                   f_mid=interp_x(vdd / 2, vw, fw) / 1e9)
@@ -539,6 +559,7 @@ def main():
         out[pre + "cm_v_max"] = max(r["cm"] for r in allr)
         ks = [kv[(b, sb)] for b in bands]
         out[pre + "kvco_flat_pct"] = max(100 * (k["kmax"] - k["kmin"]) / (k["kmax"] + k["kmin"]) for k in ks)
+        out[pre + "kvco_window_pct"] = max(k["wflat"] for k in ks)
         out[pre + "kvco_min_mhz_per_v"] = min(k["kvco"] for k in ks)
         out[pre + "kvco_max_mhz_per_v"] = max(k["kvco"] for k in ks)
         out[pre + "monotonic_window"] = float(all(k["mono_win"] for k in ks))
@@ -565,6 +586,7 @@ def main():
         for band in bands:
             out[f"kvco_b{band:02d}"] = kv[(band, 1)]["kvco"]
             out[f"fmid_b{band:02d}_ghz"] = kv[(band, 1)]["f_mid"]
+            out[f"kvco_window_b{band:02d}_pct"] = kv[(band, 1)]["wflat"]
 
     # start-up margin, both modes, at vtune = vdd/2
     if not args.no_startup:
@@ -592,22 +614,32 @@ def main():
         out["lock_vtune_v"] = v_here
         temps = other_temps(c["temp"])
         margins = []
+        flat_bands = sorted({bands[0], chosen, bands[-1]})
 
-        def drift(tk):
-            res, _ = run_one(c, chosen, 1, wpts, folder / f"drift-b{chosen:02d}-t{tk:g}", temp=tk)
-            return tk, res
-        with ThreadPoolExecutor(max_workers=min(args.jobs, len(temps))) as pool:
-            dres = list(pool.map(drift, temps))
+        def drift(run):
+            tk, band = run
+            res, _ = run_one(c, band, 1, wpts, folder / f"drift-b{band:02d}-t{tk:g}", temp=tk)
+            return tk, band, res
+        druns = [(tk, band) for tk in temps for band in flat_bands]
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            dres = list(pool.map(drift, druns))
         worst = None
-        for tk, res in dres:
-            wres = res
+        tflat = []
+        for tk, band, wres in dres:
             if not all(r["alive"] for r in wres):
-                print(f"# FAIL drift run at {tk:g} C: dead point")
-                failed.append(f"drift run at {tk:g} C dead")
+                print(f"# FAIL drift run of band {band} at {tk:g} C: dead point")
+                failed.append(f"drift run of band {band} at {tk:g} C dead")
                 continue
-            print(f"# tune {chosen:02d} 1 at {tk:g} C " + " ".join(f"{r['vtune_eff']:.4f}:{r['f'] / 1e9:.6f}"
-                                                                 for r in wres))
-            vx = vtune_for([r["vtune_eff"] for r in wres], [r["f"] for r in wres], F_TARGET)
+            print(f"# tune {band:02d} 1 at {tk:g} C " + " ".join(f"{r['vtune_eff']:.4f}:{r['f'] / 1e9:.6f}"
+                                                               for r in wres))
+            vw, fw = [r["vtune_eff"] for r in wres], [r["f"] for r in wres]
+            wflat, ks, kbar = window_flatness(vw, fw)
+            print(f"# window slopes {band:02d} 1 at {tk:g} C (MHz/V): " + " ".join(f"{k / 1e6:.1f}" for k in ks)
+                  + f"  secant {kbar / 1e6:.1f}, worst {100 * wflat:.2f} %")
+            tflat.append(100 * wflat)
+            if band != chosen:
+                continue
+            vx = vtune_for(vw, fw, F_TARGET)
             m = min(vx - VT_LO, vt_hi - vx)
             print(f"# drift to {tk:g} C: vtune for {F_TARGET / 1e9:g} GHz {vx:.4f} V (here {v_here:.4f} V), "
                   f"margin {m:.4f} V")
@@ -617,6 +649,38 @@ def main():
         if worst is not None and len(margins) == len(temps):
             out["temp_drift_vtune_v"] = worst[0]
             out["temp_drift_margin_v"] = worst[1]
+        if len(tflat) == len(druns) and "kvco_window_pct" in out:
+            out["kvco_window_pct_here"] = out["kvco_window_pct"]
+            out["kvco_window_pct_temps"] = max(tflat)
+            out["kvco_window_pct"] = max(out["kvco_window_pct"], max(tflat))
+        else:
+            out.pop("kvco_window_pct", None)
+
+    # stress at the crossings of the supply and temperature ranges, both modes, this corner's process
+    if not args.no_cross:
+        cruns = [(v, tk, band, sb) for v, tk in CROSSINGS for band in CROSS_BANDS for sb in modes]
+
+        def cross(run):
+            v, tk, band, sb = run
+            cc = dict(c, vdd=v)
+            res, st = run_one(cc, band, sb, points(v), folder / f"cross-{v:g}V-{tk:g}C-b{band:02d}s{sb}", pairs,
+                              temp=tk)
+            return run, res, st
+        with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+            cres = list(pool.map(cross, cruns))
+        worst = None
+        for (v, tk, band, sb), res, st in cres:
+            p = max(st, key=st.get)
+            dead = [r["vtune"] for r in res if not r["alive"]]
+            print(f"# crossing {v:g} V {tk:g} C band {band:02d} sb {sb}: stress {st[p]:.4f} V {p}, swing "
+                  f"{min(r['swing'] for r in res[1:]):.3f}..{max(r['swing'] for r in res[1:]):.3f} V"
+                  + (f", dead at {dead}" if dead else ""))
+            if dead:
+                failed.append(f"crossing {v:g} V {tk:g} C band {band} sb {sb} dead")
+            if worst is None or st[p] > worst:
+                worst = st[p]
+        if worst is not None:
+            out["stress_cross_v"] = worst
 
     for k_, v_ in out.items():
         if not (isinstance(v_, float) and not math.isfinite(v_)):
@@ -627,7 +691,7 @@ def main():
     print(f"core_minutes = {(ru.ru_utime + ru.ru_stime) / 60:.2f}")
     if args.tuning:
         plot(data, modes, bands, c, vdd)
-    if failed and (1 in modes and not alive_mode.get(1, True) or any("drift" in f for f in failed)):
+    if failed and (1 in modes and not alive_mode.get(1, True) or any("drift" in f or "crossing" in f for f in failed)):
         print("# osc: FAILED: " + "; ".join(failed))
         sys.exit(1)
 

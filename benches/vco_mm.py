@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""vco_mm bench: the oscillator under device mismatch, one sample a run (signoff draws the sample).
+
+Bias + vco + coil with the tank loaded as in the loop (divbuf's netlist and 20 fF of route on each tank net,
+the osc bench's circuit). Every band's small-signal start-up margin in both modes at vtune = vdd/2 (the osc
+bench's AC method: gm of the pair over 2/R_p), the lock band (the band whose AC resonance at vdd/2 lies nearest
+3.2 GHz), then one tank run a mode at that band with vtune held at vdd/2: kick, settle, and three measurement
+windows; the last gives the tail current and the differential peak swing, and the last two must agree within
+SETTLED (else the run fails: the amplitude has not settled).
+
+Printed figures: lock_band, itail_ma, swing_v, startup_margin (least over the bands), startup_margin_lock, f_ghz,
+and the same with mirror_ in front for sb = 0; run_seconds.
+"""
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spicelib as sl  # noqa: E402
+import osc  # noqa: E402
+
+F_TARGET = 3.2e9
+SETTLED = 0.01       # relative change of swing and tail current between the last two windows
+WINDOWS = 10         # 8 ns of start-up, then 4.6 ns a window: about 49 ns (self-biased settles in about 35 ns at tt)
+BANDS = list(range(16))
+
+
+def main():
+    t0 = time.time()
+    c = sl.corner()
+    vdd = c["vdd"]
+    text = osc.netlist_text()
+    pair = osc.pair_device(text)
+    folder = sl.run_folder(f"vco_mm-{c['name']}")
+
+    # start-up margins of every band, both modes; AC grid from 2.4 to 4.3 GHz
+    guess = {b: 3.7e9 - b * (0.9e9 / 15) for b in BANDS}
+    su = {sb: osc.startup(c, sb, BANDS, pair, guess, folder / f"startup-s{sb}") for sb in (1, 0)}
+    lock = min(BANDS, key=lambda b: abs(su[1][b][3] - F_TARGET))
+    print(f"# corner {c['name']}: lock band {lock} (AC resonance {su[1][lock][3] / 1e9:.4f} GHz at vtune {vdd / 2:.3f} V)")
+
+    # one tank run a mode at the lock band, vtune at vdd/2, three windows
+    out = {"lock_band": lock}
+    failed = []
+    for sb in (1, 0):
+        pre = "" if sb == 1 else "mirror_"
+        res, _ = osc.run_one(c, lock, sb, [vdd / 2] * WINDOWS, folder / f"b{lock:02d}s{sb}")
+        a, b = res[-2], res[-1]
+        print(f"# sb {sb}: " + "  ".join(f"swing {r['swing']:.4f} V itail {r['itail'] * 1e3:.4f} mA f "
+                                          f"{r['f'] / 1e9:.5f} GHz" for r in res))
+        if not b["alive"]:
+            failed.append(f"sb {sb} dead (swing {b['swing']:.3g} V)")
+            continue
+        drift = max(abs(b["swing"] / a["swing"] - 1), abs(b["itail"] / a["itail"] - 1))
+        if drift > SETTLED:
+            failed.append(f"sb {sb} not settled ({100 * drift:.2f} % between the last two windows)")
+            continue
+        out[pre + "itail_ma"] = 1e3 * b["itail"]
+        out[pre + "swing_v"] = b["swing"]
+        out[pre + "f_ghz"] = b["f"] / 1e9
+        out[pre + "startup_margin"] = min(su[sb][k][2] for k in BANDS)
+        out[pre + "startup_margin_lock"] = su[sb][lock][2]
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    print(f"run_seconds = {time.time() - t0:.1f}")
+    if failed:
+        print("# vco_mm: FAILED: " + "; ".join(failed))
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

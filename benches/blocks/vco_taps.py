@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Operating point of the vco's varactor gate bias (bias + vco, tank at rest, vtune 0.9 V, band 0, sb = 1) at
-the named corners (spicelib corner names or crossings PROCESS,VDD,TEMP,RES,CAP): the reference rfs, the top tap
-t4, the bottom tap t1, the pnp's emitter rfe, the follower's gate rfd, and the vco's supply current.
+the named corners (spicelib corner names or crossings PROCESS,VDD,TEMP,RES,CAP): the taps t1..t5 of the string
+under the reference, the vdd-referred tap t6, the reference rfs, the pnp's emitter rfe, the follower's gate rfd,
+and the vco's supply current.
 $VCO names a vco netlist variant (default build/netlist/vco.spice).
 
     python3 benches/blocks/vco_taps.py tt slow fast tt,1.89,125,typical,typical
@@ -35,8 +36,12 @@ Vt vtune 0 0.9
 Xcoil outp outn ct coil
 .control
 op
-echo t4 = $&v(xvco.t4)
 echo t1 = $&v(xvco.t1)
+echo t2 = $&v(xvco.t2)
+echo t3 = $&v(xvco.t3)
+echo t4 = $&v(xvco.t4)
+echo t5 = $&v(xvco.t5)
+echo t6 = $&v(xvco.t6)
 echo rfs = $&v(xvco.rfs)
 echo rfe = $&v(xvco.rfe)
 echo rfd = $&v(xvco.rfd)
@@ -46,11 +51,12 @@ echo ivdd_ua = $&ivdd
 .end
 """
         v = sl.run(deck, sl.run_folder(f"vco-taps-{c['name']}"), "op")
-        miss = [k for k in ("t4", "t1", "rfs", "rfe", "rfd", "ivdd_ua") if k not in v]
+        keys = ("t1", "t2", "t3", "t4", "t5", "t6", "rfs", "rfe", "rfd")
+        miss = [k for k in keys + ("ivdd_ua",) if k not in v]
         if miss:
             raise RuntimeError(f"{c['name']}: {miss} not printed")
-        print(f"{c['name']:32s} t4 {v['t4']:.4f} t1 {v['t1']:.4f} rfs {v['rfs']:.4f} rfe {v['rfe']:.4f} "
-              f"rfd {v['rfd']:.4f} ivdd_ua {v['ivdd_ua']:.0f}")
+        print(f"{c['name']:32s} " + " ".join(f"{k} {v[k]:.4f}" for k in keys) + f" ivdd_ua {v['ivdd_ua']:.0f}",
+              flush=True)
 
 
 if __name__ == "__main__":

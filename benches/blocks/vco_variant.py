@@ -9,7 +9,8 @@ With SU=1 also the AC start-up margin (gm of the pair over 2/R_p) of each band a
     CORNER=slow VCO=/tmp/v.spice TAG=v8 python3 benches/blocks/vco_variant.py 0:1 15:0
 
 Prints one line a run: f at the first and last window point and at vdd/2, the eight window slopes (MHz/V),
-KVCO flatness over the middle half, swing range, tail current, worst stress pair, alive.
+KVCO flatness over the middle half and over the whole window (worst |k_i - kbar| / kbar, kbar the secant),
+swing range, tail current, worst stress pair, alive.
 Run folders: build/runs/vco-variant-<TAG>-<corner>/.
 """
 import os
@@ -67,13 +68,18 @@ def main():
             sl_ = np.diff(f[:9]) / np.diff(v[:9]) / 1e6
             ks = sl_[2:6]
             flat = 100 * (ks.max() - ks.min()) / (ks.max() + ks.min())
+            kbar = (f[8] - f[0]) / (v[8] - v[0]) / 1e6
+            whole = 100 * np.abs(sl_ - kbar).max() / kbar
             wp = max(st, key=st.get)
             print(f"{tag} {c['name']} b{b:02d} s{m}: f {f[0] / 1e9:.4f}..{f[8] / 1e9:.4f} mid "
                   f"{osc.interp_x(c['vdd'] / 2, v[:9], f[:9]) / 1e9:.4f} slopes "
                   + " ".join(f"{x:.0f}" for x in sl_)
-                  + f" flat {flat:.1f}% swing {min(r['swing'] for r in res):.3f}..{max(r['swing'] for r in res):.3f}"
+                  + f" flat {flat:.1f}% whole {whole:.1f}% swing {min(r['swing'] for r in res):.3f}..{max(r['swing'] for r in res):.3f}"
                   f" itail {res[4]['itail'] * 1e3:.2f} stress {st[wp]:.3f} {wp} alive {all(r['alive'] for r in res)}",
                   flush=True)
+            if os.environ.get("VEFF"):
+                print(f"{tag} {c['name']} b{b:02d} s{m} vtune_eff " + " ".join(f"{x:.4f}" for x in v)
+                      + " f " + " ".join(f"{x / 1e9:.5f}" for x in f), flush=True)
     if os.environ.get("SU"):
         for m in sorted({m for _, m in runs}):
             bs = sorted({b for b, mm in runs if mm == m})

@@ -1,0 +1,31 @@
+# vco: KVCO over the whole tuning window
+
+KVCO should stay within 10 % of its mean over the whole window (0.4 V to vdd - 0.4 V) at every corner and
+temperature. The figure below is the worst |k_i - kbar| / kbar over the eight window slopes, kbar the secant
+slope, band 8 unless named. Every run is in doc/runs/vco-window-attempts.txt unless named.
+
+- Seen: the design of 0113446 (four segments a side on 0.52 .. 1 of t4 = 1.38 V) read 18.7 % to 44.4 % (base). The
+  slope falls at the window's top at 125 C and at its bottom at -40 C.
+- Cause: a segment's C-V step sits about 0.19 V below its gate bias at 27 C and moves about -1.3 mV/K (0.10 V
+  below at -40 C, 0.32 V below at 125 C). The top of the window (1.31 to 1.49 V) needs a gate near vdd, while a
+  gate above about 1.43 V with source/drain on vss over-stresses the gate oxide at 125 C with the mirror mode's
+  swing. No tap of the supply-independent reference can cover the top.
+- Attempt 1 (a1, a2): six segments, five on reference taps and a sixth on a tap near vdd with its source/drain
+  and its resistor's body on vtune (its gate then sees only vtune, and only inside the window). Ideal taps: 8.4
+  to 22 % (a1), 6.0 to 15 % (a2). The cold points were worst.
+- Attempt 2 (b1 .. b6): the same on a real reference and string (reference pfets at L=2, so MS1 stays saturated at
+  1.71 V), the top tap a vdd divider (flat in temperature). Worst 14.5 % (b1) to 18.8 % (b2). Moving weight
+  between the low and high segments only traded the cold points against the hot ones, because the flat top tap's
+  step moves 0.2 V with temperature relative to the window's top.
+- Attempt 3 (b7 .. b13, ideal top tap): the top tap lowered to vdd - 0.19 V with a rising temperature slope.
+  +0.6 mV/K held every point under 9.7 % (b11). The pnp-based tap that can be built gives +0.28 mV/K, which read
+  up to 12.4 % (b13).
+- Attempt 4 (b14, b15): the reference taps at +1.1 mV/K (a shunt resistor from rfs to vss). Cold got worse
+  (13.5 %, 14.0 %), so the reference stays near +0.3 mV/K.
+- Attempt 5 (c1 .. c3): the top tap built as vdd less a quarter of a pnp's V_EB. Without decoupling it read up
+  to 14.2 % (c1). The gates' 2f ripple then sat on the 30 kOhm tap. CT (0.8 pF) brought fast to 10.9 % (c2).
+- Attempt 6 (c4, c5): reweighting gave 2.1 to 12.9 % over bands 0, 8 and 15. Raising t1 from 0.39 to 0.43 V for
+  the gate-to-well pair at the vdd rail (1.971 V with a 1.05 V mirror swing, doc/runs/vco-window-stress.txt)
+  strengthened the bottom at -40 C, and fast band 15 read 14.9 % (c5).
+- Left (c6, committed): see doc/runs/vco-window-c6.txt. The cold and hot ends of the fast and slow corners stay
+  above 10 %, because a top tap whose slope matches the C-V's (about +1 mV/K) needs a CTAT voltage source.

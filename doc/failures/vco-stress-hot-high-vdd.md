@@ -12,3 +12,7 @@
   with vdd while the taps stay), the three corners in doc/runs/osc-*.txt.
 - Left: at the crossing ff, 1.71 V, 125 C the self-biased stress is 1.889 V, but the mirror (debug) mode's swing
   of 1.2 to 1.3 V puts gp4 at 2.057 V (doc/runs/crossings-bias-vco.txt); binding rows apply in self-biased mode.
+- Six-segment varactor (doc/failures/vco-kvco-whole-window.md): the binding pair moved to the lowest segment's gate
+  against its well with vtune at the vdd rail. Self-biased it reads at most 1.812 V on a varactor device at the two
+  125 C crossings. With the mirror tail scaled for a 0.9 V swing it reads 1.900 V (gp1 to vtune, ff, 1.89 V,
+  125 C). The unregulated mirror swing of 1.2 to 1.4 V still gives 2.069 V there (doc/runs/vco-window-stress.txt).

@@ -347,7 +347,7 @@ C {devices/lab_pin.sym} 1020 870 0 0 {name=lv144 lab=vdd}
 C {devices/lab_pin.sym} 980 900 0 0 {name=lv145 lab=rfp}
 C {devices/lab_pin.sym} 1020 930 0 0 {name=lv146 lab=t5}
 C {devices/lab_pin.sym} 1020 900 0 0 {name=lv147 lab=vdd}
-T {MS2: 10 x MRP, the string's 50 uA and MF's share} 1040 830 0 0 0.15 0.15 {}
+T {MS2: 10 x MRP (about 195 uA at tt): the string's 54 uA and MF's share} 1040 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 900 0 0 {name=MF L=1 W=152 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 870 0 0 {name=lv148 lab=t5}
 C {devices/lab_pin.sym} 1180 900 0 0 {name=lv149 lab=rfd}
@@ -358,7 +358,7 @@ C {sky130_fd_pr/res_high_po.sym} 1400 900 0 0 {name=RX W=0.35 L=38.5 model=res_h
 C {devices/lab_pin.sym} 1400 870 0 0 {name=lv152 lab=rfs}
 C {devices/lab_pin.sym} 1400 930 0 0 {name=lv153 lab=rfe}
 C {devices/lab_pin.sym} 1380 900 0 0 {name=lv154 lab=vss}
-T {RX about 36 kOhm: I x RX = 0.53 V PTAT against V_EB, t5 1.31 V at tt} 1440 830 0 0 0.15 0.15 {}
+T {RX about 36 kOhm: I1 x RX = 0.53 V, PTAT, on V_EB: t5 1.31 V at tt, +0.5 mV/K} 1440 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1600 900 0 0 {name=QR model=pnp_05v5_W3p40L3p40 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 870 0 0 {name=lv155 lab=rfe}
 C {devices/lab_pin.sym} 1580 900 0 0 {name=lv156 lab=vss}
@@ -384,7 +384,7 @@ C {sky130_fd_pr/res_high_po.sym} 2400 900 0 0 {name=RB W=0.35 L=120 model=res_hi
 C {devices/lab_pin.sym} 2400 870 0 0 {name=lv168 lab=t6}
 C {devices/lab_pin.sym} 2400 930 0 0 {name=lv169 lab=td}
 C {devices/lab_pin.sym} 2380 900 0 0 {name=lv170 lab=vss}
-T {RB: about 125 kOhm} 2440 830 0 0 0.15 0.15 {}
+T {RB: about 115 kOhm, 3 x RA} 2440 830 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 900 0 0 {name=CT model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2600 870 0 0 {name=lv171 lab=t6}
 C {devices/lab_pin.sym} 2600 930 0 0 {name=lv172 lab=vss}

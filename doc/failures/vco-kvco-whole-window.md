@@ -27,5 +27,13 @@ slope, band 8 unless named. Every run is in doc/runs/vco-window-attempts.txt unl
 - Attempt 6 (c4, c5): reweighting gave 2.1 to 12.9 % over bands 0, 8 and 15. Raising t1 from 0.39 to 0.43 V for
   the gate-to-well pair at the vdd rail (1.971 V with a 1.05 V mirror swing, doc/runs/vco-window-stress.txt)
   strengthened the bottom at -40 C, and fast band 15 read 14.9 % (c5).
-- Left (c6, committed): see doc/runs/vco-window-c6.txt. The cold and hot ends of the fast and slow corners stay
-  above 10 %, because a top tap whose slope matches the C-V's (about +1 mV/K) needs a CTAT voltage source.
+- Left (c6, committed, doc/runs/vco-window-c6.txt): 2.2 to 13.5 % over bands 0, 8 and 15 (table below). The
+  fast corner at -40 C and the 125 C points stay above 10 % at the window's top, because a top tap whose slope
+  matches the C-V's (about +1 mV/K) needs a CTAT source, and the reference taps cannot rise faster without
+  over-stressing the fifth segment at 125 C.
+
+| Process, vdd | -40 C (band 0 / 8 / 15) | 27 C | 125 C |
+|---|---|---|---|
+| tt, 1.8 V | 5.1 / 5.8 / 8.1 % | 6.2 / 5.6 / 4.5 % | 10.7 / 10.0 / 8.8 % |
+| ss, 1.71 V | 6.9 / 5.9 / 4.2 % | 10.3 / 9.4 / 8.8 % | 11.2 / 9.8 / 8.1 % |
+| ff, 1.89 V | 12.4 / 12.1 / 13.5 % | 2.2 / 3.3 / 4.0 % | 10.5 / 11.6 / 11.6 % |

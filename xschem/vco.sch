@@ -65,11 +65,11 @@ C {devices/lab_pin.sym} 1420 -430 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 1380 -400 0 0 {name=l26 lab=sp}
 C {devices/lab_pin.sym} 1420 -370 0 0 {name=l27 lab=tg}
 C {devices/lab_pin.sym} 1420 -400 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=C3 model=cap_mim_m3_1 W=13.6 L=13.6 MF=1 spiceprefix=X}
-T {fixed tank capacitance, outp to outn, two MIMs in opposite orientation (13.6 um, about 0.38 pF each): band 8 at 3.19 GHz at tt with the six-segment varactor (14.13 um left it at 3.10 GHz)} 1640 -470 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 -400 0 0 {name=C3 model=cap_mim_m3_1 W=13.38 L=13.38 MF=1 spiceprefix=X}
+T {fixed tank capacitance, outp to outn, two MIMs in opposite orientation (13.38 um, about 0.37 pF each): band 8 at 3.19 GHz at tt with the six-segment varactor and the 5.75 um bank unit (14.13 um left it at 3.10 GHz)} 1640 -470 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1600 -430 0 0 {name=l208 lab=outp}
 C {devices/lab_pin.sym} 1600 -370 0 0 {name=l209 lab=outn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C4 model=cap_mim_m3_1 W=13.6 L=13.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 -400 0 0 {name=C4 model=cap_mim_m3_1 W=13.38 L=13.38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 -430 0 0 {name=l210 lab=outn}
 C {devices/lab_pin.sym} 1800 -370 0 0 {name=l211 lab=outp}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M1 L=0.15 W=36 nf=18 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -389,29 +389,29 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 900 0 0 {name=CT model=cap_mim_m3_1 W=20 
 C {devices/lab_pin.sym} 2600 870 0 0 {name=lv171 lab=t6}
 C {devices/lab_pin.sym} 2600 930 0 0 {name=lv172 lab=vss}
 T {CT 0.8 pF: holds t6 against the gates' 2f ripple} 2640 830 0 0 0.15 0.15 {}
-T {bank: unit MIM 5.5 x 5.5 um = 63.9 fF each side (32 fF differential; 58 fF left band 15 at 2.934 GHz, above 2.92), MF = 1, 2, 4, 8 for b0..b3; switch W=16 nf=4 L=0.15 per unit (W=8 let the swing fall to 0.61 V at band 15; W=24 cost band 0 about 2.5 % in frequency from its off-state junctions), mult = 1, 2, 4, 8; pull-downs W=1 L=0.15 hold the inner nodes at vss when the bit is 1} 0 1060 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1150 0 0 {name=C30 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {bank: unit MIM 5.75 x 5.75 um = about 70 fF each side (5.5 um, 63.9 fF, left the lowest band only 28 MHz under 3.12 GHz at fast with the six-segment varactor), MF = 1, 2, 4, 8 for b0..b3; switch W=16 nf=4 L=0.15 per unit (W=8 let the swing fall to 0.61 V at band 15; W=24 cost band 0 about 2.5 % in frequency from its off-state junctions), mult = 1, 2, 4, 8; pull-downs W=1 L=0.15 hold the inner nodes at vss when the bit is 1} 0 1060 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1150 0 0 {name=C30 model=cap_mim_m3_1 W=5.75 L=5.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1120 0 0 {name=l144 lab=outp}
 C {devices/lab_pin.sym} 0 1180 0 0 {name=l145 lab=ba0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 150 1150 0 0 {name=C40 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 150 1150 0 0 {name=C40 model=cap_mim_m3_1 W=5.75 L=5.75 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 150 1120 0 0 {name=l146 lab=outn}
 C {devices/lab_pin.sym} 150 1180 0 0 {name=l147 lab=bb0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1150 0 0 {name=C31 model=cap_mim_m3_1 W=5.5 L=5.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1150 0 0 {name=C31 model=cap_mim_m3_1 W=5.75 L=5.75 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 300 1120 0 0 {name=l148 lab=outp}
 C {devices/lab_pin.sym} 300 1180 0 0 {name=l149 lab=ba1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 450 1150 0 0 {name=C41 model=cap_mim_m3_1 W=5.5 L=5.5 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 450 1150 0 0 {name=C41 model=cap_mim_m3_1 W=5.75 L=5.75 MF=2 spiceprefix=X}
 C {devices/lab_pin.sym} 450 1120 0 0 {name=l150 lab=outn}
 C {devices/lab_pin.sym} 450 1180 0 0 {name=l151 lab=bb1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1150 0 0 {name=C32 model=cap_mim_m3_1 W=5.5 L=5.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1150 0 0 {name=C32 model=cap_mim_m3_1 W=5.75 L=5.75 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1120 0 0 {name=l152 lab=outp}
 C {devices/lab_pin.sym} 600 1180 0 0 {name=l153 lab=ba2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1150 0 0 {name=C42 model=cap_mim_m3_1 W=5.5 L=5.5 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 1150 0 0 {name=C42 model=cap_mim_m3_1 W=5.75 L=5.75 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 750 1120 0 0 {name=l154 lab=outn}
 C {devices/lab_pin.sym} 750 1180 0 0 {name=l155 lab=bb2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1150 0 0 {name=C33 model=cap_mim_m3_1 W=5.5 L=5.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1150 0 0 {name=C33 model=cap_mim_m3_1 W=5.75 L=5.75 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 900 1120 0 0 {name=l156 lab=outp}
 C {devices/lab_pin.sym} 900 1180 0 0 {name=l157 lab=ba3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 1150 0 0 {name=C43 model=cap_mim_m3_1 W=5.5 L=5.5 MF=8 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 1150 0 0 {name=C43 model=cap_mim_m3_1 W=5.75 L=5.75 MF=8 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 1120 0 0 {name=l158 lab=outn}
 C {devices/lab_pin.sym} 1050 1180 0 0 {name=l159 lab=bb3}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1350 0 0 {name=M30 L=0.15 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -50,5 +50,12 @@ points being the start-up's).
   point of each sample has a mean of 0.667 V and a sigma of 0.016 V, so mean - 3 sigma is 0.619 V, below 0.63 V.
   tt and slow pass (0.641 / 0.753 V and 0.652 / 0.761 V). Cause: the swing sits about 2 % lower at fast than at
   tt, and the second staircase point still dips after the start-up at fast (0.669 V against 0.686 V settled,
-  doc/runs/vco-selfbias-fast.txt). Raising the divider ratio's target would push slow's mean + 3 sigma past
-  0.77 V; the loop's small positive temperature coefficient is the part to remove.
+  doc/runs/vco-selfbias-fast.txt). Raising the divider ratio's target would push slow's mean + 3 sigma past 0.77
+  V; the loop's small positive temperature coefficient is the part to remove.
+- Stress at fast in mirror mode (doc/runs/vco-selfbias-signoff-fast.txt): bands 12 and 13 reach 1.968 V and 1.958
+  V on the top varactor gate and 1.962 V and 1.954 V from a sensing gate (g1) to sp. Cause: in sb = 0 the sensing
+  mirror carries no current, so sp floats to vdd while the AC-coupled sensing gates still swing below vss; and
+  the fallback's band weighting (0.8 and 0.4 x the flat current on b3 and b2) gives bands 12 and 13, whose R_p is
+  still high, the largest mirror swing (1.2 V). The varactor part needs the lower tap. Fix: the b2 sink halved
+  (tag n1, commit 5cbbd20: 1.935 V and 1.926 V at bands 12 and 13, both from g1 to sp; band 15 at slow starts
+  with a margin of 1.25). The sensing gates' swing against a floating sp stays the next limit in mirror mode.

@@ -37,3 +37,8 @@ slope, band 8 unless named. Every run is in doc/runs/vco-window-attempts.txt unl
 | tt, 1.8 V | 5.1 / 5.8 / 8.1 % | 6.2 / 5.6 / 4.5 % | 10.7 / 10.0 / 8.8 % |
 | ss, 1.71 V | 6.9 / 5.9 / 4.2 % | 10.3 / 9.4 / 8.8 % | 11.2 / 9.8 / 8.1 % |
 | ff, 1.89 V | 12.4 / 12.1 / 13.5 % | 2.2 / 3.3 / 4.0 % | 10.5 / 11.6 / 11.6 % |
+
+The bank unit then grew from 5.5 to 5.75 um and C3/C4 shrank from 13.6 to 13.38 um (doc/runs/vco-window-bank.txt),
+so fast's lowest band reaches 3.073 GHz instead of 3.092 GHz with band 8 still at 3.19 GHz at tt. On every band the
+osc bench then reads, self-biased, 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and 11.6 to 15.2 % at fast
+(doc/runs/osc-tt-varactor.txt, osc-slow-varactor.txt, osc-fast-varactor.txt).

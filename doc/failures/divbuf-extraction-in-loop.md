@@ -8,7 +8,7 @@
   (SIGNOFF OPEN, quadrature 4.99 / 5.02 / 5.01 deg). The loop's spec check ended ERROR, 13 of 46 items passed:
   - the osc bench did not finish within its 20 minutes at tt, slow or fast: CI's load reached 14 processes on 8
     cores (three lock benches of two threads, three osc benches of two, the model bench); alone, with six
-    processes, the same bench took 10 to 12 minutes a corner (doc/runs/osc-*.txt of commit 6c791e3);
+    processes, the same bench took 10 to 12 minutes a corner (doc/runs/osc-*-fourseg.txt of commit 6c791e3);
   - the lock bench at fast: its first calibration run (the loaded tank, 33 ns) did not converge its operating
     point (gmin stepping and source stepping failed; the transient op that follows had not finished after 30
     minutes, the bench's limit for one ngspice run); tt and slow ran (2159 s at tt);

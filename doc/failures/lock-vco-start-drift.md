@@ -95,12 +95,12 @@ the gates 1.5 to 5 mV and the taps 1 to 3 mV short of their final values at 30-4
   costs more of R_p on band 15, whose mirror-mode start-up margin at slow is the tightest fallback row
   (doc/runs/vco-drift-startup-slow.txt: 1.27 with the vco of the start, 1.25 with attempt 2, against 1.2).
 - Osc bench at tt with attempt 2 (doc/runs/osc-tt-drift.txt) against the record of the start
-  (doc/runs/signoff-schematic/osc-tt.txt; divbuf's load resistors were redrawn at W=1.41 between the two): every row
+  (doc/runs/signoff-schematic/osc-tt-fourseg.txt; divbuf's load resistors were redrawn at W=1.41 between the two): every row
   met; cover 2.920 .. 3.557 GHz (2.922 .. 3.553), overlap 55.9 % (53.8), kvco_flat 4.31 % (3.73), KVCO per band
   up 2.7 to 3.8 % (band 0 144.4 -> 149.9, band 7 113.7 -> 117.2, band 15 89.1 -> 91.5 MHz/V), self-biased
   swing 0.644 .. 0.745 V (0.696 .. 0.794), stress 1.844 V (1.838; the mirror mode's, whose tail current rose
   2.22 .. 3.13 -> 2.47 .. 3.27 mA), startup_margin_min 1.687 (1.747), mirror 1.595 (1.624).
-- Osc bench at slow with attempt 2 (doc/runs/osc-slow-drift.txt) against doc/runs/signoff-schematic/osc-slow.txt: every
+- Osc bench at slow with attempt 2 (doc/runs/osc-slow-drift.txt) against doc/runs/signoff-schematic/osc-slow-fourseg.txt: every
   row met but swing_high (missed before too): cover 2.760 .. 3.369 GHz (2.761 .. 3.365), overlap 38.2 % (35.1),
   kvco_flat 9.08 % (8.03, limit 10), KVCO per band up 4.7 to 6.9 % (band 0 113.2 -> 121.0, band 3 103.7 ->
   109.6, band 15 70.5 -> 73.8 MHz/V), swing 0.699 .. 0.881 V (0.758 .. 0.925), stress 1.881 V (1.857; the

@@ -29,7 +29,7 @@ would widen the margins; neither is the model's to change.
 
 **Attempt 6: the table from the osc records on divbuf's extraction** (the next step after the drawn divider).
 The extraction moved KVCO by 1.0 to 1.3 % (bands 0 / 7 / 15 at tt: 144.4 / 113.7 / 89.1 -> 142.6 / 112.5 / 88.2
-MHz/V; doc/runs/osc-tt-schematic.txt against osc-tt.txt) and the range down by 9 to 17 MHz. The generator's rule on
+MHz/V; doc/runs/osc-tt-schematic.txt against osc-tt-fourseg.txt) and the range down by 9 to 17 MHz. The generator's rule on
 those records changed three codes: band 6 14 -> 15, band 10 17 -> 14, band 12 14 -> 15. Band 10's jump is the
 rule's, not the oscillator's: with the range 9 MHz lower, band 10 leaves tt's reach at 27 C, so only fast's lock
 points (KVCO about 118 MHz/V) set its code, while the model bench still keeps band 10 at tt 125 C (KVCO 89.9

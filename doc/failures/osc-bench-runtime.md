@@ -27,4 +27,4 @@
   8ec8f47, doc/runs/ci-8ec8f47-timing.txt): 75 minutes in all, the osc bench 809 / 817 / 964 s at tt / slow / fast
   (4 minutes inside its 20 at fast), the lock bench at most 1870 s (of 40 minutes). On divbuf's extraction the bench took
   18.0 / 17.5 / 20.1 core-minutes at tt / slow / fast with eight to ten processes on the machine
-  (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt): still over the 15-minute budget (pending, osc-runtime).
+  (doc/runs/osc-tt-fourseg.txt, osc-slow-fourseg.txt, osc-fast-fourseg.txt): still over the 15-minute budget (pending, osc-runtime).

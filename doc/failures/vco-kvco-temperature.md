@@ -15,6 +15,6 @@
 - Attempt 3 held the corners but over-stressed the gate at 1.89 V and 125 C (doc/failures/vco-stress-hot-high-vdd.md).
 - Fix (vB3): t4 from a supply-independent reference with +0.5 mV/K (V_EB + PTAT x R through a follower),
   string 1 / 0.84 / 0.68 / 0.52 of t4: slow 7.8 .. 8.0 %, tt 3.4 %, fast 6.4 % in the variant runs; every band at every
-  corner: kvco_flat_pct in doc/runs/osc-CORNER.txt. At 1.89 V and 125 C (not a corner) 10.6 .. 11.0 %.
+  corner: kvco_flat_pct in doc/runs/osc-CORNER-fourseg.txt. At 1.89 V and 125 C (not a corner) 10.6 .. 11.0 %.
 - Over the whole window (not only its middle half) the four-segment design read 19 to 44 %; the six-segment design
   that replaced it is described in doc/failures/vco-kvco-whole-window.md.

@@ -17,4 +17,4 @@
   and the mirror at 1/133 of the tg sink (M11 W=1.8: about 53 x ib before the band weighting): xschem/bias.sch M6 =
   26 PTAT units, M6C removed (ib_cp and ib_div unchanged). Mirror mode at slow: every band alive, swing
   0.60 .. 0.92 V, start-up margin 1.27 (band 15); at fast its stress 1.915 V (doc/runs/osc-slow-schematic.txt, osc-fast-schematic.txt).
-  Start-up margin per band and mode: startup_margin_bBB / mirror_startup_margin_bBB in doc/runs/osc-CORNER.txt.
+  Start-up margin per band and mode: startup_margin_bBB / mirror_startup_margin_bBB in doc/runs/osc-CORNER-fourseg.txt.

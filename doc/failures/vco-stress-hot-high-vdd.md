@@ -9,7 +9,7 @@
   loop's vdd divider holds 1.896 V there but reads 17.6 % flatness at slow (vA).
 - Fix: a supply-independent t4 (rfs = V_EB + I1 x RX, +0.5 mV/K, through a replica-matched pfet follower):
   1.895 V and 1.915 V at the two 1.89 V, 125 C points; KVCO flatness there 11.0 % and 10.6 % (the window widens
-  with vdd while the taps stay), the three corners in doc/runs/osc-*.txt.
+  with vdd while the taps stay), the three corners in doc/runs/osc-*-fourseg.txt.
 - Left: at the crossing ff, 1.71 V, 125 C the self-biased stress is 1.889 V, but the mirror (debug) mode's swing
   of 1.2 to 1.3 V puts gp4 at 2.057 V (doc/runs/crossings-bias-vco.txt); binding rows apply in self-biased mode.
 - Six-segment varactor (doc/failures/vco-kvco-whole-window.md): the binding pair moved to the lowest segment's gate

@@ -1,7 +1,7 @@
 """Generate ICP_TABLE from the osc bench's committed run records.
 
-    build/venv/bin/python -m model.make_icp_table [--records doc/runs/osc-tt-schematic.txt
-                                                   doc/runs/osc-slow-schematic.txt doc/runs/osc-fast-schematic.txt]
+    build/venv/bin/python -m model.make_icp_table [--records doc/runs/osc-tt.txt
+                                                   doc/runs/osc-slow.txt doc/runs/osc-fast.txt]
                                                   [--csv model/icp_table.csv]
                                                   [--svh rtl/icp_table.svh]
 
@@ -36,11 +36,10 @@ from model.icp_table import CODE_REF, KVCO_REF, code_for
 
 ROOT = Path(__file__).resolve().parent.parent
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# The committed table is made from the osc records on divbuf's schematic: the records on its extraction move KVCO
-# by 1 to 1.3 %, but band 10 then leaves tt's reach at 27 C while the search still keeps it at tt 125 C, and the
-# table they give read bw_low 1.635 against 1.918 MHz at tt 125 C, under the kept table's worst, 1.801 MHz at fast
-# 125 C (doc/failures/model-icp-table-corners.md, attempt 6).
-RECORDS = ["doc/runs/osc-tt-schematic.txt", "doc/runs/osc-slow-schematic.txt", "doc/runs/osc-fast-schematic.txt"]
+# The committed table is made from the osc records of the amplitude-loop vco with the six-segment varactor, divbuf
+# extracted (tt and slow from commit 6cccf70, fast from 50b5d64: the two differ only in the fallback's tail, which
+# the self-biased tuning lines do not see).
+RECORDS = ["doc/runs/osc-tt.txt", "doc/runs/osc-slow.txt", "doc/runs/osc-fast.txt"]
 VT_LO, VT_HI_MARGIN = 0.5, 0.5     # cp's window comparators at 0.5 V and vdd - 0.5 V (architecture, cp row)
 
 

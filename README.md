@@ -227,7 +227,7 @@ What the drawing moved (runs named beside each figure; the oscillator is the sam
 | Figure | Schematic | Extracted layout |
 |---|---|---|
 | tank-side input of divbuf, each of inp / inn (quad bench, tt) | 25.6 fF ∥ 32 kΩ (doc/runs/divbuf-quad-tt-schematic.txt) | 44.4 fF ∥ 56 kΩ (doc/runs/divbuf-quad-tt-extracted.txt) |
-| tuning cover, tt / slow / fast (osc bench) | 2.922–3.553 / 2.761–3.365 / 3.103–3.767 GHz (doc/runs/osc-*-schematic.txt) | 2.913–3.536 / 2.752–3.350 / 3.093–3.748 GHz (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt) |
+| tuning cover, tt / slow / fast (osc bench) | 2.922–3.553 / 2.761–3.365 / 3.103–3.767 GHz (doc/runs/osc-*-schematic.txt) | 2.913–3.536 / 2.752–3.350 / 3.093–3.748 GHz (doc/runs/osc-tt-fourseg.txt, osc-slow-fourseg.txt, osc-fast-fourseg.txt) |
 | least band overlap, tt / slow / fast | 53.8 / 35.1 / 65.2 % | 53.8 / 35.1 / 65.1 % |
 | KVCO, bands 0 / 7 / 15 at tt | 144.4 / 113.7 / 89.1 MHz/V | 142.6 / 112.5 / 88.2 MHz/V |
 | quadrature, nominal, tt / slow / fast | 0.07° at tt | 0.34° / 0.17° / 0.61° (doc/runs/divbuf-duty-mn3-*.txt) |

@@ -215,6 +215,8 @@ DIV_SLOW_SETTLE = 2.5e-9 # at f0/2: settle, then read the offset over the rest
 DIV_STOP = DIV_MAIN + 7.5e-9
 DIV_STEP = 4e-12
 DIV_T0 = 0.2e-9
+DIV_COUNT_FROM = 8e-9    # fbclk edges counted from here to DIV_MAIN: at ss, 1.71 V, -40 C the divide-by-2 takes about
+                         # 3.6 ns to start from a 0.66 V swing (doc/failures/modelbench-divider-start.md)
 
 
 def slow_time(f0):
@@ -271,7 +273,7 @@ def dividers(c, f0, vpk, cm, folder):
     t, fbclk, fb, ph0 = a[:, 0], a[:, 1], a[:, 2], a[:, 3]
     vdd = c["vdd"]
     T = 1 / f0
-    t_from, t1 = DIV_T0 + 3e-9, slow_time(f0)
+    t_from, t1 = DIV_COUNT_FROM, slow_time(f0)
     ec_all = isf.crossings(t, fbclk, vdd / 2)
     ec = ec_all[(ec_all > t_from) & (ec_all < DIV_MAIN)]
     ef = isf.crossings(t, fb, vdd / 2)

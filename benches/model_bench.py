@@ -34,7 +34,7 @@ REF_L_DBC_HZ (the reference is outside this IP) and the dividers' and detector's
 
 Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters
 and run_seconds. Fails (exit 1, nothing printed for the rows) when a run fails, an oscillator or divider is dead,
-or a parameter is missing. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
+or a parameter is missing; a dead mirror-mode (fallback) tank leaves only the mirror's figures unprinted. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
 after a reference phase step against the model). --plots: doc/plots/isf_<corner>.png and
 doc/plots/phase_noise_<corner>.png from this run. Under --agree, model_seconds (the measurements and the model),
 agree's own run_seconds (the transistor part) and total_seconds are printed.
@@ -260,20 +260,28 @@ def main():
     pump = measure.pump(c, code, folder / "pump")
     # 3. oscillator noise, both modes
     iso1, nz1, vco1, st1 = osc_noise(c, band, 1, vt_lock, folder)
-    mir = osc.measure(c, [band], 0, vpoints(vdd), folder / "osc-sb0")
-    check_alive(mir, "mirror mode")
-    m_entries = [band_entry(band, mir[band], vdd, 0)]
-    if not reach_set(m_entries, vdd, sb=0):
-        f_mid = float(linear.tuning_curve(m_entries[0])(vdd / 2))
-        nb = band + 1 if f_mid > F_TARGET else band - 1
-        if 0 <= nb <= 15:
-            extra = osc.measure(c, [nb], 0, vpoints(vdd), folder / "osc-sb0")
-            check_alive(extra, "mirror mode")
-            mir.update(extra)
-            m_entries.append(band_entry(nb, extra[nb], vdd, 0))
-    m_band = kept_band(m_entries, vdd, sb=0)
-    iso0, nz0, vco0, st0 = osc_noise(c, m_band, 0, lock_vtune(next(e for e in m_entries if e["band"] == m_band),
-                                                               vdd), folder)
+    # the mirror (fallback) mode: a dead fallback tank leaves its figures unprinted (their stretch rows fail), as
+    # in the osc bench, while the self-biased rows are still judged
+    try:
+        mir = osc.measure(c, [band], 0, vpoints(vdd), folder / "osc-sb0")
+        check_alive(mir, "mirror mode")
+        m_entries = [band_entry(band, mir[band], vdd, 0)]
+        if not reach_set(m_entries, vdd, sb=0):
+            f_mid = float(linear.tuning_curve(m_entries[0])(vdd / 2))
+            nb = band + 1 if f_mid > F_TARGET else band - 1
+            if 0 <= nb <= 15:
+                extra = osc.measure(c, [nb], 0, vpoints(vdd), folder / "osc-sb0")
+                check_alive(extra, "mirror mode")
+                mir.update(extra)
+                m_entries.append(band_entry(nb, extra[nb], vdd, 0))
+        m_band = kept_band(m_entries, vdd, sb=0)
+        iso0, nz0, vco0, st0 = osc_noise(c, m_band, 0, lock_vtune(next(e for e in m_entries if e["band"] == m_band),
+                                                                   vdd), folder)
+    except RuntimeError as err:
+        if "dead" not in str(err) and "no oscillation" not in str(err):
+            raise
+        print(f"# mirror (fallback) mode: {err}; rj_mirror_ps and the mirror's figures are not printed", flush=True)
+        mir, m_entries, m_band, iso0, nz0, vco0, st0 = {}, [], None, None, None, None, None
     # 4. dividers, vtune capacitance
     div = measure.dividers(c, iso1["f0"], iso1["vpeak"], iso1["cm_mean"], folder / "div")
     cv = measure.cvtune(c, [band], 1, folder / "cvtune")[band]
@@ -286,8 +294,8 @@ def main():
         r1_ohm=float(pump["r1_ohm"]), c1_f=float(pump["c1_f"]), c2_f=float(pump["c2_f"]),
         c_vtune_f=[float(x) for x in cv], pfd_reset_s=float(pump["pfd_reset_s"]),
         div_delay_s=float(div["div_delay_s"]), vt_lo_v=VT_LO, vt_hi_v=vdd - VT_HI_MARGIN,
-        noise=dict(vco=vco1, vco_mirror=vco0, cp_in2_a2_hz=float(pump["cp_in2_a2_hz"]),
-                   ref_l_dbc_hz=REF_L_DBC_HZ, div_l_dbc_hz=DIV_L_DBC_HZ),
+        noise=dict(vco=vco1, cp_in2_a2_hz=float(pump["cp_in2_a2_hz"]),
+                   ref_l_dbc_hz=REF_L_DBC_HZ, div_l_dbc_hz=DIV_L_DBC_HZ, **({"vco_mirror": vco0} if vco0 else {})),
         generated_by=f"benches/model_bench.py at {c['name']}, {c['temp']} C (run folder {folder.name})")
     P.validate(params)
     P.save(params, folder / "params.json")
@@ -299,7 +307,7 @@ def main():
     # 6. print
     out = {}
     out.update({k: figs[k] for k in ("bw_min_mhz", "bw_max_mhz", "peaking_db", "rj_ps", "rj_mirror_ps",
-                                     "lock_time_us")})
+                                     "lock_time_us") if k in figs})
     out["lock_band"] = figs["lock_band"]
     out["reachable_bands"] = figs["reachable_bands"]
     for src, v in rjs["parts"].items():
@@ -308,7 +316,8 @@ def main():
     for e in entries:
         out[f"kvco_b{e['band']:02d}_mhz_per_v"] = e["kvco_hz_per_v"] / 1e6
         out[f"fmid_b{e['band']:02d}_ghz"] = float(linear.tuning_curve(e)(vdd / 2)) / 1e9
-    out["kvco_mirror_mhz_per_v"] = m_entries[0]["kvco_hz_per_v"] / 1e6
+    if m_entries:
+        out["kvco_mirror_mhz_per_v"] = m_entries[0]["kvco_hz_per_v"] / 1e6
     out["swing_min_v"] = min(sw for res in (coarse, swings, mir) for pts in res.values() for _, _, sw in pts)
     out["icp_code"] = code
     out["icp_ua"] = pump["icp_a"] * 1e6
@@ -331,7 +340,7 @@ def main():
     for i, name in enumerate(("lo", "mid", "hi")):
         out[f"c_vtune_{name}_pf"] = cv[i] * 1e12
     out["c_vtune_pf"] = max(cv) * 1e12
-    for iso, st, pre in ((iso1, st1, ""), (iso0, st0, "mirror_")):
+    for iso, st, pre in ((iso1, st1, ""), (iso0, st0, "mirror_")) if iso0 else ((iso1, st1, ""),):
         out[f"{pre}f0_ghz"] = iso["f0"] / 1e9
         out[f"{pre}vpeak_v"] = iso["vpeak"]
         out[f"{pre}qmax_pc"] = iso["q_max"] * 1e12
@@ -346,7 +355,8 @@ def main():
         out[f"{pre}fc_tail_mhz"] = st["ct"]["fc_hz"] / 1e6
         vco = vco1 if not pre else vco0
         out[f"{pre}vco_l1m_dbc_hz"] = 10 * math.log10(float(mnoise.vco_psd(vco, np.array([1e6]))[0]) / 2)
-    out["mirror_band"] = m_band
+    if m_band is not None:
+        out["mirror_band"] = m_band
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     # bw_low and bw_high judge the one figure bw_mhz: print it for the lowest and the highest reachable band's

@@ -159,19 +159,20 @@ The loop simulates divbuf's extraction here; on divbuf's schematic the same benc
 
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
 
-- **det_jitter** (5 ps): 19.3 / 58.4 / 8.1 ps in the record above; the oscillator's faster settling read 11.2 ps at
-  tt and 10.5 ps at slow (doc/runs/lock-tt-drift.txt, lock-slow-drift.txt) but broke the lock bench's operating
-  point at fast and stays out (doc/failures/divbuf-extraction-in-loop.md).
-- **bw_low, bw_high** (2 to 3.5 MHz): 1.80 MHz at fast 125 °C, 1.92 MHz at tt 125 °C, 3.72 MHz at tt −40 °C and
-  3.53 MHz at fast −40 °C; the other points 2.06 to 3.44 MHz, peaking at most 0.95 dB. ICP_TABLE does not follow
-  the KVCO's temperature spread.
+- **det_jitter** (5 ps) and, at tt, **lock_correction**: the lock bench hands over 31 ns after the tank starts,
+  and the amplitude-loop vco starts at a larger swing whose pull on the varactor gates comes back over tens of ns:
+  76.9 / 29.3 / 82.6 ps at tt / slow / fast (freq_error_ppm +774 at tt; doc/runs/lock-*-ampvco.txt). The settled
+  hand-over (C-1) is the fix left.
+- **kvco_window** (whole window, 10 %): 32.5 / 26.5 / 30.4 % at tt / slow / fast as the staircase reads it, and
+  **kvco_flat** (middle half) 11.0 % at slow; see the oscillator above.
+- **bw_high**: 3.52 MHz at tt −40 °C against 3.5 MHz; the other eight points lie inside 2 to 3.5 MHz with peaking at
+  most 1.0 dB (see Results). The pump code from the measured KVCO is the next step.
 - **quadrature on the drawn divider** (5°, mean + 3σ of 30 samples): 5.20° / 5.13° / 5.35° at tt / slow / fast on
-  the extraction, in divbuf's own configuration (doc/runs/signoff-divbuf/) and, at tt, in the loop's; the buffers
-  resized against it read 4.99° / 5.02° / 5.01° but miscounted in the model bench at slow −40 °C.
+  the extraction, in divbuf's own configuration (doc/runs/signoff-divbuf/) and, at tt, in the loop's.
 - **agreement**: the agree bench is built but its 400 ns of the whole transistor loop do not fit a bench run.
-- The plan's own rows: the detector's reset 117 ps at fast (window 150 to 200 ps), the pump's DC mismatch 2.7% at
-  fast 125 °C; the stretch rows swing (0.60 V at fast, 0.92 V at slow against 0.63 to 0.77 V) and fallback_rj
-  (2.11 ps at fast 125 °C against 2 ps).
+- The plan's own rows: the detector's reset 117 ps at fast (window 150 to 200 ps), the pump's DC mismatch 2.6% at
+  fast 125 °C; the stretch rows fallback_startup (1.11 at slow) and fallback_rj where the fallback tank does not
+  start in the model bench's tank deck at slow.
 - Not built yet: the logic's OpenROAD flow, the ISF bench, the datasheet.
 
 The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search and lock rules, register map) passes its 22 cocotb
@@ -195,6 +196,52 @@ by source at tt, an estimate from `.noise` and the ISF (`doc/plots/phase_noise_t
 ![lock transient at tt](doc/plots/lock_tt.png)
 
 ![phase noise by source at tt](doc/plots/phase_noise_tt.png)
+
+## The oscillator
+
+The vco is an NMOS cross-coupled pair under a PMOS tail into the coil's centre tap. In self-biased mode (sb = 1,
+every binding row) an amplitude loop sets the tail: a sensing pair, two of the pair's own 2 µm fingers a side, has
+its gates AC-coupled to the tank and biased at 0.67 of a replica's V_GS, so it conducts only near the peaks; its
+mean current, mirrored by a 20/1 lvt pair, is held against ib (plus 0.2 and 0.05 × ib on b3 and b2) on the tail
+gate, and a clamp starts the tail near 4 mA. The fallback (sb = 0) mirrors a temperature-flat current (an lvt
+V_GS on a res_high_po, plus a 0.1 × ib PTAT share) into the tail at 1/122, through a 26 kHz RC. The varactor is six
+pfet segments a side, wells on vtune: five gates on taps of 0.43 to 1.31 V from a supply-independent reference,
+the sixth on vdd less a quarter of a pnp's V_EB with its source and drain on vtune, so that no gate faces vss at a
+rail. The attempts behind it are in doc/failures/vco-selfbias-amplitude.md, vco-kvco-whole-window.md and
+vco-mismatch-dead-sample.md.
+
+| Figure (self-biased unless named) | tt | slow | fast |
+|---|---|---|---|
+| cover over vt_lo..vt_hi (GHz) | 2.901–3.606 | 2.750–3.434 | 3.070–3.801 |
+| least band overlap (%) | 54.6 | 38.4 | 64.3 |
+| KVCO over the bands at vdd/2 (MHz/V) | 85–152 | 78–154 | 101–172 |
+| swing, every band and window point (V, differential peak) | 0.693–0.725 | 0.674–0.734 | 0.652–0.703 |
+| tail current (mA) | 1.77–3.25 | 2.07–4.27 | 1.56–2.61 |
+| start-up margin, least band, self / mirror | 1.75 / 1.64 | 1.34 / 1.20 | 2.14 / 1.95 |
+| stress, both modes, vtune up to the rail (V) | 1.875 | 1.730 | 1.931 |
+| stress at 1.71 V and 1.89 V, 125 °C, both modes (V) | 1.927 | 1.902 | 1.909 |
+| KVCO over the middle half of the window (%) | 8.3 | 11.0 | 7.2 |
+| KVCO over the whole window, the corner's temperature / the other end(s) (%) | 10.3 / 32.5 | 26.5 / 19.0 | 19.0 / 30.4 |
+| under mismatch (30 samples): tail σ/mean (%) | 2.1 | 2.1 | 2.2 |
+| under mismatch: swing mean − 3σ .. mean + 3σ (V) | 0.645–0.741 | 0.663–0.764 | 0.642–0.742 |
+| under mismatch: start-up mean − 3σ, self / mirror | 1.66 / 1.55 | 1.31 / 1.13 | 1.98 / 1.94 |
+
+Runs: doc/runs/osc-tt.txt, osc-slow.txt and osc-fast.txt (`signoff sim ... osc`, divbuf extracted; the tt and slow
+runs are of the fallback before its tail was cut to 1/122 and its b3 weight to 0.4, which only lower the mirror's
+current: the slow mirror start-up margin then falls from 1.20 to 1.11 at band 15, doc/runs/vco-fallback-tail.txt),
+and doc/runs/vco-mm.txt (`signoff sim ... vco_mm`, 30 samples a corner, also of the fallback before the cut). On the vco before this step the same
+vco_mm bench found one of 11 samples at tt dead in self-biased mode and the others' tail spread 11 %
+(doc/runs/vco-mm-tt-before.txt).
+
+The whole-window figure is not met. On the varactor's own branch, with the earlier self-bias, the same staircase
+read 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and 11.6 to 15.2 % at fast over every band (doc/runs/osc-*-varactor.txt).
+With the amplitude loop the tank starts at a larger swing, which moves the varactor gates' bias; they come back over
+tens of ns, past the staircase's 8 ns start: at tt, 125 °C, band 0 reads 33.0 % with the 8 ns start and 14.2 %
+with 30 ns (doc/runs/osc-tstart-check.txt). The same slow start moves the tank over the lock bench's first
+100 ns (freq_error_ppm +774 at tt, doc/runs/lock-tt-ampvco.txt), which the lock bench's hand-over does not yet
+wait out (C-1). At slow the fallback tank does not start in the model bench's tank deck, where its tail gate sits
+86 mV off its diode (doc/failures/vco-fallback-slow-isf.md); the model bench then leaves the fallback's figures
+unprinted and judges the self-biased rows.
 
 ## The drawn block: divbuf
 

@@ -42,3 +42,10 @@ The bank unit then grew from 5.5 to 5.75 um and C3/C4 shrank from 13.6 to 13.38 
 so fast's lowest band reaches 3.073 GHz instead of 3.092 GHz with band 8 still at 3.19 GHz at tt. On every band the
 osc bench then reads, self-biased, 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and 11.6 to 15.2 % at fast
 (doc/runs/osc-tt-varactor.txt, osc-slow-varactor.txt, osc-fast-varactor.txt).
+- With the amplitude loop merged in (the schematic as committed), the osc bench reads 10.3 % over every band at
+  tt, 27 C, but 32.5 % at band 0, tt, 125 C, 26.5 % at slow and 30.4 % at fast with its other temperatures
+  (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt). The amplitude loop starts the tank near 4 mA of tail, and the
+  larger start-up swing pulls the varactor gates' bias, which comes back over tens of ns: at band 0, tt, 125 C the
+  first window point's gates sit 0.24 V off with the staircase's 8 ns start and 0.11 V off with 30 ns, and the
+  figure reads 33.0 % and 14.2 % (doc/runs/osc-tstart-check.txt, benches/blocks/osc_start_settle.py). What is left
+  is both the bench's start (it must wait out the gates) and the top tap's temperature slope.

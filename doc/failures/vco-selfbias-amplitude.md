@@ -59,3 +59,11 @@ points being the start-up's).
   still high, the largest mirror swing (1.2 V). The varactor part needs the lower tap. Fix: the b2 sink halved
   (tag n1, commit 5cbbd20: 1.935 V and 1.926 V at bands 12 and 13, both from g1 to sp; band 15 at slow starts
   with a margin of 1.25). The sensing gates' swing against a floating sp stays the next limit in mirror mode.
+- Merged with the six-segment varactor (doc/runs/osc-fast-mirror-b3.txt): at fast the fallback's bands 8 to 15
+  swung 1.13 to 1.20 V at 3.8 to 4.15 mA, and the lowest varactor gate reached 2.037 V from its well with vtune
+  at the vdd rail. Tried (doc/runs/vco-fallback-tail.txt): the b3 sink at 0.4 and 0.5 x the flat current alone
+  (1.961 and 1.984 V: bands 0 to 3 swing 1.0 V at fast with no band weighting at all); then the b3 sink at 0.4
+  and the fallback's replica M11 from W 1.8 to 1.96 (the tail at 1/122 of the sink): 1.930 to 1.934 V at fast,
+  start-up margin at slow band 15 1.11 (against 1.2, a stretch row). Committed (50b5d64): osc record at fast
+  1.931 V (doc/runs/osc-fast.txt).
+- The fallback does not start in the model bench's tank deck at slow: doc/failures/vco-fallback-slow-isf.md.

@@ -215,8 +215,9 @@ DIV_SLOW_SETTLE = 2.5e-9 # at f0/2: settle, then read the offset over the rest
 DIV_STOP = DIV_MAIN + 7.5e-9
 DIV_STEP = 4e-12
 DIV_T0 = 0.2e-9
-DIV_COUNT_FROM = 8e-9    # fbclk edges counted from here to DIV_MAIN: at ss, 1.71 V, -40 C the divide-by-2 takes about
-                         # 3.6 ns to start from a 0.66 V swing (doc/failures/modelbench-divider-start.md)
+DIV_COUNT_FROM = 8e-9    # fbclk's edges counted from here to DIV_MAIN (the other readings start at DIV_T0 + 3 ns): at
+                         # ss, 1.71 V, -40 C the divide-by-2 takes about 3.6 ns to start from a 0.66 V swing
+                         # (doc/failures/modelbench-divider-start.md)
 
 
 def slow_time(f0):
@@ -273,14 +274,16 @@ def dividers(c, f0, vpk, cm, folder):
     t, fbclk, fb, ph0 = a[:, 0], a[:, 1], a[:, 2], a[:, 3]
     vdd = c["vdd"]
     T = 1 / f0
-    t_from, t1 = DIV_COUNT_FROM, slow_time(f0)
+    t_from, t1 = DIV_T0 + 3e-9, slow_time(f0)
     ec_all = isf.crossings(t, fbclk, vdd / 2)
     ec = ec_all[(ec_all > t_from) & (ec_all < DIV_MAIN)]
     ef = isf.crossings(t, fb, vdd / 2)
     ef = ef[(ef > t_from) & (ef < DIV_MAIN)]
-    n_expect = (DIV_MAIN - t_from) * f0 / 2
-    if len(ec) < 0.9 * n_expect or len(ec) > 1.1 * n_expect + 1:
-        raise RuntimeError(f"divbuf dead or miscounting: {len(ec)} fbclk edges, {n_expect:.0f} expected")
+    n_count = int(np.sum(ec > DIV_COUNT_FROM))
+    n_expect = (DIV_MAIN - DIV_COUNT_FROM) * f0 / 2
+    if n_count < 0.9 * n_expect or n_count > 1.1 * n_expect + 1:
+        raise RuntimeError(f"divbuf dead or miscounting: {n_count} fbclk edges from {DIV_COUNT_FROM * 1e9:g} ns, "
+                           f"{n_expect:.0f} expected")
     sw = ph0[(t > t_from) & (t < DIV_MAIN)]
     if sw.max() - sw.min() < 0.8 * vdd:
         raise RuntimeError(f"divbuf's ph0 swings {sw.max() - sw.min():.2f} V only")

@@ -7,6 +7,13 @@
 - Cause: the tank now holds 0.66 V of differential swing at that corner (the amplitude loop), against 0.76 to
   0.92 V before; from a sine that starts at full swing at t = 0 the CML latch pair takes about 3.6 ns to start at
   ss, 1.71 V, -40 C. The count began at 3.2 ns, inside that start.
-- Fix: the bench counts fbclk's edges from 8 ns (benches/measure.py, DIV_COUNT_FROM), after the start, to the end
-  of the steady window at 26 ns; the count must still match f0/2 within 10 % there, and the offset is read from
-  18 ns as before. The loop's own start-up waits AMP_WAIT before any count (doc/pll_ctrl.md).
+- Attempt 1 (commit 569de0d): every reading of the divider deck started at 8 ns. CI's run of that commit
+  (doc/runs/ci-569de0d-signoff.txt) then stopped the model bench at tt, slow and fast at 125 C with "div16 dead: 1 fb
+  edges in 26 ns": from 8 to 26 ns only one fb edge (100 MHz) falls in the window when the first lies just before
+  8 ns, and div16's check needs two.
+- Fix: only fbclk's count starts at 8 ns (benches/measure.py, DIV_COUNT_FROM); it must still match f0/2 within
+  10 % from there to the end of the steady window at 26 ns. The fb edges, ph0's swing and the delays are read as
+  before, from DIV_T0 + 3 ns (the offset from 18 ns). The loop's own start-up waits AMP_WAIT before any count
+  (doc/pll_ctrl.md).
+- Run with the fix: tt, slow and fast at 125 C and slow at -40 C give their figures, the same as before the first
+  attempt where both ran (doc/runs/model-125-fix.txt).

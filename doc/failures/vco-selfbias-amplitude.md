@@ -43,7 +43,7 @@ points being the start-up's).
   Cause: the fallback's band weighting came from ib, which is PTAT. Fix: the b3 and b2 sinks copy the flat
   current instead (tag m1: 4.18 mA and 1.924 V at 1.71 V, 4.57 mA and 2.040 V at 1.89 V, band 15 at slow still
   starts with a margin of 1.28).
-- Mirror mode at ff, 1.89 V, 125 C, res low, cap low stays above 1.95 V in this worktree: 1.998 V at band 0 and
+- Mirror mode at ff, 1.89 V, 125 C, res low, cap low stayed above 1.95 V before the six-segment varactor was merged in: 1.998 V at band 0 and
   2.040 V at band 15, both on the top varactor gate, whose tap is not lowered here. The fallback tail there is
   2.62 mA at band 0; the figure is met only together with the lower tap.
 - Open, mismatch at fast (doc/runs/vco-selfbias-mismatch-fast.txt, band 7, seeds 1 to 30): the lowest window

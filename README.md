@@ -161,7 +161,7 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
 
 - **det_jitter** (5 ps) and, at tt, **lock_correction**: the lock bench hands over 31 ns after the tank starts,
   and the amplitude-loop vco starts at a larger swing whose pull on the varactor gates comes back over tens of ns:
-  76.9 / 29.3 / 82.6 ps at tt / slow / fast (freq_error_ppm +774 at tt; doc/runs/lock-*-ampvco.txt). The settled
+  76.9 / 29.3 / 83.8 ps at tt / slow / fast (freq_error_ppm +774 at tt; doc/runs/signoff/lock-*.txt). The settled
   hand-over (C-1) is the fix left.
 - **kvco_window** (whole window, 10 %): 32.5 / 26.5 / 30.4 % at tt / slow / fast as the staircase reads it, and
   **kvco_flat** (middle half) 11.0 % at slow; see the oscillator above.
@@ -216,19 +216,19 @@ vco-mismatch-dead-sample.md.
 | KVCO over the bands at vdd/2 (MHz/V) | 85–152 | 78–154 | 101–172 |
 | swing, every band and window point (V, differential peak) | 0.693–0.725 | 0.674–0.734 | 0.652–0.703 |
 | tail current (mA) | 1.77–3.25 | 2.07–4.27 | 1.56–2.61 |
-| start-up margin, least band, self / mirror | 1.75 / 1.64 | 1.34 / 1.20 | 2.14 / 1.95 |
-| stress, both modes, vtune up to the rail (V) | 1.875 | 1.730 | 1.931 |
-| stress at 1.71 V and 1.89 V, 125 °C, both modes (V) | 1.927 | 1.902 | 1.909 |
+| start-up margin, least band, self / mirror | 1.75 / 1.50 | 1.34 / 1.10 | 2.14 / 1.95 |
+| stress, both modes, vtune up to the rail (V) | 1.822 | 1.729 | 1.931 |
+| stress at 1.71 V and 1.89 V, 125 °C, both modes (V) | 1.904 | 1.902 | 1.909 |
 | KVCO over the middle half of the window (%) | 8.3 | 11.0 | 7.2 |
 | KVCO over the whole window, the corner's temperature / the other end(s) (%) | 10.3 / 32.5 | 26.5 / 19.0 | 19.0 / 30.4 |
 | under mismatch (30 samples): tail σ/mean (%) | 2.1 | 2.1 | 2.2 |
 | under mismatch: swing mean − 3σ .. mean + 3σ (V) | 0.645–0.741 | 0.663–0.764 | 0.642–0.742 |
-| under mismatch: start-up mean − 3σ, self / mirror | 1.66 / 1.55 | 1.31 / 1.13 | 1.98 / 1.94 |
+| under mismatch: start-up mean − 3σ, self / mirror | 1.66 / 1.39 | 1.31 / 1.03 | 1.98 / 1.79 |
 
-Runs: doc/runs/osc-tt.txt, osc-slow.txt and osc-fast.txt (`signoff sim ... osc`, divbuf extracted; the tt and slow
-runs are of the fallback before its tail was cut to 1/122 and its b3 weight to 0.4, which only lower the mirror's
-current: the slow mirror start-up margin then falls from 1.20 to 1.11 at band 15, doc/runs/vco-fallback-tail.txt),
-and doc/runs/vco-mm.txt (`signoff sim ... vco_mm`, 30 samples a corner, also of the fallback before the cut). On the vco before this step the same
+Runs: the sign-off run in CI of commit 569de0d (doc/runs/signoff/osc-*.txt, vco_mm's samples in
+doc/runs/signoff/values.csv), divbuf extracted; the single-bench runs before it read the same self-biased figures
+(doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt, vco-mm.txt; the tt and slow osc runs and vco-mm.txt are of the
+fallback before its tail was cut to 1/122 and its b3 weight to 0.4, doc/runs/vco-fallback-tail.txt). On the vco before this step the same
 vco_mm bench found one of 11 samples at tt dead in self-biased mode and the others' tail spread 11 %
 (doc/runs/vco-mm-tt-before.txt).
 

@@ -1,21 +1,8 @@
 #!/usr/bin/env python3
-"""vco_mm bench: the oscillator under device mismatch, one sample a run (signoff draws the sample).
-
-Bias + vco + coil with the tank loaded as in the loop (divbuf's netlist and 20 fF of route on each tank net,
-the osc bench's circuit). Every band's small-signal start-up margin in both modes at vtune = vdd/2 (the osc
-bench's AC method: gm of the pair over 2/R_p), the lock band (the band whose AC resonance at vdd/2 lies nearest
-3.2 GHz), then one tank run a mode at that band with vtune held at vdd/2: kick, settle, and three measurement
-windows; the last gives the tail current and the differential peak swing, and the last two must agree within
-SETTLED (else the run fails: the amplitude has not settled).
-
-Printed figures: lock_band, itail_ma, swing_v, startup_margin (least over the bands), startup_margin_lock, f_ghz,
-and the same with mirror_ in front for sb = 0; run_seconds.
-"""
+"""vco_mm bench: the oscillator under one mismatch sample, both bias modes."""
 import sys
 import time
 from pathlib import Path
-
-import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -28,6 +15,8 @@ WINDOWS = 10         # 8 ns of start-up, then 4.6 ns a window: about 49 ns (self
 BANDS = list(range(16))
 
 
+# Prints lock_band, itail_ma, swing_v, startup_margin (least band), startup_margin_lock and f_ghz, the same with
+# mirror_ for sb = 0, and run_seconds. The tank is loaded as in the osc bench (divbuf's netlist and the routes).
 def main():
     t0 = time.time()
     c = sl.corner()

@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Start-up settling of the osc bench's staircase: one band's nine window points, self-biased, with the first
-point's settling time T_START set to TS ns, at temperature T (C). Prints each point's vtune_eff, the varactor
-gate gp1's lag behind its operating point, the eight window slopes and their worst deviation from the secant.
+"""Start-up settling of the osc bench's staircase (TS ns of start, temperature T, band B).
 
     CORNER=tt TS=30 T=125 B=0 build/venv/bin/python benches/blocks/osc_start_settle.py
 """

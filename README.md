@@ -247,7 +247,7 @@ fallback before its tail was cut to 1/122 and its b3 weight to 0.4, doc/runs/vco
 vco_mm bench found one of 11 samples at tt dead in self-biased mode and the others' tail spread 11 %
 (doc/runs/vco-mm-tt-before.txt).
 
-The whole-window figure is not met. On the varactor's own branch, with the earlier self-bias, the same staircase
+The whole-window figure is not met. The six-segment varactor with the earlier self-bias, on the same staircase,
 read 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and 11.6 to 15.2 % at fast over every band (doc/runs/osc-*-varactor.txt).
 With the amplitude loop the tank starts at a larger swing, which moves the varactor gates' bias; they come back over
 tens of ns, past the staircase's 8 ns start: at tt, 125 °C, band 0 reads 33.0 % with the 8 ns start and 14.2 %

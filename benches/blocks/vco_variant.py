@@ -6,7 +6,7 @@ netlist variant ($BIAS, default build/netlist/bias.spice) in place of the projec
 build/netlist. Corner from $CORNER (spicelib.corner(), crossings allowed). $JOBS runs side by side (default 2).
 With SU=1 also the AC start-up margin (gm of the pair over 2/R_p) of each band and mode.
 
-    CORNER=slow VCO=/tmp/v.spice TAG=v8 python3 benches/blocks/vco_variant.py 0:1 15:0
+    CORNER=slow VCO=<scratch>/v.spice TAG=v8 python3 benches/blocks/vco_variant.py 0:1 15:0
 
 Prints one line a run: f at the first and last window point and at vdd/2, the eight window slopes (MHz/V),
 KVCO flatness over the middle half and over the whole window (worst |k_i - kbar| / kbar, kbar the secant),

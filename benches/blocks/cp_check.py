@@ -9,7 +9,7 @@ One ngspice run (cp + lpf netlists), several analyses:
   - supply current (vdd pin only; the ideal ib source is on its own supply);
   - vtune's capacitance from the pump (AC at 1 MHz, filter disconnected);
   - PFD-like pulses (up and dn both high 200 ps every 10 ns): net charge a cycle at the three points;
-  - hold: vtune released from 0.4 V and vdd - 0.4 V with the lpf on it, hold = 1; settling to vdd/2;
+  - hold: vtune released from 0.4 V and vdd - 0.4 V with the lpf on it, hold = 1, en = 0; settling to vdd/2;
   - window comparators: DC sweep of vtune with the pump disabled, trip points of vt_hi and vt_lo.
 Prints `name = value` lines.  Bench-only ideal parts: sources, two switches, the ib current source.
 With --step (design aid, its own run): the pump idle (code 18), vtune driven 0.4 -> vdd - 0.4 V in 10 ns at 20 ns
@@ -134,7 +134,8 @@ xf lfv 0 lpf
         return
     ctl += ["alter vcf dc=1", "alter @Vcs[pwl] = [ 0 1 1n 1 1.01n 0 20u 0 ]"]
     for i, v in enumerate((0.4, round(vdd - 0.4, 3))):
-        ctl += [f"alter Vt dc={v}"] + state(0, 0)
+        # en = 0 as in the band search: hold with en = 1 is the calibration level, vdd/2 - code x ib x 5 kOhm
+        ctl += [f"alter Vt dc={v}"] + state(0, 0, en=0)
         ctl += [f"alter @Vhold[pulse] = [ 0 {vdd} 1n 50p 50p 1 2 ]", "tran 10n 8u 0 10n",
                 f"wrdata hold{i}.txt v(vtune)"]
     ctl += ["alter vcf dc=0", "alter @Vcs[pwl] = [ 0 1 1 1 ]", "alter @Vhold[pulse] = [ 0 0 0 20p 20p 1n 2n ]"]

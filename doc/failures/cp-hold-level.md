@@ -30,8 +30,8 @@ shift left is +1.0 / -0.2 / -1.3 ps. The UP and DN currents and their mismatch a
 ## dV over the corners
 
 The hold bench (`python3 benches/blocks/cp_hold_level.py`, doc/runs/cp-hold-level.txt) reads dV = 251.8 mV at
-tt, 27 C, code 8. At slow it reads 242.3 mV at -40 C (-3.75 %) and 246.0 mV at 125 C (-2.27 %), so both miss the
-2 % limit. Every other point is within -1.8 % and +1.6 %. The bench prints the parts of dV = I_dn x R_th.
+tt, 27 C, code 8. At slow it reads 242.3 mV at -40 C (-3.75 %) and 246.0 mV at 125 C (-2.27 %), so both lie outside the
++-2 % aimed at for dV (KCAL's budget is +-2.5 % on KVCO). Every other point is within -1.8 % and +1.6 %. The bench prints the parts of dV = I_dn x R_th.
 
 | Part | tt 27 C | slow -40 C | fast -40 C |
 | --- | --- | --- | --- |
@@ -43,4 +43,4 @@ Most of the spread is the bias block's ib_cp x R product, which falls 2.8 % at s
 1.7 % at fast and -40 C (1.89 V). The hold switches were widened (MHP W=8 to 16, MHN W=3 to 6), so their share of
 R_th is 1.9 % with a spread of about 0.2 %. The mirror error comes from the DN array's drain at level B (about
 0.6 V at slow) against its diode (0.73 V at slow and -40 C). The remaining miss can't be closed inside the pump
-without a compensation fitted to the bias block's supply dependence. It stays open as a listed miss.
+without a compensation fitted to the bias block's supply dependence. It stays open as a listed miss (pending row cp-hold-level).

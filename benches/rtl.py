@@ -4,10 +4,13 @@
 Runs tests/rtl/test_pll_ctrl.py through tests/rtl/runner.py: the main build (the product's RTL, every test) and
 the meta build (the fb synchroniser replaced by its randomised metastability model, the fb-near-ref test). Parses
 each build's results.xml and prints, as comment lines, each test's outcome and the findings the tests logged
-(lock times, bands, vtune, window counts), then the lock times the tests wrote as figures, then
+(lock times, bands, vtune, window counts). Then each mutation of tests/rtl/mutations (a deliberate test bug
+applied to a copy of rtl/) is built and its aimed tests run: one line each, caught or NOT CAUGHT. Then the lock
+times the tests wrote as figures, then
 
-    tests = N        test runs (both builds)
-    failures = N     test runs that failed (a failing case stays listed; rtl_bench asks 0)
+    tests = N        test runs of both builds, plus one a mutation
+    failures = N     test runs that failed, plus mutations not caught (a failing case stays listed;
+                     rtl_bench asks 0)
     run_seconds = N
 
 Exits non-zero when the bench itself cannot run or its results can't be read (a missing results file, a test
@@ -64,6 +67,20 @@ def main():
     if set(res) != set(expected):
         print(f"rtl: builds run {sorted(res)}, expected {sorted(expected)}", file=sys.stderr)
         return 1
+    muts = runner.mutations()
+    if not muts:
+        print("rtl: no mutation in tests/rtl/mutations", file=sys.stderr)
+        return 1
+    for patch in muts:
+        t1 = time.time()
+        try:
+            caught, detail, _ = runner.mutate(patch, folder)
+        except Exception as e:  # a mutation that does not apply, build or run is no catch
+            caught, detail = False, f"did not run: {e!r}"
+        n += 1
+        nfail += not caught
+        print(f"# mutation {patch.stem}: {'caught' if caught else 'NOT CAUGHT'}  real {time.time() - t1:.0f} s  "
+              f"{detail[:300]}")
     figs = folder / "figures.txt"
     if figs.exists():
         for ln in figs.read_text().splitlines():

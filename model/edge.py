@@ -27,6 +27,9 @@ import numpy as np
 from . import params as P
 from .linear import tuning_curve
 
+# hold's second level a pump code: the DN current (code x 6.25 uA) into the hold divider's 5 kOhm
+HOLD_STEP_V = 6.25e-6 * 5e3
+
 _GL_X, _GL_W = np.polynomial.legendre.leggauss(6)
 _GL_X = 0.5 * (_GL_X + 1.0)
 _GL_W = 0.5 * _GL_W
@@ -60,7 +63,8 @@ class EdgeLoop:
     """The loop's state and its exact event-driven update.
 
     Controls (attributes, change them between advance() calls): band, sb, icp_code, hold (vtune tied to
-    vdd/2, detector held reset), cp_en (pump on), osc_on (oscillator running), div_run (divider out of reset).
+    vdd/2, or to vdd/2 - icp_code x HOLD_STEP_V with cp_en; detector held reset), cp_en (pump on), osc_on
+    (oscillator running), div_run (divider out of reset).
     State: t, vtune, vc1, ph (oscillator cycles), up, dn. Reference edges at ref_phase_s + k / f_ref.
     fb_edges and ref_edges collect the edge times (s) seen since the last clear.
     """
@@ -94,6 +98,7 @@ class EdgeLoop:
         self.rng = np.random.default_rng(seed)
         self.walk = walk_sigma_cycles
         self.fb_edges, self.ref_edges = [], []
+        self._hold_key, self._hold_f = None, 0.0
 
     # ---- the blocks ----
     def curve(self):
@@ -106,6 +111,12 @@ class EdgeLoop:
             c2t = self.p["c2_f"] + float(np.mean(P.c_vtune_values(self.p, self.band, self.sb)))
             self._curves[key] = (fv, fv.x, fv.c, c2t)
         return self._curves[key]
+
+    def hold_level(self):
+        """Where hold ties vtune: vdd/2, or vdd/2 - icp_code x HOLD_STEP_V with the pump on (KCAL's level B)."""
+        if self.cp_en:
+            return self.vdd / 2 - self.icp_code * HOLD_STEP_V
+        return self.vdd / 2
 
     def c2t(self):
         return self.curve()[3]
@@ -121,7 +132,7 @@ class EdgeLoop:
         """(vtune, v_C1) after tau_s (scalar or array) with the pump current i constant."""
         c1, c2 = self.c1, self.curve()[3]
         if self.hold:
-            vh = self.vdd / 2
+            vh = self.hold_level()
             vc1 = vh + (self.vc1 - vh) * np.exp(-tau_s / (self.r1 * c1))
             return vh + 0.0 * vc1, vc1
         cs = c1 * c2 / (c1 + c2)
@@ -139,10 +150,19 @@ class EdgeLoop:
         dx = v - x[i]
         return ((c[0, i] * dx + c[1, i]) * dx + c[2, i]) * dx + c[3, i]
 
+    def _f_hold(self):
+        """The frequency while hold ties vtune (constant, kept until the band, mode or level changes)."""
+        key = (self.band, self.sb, self.hold_level())
+        if key != self._hold_key:
+            self._hold_key, self._hold_f = key, float(self._freq(key[2]))
+        return self._hold_f
+
     def _phase_gain(self, tau_s, i):
         """Oscillator cycles accumulated over (0, tau_s] at pump current i (Gauss-Legendre on vtune(t))."""
         if tau_s <= 0 or not self.osc_on:
             return 0.0
+        if self.hold:
+            return tau_s * self._f_hold()
         v, _ = self._filter(_GL_X * tau_s, i)
         return float(tau_s * np.dot(_GL_W, self._freq(v)))
 
@@ -159,6 +179,8 @@ class EdgeLoop:
     def _crossing(self, tau_max, i):
         """Time (s, from now) at which the phase reaches thr, found by Newton's method on the quadrature."""
         need = self.thr - self.ph
+        if self.hold:
+            return min(max(need / self._f_hold(), 0.0), tau_max)
         tau = min(tau_max, need / float(self._freq(self.vtune)))
         for _ in range(40):
             g = self._phase_gain(tau, i) - need

@@ -11,7 +11,9 @@ What each control does (taking effect at the start of the step):
     en_vco    0: the oscillator is stopped (no fb edges); 1 with en_bias: it runs at f(band, vtune)
     band, sb  the band's tuning table (params bands entry (band, sb); the self-biased one if sb = 0 has none)
     icp_code  I_cp = icp_code x icp_unit_a, with the set's up/down mismatch
-    hold      1: vtune tied to vdd/2 (C1 follows through R1, time constant R1 C1) and the detector held reset
+    hold      1: vtune tied to vdd/2 (C1 follows through R1, time constant R1 C1) and the detector held reset;
+              with cp_en the pump's DN current pulls the tie to vdd/2 - icp_code x 6.25 uA x 5 kOhm
+              (edge.HOLD_STEP_V, 0.25 V at code 8), C1 following through R1 as before
     cp_en     0: no pump current
     rstb_div  0: divider held at 0 (no fb edges); on release the first fb edge comes n_div/2 oscillator cycles
               later, then one every n_div
@@ -92,7 +94,7 @@ class Plant:
         if lp.hold:
             lp.up = lp.dn = 0
             lp.t_rst = None
-            lp.vtune = lp.vdd / 2
+            lp.vtune = lp.hold_level()
 
     def step(self, dt_s, ctl):
         """Advance dt_s seconds with the controls ctl; returns the fb rising edge times (s) in (t, t + dt_s]."""

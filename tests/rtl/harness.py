@@ -12,12 +12,25 @@ Optionally (Loop.fb_snap_ps) every fb edge that falls within 1 ns of a reference
 plus a seeded uniform offset within +-fb_snap_ps: fb edges within +-100 ps of ref, as the design review's DR-3
 asks of the lock detector.
 
+What the logic sees can be disturbed without touching the plant's own loop:
+    fb_drop, fb_extra   the next N fb edges are dropped, or each doubled by a second pulse half a period later
+    fb_shift_every      every Nth fb edge reaches the logic 0.7 of a period late (0 edges in one reference cycle,
+                        2 in the next: the count is kept, the one-edge-a-cycle toggle breaks)
+    chatter             {"hi": p, "lo": p}: each reference cycle a comparator output reads inverted with
+                        probability p (seeded by chatter_seed)
+    force_hi            vt_hi held at 1 for that many reference cycles
+    ref_off             True: no reference edge reaches the logic or the plant's detector (fb keeps running)
+Every reference period the loop checks that band and sb change only while hold was high and the pump off in the
+period before (outside reset); a change with the loop closed fails the test.
+
 The plant's parameter sets are tests/cases/plant_<corner>.json (written by model/make_cases.py); the folder can be
 changed with the environment variable PLL_CTRL_CASES.
 """
+import copy
 import heapq
 import os
 import random
+import re
 import sys
 from pathlib import Path
 
@@ -36,15 +49,16 @@ from model.plant import Plant          # noqa: E402
 CASES = Path(os.environ.get("PLL_CTRL_CASES", ROOT / "tests" / "cases"))
 
 # register map (doc/pll_ctrl.md)
-A_CTRL, A_BAND, A_ICP, A_LOCKWIN, A_WAITS, A_STATUS = 0, 1, 2, 3, 4, 5
+A_CTRL, A_BAND, A_ICP, A_LOCKWIN, A_WAITS, A_STATUS, A_KCAL = 0, 1, 2, 3, 4, 5, 6
 CTRL_RESET = 0x02            # sb = 1, everything else 0
 CTRL_ENABLE = 0x01
 CTRL_SB = 0x02
 CTRL_AUTO = 0x04
 CTRL_MANUAL = 0x08
 RESET_VALUES = {A_CTRL: 0x02, A_BAND: 0x88, A_ICP: 0x12, A_LOCKWIN: 0x30, A_WAITS: 0x50}
-S_RESET, S_BIAS, S_AMP, S_SEARCH, S_CLOSE, S_LOCKING, S_LOCKED, S_NOBAND = range(8)
-STATE_NAMES = ["RESET", "BIAS", "AMP", "SEARCH", "CLOSE", "LOCKING", "LOCKED", "NO_BAND"]
+S_RESET, S_BIAS, S_AMP, S_SEARCH, S_CLOSE, S_LOCKING, S_LOCKED, S_NOBAND, S_KCAL = range(9)
+STATE_NAMES = ["RESET", "BIAS", "AMP", "SEARCH", "CLOSE", "LOCKING", "LOCKED", "NO_BAND", "KCAL"]
+K_SETTLE_A, K_COUNT_A, K_SETTLE_B, K_COUNT_B, K_DIVIDE = range(5)
 
 OUTPUTS = ["band", "icp", "sb", "en_bias", "en_vco", "hold", "cp_en", "rstb_div", "locked", "reg_rdata"]
 
@@ -82,6 +96,50 @@ def bands_of(p, sb=1):
     return sorted(b["band"] for b in p["bands"] if b.get("sb", 1) == sb)
 
 
+def icp_table():
+    """ICP_TABLE as rtl/icp_table.svh gives it: {band: code}; raises if a band is missing."""
+    txt = (ROOT / "rtl" / "icp_table.svh").read_text()
+    tab = {int(m.group(1)): int(m.group(2)) for m in re.finditer(r"4'd(\d+): icp_table = 5'd(\d+);", txt)}
+    if sorted(tab) != list(range(16)):
+        raise RuntimeError(f"rtl/icp_table.svh: bands {sorted(tab)}")
+    return tab
+
+
+def kvco_secant(p, band, sb=1, dv=0.25):
+    """KVCO (Hz/V) of the plant between vdd/2 - dv and vdd/2, the secant KCAL measures."""
+    v = p["vdd"] / 2
+    return (f_at(p, band, v, sb) - f_at(p, band, v - dv, sb)) / dv
+
+
+def kcal_expected(p, band, f_ref, sb=1):
+    """The code KCAL should give: round(1620 / KVCO[MHz/V]), scaled by f_ref / 100 MHz (the counts scale with
+    the window's length in time)."""
+    return round(1620e6 / kvco_secant(p, band, sb) * f_ref / 100e6)
+
+
+def scale_kvco(p, factor, sb=1):
+    """A copy of the set with every band's curve (mode sb) stretched about vdd/2 by factor."""
+    q = copy.deepcopy(p)
+    v = q["vdd"] / 2
+    for b in q["bands"]:
+        if b.get("sb", 1) != sb:
+            continue
+        fm = f_at(p, b["band"], v, sb)
+        b["freq_hz"] = [fm + factor * (f - fm) for f in b["freq_hz"]]
+        b["kvco_hz_per_v"] = b["kvco_hz_per_v"] * factor
+    return q
+
+
+def shift_mode(p, ratio, sb=0):
+    """A copy of the set with every band's frequencies in mode sb multiplied by ratio."""
+    q = copy.deepcopy(p)
+    for b in q["bands"]:
+        if b.get("sb", 1) == sb:
+            b["freq_hz"] = [f * ratio for f in b["freq_hz"]]
+            b["kvco_hz_per_v"] = b["kvco_hz_per_v"] * ratio
+    return q
+
+
 def value(sig):
     """An output's value as an int; fails the test on any X or Z."""
     v = sig.value
@@ -108,6 +166,15 @@ class Loop:
         self.cycles = 0               # reference periods simulated
         self.task = None
         self.last_rise = 0.0
+        self.fb_drop = 0
+        self.fb_extra = 0
+        self.fb_shift_every = 0
+        self.fb_seen = 0
+        self.chatter = {}
+        self.chatter_rng = random.Random(seed)
+        self.force_hi = 0
+        self.ref_off = False
+        self._ref_is_off = False
 
     # ---- reference ----
     def rise_time(self, k):
@@ -142,6 +209,45 @@ class Loop:
             return r + self.snap_rng.uniform(-self.fb_snap_ps, self.fb_snap_ps) * 1e-12
         return t_s
 
+    def chatter_seed(self, seed):
+        self.chatter_rng = random.Random(seed)
+
+    def _comparators(self):
+        hi, lo = self.plant.vt_hi, self.plant.vt_lo
+        if self.chatter.get("hi") and self.chatter_rng.random() < self.chatter["hi"]:
+            hi ^= 1
+        if self.chatter.get("lo") and self.chatter_rng.random() < self.chatter["lo"]:
+            lo ^= 1
+        if self.force_hi > 0:
+            self.force_hi -= 1
+            hi = 1
+        return hi, lo
+
+    def _fb_to_logic(self, edges):
+        """The plant's fb edges as the logic is to see them: (time, pulse) pairs."""
+        out = []
+        for e in edges:
+            self.fb_seen += 1
+            if self.fb_drop > 0:
+                self.fb_drop -= 1
+                continue
+            if self.fb_shift_every and self.fb_seen % self.fb_shift_every == 0:
+                e += 0.7 / self.f_ref
+            out.append(e)
+            if self.fb_extra > 0:
+                self.fb_extra -= 1
+                out.append(e + 0.5 / self.f_ref)
+        return out
+
+    def _check_order(self, ctl, prev, in_reset):
+        """band and sb move only while hold was high and the pump off in the period before."""
+        if prev is None or in_reset:
+            return
+        moved = [k for k in ("band", "sb") if ctl[k] != prev[k]]
+        if moved and (prev["hold"] != 1 or prev["cp_en"] != 0):
+            raise AssertionError(f"{' and '.join(moved)} changed at {get_sim_time('ps') * 1e-6:.3f} us with "
+                                 f"hold {prev['hold']} and cp_en {prev['cp_en']} in the period before")
+
     def start(self):
         self.task = cocotb.start_soon(self.run())
 
@@ -158,18 +264,27 @@ class Loop:
         ev = []           # (t_ps, seq, name, value), simulator times
         seq = 0
         fb_fall_ps = -1
+        prev = None
         while True:
             if self.pending_ref is not None:
                 self._apply_ref()
+            if self.ref_off != self._ref_is_off:
+                # a lost reference: the plant's detector sees no edge either
+                self._ref_is_off = self.ref_off
+                self.plant.set_ref(1e-3 if self.ref_off else self.f_ref, self.ref_phase)
             t_rise = self.rise_time(self.k)
             t_next = t_rise + 0.5 / self.f_ref       # the plant steps from one falling edge of ref to the next
-            d.vt_hi.value = self.plant.vt_hi
-            d.vt_lo.value = self.plant.vt_lo
-            edges = self.plant.step(t_next - self.plant.t, self.controls())
-            seq += 1
-            heapq.heappush(ev, (t0 + round(t_rise * 1e12), seq, "ref", 1))
+            d.vt_hi.value, d.vt_lo.value = self._comparators()
+            ctl = self.controls()
+            in_reset = str(d.rst_s.value) != "1" or (prev is not None and prev["rst"])
+            self._check_order(ctl, prev, in_reset)
+            prev = dict(ctl, rst=str(d.rst_s.value) != "1")
+            edges = self.plant.step(t_next - self.plant.t, ctl)
+            if not self._ref_is_off:
+                seq += 1
+                heapq.heappush(ev, (t0 + round(t_rise * 1e12), seq, "ref", 1))
             high_ps = round(0.4e12 / self.f_ref)
-            for e in ([] if self.fb_mute else edges):
+            for e in ([] if self.fb_mute else self._fb_to_logic(edges)):
                 tr = t0 + round(self._snap(e) * 1e12)
                 seq += 1
                 heapq.heappush(ev, (tr, seq, "fb", 1))
@@ -206,7 +321,7 @@ async def trace(dut, loop):
         await ValueChange(dut.state)
         await ReadOnly()
         s = str(dut.state.value)
-        name = STATE_NAMES[int(s, 2)] if all(c in "01" for c in s) else s
+        name = STATE_NAMES[int(s, 2)] if all(c in "01" for c in s) and int(s, 2) < len(STATE_NAMES) else s
         dut._log.info(f"state {name:8s} band {dut.band_r.value.to_unsigned() if 'x' not in str(dut.band_r.value).lower() else 'x'}"
                       f"  vtune {loop.plant.vtune:.3f} V  ref {loop.f_ref / 1e6:.4f} MHz")
 
@@ -218,7 +333,7 @@ async def reset(dut, loop, cycles=5):
     dut.reg_addr.value = 0
     dut.reg_wdata.value = 0
     loop.start()
-    cocotb.start_soon(trace(dut, loop))
+    loop.trace_task = cocotb.start_soon(trace(dut, loop))
     for _ in range(cycles):
         await RisingEdge(dut.ref_clk)
     await FallingEdge(dut.ref_clk)

@@ -75,7 +75,7 @@ frequency at vdd/2 is nearest 32·f_ref. Search time: 4 × 264 + 2 × 1032 = 312
 **NO_BAND and TOL** (second review, case 1): the kept band's count must be within `TOL_CNT` = 10 counts of 1024
 (31.25 MHz of VCO at 100 MHz): half the largest band step at any corner (44.6, 44.7 and 45.3 MHz at vdd/2 at tt,
 slow and fast in the plant sets made from the osc runs) plus the count error. Otherwise NO_BAND: no_band = 1, the
-loop stays open, the pump is never enabled and locked never rises. NO_BAND then comes 3456 cycles after the
+loop stays open, the pump is never enabled and locked never rises. NO_BAND then comes 3458 cycles after the
 enable write at the defaults (BIAS, AMP and the search). A target between two bands misses the nearer by at most
 half a step plus a count, so it is never rejected; what a band cannot hold inside its window is left to the
 window comparators and LOCK_TIMEOUT.
@@ -142,12 +142,12 @@ domain to see it through its own two flops when the reference returns: LOCKED th
 set). When fb stops as well, nothing clocks the watchdog, and `locked` keeps its last value.
 
 **Timers.** Every wait compares with `>=`, so writing a shorter BIAS_WAIT, AMP_WAIT or LOCK_TIMEOUT while a wait is
-running ends it at once (at the next cycle) instead of waiting for the timer to wrap.
+running ends it within two cycles instead of waiting for the timer to wrap.
 
 **Order of the outputs.** `band` and `sb` follow the sequencer only while `hold` is already high and `cp_en` low:
 neither changes on the edge that raises hold, nor with the loop closed. A CTRL write of sb while locked raises
-hold and drops cp_en one cycle after the write, and sb changes one cycle later; a retry's new band reaches `band`
-one cycle after hold rises.
+hold and drops cp_en two edges after the write's edge, and sb changes one edge later; a retry's new band reaches
+`band` one cycle after hold rises.
 
 ## Register map
 
@@ -192,7 +192,8 @@ one write starts the loop and locks it: CTRL = 0x03 (the reset value with enable
 
 At 100 MHz with the defaults: BIAS 2.08 µs, AMP 1.28 µs, SEARCH 31.2 µs, KCAL 174.2 µs, then the pull-in and four
 good windows (at least 2.56 µs). KCAL adds about 174 µs to the cold start: the rtl bench's cold starts with the tt
-set read COLD_PLACEHOLDER (`doc/runs/rtl-kcal.txt`), against 37.8 µs before KCAL (`doc/runs/rtl.txt`). The
+set read 212.04 µs at 100 MHz, and 212.05 and 212.03 µs with the slow and fast sets (`doc/runs/rtl-kcal.txt`),
+against 37.8 µs before KCAL (`doc/runs/rtl.txt`). The
 stretch row lock_time's 40 µs is not met with KCAL. The finer count from div16's state (16× finer, 512-cycle
 windows) would take 2 × (512 + 512) cycles, about 20 µs, but needs a port the architecture's pll_ctrl does not
 have.
@@ -260,7 +261,7 @@ have.
   | m03_kcal_no_dmax | no upper bound on delta | test_kcal_kvco_high |
   | m04_override_after_kcal | KCAL's code wins over ICP.override | test_icp_override |
   | m05_kcal_once | no KCAL after a search once a code exists | test_lol_auto_relock |
-  | m06_retry_skips_kcal | a retry closes at once on the neighbour | test_locking_timeout_neighbour |
+  | m06_retry_skips_kcal | a retry closes at once on the neighbour | test_locking_timeout_neighbour (hold never rises, so the new band never reaches `band`, and no lock) |
   | m07_retry_side_last_sample | the retry's side from the timeout's sample | test_chatter_retry_side |
   | m08_lol_one_window | loss of lock on one bad window | test_chatter_window_keeps_lock |
   | m09_no_tol_reject | no TOL_CNT rejection | test_beyond_band0 |
@@ -270,7 +271,7 @@ have.
   | m13_timeout_cuts_run | the timeout cuts a run of good windows | test_lock_cnt_long_timeout_short |
   | m14_sb_ungated | sb changes with the loop closed | test_mode_change |
   | m15_band_ungated | band changes on the edge hold rises | test_locking_timeout_neighbour |
-  | m16_reset_sync_assert | reset asserted on the clock edge | test_reset_mid_run |
+  | m16_reset_sync_assert | reset asserted on the clock edge | test_reset_mid_run (its outputs are unknown before the first reference edge) |
 
 - `benches/rtl.py` is the sign-off bench `rtl`: it prints each test's outcome and findings, one line a
   mutation (caught or NOT CAUGHT), then `tests` (test runs plus mutations), `failures` (failed runs plus
@@ -283,4 +284,34 @@ have.
 
 ## Results
 
-RESULTS_PLACEHOLDER
+The rtl bench (`build/venv/bin/python benches/rtl.py`, `doc/runs/rtl-kcal.txt`): 49 test runs (32 tests in the
+main build, the ±100 ps case again in the meta build, and 16 mutations), 0 failures, 521 s on one core. From that
+run:
+
+| Case | Outcome |
+|---|---|
+| cold start, 100 MHz, tt / slow / fast | locked 212.04 / 212.05 / 212.03 µs after enable on bands 7 / 4 / 12; KCAL codes 15 / 16 / 14, as round(1620 / KVCO) of the plant's secant (108.9 / 98.6 / 114.0 MHz/V) gives; ICP_TABLE has 15 for each; KCAL took 17 423 to 17 425 cycles |
+| cold start, tt, 97.5 / 102.5 MHz | 217.49 / 206.23 µs on bands 10 / 5, codes 16 / 14 (16 / 14 expected with the reference's scaling) |
+| midway between bands, slow (2/3, 3/4, 4/5) | all locked, 208.5 to 214.0 µs, 21.7 to 24.0 MHz off at vdd/2, vtune 0.62 to 0.64 V (vt_lo 0.5 V) |
+| midway between bands, tt (6/7 to 9/10) | all locked, 208.9 to 216.8 µs, 18.6 to 21.1 MHz off at vdd/2, vtune 0.71 to 0.72 V |
+| beyond band 0 / band 15 by 10 MHz; fb dead | NO_BAND 3458 cycles after enable; cp_en and locked never rose |
+| 0.3 % slip with LOCK_WIN = 1; band 0 beyond vt_hi | windows counted 61 to 64 with vtune at 1.795 to 1.800 V, and 1.400 to 1.429 V: no lock |
+| slip with LOCK_WIN = 0, vtune inside its window | windows counted 64 (the first 61) with vtune 0.721 to 0.728 V: no lock, NO_BAND |
+| fb within ±100 ps of ref | lock held 40 windows in both builds; meta build: 842 randomised captures during the cold start, none in the 40 windows |
+| KCAL glitches | 2 edges dropped and 1 doubled: code 15 (15 without them); 60 dropped: out of range, ICP_TABLE's 15 |
+| KVCO × 3.2 / × 0.3 | count difference about 223 / 21: out of range, ICP_TABLE's 15 |
+| ICP.override, code 5 | KCAL code 15 in range, icp 5 with the loop closed, locked |
+| LOCKING timeout | the neighbouring band 6 measured (code 15) and locked; with the target 3.5 steps away, NO_BAND |
+| vt_hi chattering, 20 seeds | vt_hi high in 77 to 82 % of LOCKING's cycles, every retry on band 7 |
+| vt_hi for 20 cycles in one window, three times | lock held, lol 0; 200 cycles: loss of lock |
+| vtune leaving its window | loss of lock at vtune 1.320 V, lol sticky, relock on the neighbouring band |
+| auto_relock after a 2.5-step jump | a new search and KCAL (code 14), relock on the nearest band 5, 201.1 µs after the loss of lock |
+| shortened waits | AMP 2 cycles after BIAS_WAIT 7 to 0, NO_BAND 2 cycles after LOCK_TIMEOUT 7 to 0; LOCK_CNT 7 with LOCK_TIMEOUT 0 locked 576 cycles into LOCKING |
+| reference stopped | locked fell 19 fb cycles later; lol set and relock when it returned |
+| self-biased to mirror, mirror bands 2.5 % lower | sb fell 3 edges after the write, hold already high; relock on band 6 (self-biased 7) with KCAL code 14, 209.9 µs after the write, lol 0 |
+| rst_n in KCAL's level B and while locked | every output at reset within 1 ns, every register at its reset value, locked again 212.04 µs after enable |
+| mutations | all 16 caught |
+
+At the tt set's lock band KCAL and ICP_TABLE agree (15); with the slow and fast sets they differ by one code. The
+synthesis test maps pll_ctrl to 1580 cells with 241 flip-flops, 13 888 µm² (`doc/runs/rtl-synth.txt`), against
+955 cells before KCAL, the watchdog and the other changes above.

@@ -669,8 +669,9 @@ async def test_bad_writes_locked(dut):
 @cocotb.test()
 async def test_kcal_glitch(dut):
     """fb edges lost or doubled during KCAL's windows (tt, 100 MHz). Two dropped in level A's count and one
-    doubled in level B's move the count by 3: the code stays within 1 of the plant's. Then, after a new enable,
-    60 dropped in level A leave about a sixth of the slope: out of range, so ICP_TABLE's code drives the pump."""
+    doubled in level B's move the count difference by 3: the code stays within 1 of the plant's. Then, after a new
+    enable, 60 dropped in level A leave about a seventh of the count difference: out of range, so ICP_TABLE's code
+    drives the pump."""
     p, loop = await start(dut, "tt", 100e6, seed=11)
     tab = icp_table()
 

@@ -11,5 +11,7 @@ cannot move.
 
 **Fix.** In hold the model takes the frequency at the hold level once per band, mode and level, grows the phase
 linearly and places each fb edge at need / f exactly. Hold now costs about 22 µs a cycle in the same timing, and
-the model's own tests pass unchanged. The bench's run time with KCAL and the mutations is in
-`doc/runs/rtl-kcal.txt`.
+the model's own tests pass unchanged. The bench with KCAL, its new cases and the sixteen mutations ran in 521 s
+(`doc/runs/rtl-kcal.txt`); a cold start there takes about 7 s of real time. Each mutation's run spends about 12 s
+starting the simulator: inside Icarus the embedded Python took 6.4 s to import scipy.signal and 4.6 s for
+control, against about 2 s for both in the venv's own interpreter. That cause was not looked into further.

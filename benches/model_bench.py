@@ -14,26 +14,30 @@ run (no cache, no committed figure):
      threshold with the adjacent band's local KVCO (osc.measure reports the vtune the varactors saw), and run
      in full if it reaches a target, until a neighbour reaches none or band 0 / 15 is run; KVCO of a band is
      the slope of its tuning curve (PCHIP) at vdd/2;
-  2. the band the search keeps (f at vdd/2 nearest 32 x 100 MHz) and its pump code (model.icp_table.code);
-  3. pump, detector and filter (benches/measure.py: pump): I_up, I_dn and both at 0.4 V, vdd/2, vdd - 0.4 V
-     with the bias block, the pump's .noise with up and dn on, the detector's reset pulse, R1, C1, C2;
+  2. the band the search keeps (f at vdd/2 nearest 32 x 100 MHz) and its pump code from KCAL (model.kcal: the
+     band's counts at vdd/2 and vdd/2 - dV read off its tuning curve; ICP_TABLE's code if out of range);
+  3. pump, detector and filter (benches/measure.py: pump) at that code: I_up, I_dn and both at 0.4 V, vdd/2,
+     vdd - 0.4 V with the bias block, the pump's .noise with up and dn on, the detector's reset pulse, R1, C1,
+     C2; KCAL is taken again with dV scaled by the measured I_unit R1 (the hold divider is R1's resistor), and
+     the pump measured again if the code moves;
   4. the ISF and the oscillator's noise (benches/isf.py) in the kept band at its 3.2 GHz vtune, self-biased and
      in mirror mode; mirror-mode tuning of the kept band (and a neighbour if it reaches no target);
   5. the dividers' delays (measure.dividers) from a sine of the tank's frequency, swing and common mode;
   6. the vco's capacitance on vtune (measure.cvtune) at 0.4 V, vdd/2 and vdd - 0.4 V: the model takes the worst.
 Then the parameter set (model.params; saved as params.json in the run folder) and model.rows.figures: the loop
-rows (worst over the reachable bands), the random jitter (an estimate from simulated sensitivities and device
+rows (worst over the reachable bands, each with KCAL's code counted at every target's reference, f_target / 32,
+and every code the counts' phase can give), the random jitter (an estimate from simulated sensitivities and device
 noise: .noise at the oscillator's bias points and the ISF, the pump's .noise, R1's 4kTR, and two stated floors
 below), and the cold-start lock time: the edge model (model.edge.lock_time) closed at vdd/2 with no phase
 alignment in the kept band, plus the logic's own time before CLOSE, counted from rtl/pll_ctrl.sv's constants and
 reset values (BIAS wait, AMP wait, four binary-search windows and two comparison windows, each after its
-settling cycles). It is not a run of the RTL.
+settling cycles) and KCAL's 2 x (512 + 8192) cycles (model.kcal). It is not a run of the RTL.
 
 Stated floors (not simulated here; the model's other noise terms are): the reference's phase-noise floor
 REF_L_DBC_HZ (the reference is outside this IP) and the dividers' and detector's floor DIV_L_DBC_HZ.
 
-Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters
-and run_seconds. Fails (exit 1, nothing printed for the rows) when a run fails, an oscillator or divider is dead,
+Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters,
+KCAL's reading of the kept band (kcal_delta, kcal_kvco_mhz_per_v, kcal_code) and run_seconds. Fails (exit 1, nothing printed for the rows) when a run fails, an oscillator or divider is dead,
 or a parameter is missing; a dead mirror-mode (fallback) tank leaves only the mirror's figures unprinted. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
 after a reference phase step against the model). --plots: doc/plots/isf_<corner>.png and
 doc/plots/phase_noise_<corner>.png from this run. Under --agree, model_seconds (the measurements and the model),
@@ -53,7 +57,7 @@ ROOT = BENCHES.parent
 sys.path.insert(0, str(ROOT))      # the package model/
 sys.path.append(str(BENCHES))      # spicelib, osc, measure, isf, agree
 import model.params as P  # noqa: E402
-from model import rows, icp_table, linear, noise as mnoise  # noqa: E402
+from model import rows, icp_table, kcal, linear, noise as mnoise  # noqa: E402
 import spicelib as sl  # noqa: E402
 import osc  # noqa: E402
 import isf  # noqa: E402
@@ -199,6 +203,31 @@ def logic_time_before_close():
     return cycles / F_REF, cycles
 
 
+def kcal_cycles():
+    """KCAL's reference cycles on the cold start (model.kcal.cycles); where rtl/pll_ctrl.sv already names
+    W_KCAL or KCAL_SETTLE, it must agree with the model's."""
+    src = (ROOT / "rtl" / "pll_ctrl.sv").read_text()
+    for name, val in (("W_KCAL", kcal.W_KCAL), ("KCAL_SETTLE", kcal.KCAL_SETTLE)):
+        m = re.search(rf"localparam\s+int\s+{name}\s*=\s*(\d+)", src)
+        if m and int(m.group(1)) != val:
+            raise RuntimeError(f"rtl/pll_ctrl.sv: {name} = {m.group(1)}, model.kcal has {val}")
+    return kcal.cycles()
+
+
+def kcal_codes(entries, vdd, dv):
+    """KCAL on every band run: its reading at 100 MHz (band -> kcal.measure), and the codes function the loop
+    rows take (band, target) -> every code the counts can give with the reference at target / 32."""
+    curves = {e["band"]: linear.tuning_curve(e) for e in entries if e["sb"] == 1}
+    nominal = {b: kcal.measure(cv, vdd, b, dv=dv) for b, cv in curves.items()}
+
+    def codes(band, f_target):
+        if band not in curves:
+            return [icp_table.code(band)]
+        f_ref = F_REF if f_target is None else f_target / N_DIV
+        return kcal.measure(curves[band], vdd, band, f_ref=f_ref, dv=dv)["codes"]
+    return nominal, codes
+
+
 def vco_noise(iso, nz):
     """The oscillator's noise terms (model.params noise.vco) from the ISF and the .noise at the bias points."""
     L, rs = iso["l_diff"], isf.coil_rs()
@@ -250,14 +279,22 @@ def main():
     band = kept_band(entries, vdd)
     entry = next(e for e in entries if e["band"] == band)
     vt_lock = lock_vtune(entry, vdd)
-    code = icp_table.code(band)
+    table_code = icp_table.code(band)
+    code = kcal_codes(entries, vdd, kcal.DV)[0][band]["code"]
     print(f"# bands run {[e['band'] for e in entries]}, reachable {reach}, neighbours reaching no target "
           + ", ".join(f"{k} ({f / 1e9:.4f} GHz at {v:.2f} V, {fm / 1e9:.4f} GHz read at {vm:.2f} V)"
                       for k, (v, f, vm, fm) in nbrs.items())
-          + f"; kept band {band} (code {code}), vtune at 3.2 GHz {vt_lock:.3f} V", flush=True)
+          + f"; kept band {band} (ICP_TABLE code {table_code}, KCAL code {code} at dV {kcal.DV} V), "
+          f"vtune at 3.2 GHz {vt_lock:.3f} V", flush=True)
 
-    # 2. pump, detector, filter
+    # 2. pump, detector, filter; KCAL again with level B where this corner's I_unit R1 puts it
     pump = measure.pump(c, code, folder / "pump")
+    dv = kcal.dv_at(pump["icp_unit_a"] * pump["r1_ohm"])
+    kc, kcal_fn = kcal_codes(entries, vdd, dv)
+    if kc[band]["code"] != code:
+        code = kc[band]["code"]
+        print(f"# KCAL code {code} at dV {dv:.4f} V: pump measured again at it", flush=True)
+        pump = measure.pump(c, code, folder / "pump-kcal")
     # 3. oscillator noise, both modes
     iso1, nz1, vco1, st1 = osc_noise(c, band, 1, vt_lock, folder)
     # the mirror (fallback) mode: a dead fallback tank leaves its figures unprinted (their stretch rows fail), as
@@ -300,8 +337,16 @@ def main():
     P.validate(params)
     P.save(params, folder / "params.json")
     t_before, n_before = logic_time_before_close()
+    n_kcal = kcal_cycles()
+    t_before += n_kcal / F_REF
+    # KCAL's code at 100 MHz for the noise and the cold start; the loop rows take every code the counts give
     codes = {b: icp_table.code(b) for b in range(16)}
+    codes.update({b: k["code"] for b, k in kc.items()})
     figs = rows.figures(params, codes=codes, t_before_s=t_before)
+    lr = linear.loop_rows(params, codes=kcal_fn)
+    bmin, bmax = lr["bw_min_hz"] / 1e6, lr["bw_max_hz"] / 1e6
+    figs.update(bw_min_mhz=bmin, bw_max_mhz=bmax, peaking_db=lr["peaking_db"],
+                bw_mhz=bmin if bmin / rows.BW_LO_MHZ < rows.BW_HI_MHZ / bmax else bmax)
     rjs = mnoise.rj_rows(params, sb=1, codes=codes)
 
     # 6. print
@@ -313,6 +358,26 @@ def main():
     for src, v in rjs["parts"].items():
         out[f"rj_{src}_ps"] = v
     out["logic_before_close_us"] = t_before * 1e6
+    out["kcal_us"] = n_kcal / F_REF * 1e6
+    out["kcal_dv_v"] = dv
+    out["kcal_delta"] = kc[band]["delta"]
+    out["kcal_delta_min"] = min(kc[band]["deltas"])
+    out["kcal_delta_max"] = max(kc[band]["deltas"])
+    out["kcal_kvco_mhz_per_v"] = kc[band]["kvco_hz_per_v"] / 1e6
+    out["kcal_code"] = kc[band]["code"]
+    out["kcal_code_min"] = min(kc[band]["codes"])
+    out["kcal_code_max"] = max(kc[band]["codes"])
+    out["kcal_in_range"] = int(kc[band]["in_range"])
+    out["kcal_num"] = kcal.KCAL_NUM
+    out["table_code"] = table_code
+    out["kvco_lock_mhz_per_v"] = float(linear.tuning_curve(entry).derivative()(vt_lock)) / 1e6
+    for b in sorted(kc):
+        if b in reach:
+            out[f"kcal_code_b{b:02d}"] = kc[b]["code"]
+            out[f"kcal_kvco_b{b:02d}_mhz_per_v"] = kc[b]["kvco_hz_per_v"] / 1e6
+    codes_rows = sorted({r["code"] for r in lr["rows"]})
+    out["kcal_code_rows_min"] = codes_rows[0]
+    out["kcal_code_rows_max"] = codes_rows[-1]
     for e in entries:
         out[f"kvco_b{e['band']:02d}_mhz_per_v"] = e["kvco_hz_per_v"] / 1e6
         out[f"fmid_b{e['band']:02d}_ghz"] = float(linear.tuning_curve(e)(vdd / 2)) / 1e9
@@ -364,8 +429,11 @@ def main():
     print(f"bw_mhz = {figs['bw_min_mhz']:.6g}")
     print(f"bw_mhz = {figs['bw_max_mhz']:.6g}")
     print(f"# lock time: edge model cold start (model.edge.lock_time: CLOSE at vdd/2, no phase alignment, band "
-          f"{figs['lock_band']:.0f}) plus the logic's {n_before} reference cycles before CLOSE "
-          f"(rtl/pll_ctrl.sv reset values); not an RTL run")
+          f"{figs['lock_band']:.0f}, KCAL's code) plus the logic's {n_before} reference cycles before KCAL "
+          f"(rtl/pll_ctrl.sv reset values) and KCAL's {n_kcal} (model/kcal.py); not an RTL run")
+    print(f"# loop rows: KCAL's code on every reachable band, counted with the reference at each target / 32 and "
+          f"every code the counts' phase can give (codes {codes_rows[0]} .. {codes_rows[-1]}), local KVCO at each "
+          f"lock point; KCAL_NUM {kcal.KCAL_NUM}, level B {dv:.4f} V below vdd/2")
     print(f"# floors stated, not simulated: reference {REF_L_DBC_HZ} dBc/Hz, dividers and detector "
           f"{DIV_L_DBC_HZ} dBc/Hz (referred to fb)")
     sys.stdout.flush()

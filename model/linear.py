@@ -187,7 +187,9 @@ def loop_rows(p, codes=None, sb=1, kvco="local", delay=True, rule="search"):
     """The loop-dynamics rows of one parameter set: the worst over the reachable bands (see reachable(), rule
     "search" by default: the bands and lock points pll_ctrl's search gives for targets 3.12 .. 3.28 GHz).
 
-    codes: dict band -> pump code; default the generated table (model.icp_table.code).
+    codes: dict band -> pump code; default the generated table (model.icp_table.code). Or a function
+    codes(band, f_target_hz) -> the pump codes that band can get for that target (KCAL: the code follows the
+    reference and the count's quantisation); every one of them is evaluated.
     kvco: "local" evaluates every band at each lock point with the local KVCO there; "mid" uses the band's
     kvco_hz_per_v (middle of the window) once.
     Each band is evaluated with every vtune capacitance of the set (params.c_vtune_values).
@@ -204,14 +206,15 @@ def loop_rows(p, codes=None, sb=1, kvco="local", delay=True, rule="search"):
         raise ValueError(f"no band reaches {TARGET_LO_HZ / 1e9}..{TARGET_HI_HZ / 1e9} GHz at corner {p['corner']}")
     rows = []
     for r in reach:
-        code = int(codes[r["band"]])
-        icp = code * p["icp_unit_a"]
         pts = r["points"] if kvco == "local" else [(None, None, r["kvco_mid"])]
         for cv in P.c_vtune_values(p, r["band"], sb):
             c2t = c2_total(p["c2_f"], cv)
             for ft, v, k in pts:
-                bw, pk = bw_peaking(icp, k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"], p["f_ref"], delay)
-                rows.append(dict(band=r["band"], code=code, icp_a=icp, kvco_hz_per_v=k, c_vtune_f=cv, vtune=v,
-                                 f_target_hz=ft, bw_hz=bw, peaking_db=pk))
+                at = codes(r["band"], ft) if callable(codes) else [codes[r["band"]]]
+                for code in sorted({int(c) for c in at}):
+                    icp = code * p["icp_unit_a"]
+                    bw, pk = bw_peaking(icp, k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"], p["f_ref"], delay)
+                    rows.append(dict(band=r["band"], code=code, icp_a=icp, kvco_hz_per_v=k, c_vtune_f=cv,
+                                     vtune=v, f_target_hz=ft, bw_hz=bw, peaking_db=pk))
     return dict(bw_min_hz=min(x["bw_hz"] for x in rows), bw_max_hz=max(x["bw_hz"] for x in rows),
                 peaking_db=max(x["peaking_db"] for x in rows), n_bands=len(reach), rows=rows)

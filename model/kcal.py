@@ -1,0 +1,91 @@
+"""KCAL: the pump code from the kept band's measured KVCO.
+
+After the search keeps a band, the sequencer counts fb edges over W_KCAL reference cycles at two vtune levels set
+by the hold circuit: level A at vdd/2 (hold only), level B at vdd/2 - dV (hold with the pump's DN current at
+code KCAL_ICP against the hold divider). Each count waits KCAL_SETTLE cycles first.
+
+    x          = f(vtune) W_KCAL / (N f_ref)           fb edges expected in the window
+    n          = floor(x + u),  u in [0, 1)              u: fb's phase at the window's start (unknown)
+    delta      = n_a - n_b
+    KVCO_meas  = delta N F_REF / (W_KCAL DV)            what the logic reads (1.5625 MHz/V a count)
+    code       = round(KCAL_NUM / delta), 1 .. 31       delta inside KCAL_DMIN .. KCAL_DMAX
+               = ICP_TABLE[band]                        otherwise
+
+The logic takes F_REF and DV as their design values. The true level B sits at vdd/2 - dV with dV = KCAL_ICP
+I_unit R_hold: the hold divider and R1 are the same res_high_po width and I_unit is the pump's own step, so the
+model scales DV by the measured I_unit R1 against its design value (dv_at()). A reference off 100 MHz scales
+every count by F_REF / f_ref.
+"""
+import math
+
+from . import icp_table
+
+N_DIV = 32
+F_REF = 100e6              # the reference the logic's constants assume
+W_KCAL = 8192              # count window, reference cycles
+KCAL_SETTLE = 512          # wait after each level change, reference cycles
+KCAL_ICP = 8               # pump code that sets level B
+DV = 0.25                  # V: KCAL_ICP x 6.25 uA x 5 kohm
+ICP_R1_NOM = 0.225         # V: 6.25 uA x 36 kohm, the pump step times R1 by design
+KCAL_NUM = 1037
+KCAL_DMIN, KCAL_DMAX = 26, 192
+CODE_MIN, CODE_MAX = 1, 31
+
+
+def cycles():
+    """Reference cycles KCAL adds to the cold start: two levels, each a settle and a window."""
+    return 2 * (KCAL_SETTLE + W_KCAL)
+
+
+def dv_at(icp_r1_v):
+    """Level B's offset below vdd/2 at a corner, from the measured pump step times R1."""
+    return DV * icp_r1_v / ICP_R1_NOM
+
+
+def expected_count(f_hz, f_ref=F_REF, window=W_KCAL, n_div=N_DIV):
+    """x = f W / (N f_ref): the mean of the fb count over the window."""
+    return f_hz * window / (n_div * f_ref)
+
+
+def counts(x):
+    """Every value floor(x + u) can take for u in [0, 1)."""
+    n = math.floor(x)
+    return [n, n + 1] if x > n else [n]
+
+
+def deltas(f_a, f_b, f_ref=F_REF, window=W_KCAL):
+    """Every n_a - n_b the two counts can give, in increasing order."""
+    xa, xb = expected_count(f_a, f_ref, window), expected_count(f_b, f_ref, window)
+    return sorted({na - nb for na in counts(xa) for nb in counts(xb)})
+
+
+def kvco_read(delta):
+    """KVCO (Hz/V) as the logic reads it from a count difference."""
+    return delta * N_DIV * F_REF / (W_KCAL * DV)
+
+
+def code_for(delta, band, num=KCAL_NUM):
+    """The pump code from one count difference; ICP_TABLE's code of the band when delta is out of range."""
+    if not KCAL_DMIN <= delta <= KCAL_DMAX:
+        return icp_table.code(band)
+    # integer rounding as the logic does it: (2 num + delta) div (2 delta)
+    code = (2 * num + delta) // (2 * delta)
+    return int(min(CODE_MAX, max(CODE_MIN, code)))
+
+
+def levels(curve, vdd, dv=DV):
+    """The band's frequencies (Hz) at level A (vdd/2) and level B (vdd/2 - dv) from its tuning curve f(vtune)."""
+    return float(curve(vdd / 2)), float(curve(vdd / 2 - dv))
+
+
+def measure(curve, vdd, band, f_ref=F_REF, dv=DV, num=KCAL_NUM):
+    """KCAL on one band: dict(f_a_hz, f_b_hz, delta (the expected difference), deltas (every integer one the
+    counts can give), kvco_hz_per_v (read from the expected difference), code (from delta rounded to the
+    nearest count), codes (every code the counts can give), in_range (the rounded delta))."""
+    f_a, f_b = levels(curve, vdd, dv)
+    d_exp = expected_count(f_a, f_ref) - expected_count(f_b, f_ref)
+    ds = deltas(f_a, f_b, f_ref)
+    d_mid = int(math.floor(d_exp + 0.5))
+    return dict(f_a_hz=f_a, f_b_hz=f_b, delta=d_exp, deltas=ds, kvco_hz_per_v=kvco_read(d_exp),
+                code=code_for(d_mid, band, num), codes=sorted({code_for(d, band, num) for d in ds}),
+                in_range=KCAL_DMIN <= d_mid <= KCAL_DMAX)

@@ -17,8 +17,8 @@ Pade approximation of order PADE_ORDER, for time responses and margins.
 
 loop_rows(params) evaluates the loop at every band the search can reach at that corner (rule in reachable():
 the band pll_ctrl's search keeps for each target in 3.12 .. 3.28 GHz), at each target's lock point with the
-local KVCO there, with the table's pump code of that band, over the measured spread of the vtune capacitance,
-and returns the worst figures.
+local KVCO there, with the pump code of that band (the table's, or KCAL's for that target), over the measured
+spread of the vtune capacitance, and returns the worst figures.
 """
 import numpy as np
 import control

@@ -18,7 +18,7 @@ every count by F_REF / f_ref.
 """
 import math
 
-from . import icp_table
+from . import icp_table, linear
 
 N_DIV = 32
 F_REF = 100e6              # the reference the logic's constants assume
@@ -32,6 +32,7 @@ ICP_R1_NOM = 0.225         # V: 6.25 uA x 36 kohm, the pump step times R1 by des
 KCAL_NUM = 945
 KCAL_DMIN, KCAL_DMAX = 26, 192
 CODE_MIN, CODE_MAX = 1, 31
+PEAKING_MAX_DB = 1.5        # the peaking row's limit
 
 
 def cycles():
@@ -91,3 +92,43 @@ def measure(curve, vdd, band, f_ref=F_REF, dv=DV, num=KCAL_NUM):
     return dict(f_a_hz=f_a, f_b_hz=f_b, delta=d_exp, deltas=ds, kvco_hz_per_v=kvco_read(d_exp),
                 code=code_for(d_mid, band, num), codes=sorted({code_for(d, band, num) for d in ds}),
                 in_range=KCAL_DMIN <= d_mid <= KCAL_DMAX)
+
+
+def sweep(sets, nums):
+    """Loop rows of saved parameter sets with KCAL's code at each KCAL_NUM: one line a value."""
+    from . import params as P
+    prepared = []
+    for p in sets:
+        P.validate(p)
+        curves = {b["band"]: linear.tuning_curve(b) for b in p["bands"] if b.get("sb", 1) == 1}
+        prepared.append((p, curves, dv_at(p["icp_unit_a"] * p["r1_ohm"])))
+    for num in nums:
+        points = []
+        for p, curves, dv in prepared:
+            def codes(band, f_target, p=p, curves=curves, dv=dv):
+                f_ref = (f_target or N_DIV * F_REF) / N_DIV
+                return measure(curves[band], p["vdd"], band, f_ref=f_ref, dv=dv, num=num)["codes"]
+            r = linear.loop_rows(p, codes=codes)
+            points.append((p["corner"], p["temp_c"], r["bw_min_hz"] / 1e6, r["bw_max_hz"] / 1e6, r["peaking_db"]))
+        yield num, points
+
+
+def main(argv=None):
+    import sys
+    from . import params as P, rows
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) < 3:
+        raise SystemExit("python -m model.kcal FIRST LAST STEP params.json ...")
+    first, last, step = (int(x) for x in argv[:3])
+    sets = [P.load(f) for f in argv[3:]]
+    print(f"# KCAL_NUM {first} .. {last}: worst bandwidth (MHz) and peaking (dB) over {len(sets)} parameter sets, "
+          "then each set's corner, temperature, bw_min-bw_max/peaking", flush=True)
+    for num, pts in sweep(sets, range(first, last + 1, step)):
+        lo, hi, pk = min(x[2] for x in pts), max(x[3] for x in pts), max(x[4] for x in pts)
+        met = lo >= rows.BW_LO_MHZ and hi <= rows.BW_HI_MHZ and pk <= PEAKING_MAX_DB
+        print(f"{num}: bw {lo:.3f} .. {hi:.3f}, peaking {pk:.3f}, rows {'met' if met else 'missed'} | "
+              + " ".join(f"{c} {t:.0f}: {a:.2f}-{b:.2f}/{k:.2f}" for c, t, a, b, k in pts), flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -99,3 +99,10 @@ def test_loop_rows_take_every_code():
     assert all(ft is not None for _, ft in seen)
     one = linear.loop_rows(p, codes={b: 17 for b in range(16)})
     assert r["bw_max_hz"] == pytest.approx(one["bw_max_hz"])
+
+
+def test_sweep_lines():
+    out = list(kcal.sweep([synth()], [900, 1000]))
+    assert [n for n, _ in out] == [900, 1000]
+    (_, [lo]), (_, [hi]) = out
+    assert hi[3] > lo[3]

@@ -114,12 +114,44 @@ def sweep(sets, nums):
         yield num, points
 
 
+def spread(p, gain=None):
+    """The bandwidth span (MHz) inside one parameter set with an unquantised code, I_cp = gain / KVCO, for two
+    readings of KVCO: KCAL's two-level secant of each band, and the local slope at each lock point. gain
+    defaults to KCAL_NUM counts times I_unit times 1.5625 MHz/V."""
+    from . import params as P
+    gain = gain or KCAL_NUM * p["icp_unit_a"] * kvco_read(1)
+    dv = dv_at(p["icp_unit_a"] * p["r1_ohm"])
+    out = {}
+    for reading in ("secant", "local"):
+        bws = []
+        for r in linear.reachable(p):
+            curve = linear.tuning_curve(next(b for b in p["bands"] if b["band"] == r["band"] and b.get("sb", 1) == 1))
+            f_a, f_b = levels(curve, p["vdd"], dv)
+            for cv in P.c_vtune_values(p, r["band"], 1):
+                c2t = linear.c2_total(p["c2_f"], cv)
+                for _, _, k in r["points"]:
+                    kv = (f_a - f_b) / dv if reading == "secant" else k
+                    bw, _ = linear.bw_peaking(gain / kv, k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"], p["f_ref"])
+                    bws.append(bw / 1e6)
+        out[reading] = (min(bws), max(bws))
+    return out
+
+
 def main(argv=None):
     import sys
     from . import params as P, rows
     argv = sys.argv[1:] if argv is None else argv
+    if argv and argv[0] == "--spread":
+        print("# bandwidth span (MHz) inside each set with an unquantised code from KCAL's secant and from the "
+              f"local slope at each lock point, KCAL_NUM {KCAL_NUM}", flush=True)
+        for f in argv[1:]:
+            p = P.load(f)
+            sp = spread(p)
+            print(f"{p['corner']} {p['temp_c']:.0f}: " + ", ".join(f"{k} {a:.2f}-{b:.2f} ({b / a:.2f} : 1)"
+                                                                  for k, (a, b) in sp.items()), flush=True)
+        return
     if len(argv) < 3:
-        raise SystemExit("python -m model.kcal FIRST LAST STEP params.json ...")
+        raise SystemExit("python -m model.kcal FIRST LAST STEP params.json ... | --spread params.json ...")
     first, last, step = (int(x) for x in argv[:3])
     sets = [P.load(f) for f in argv[3:]]
     print(f"# KCAL_NUM {first} .. {last}: worst bandwidth (MHz) and peaking (dB) over {len(sets)} parameter sets, "

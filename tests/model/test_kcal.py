@@ -106,3 +106,10 @@ def test_sweep_lines():
     assert [n for n, _ in out] == [900, 1000]
     (_, [lo]), (_, [hi]) = out
     assert hi[3] > lo[3]
+
+
+def test_spread_on_lines_is_narrow():
+    """Straight lines: the secant is the local slope, so both readings give the same span."""
+    sp = kcal.spread(synth())
+    assert sp["secant"] == pytest.approx(sp["local"], rel=1e-6)
+    assert sp["local"][1] / sp["local"][0] < 1.1

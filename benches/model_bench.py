@@ -18,7 +18,7 @@ run (no cache, no committed figure):
      band's counts at vdd/2 and vdd/2 - dV read off its tuning curve; ICP_TABLE's code if out of range);
   3. pump, detector and filter (benches/measure.py: pump) at that code: I_up, I_dn and both at 0.4 V, vdd/2,
      vdd - 0.4 V with the bias block, the pump's .noise with up and dn on, the detector's reset pulse, R1, C1,
-     C2; KCAL is taken again with dV scaled by the measured I_unit R1 (the hold divider is R1's resistor), and
+     C2; KCAL is taken again with dV scaled by the measured I_unit R1 (the hold divider is the same res_high_po as R1), and
      the pump measured again if the code moves;
   4. the ISF and the oscillator's noise (benches/isf.py) in the kept band at its 3.2 GHz vtune, self-biased and
      in mirror mode; mirror-mode tuning of the kept band (and a neighbour if it reaches no target);
@@ -37,8 +37,8 @@ Stated floors (not simulated here; the model's other noise terms are): the refer
 REF_L_DBC_HZ (the reference is outside this IP) and the dividers' and detector's floor DIV_L_DBC_HZ.
 
 Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters,
-KCAL's reading of the kept band (kcal_delta, kcal_kvco_mhz_per_v, kcal_code) and run_seconds. Fails (exit 1, nothing printed for the rows) when a run fails, an oscillator or divider is dead,
-or a parameter is missing; a dead mirror-mode (fallback) tank leaves only the mirror's figures unprinted. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
+KCAL's reading of the kept band (kcal_delta, kcal_kvco_mhz_per_v, kcal_code) and run_seconds. Fails (exit 1,
+nothing printed for the rows) when a run fails, an oscillator or divider is dead, or a parameter is missing; a dead mirror-mode (fallback) tank leaves only the mirror's figures unprinted. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
 after a reference phase step against the model). --plots: doc/plots/isf_<corner>.png and
 doc/plots/phase_noise_<corner>.png from this run. Under --agree, model_seconds (the measurements and the model),
 agree's own run_seconds (the transistor part) and total_seconds are printed.

@@ -14,12 +14,12 @@ KVCO is 93 MHz/V at 0.65 V and 126 MHz/V at 1.05 V, and its lock points cover th
 vdd/2 and vdd/2 - dV (0.61 and 0.86 V), so it reads 96 MHz/V, near the bottom of that range. One code a band
 can't follow a slope that moves by a third over the band's own lock points.
 
-The share is plain when you take the code without quantisation (model-kcal-spread.txt). Set from the same
-two-level secant, the bandwidth inside one 125 C point spans 1.38 to 1.44 : 1 (1.13 to 1.18 : 1 at 27 and -40 C).
-Set from the local slope at each lock point, it would span 1.01 to 1.05 : 1. The count's phase (delta can move
-by one), the code's rounding and the reference's ±2.5 % widen each point's span by a further 4 to 12 %. Level B's place moves with I_unit R1 (0.241 to 0.255 V over the nine
-points), but this cancels in the loop gain, because the code scales as 1 / (KVCO I_unit R_hold) and the hold
-divider is R1's own resistor.
+The share is plain when you take the code without quantisation (model-kcal-spread.txt). Set from the same two-level
+secant, the bandwidth inside one 125 C point spans 1.38 to 1.44 : 1 (1.13 to 1.18 : 1 at 27 and -40 C). Set from
+the local slope at each lock point, it would span 1.01 to 1.05 : 1. The count's phase (delta can move by one), the
+code's rounding and the reference's ±2.5 % widen each point's span by a further 4 to 12 %. Level B's place moves
+with I_unit R1 (0.241 to 0.255 V over the nine points), but this cancels in the loop gain, because the code scales
+as 1 / (KVCO I_unit R_hold) and the hold divider is the same res_high_po as R1.
 
 ## Fix
 

@@ -26,7 +26,8 @@ as 1 / (KVCO I_unit R_hold) and the hold divider is the same res_high_po as R1.
 KCAL_NUM was swept from 900 to 1040 over the nine parameter sets of the first run (model-kcal-num-sweep.txt).
 Every loop row holds from 935 to 970, and 945 leaves the widest margin to both bandwidth bounds (2.07 and
 3.34 MHz on those sets) with the lowest peaking (1.04 dB). KCAL_NUM is therefore 945, and the logic must use the
-same constant. The nine points run again with it are in model-kcal-<corner>_temp_<T>.txt.
+same constant. Run again with it, the nine points read 2.07 to 3.34 MHz and at most 1.04 dB of peaking
+(model-kcal-<corner>_temp_<T>.txt).
 
 This meets the rows, not the tighter aim of 2.2 to 3.2 MHz and at most 1 dB. The nine points span about 1.6 : 1
 against the aim's 1.45 : 1, and a different KCAL_NUM only shifts that span. Even an unquantised code from the

@@ -67,8 +67,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spicelib as sl  # noqa: E402
 
 HSTEP = 6e-12          # fixed maximum step (T/52 at 3.2 GHz); trap's error calibrated out (trap_correct)
-T_START = 20e-9        # at the first point: kick, amplitude, self-bias and the varactor taps settle (8 ns left
-                       # the taps and gates up to 0.24 V off: doc/failures/vco-tap-settle.md)
+T_START = 40e-9        # at the first point: kick, amplitude, self-bias and the varactor taps settle (8 ns left
+                       # the taps and gates up to 0.24 V off, 20 ns up to 40 mV: doc/failures/vco-tap-settle.md)
 T_SETTLE = 3e-9        # after a window step (see schedule())
 T_SETTLE_BIG = 4e-9    # after a step of more than 0.2 V (to and from the rails)
 T_MEAS = 1.6e-9        # measurement window: about 5 cycles

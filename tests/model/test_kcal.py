@@ -113,3 +113,14 @@ def test_spread_on_lines_is_narrow():
     sp = kcal.spread(synth())
     assert sp["secant"] == pytest.approx(sp["local"], rel=1e-6)
     assert sp["local"][1] / sp["local"][0] < 1.1
+
+
+def test_constants_match_the_logic():
+    # the model's KCAL constants are the RTL's localparams
+    import re
+    from pathlib import Path
+    sv = (Path(__file__).resolve().parents[2] / "rtl" / "pll_ctrl.sv").read_text()
+    for name in ("W_KCAL", "KCAL_SETTLE", "KCAL_ICP", "KCAL_NUM", "KCAL_DMIN", "KCAL_DMAX"):
+        m = re.search(rf"localparam int {name}\s*=\s*(\d+);", sv)
+        assert m, f"{name} not in rtl/pll_ctrl.sv"
+        assert int(m.group(1)) == getattr(kcal, name), name

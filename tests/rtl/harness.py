@@ -111,10 +111,13 @@ def kvco_secant(p, band, sb=1, dv=0.25):
     return (f_at(p, band, v, sb) - f_at(p, band, v - dv, sb)) / dv
 
 
+KCAL_NUM = 945          # rtl/pll_ctrl.sv's KCAL_NUM (tests/model/test_kcal.py holds the model to it)
+
+
 def kcal_expected(p, band, f_ref, sb=1):
-    """The code KCAL should give: round(1620 / KVCO[MHz/V]), scaled by f_ref / 100 MHz (the counts scale with
-    the window's length in time)."""
-    return round(1620e6 / kvco_secant(p, band, sb) * f_ref / 100e6)
+    """The code KCAL should give: round(KCAL_NUM / delta) with delta = KVCO / 1.5625 MHz/V, that is
+    round(1476.6 / KVCO[MHz/V]), scaled by f_ref / 100 MHz (the counts scale with the window's length in time)."""
+    return round(KCAL_NUM * 1.5625e6 / kvco_secant(p, band, sb) * f_ref / 100e6)
 
 
 def scale_kvco(p, factor, sb=1):

@@ -201,7 +201,7 @@ async def test_cold_start_tt_100m(dut):
 
 async def _cold(dut, corner, f_ref, fig, seed=1):
     """Cold start; the band kept must be the nearest at vdd/2, and KCAL must have run once on it: level B at
-    vdd/2 - 0.25 V with icp 8, its code within 1 of round(1620 / KVCO) of the plant's secant (scaled by
+    vdd/2 - 0.25 V with icp 8, its code within 1 of round(KCAL_NUM / delta) for the plant's secant (scaled by
     f_ref / 100 MHz), in range and driving icp."""
     top_bottom(load_case(corner))
     p, loop = await start(dut, corner, f_ref, seed=seed)

@@ -178,8 +178,8 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
   and the amplitude-loop vco starts at a larger swing whose pull on the varactor gates comes back over tens of ns:
   76.9 / 29.3 / 83.8 ps at tt / slow / fast (freq_error_ppm +774 at tt; doc/runs/signoff/lock-*.txt). The settled
   hand-over (C-1) is the fix left.
-- **kvco_window** (whole window, 10 %): 32.5 / 26.5 / 30.4 % at tt / slow / fast as the staircase reads it, and
-  **kvco_flat** (middle half) 11.0 % at slow; see the oscillator above.
+- **kvco_window** (whole window, 10 %): 24.9 / 24.9 / 26.5 % at tt / slow / fast on settled taps, and
+  **kvco_flat** (middle half) 13.4 % at fast; see the oscillator below.
 - **bw_high**: 3.52 MHz at tt −40 °C against 3.5 MHz; the other eight points lie inside 2 to 3.5 MHz with peaking at
   most 1.0 dB (see Results). The pump code from the measured KVCO is the next step.
 - **quadrature on the drawn divider** (5°, mean + 3σ of 30 samples): 5.20° / 5.13° / 5.35° at tt / slow / fast on
@@ -190,9 +190,12 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
   start in the model bench's tank deck at slow.
 - Not built yet: the logic's OpenROAD flow, the ISF bench, the datasheet.
 
-The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search and lock rules, register map) passes its 22 cocotb
-cases against the edge model as its plant (doc/runs/signoff/rtl-tt.txt); a cold start locks in 35.3 to 37.2 µs
-(model bench, all nine points); Yosys maps it to 990 sky130hd cells with no latch (tests/rtl/synth.sh). The
+The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search, KCAL, lock rules, register map) measures the
+kept band's KVCO after the search (KCAL: two 8192-cycle counts at vdd/2 and vdd/2 − 0.25 V, the second level the
+pump's own DN current into its hold divider) and sets the pump code for a flat I_cp·KVCO. Its rtl bench passes 32
+cocotb cases against the edge model as its plant and catches all 16 planted mutations of the RTL, each aimed at one
+case (doc/runs/rtl-kcal.txt); a cold start at 100 MHz locks in about 212 µs in that bench, of which KCAL takes
+174 µs. Yosys maps it to 1605 sky130hd cells with no latch (tests/rtl/synth.sh, doc/runs/rtl-synth.txt). The
 model's tests (tests/model) check the loop against closed forms. Four planted faults, all caught in CI's run of the
 record above: a swapped pump in the loop, fb's count sampled on the wrong edge and R1 drawn narrow (peaking 3.06 to
 5.61 dB at the nine points against 1.5 dB, doc/runs/fault-model-r1-narrow-ci.txt) in the loop's configuration
@@ -200,7 +203,7 @@ record above: a swapped pump in the loop, fb's count sampled on the wrong edge a
 by LVS in divbuf's (doc/runs/signoff-divbuf/verdict.txt).
 
 Tuning curves at tt, every band in both modes, from the osc bench's run in doc/runs/osc-tt.txt (divbuf extracted;
-redrawn from that run's tuning.csv by `benches/osc.py --replot`; each curve starts where the varactors' vtune_eff
+drawn from that run's tuning.csv by `benches/osc.py --replot`; each curve starts where the varactors' vtune_eff
 stands at the staircase's first point); the lock bench's transistor run at tt on divbuf's schematic
 (`doc/plots/lock_tt.png`, from an earlier tree); the phase noise by source at tt, an estimate from `.noise` and the
 ISF (`doc/plots/phase_noise_tt.png`, of the four-segment vco with the earlier self-bias):
@@ -219,43 +222,45 @@ its gates AC-coupled to the tank and biased at 0.67 of a replica's V_GS, so it c
 mean current, mirrored by a 20/1 lvt pair, is held against ib (plus 0.2 and 0.05 × ib on b3 and b2) on the tail
 gate, and a clamp starts the tail near 4 mA. The fallback (sb = 0) mirrors a temperature-flat current (an lvt
 V_GS on a res_high_po, plus a 0.1 × ib PTAT share) into the tail at 1/122, through a 26 kHz RC. The varactor is six
-pfet segments a side, wells on vtune: five gates on taps of 0.43 to 1.31 V from a supply-independent reference,
-the sixth on vdd less a quarter of a pnp's V_EB with its source and drain on vtune, so that no gate faces vss at a
-rail. The attempts behind it are in doc/failures/vco-selfbias-amplitude.md, vco-kvco-whole-window.md and
+pfet segments a side, wells on vtune: five gates on taps of 0.43 to 1.31 V from a supply-independent reference
+(a string of about 12.5 kΩ under a follower), the sixth on vdd less a quarter of a pnp's V_EB with its source and
+drain on vtune, so that no gate faces vss at a rail. The attempts behind it are in doc/failures/vco-selfbias-amplitude.md, vco-kvco-whole-window.md and
 vco-mismatch-dead-sample.md.
 
 | Figure (self-biased unless named) | tt | slow | fast |
 |---|---|---|---|
-| cover over vt_lo..vt_hi (GHz) | 2.901–3.606 | 2.750–3.434 | 3.070–3.801 |
-| least band overlap (%) | 54.6 | 38.4 | 64.3 |
-| KVCO over the bands at vdd/2 (MHz/V) | 85–152 | 78–154 | 101–172 |
-| swing, every band and window point (V, differential peak) | 0.693–0.725 | 0.674–0.734 | 0.652–0.703 |
-| tail current (mA) | 1.77–3.25 | 2.07–4.27 | 1.56–2.61 |
-| start-up margin, least band, self / mirror | 1.75 / 1.50 | 1.34 / 1.10 | 2.14 / 1.95 |
-| stress, both modes, vtune up to the rail (V) | 1.822 | 1.729 | 1.931 |
-| stress at 1.71 V and 1.89 V, 125 °C, both modes (V) | 1.904 | 1.902 | 1.909 |
-| KVCO over the middle half of the window (%) | 8.3 | 11.0 | 7.2 |
-| KVCO over the whole window, the corner's temperature / the other end(s) (%) | 10.3 / 32.5 | 26.5 / 19.0 | 19.0 / 30.4 |
+| cover over vt_lo..vt_hi (GHz) | 2.901–3.609 | 2.749–3.440 | 3.071–3.802 |
+| least band overlap (%) | 54.4 | 42.1 | 63.6 |
+| KVCO over the bands at vdd/2 (MHz/V) | 85–148 | 78–146 | 99–168 |
+| swing, every band and window point (V, differential peak) | 0.683–0.718 | 0.655–0.726 | 0.669–0.697 |
+| tail current (mA) | 1.92–3.37 | 2.22–4.41 | 1.71–2.76 |
+| start-up margin, least band, self / mirror | 1.69 / 1.45 | 1.30 / 1.07 | 2.06 / 1.86 |
+| stress, both modes, vtune up to the rail (V) | 1.820 | 1.728 | 1.915 |
+| stress at 1.71 V and 1.89 V, 125 °C, both modes (V) | 1.904 | 1.901 | 1.908 |
+| KVCO over the middle half of the window (%) | 5.5 | 2.4 | 13.4 |
+| KVCO over the whole window, the corner's temperature / the other end(s) (%) | 16.3 / 24.9 | 13.8 / 24.9 | 26.5 / 11.3 |
 | under mismatch (30 samples): tail σ/mean (%) | 2.1 | 2.1 | 2.2 |
 | under mismatch: swing mean − 3σ .. mean + 3σ (V) | 0.645–0.741 | 0.663–0.764 | 0.642–0.742 |
 | under mismatch: start-up mean − 3σ, self / mirror | 1.66 / 1.39 | 1.31 / 1.03 | 1.98 / 1.79 |
 
-Runs: the sign-off run in CI of commit 569de0d (doc/runs/signoff/osc-*.txt, vco_mm's samples in
-doc/runs/signoff/values.csv), divbuf extracted; the single-bench runs before it read the same self-biased figures
-(doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt, vco-mm.txt; the tt and slow osc runs and vco-mm.txt are of the
-fallback before its tail was cut to 1/122 and its b3 weight to 0.4, doc/runs/vco-fallback-tail.txt). On the vco before this step the same
-vco_mm bench found one of 11 samples at tt dead in self-biased mode and the others' tail spread 11 %
-(doc/runs/vco-mm-tt-before.txt).
+Runs: the osc bench at each corner on this tree (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt, divbuf
+extracted); the mismatch rows are from the sign-off run in CI of commit 569de0d (doc/runs/signoff/values.csv),
+on the vco before its taps were made faster. On the vco before the amplitude loop the same vco_mm bench found one
+of 11 samples at tt dead in self-biased mode and the others' tail spread 11 % (doc/runs/vco-mm-tt-before.txt).
 
-The whole-window figure is not met. The six-segment varactor with the earlier self-bias, on the same staircase,
-read 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and 11.6 to 15.2 % at fast over every band (doc/runs/osc-*-varactor.txt).
-With the amplitude loop the tank starts at a larger swing, which moves the varactor gates' bias; they come back over
-tens of ns, past the staircase's 8 ns start: at tt, 125 °C, band 0 reads 33.0 % with the 8 ns start and 14.2 %
-with 30 ns (doc/runs/osc-tstart-check.txt). The same slow start moves the tank over the lock bench's first
-100 ns (freq_error_ppm +774 at tt, doc/runs/lock-tt-ampvco.txt), which the lock bench's hand-over does not yet
-wait out (C-1). At slow the fallback tank does not start in the model bench's tank deck, where its tail gate sits
-86 mV off its diode (doc/failures/vco-fallback-slow-isf.md); the model bench then leaves the fallback's figures
-unprinted and judges the self-biased rows.
+The whole-window figure is not met. When the tank starts, its common mode falls and the coupling MIMs carry that
+step into the varactor's taps; with the earlier tap network the taps took 60 ns or more to return, and the
+staircase, which then started at 8 ns, read the curve on taps still moving (32.5 / 26.5 / 30.4 %,
+doc/runs/osc-*-8ns.txt). The taps now return within a few mV in about 40 ns, and the staircase starts at 40 ns
+(doc/failures/vco-tap-settle.md, doc/runs/vco-tap-settle.txt). The settled curve falls about 30 % across the window
+at −40 °C and over its top intervals at 125 °C: the taps rise +0.2 to +0.5 mV/K, the varactor's C-V steps
++1.3 mV/K against the gate. With ideal taps that all rise +1.3 mV/K the curve keeps one shape from −40 to 125 °C,
+so taps that track and a new weighting of the segments are the attempt left (doc/failures/vco-kvco-whole-window.md).
+The same slow start moves the tank over the lock bench's first 100 ns (freq_error_ppm +774 at tt,
+doc/runs/lock-tt-ampvco.txt), which the lock bench's hand-over does not yet wait out (C-1). At slow the fallback
+tank does not start in the model bench's tank deck, where its tail gate sits 86 mV off its diode
+(doc/failures/vco-fallback-slow-isf.md); the model bench then leaves the fallback's figures unprinted and judges
+the self-biased rows.
 
 ## The drawn block: divbuf
 

@@ -31,6 +31,6 @@
 - The architecture's budget for one bench run is now 30 minutes (the whole CI within 90 minutes on 8 cores). With
   the crossing runs (bands 0 and 15 in both modes at 1.71 V and 1.89 V, 125 C) and the whole-window runs at the
   other temperatures added, the bench on the amplitude-loop vco took 715 / 716 / 617 s at tt / slow / fast
-  (16.5 to 17.3 core-minutes) with ten to thirteen ngspice processes on the machine (doc/runs/osc-tt.txt,
-  osc-slow.txt, osc-fast.txt): inside the 30 minutes, so its time-out is now 30 minutes and osc-runtime is off the
+  (16.5 to 17.3 core-minutes) with ten to thirteen ngspice processes on the machine (doc/runs/osc-tt-8ns.txt,
+  osc-slow-8ns.txt, osc-fast-8ns.txt): inside the 30 minutes, so its time-out is now 30 minutes and osc-runtime is off the
   pending list.

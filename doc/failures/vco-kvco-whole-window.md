@@ -44,8 +44,19 @@ osc bench then reads, self-biased, 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and
 (doc/runs/osc-tt-varactor.txt, osc-slow-varactor.txt, osc-fast-varactor.txt).
 - With the amplitude loop merged in (the schematic as committed), the osc bench reads 10.3 % over every band at
   tt, 27 C, but 32.5 % at band 0, tt, 125 C, 26.5 % at slow and 30.4 % at fast with its other temperatures
-  (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt). The amplitude loop starts the tank near 4 mA of tail, and the
+  (doc/runs/osc-tt-8ns.txt, osc-slow-8ns.txt, osc-fast-8ns.txt). The amplitude loop starts the tank near 4 mA of tail, and the
   larger start-up swing pulls the varactor gates' bias, which comes back over tens of ns: at band 0, tt, 125 C the
   first window point's gates sit 0.24 V off with the staircase's 8 ns start and 0.11 V off with 30 ns, and the
   figure reads 33.0 % and 14.2 % (doc/runs/osc-tstart-check.txt, benches/blocks/osc_start_settle.py). What is left
   is both the bench's start (it must wait out the gates) and the top tap's temperature slope.
+- Attempt 7 (doc/failures/vco-tap-settle.md): the taps themselves were found to move after the start, so every
+  figure above was read on taps that had not settled. With the tap network made faster and the staircase started
+  at 40 ns, the osc bench reads the settled curve: 24.9 / 24.9 / 26.5 % at tt / slow / fast (doc/runs/osc-tt.txt,
+  osc-slow.txt, osc-fast.txt). At -40 C the slope falls about 30 % from the window's bottom to its top, and at
+  125 C it drops 15 % over the top intervals: the taps rise +0.2 to +0.5 mV/K (in proportion to their level)
+  while the C-V steps move +1.3 mV/K against the gate. Ideal taps that all rise +1.3 mV/K (or +0.9 mV/K) give
+  one shape from -40 to 125 C, a U with the bottom about 20 % high and the middle 7 % low (doc/runs/vco-tap-settle.txt,
+  part 4). The earlier conclusion that a faster-rising reference made the cold points worse (attempt 4) was read
+  on unsettled taps and does not stand. Left: taps that all track at about +1 to +1.3 mV/K (the string between a
+  PTAT node and that node plus a temperature-flat voltage, and t6 as vdd less a slope-matched drop), then a new
+  weighting of the segments.

@@ -65,5 +65,5 @@ points being the start-up's).
   (1.961 and 1.984 V: bands 0 to 3 swing 1.0 V at fast with no band weighting at all); then the b3 sink at 0.4
   and the fallback's replica M11 from W 1.8 to 1.96 (the tail at 1/122 of the sink): 1.930 to 1.934 V at fast,
   start-up margin at slow band 15 1.11 (against 1.2, a stretch row). Committed (50b5d64): osc record at fast
-  1.931 V (doc/runs/osc-fast.txt).
+  1.931 V (doc/runs/osc-fast-8ns.txt).
 - The fallback does not start in the model bench's tank deck at slow: doc/failures/vco-fallback-slow-isf.md.

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 """Operating point of the varactor's tap reference: the taps and the reference's supply current.
 
-    CORNER=tt build/venv/bin/python benches/blocks/vco_ref_op.py
+    CORNER=tt [VCO=<variant>] build/venv/bin/python benches/blocks/vco_ref_op.py
 
 The osc bench's circuit (benches/osc.py circuit(): bias, vco, divbuf, coil) at band 8, self-biased, vtune 0.9 V.
-Prints t1 .. t6 and td, and the currents the reference's pfet mirrors draw from vdd (MRP, MS1, MS2).
+Prints t1 .. t6 and td, the currents the reference's pfet mirrors draw from vdd (MRP, MS1, MS2, and MS3 when the
+variant has it) and the whole circuit's supply current.
 """
+import os
 import sys
 from pathlib import Path
 
@@ -13,19 +15,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicelib as sl  # noqa: E402
 import osc  # noqa: E402
 
+if os.environ.get("VCO"):
+    import vco_variant  # noqa: E402,F401  (swaps the vco netlist for $VCO)
+
 c = sl.corner()
 PFET = {"mrp": "pfet_01v8", "ms1": "pfet_01v8", "ms2": "pfet_01v8"}
+if os.environ.get("VCO") and "XMS3 " in Path(os.environ["VCO"]).read_text():
+    PFET["ms3"] = "pfet_01v8"
 lines = [".control", "op"]
 for m, model in PFET.items():
     lines += [f"let i_{m} = @m.xvco.x{m}.msky130_fd_pr__{model}[id]", f"echo i_{m} = $&i_{m}"]
 for n in ["t1", "t2", "t3", "t4", "t5", "t6", "td"]:
     lines.append(f"echo {n} = $&v(xvco.{n})")
+lines.append("echo idd = $&i(vdd)")
 lines += [".endc", ".end"]
 
 # run the operating point
 print(f"# {c['name']}: band 8, sb = 1, vtune 0.9 V", flush=True)
 vals = sl.run(osc.circuit(c, 8, 1, "0.9") + "\n".join(lines) + "\n", sl.run_folder(f"vco-ref-op-{c['name']}"), "op")
-need = [f"i_{m}" for m in PFET] + ["t1", "t5", "t6", "td"]
+need = [f"i_{m}" for m in PFET] + ["t1", "t5", "t6", "td", "idd"]
 missing = [k for k in need if k not in vals]
 if missing:
     raise SystemExit(f"not in the log: {missing}")
@@ -37,3 +45,4 @@ ref = sum(abs(vals[f"i_{m}"]) for m in PFET)
 for m in PFET:
     print(f"i_{m} {abs(vals[f'i_{m}']) * 1e6:.1f} uA")
 print(f"mirrors from vdd {ref * 1e6:.1f} uA, {ref * c['vdd'] * 1e3:.3f} mW (the t6 divider not included)")
+print(f"whole circuit from vdd {abs(vals['idd']) * 1e3:.3f} mA")

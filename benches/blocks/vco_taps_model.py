@@ -2,7 +2,7 @@
 """Tank model for the varactor taps and segment weights (a sizing aid, not a bench).
 
     build/venv/bin/python benches/blocks/vco_taps_model.py tables
-    build/venv/bin/python benches/blocks/vco_taps_model.py show today      (or c144, c13, c13s, a file)
+    build/venv/bin/python benches/blocks/vco_taps_model.py show today      (or ideal13, c144, c13, c13s, c13r, a file)
     build/venv/bin/python benches/blocks/vco_taps_model.py spread c144
     build/venv/bin/python benches/blocks/vco_taps_model.py fit --slope 1.3 [--s6 0.27] [--start c13] --out cand.json
     build/venv/bin/python benches/blocks/vco_taps_model.py show cand.json
@@ -10,12 +10,14 @@
 
 The tank's frequency is taken as f = 1 / (2 pi sqrt(L (C0 + sum_i w_i c(vtune - t_i)))), with c the large-signal
 C-V of a unit segment through its MIM (benches/blocks/vco_segcv.py, kind a for segments 1..5, kind b for
-segment 6, 0.70 V differential swing) at each corner and temperature. L = 1.025 nH and C0 = alpha (1702 fF +
-58.3 fF x band) with alpha 1 / 1.11 / 0.886 at tt / slow / fast were fitted to staircases of the osc bench's
-start-up (benches/blocks/osc_start_settle.py) with the ideal taps of +1.3 mV/K.
+segment 6, 0.70 V differential swing) at each corner and temperature. C0 = alpha (1702 fF + 58.3 fF x band).
+L = 1.025 nH and C0 at band 8 come from the osc bench's staircase (benches/blocks/osc_start_settle.py) at tt,
+27 C, band 8 with every tap rising +1.3 mV/K; the step per band from the slopes of bands 0 and 15 at tt, -40 C
+with those taps; alpha = 0.886 at fast from the staircase at fast, -40 C, band 0. alpha = 1.11 at slow is not
+fitted (the mirror of fast).
 
-A candidate holds the weights w (units of 19 um), the levels of t1..t5 at 27 C and 1.8 V, their common
-temperature slope s (mV/K), their supply coefficients g (V/V), and t6 = vdd - off6 + s6 (T - 27).
+A candidate holds the weights w (units of 19 um), the levels of t1..t5 at 27 C and 1.8 V, their temperature
+slopes s (mV/K, one for all or five), their supply coefficients g (V/V), and t6 = vdd - off6 + s6 (T - 27).
 `fit` searches weights, levels, off6, s6 and one window-following coefficient (g_k = gamma (t_k - 0.4 V)) for
 the smallest worst deviation from the secant over bands 0, 8 and 15, tt, slow and fast, -40, 27 and 125 C,
 holding the capacitance at vdd/2 and the span (tt, 27 C) and these stress bounds: t1 at 1.89 V and -40 C at
@@ -42,9 +44,11 @@ TEMPS = (-40, 27, 125)
 BANDS = (0, 8, 15)
 L_EFF = 1.025e-24          # H per fF
 UNIT_W = 0.75              # weight of the unit segment in vco_segcv.py (W = 14.25 um)
+# taps of the committed netlist at tt (benches/blocks/vco_taps_string.py --today)
 TODAY = dict(w=[2.05, 0.9, 0.75, 0.7, 0.6, 1.7], lev=[0.4303, 0.619, 0.843, 1.0669, 1.3098],
-             s=[0.4 * t / 1.3098 for t in [0.4303, 0.619, 0.843, 1.0669, 1.3098]], g=[0] * 5,
-             s6=0.27, off6=0.1991)
+             s=[0.176, 0.250, 0.339, 0.428, 0.525], g=[0.074, 0.106, 0.144, 0.183, 0.224], s6=0.267, off6=0.1991)
+# every tap +1.3 mV/K from today's levels, today's segments
+IDEAL13 = dict(TODAY, s=1.3, g=[0] * 5, s6=1.3)
 # common +1.44 mV/K, no supply coefficient (first search)
 C144 = dict(w=[1.5845, 0.8671, 0.8459, 0.5878, 0.6445, 1.7278], lev=[0.5155, 0.7341, 0.9665, 1.0866, 1.3227],
             s=1.4406, g=[0] * 5, s6=1.5182, off6=0.2131)
@@ -55,7 +59,10 @@ C13 = dict(w=[1.7831, 0.6802, 0.5356, 1.1014, 0.379, 1.8361], lev=[0.5002, 0.624
 C13S = dict(w=[1.7536, 0.6652, 0.5372, 1.0749, 0.4138, 1.7882], lev=[0.5022, 0.6624, 0.938, 1.1151, 1.2613],
             s=[0.9735, 1.0759, 1.2521, 1.3653, 1.4587], g=[0.0, 0.1295, 0.3522, 0.4953, 0.6134], s6=1.6384,
             off6=0.1806)
-NAMED = dict(today=TODAY, c144=C144, c13=C13, c13s=C13S)
+# the string built in the netlist (benches/blocks/vco_taps_string.py), its taps at tt, t6 still ideal
+C13R = dict(w=[1.6707, 0.7708, 0.5363, 1.0853, 0.3846, 1.8094], lev=[0.5032, 0.6666, 0.9393, 1.1187, 1.2712],
+            s=[1.115, 1.190, 1.320, 1.404, 1.474], g=[0.203, 0.286, 0.425, 0.517, 0.595], s6=1.6368, off6=0.1804)
+NAMED = dict(today=TODAY, ideal13=IDEAL13, c144=C144, c13=C13, c13s=C13S, c13r=C13R)
 
 
 # C-V tables

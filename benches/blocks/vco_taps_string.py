@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""String-form tap reference as a vco netlist variant, and its taps over supply and temperature.
+
+    build/venv/bin/python benches/blocks/vco_taps_string.py <variant.spice>
+    build/venv/bin/python benches/blocks/vco_taps_string.py --today      (the committed netlist's taps)
+
+The variant takes build/netlist/vco.spice and changes the reference: RX and QR go, a shunt RS (rfs to vss) and
+a supply resistor RG (vdd to rfs) set rfs (and the follower's t5) to about 0.48 vdd plus a PTAT part, MS3 (a copy
+of MS1 on rfp) injects a PTAT current at t1, and the string R2 .. R6 is re-proportioned. The segments take
+the weights below, and t6 stays an ideal B-source (no circuit gives it yet). Prints t1 .. t6 at 27 C and 1.8 V,
+their slopes from -40 to 125 C and their supply coefficients from 1.71 to 1.89 V, at tt, slow and fast.
+"""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import spicelib as sl  # noqa: E402
+import osc  # noqa: E402
+
+NET = sl.ROOT / "build" / "netlist"
+PFET = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
+        "ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+STRING = {"R2": ("t4", "t5", 15.33), "R3": ("t3", "t4", 18.25), "R4": ("t2", "t3", 28.40),
+          "R5": ("t1", "t2", 16.51), "R6": ("vss", "t1", 26.51)}
+LS, LG, W3 = 51.67, 56.54, 141.01
+WEIGHTS = [1.6707, 0.7708, 0.5363, 1.0853, 0.3846, 1.8094]
+T6 = (0.1804, 1.6368)          # t6 = vdd - 0.1804 V + 1.6368 mV/K (T - 27)
+CONDS = [(1.8, -40), (1.8, 27), (1.8, 125), (1.71, 27), (1.89, 27)]
+NODES = ["t1", "t2", "t3", "t4", "t5", "t6"]
+
+
+def variant(out):
+    text = (NET / "vco.spice").read_text()
+    text = re.sub(r"^XRX .*\n|^XQR .*\n|^XRA .*\n|^XRB .*\n", "", text, flags=re.M)
+    for name, (a, b, length) in STRING.items():
+        text = re.sub(rf"^X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L=\S+",
+                      f"X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L={length:.2f}", text, flags=re.M)
+    for i, w in enumerate(WEIGHTS):
+        width, side = round(19 * w, 2), round(float(np.sqrt(179.5 * w)), 2)
+        nf = max(1, round(width / 1.95))
+        for m in (f"XM2{i + 1}", f"XM9{i + 1}"):
+            text = re.sub(rf"^({m} \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8 L=0.5) W=\S+ nf=\d+",
+                          rf"\g<1> W={width} nf={nf}", text, flags=re.M)
+        for cap in (f"XC1{i + 1}", f"XC2{i + 1}"):
+            text = re.sub(rf"^({cap} \S+ \S+ sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", rf"\g<1> W={side} L={side}",
+                          text, flags=re.M)
+    add = (f"XRS rfs vss vss sky130_fd_pr__res_high_po W=0.35 L={LS}\n"
+           f"XRG vdd rfs vss sky130_fd_pr__res_high_po W=0.35 L={LG}\n"
+           f"XMS3 t1 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W={W3} nf=1 {PFET}\n"
+           f"Bt6 t6 vss V=v(vdd)-{T6[0]}+{T6[1] * 1e-3:.6g}*(temper-27)\n")
+    Path(out).write_text(text.replace("\n.ends", "\n" + add + ".ends", 1))
+
+
+def taps(path, corner):
+    os.environ["CORNER"] = corner
+    c = sl.corner()
+    sl.cells_text = lambda blocks=sl.BLOCKS: "".join(
+        f".include {path if b == 'vco' else NET / (b + '.spice')}\n" for b in blocks)
+    ctl = [".control"]
+    for k, (vdd, temp) in enumerate(CONDS):
+        ctl += [f"option temp={temp}", f"alter vdd {vdd}", f"alter vsb {vdd}", f"alter ven {vdd}", "op"]
+        ctl += [f"echo c{k}_{n} = $&v(xvco.{n})" for n in NODES]
+        if "XMS3 " in Path(path).read_text():
+            ctl += [f"echo c{k}_ms3 = $&@m.xvco.xms3.msky130_fd_pr__pfet_01v8[id]"]
+    ctl += [".endc", ".end"]
+    vals = sl.run(osc.circuit(c, 8, 1, "0.9") + "\n".join(ctl) + "\n",
+                  sl.run_folder(f"vco-taps-string-{corner}"), "op")
+    return {cond: np.array([vals[f"c{k}_{n}"] for n in NODES]) for k, cond in enumerate(CONDS)}, \
+        abs(vals.get("c1_ms3", 0.0))
+
+
+def main():
+    if sys.argv[1] == "--today":
+        out = NET / "vco.spice"
+        print("# the committed netlist", flush=True)
+    else:
+        out = Path(sys.argv[1])
+        variant(out)
+        print(f"# variant written: {out.name}", flush=True)
+    for corner in ("tt", "slow", "fast"):
+        t, i3 = taps(out, corner)
+        lev = t[(1.8, 27)]
+        slope = (t[(1.8, 125)] - t[(1.8, -40)]) / 165 * 1e3
+        coef = (t[(1.89, 27)] - t[(1.71, 27)]) / 0.18
+        print(f"{corner}: taps at 27 C, 1.8 V " + " ".join(f"{x:.4f}" for x in lev)
+              + " | mV/K " + " ".join(f"{x:.3f}" for x in slope)
+              + " | V/V " + " ".join(f"{x:.3f}" for x in coef) + (f" | MS3 {i3 * 1e6:.1f} uA" if i3 else ""), flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -7,22 +7,24 @@ its top, and at 125 C it is flat and then drops 15 % over the top one or two int
 ## Cause
 
 A segment's C-V step sits at vtune = t_i - delta(T), and delta grows about 1.3 mV/K. The taps t1 .. t5 rise only
-0.13 to 0.40 mV/K (they are proportional to a reference of +0.4 mV/K at 1.31 V) and t6 rises 0.27 mV/K, so every
-step walks down the window by about 0.15 V from -40 C to 125 C.
+0.18 to 0.53 mV/K and t6 rises 0.27 mV/K (tt, doc/runs/vco-taps-string.txt), so every step walks down the window
+by 0.13 to 0.19 V from -40 C to 125 C.
 
 A second, smaller part comes from the supply. The window is 0.4 V to vdd - 0.4 V, so it is 0.91 V wide at slow and
-1.09 V wide at fast, while t1 .. t5 do not move with vdd. In the tank model the same taps give 3.0 to 4.3 % at ff
-and ss with 1.8 V, but 5.7 to 7.9 % at tt with 1.71 V and 1.89 V (spread c144 in doc/runs/vco-taps-model.txt). The
-spread between the corners comes from the supply and not from the process.
+1.09 V wide at fast, while t1 .. t5 move only 0.07 to 0.22 V per volt of vdd. With taps that track the temperature
+but not the supply (c144), the tank model gives 3.0 to 4.3 % at ff and ss with 1.8 V, but 5.7 to 7.9 % at tt
+with 1.71 V and 1.89 V (spread c144 in doc/runs/vco-taps-model.txt). What is left between the corners comes from
+the supply and not from the process.
 
 ## How the attempts were run
 
 You can size the taps and weights with a tank model (benches/blocks/vco_taps_model.py) and then confirm the
 result on the osc bench's staircase (benches/blocks/osc_start_settle.py with a variant netlist whose taps are ideal
 B-sources). The model takes the large-signal C-V of a unit segment through its MIM at 0.70 V of differential
-swing (benches/blocks/vco_segcv.py). That C-V depends on vtune - t_i alone for segments 1 .. 5 within 0.05 fF
-(vtune 0.4, 0.9 and 1.4 V). The model reproduces the bench's slopes within about 3 % and reads the worst deviation
-1 to 2.5 points lower than the bench at fast. Bench records are in doc/runs/vco-taps-attempts.txt, model records
+swing (benches/blocks/vco_segcv.py). For segments 1 .. 5 that C-V depends on vtune - t_i alone, within 0.05 fF
+at vtune 0.4, 0.9 and 1.4 V wherever the tap is above 0.3 V. With today's taps the model reads 22.7 % at worst,
+against 22.2 to 25.5 % on the osc bench. Over the grids below the bench reads 1.7 points below to 3.9 points
+above the model, and the largest differences are at band 15 and -40 C. Bench records are in doc/runs/vco-taps-attempts.txt, model records
 in doc/runs/vco-taps-model.txt and stress runs in doc/runs/vco-taps-stress.txt.
 
 Every candidate holds the tank capacitance at vdd/2 and the span of the window at tt and 27 C. Band 8 at tt, 27 C
@@ -35,16 +37,17 @@ mode. t6 stays at least 20 mV below vdd at 125 C.
 
 | Candidate | Taps (27 C, 1.8 V) | Model, worst | Bench, worst |
 |---|---|---|---|
-| today | t1 .. t5 +0.13 .. +0.40 mV/K, t6 +0.27 mV/K | 23.5 % | 22.2 / 22.3 / 25.5 % (osc bench) |
-| ideal1.3 | today's levels, every tap +1.3 mV/K, today's segments | 19.1 % | 15.5 % (tt 27 C band 8), 20.9 % (fast -40 C band 0) |
+| today | t1 .. t5 +0.18 .. +0.53 mV/K, t6 +0.27 mV/K | 22.7 % | 22.2 / 22.3 / 25.5 % (osc bench) |
+| ideal13 | today's levels, every tap +1.3 mV/K, today's segments | 21.1 % | 15.5 to 20.9 % (four points) |
 | c144 | common +1.44 mV/K, t6 vdd - 0.213 V + 1.52 mV/K, reweighted | 7.6 % | 10.1 % (fast -40 C band 15), 8.7 % (fast 125 C band 15) |
 | c13 | common +1.3 mV/K with supply coefficients 0.07 .. 0.58 V/V, t6 vdd - 0.186 V + 1.60 mV/K | 4.6 % | 7.9 %, every point of the grid |
 | c13s | t1 +0.97 .. t5 +1.46 mV/K linear in level, supply coefficients 0 .. 0.61 V/V linear, t6 vdd - 0.181 V + 1.64 mV/K | 3.3 % | 6.7 %, every point of the grid |
+| string | c13s's t1 .. t5 built in the netlist (below), t6 ideal, segments refitted | 4.2 % (c13r) | 7.6 %, every point of the grid |
 
-- ideal1.3 gave the same U shape at -40 C and 125 C, so the temperature part is fixed by the slope alone. The
-  bottom segment was too strong and the middle ones too weak.
+- ideal13 gave a U shape at every temperature (tt, -40 C, band 0: 188 176 162 153 144 148 161 165 MHz/V), so
+  the slope alone fixes the temperature part. The bottom segment was too strong and the middle ones too weak.
 - c144 reweighted the segments (w = 1.58 / 0.87 / 0.85 / 0.59 / 0.64 / 1.73 in units of 19 um) and searched the
-  levels. The four bench points read 6.9 to 10.1 %. What is left is the supply: fast sags in the middle of the
+  levels. The four bench points read 5.2 to 10.1 %. What is left is the supply: fast sags in the middle of the
   window and slow rises there.
 - c13 let t2 .. t5 follow the window by part of the supply's change. On the full grid (bands 0, 8 and 15 at tt,
   slow and fast, at -40, 27 and 125 C) it reads 2.0 to 7.9 %, worst at fast 125 C band 0.
@@ -70,22 +73,50 @@ were not run with these variants.
 | M25 / M95 | 0.414 | 7.86 / 4 | 8.62 | t5 1.261 V | +1.46 | 0.61 |
 | M26 / M96 | 1.788 | 33.98 / 17 | 17.92 | t6 vdd - 0.181 V | +1.64 | 1 |
 
+## The string form in the netlist
+
+t1 .. t5 of the string form were built in a netlist variant (benches/blocks/vco_taps_string.py writes it; the
+schematic is not changed). RX and QR go. A shunt RS (W=0.35, L=51.67) from rfs to vss and RG (W=0.35, L=56.54)
+from vdd to rfs set rfs, and so the follower's t5, to about 0.48 vdd plus the PTAT part of I1 x (RS || RG). MS3
+(W=141, L=2, a copy of MS1 on rfp, 78 uA at tt) injects a PTAT current at t1. The string keeps its W=2.85 and
+total length and is re-proportioned (R2 .. R6 L = 15.33, 18.25, 28.40, 16.51, 26.51). t6 stays an ideal
+B-source. The segments were refitted in the model to these taps.
+
+| Corner | t1 .. t5 at 27 C, 1.8 V | Slopes (mV/K) | Supply coefficients (V/V) |
+|---|---|---|---|
+| tt | 0.503 0.667 0.939 1.119 1.271 V | 1.12 1.19 1.32 1.40 1.47 | 0.20 0.29 0.43 0.52 0.60 |
+| slow | 0.495 0.658 0.929 1.108 1.260 V | 1.11 1.19 1.31 1.39 1.45 | 0.20 0.29 0.42 0.51 0.59 |
+| fast | 0.511 0.675 0.949 1.130 1.283 V | 1.12 1.20 1.34 1.43 1.51 | 0.20 0.29 0.43 0.52 0.60 |
+
+The model reads 4.2 % with the tt taps at every corner (c13r). The bench figures, stress and settling are in
+doc/runs/vco-taps-string.txt.
+
+- On the full grid the osc bench's staircase reads 2.3 to 7.6 %, worst at slow -40 C band 15.
+- Stress reads 1.890 V at fast (sbb, not a varactor; gp1 to vtune is below it because t1 sits at 0.45 V there).
+  At ff, 1.89 V, 125 C, gp5 to vss reads 1.914 V in the mirror mode (t5 is 1.485 V there). At ss, 1.71 V, 125 C
+  it reads 1.710 V.
+- After start-up at slow, 125 C, band 0, t1 is 31 mV low 20 ns after the start and 8 mV low at 30 ns. The
+  committed netlist is 48 mV low at 20 ns at the same point, so the string form settles no worse than today.
+  Neither meets a few mV at 20 ns. The first window point's gates lag 65 mV in the variant and 93 mV in the
+  committed netlist, and the staircase reads 5.4 % and 15.8 %.
+- The pfet mirrors draw 469 uA at tt with MS3 (0.84 mW), RG about 8 uA more (estimated from the node's
+  currents, not measured).
+
 ## What is left
 
-The schematic is unchanged, because no built reference gives these taps yet. Two parts are needed.
+The schematic is unchanged, because no circuit gives t6 yet. Two parts are needed.
 
-- t1 .. t5 (the string form): the follower's reference rfs = V_EB(QR) + I1 x RX must reach about 1.26 V with
-  +1.46 mV/K. A shunt from rfs to vss lowers V_EB's weight, and a larger RX raises the PTAT part. It also needs
-  0.61 V/V of supply coefficient, for example a resistor from vdd into rfs. A PTAT current from the rfp mirror
-  injected at t1 adds the bottom's slope. Note that the supply coefficient departs from the architecture's
-  supply-independent reference. Without it (c144) the fast corner reads 10.1 % on the bench.
+- t1 .. t5: the netlist variant above must be drawn into the schematic (RS, RG, MS3, the string, and RX and QR
+  removed). Note that its supply coefficient departs from the architecture's supply-independent reference.
+  Without it (c144) the fast corner reads 10.1 % on the bench.
 - t6 = vdd - 0.18 V + 1.64 mV/K (29 mV below vdd at 125 C, 0.29 V below at -40 C): the divider to vdd - V_EB(QD)
   fixes the ratio of slope to offset near that of V_EB. A pfet current source into t6 has no headroom at 125 C.
   One way is a resistor from vdd to t6 with an nfet sink whose current falls linearly to near zero at about
   140 C, for example a flat current less a PTAT current through a mirror.
 
 The reference must stay under about 1 mW. Today its pfet mirrors draw 390 uA from vdd at tt (0.70 mW, MS2's
-350 uA most of it; doc/runs/vco-taps-reference-op.txt), so the new parts have about 0.3 mW. After it is built,
-the taps must come back within a few mV about 20 ns after start-up (osc_start_settle.py with TAPS=1). You must
-then run the osc bench at the three corners. Ideal B-source taps have no settling, so the bench runs above do not
-cover start-up.
+350 uA most of it), and the string variant draws 469 uA (doc/runs/vco-taps-reference-op.txt). That leaves
+about 0.15 mW for t6, unless MS2's follower current is cut. The taps must also come back within a few mV about
+20 ns after start-up (osc_start_settle.py with TAPS=1), which neither today's netlist nor the variant does at slow,
+125 C. Then the osc bench must run at the three corners. The ideal B-source taps of c144, c13 and c13s have no
+settling, so their bench runs do not cover start-up.

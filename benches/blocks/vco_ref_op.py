@@ -4,8 +4,8 @@
     CORNER=tt [VCO=<variant>] build/venv/bin/python benches/blocks/vco_ref_op.py
 
 The osc bench's circuit (benches/osc.py circuit(): bias, vco, divbuf, coil) at band 8, self-biased, vtune 0.9 V.
-Prints t1 .. t6 and td, the currents the reference's pfet mirrors draw from vdd (MRP, MS1, MS2, and MS3 when the
-variant has it) and the whole circuit's supply current.
+Prints t1 .. t6 (and td where QD is), the currents the reference's pfet mirrors draw from vdd (MRP, MS1, MS2, and MS3, MSA, MSF,
+MSQ when the variant has them) and the whole circuit's supply current.
 """
 import os
 import sys
@@ -20,12 +20,16 @@ if os.environ.get("VCO"):
 
 c = sl.corner()
 PFET = {"mrp": "pfet_01v8", "ms1": "pfet_01v8", "ms2": "pfet_01v8"}
-if os.environ.get("VCO") and "XMS3 " in Path(os.environ["VCO"]).read_text():
-    PFET["ms3"] = "pfet_01v8"
+if os.environ.get("VCO"):
+    for m in ("ms3", "msa", "msf", "msq"):
+        if f"X{m.upper()} " in Path(os.environ["VCO"]).read_text():
+            PFET[m] = "pfet_01v8"
 lines = [".control", "op"]
 for m, model in PFET.items():
     lines += [f"let i_{m} = @m.xvco.x{m}.msky130_fd_pr__{model}[id]", f"echo i_{m} = $&i_{m}"]
-for n in ["t1", "t2", "t3", "t4", "t5", "t6", "td"]:
+text = Path(os.environ.get("VCO", sl.ROOT / "build" / "netlist" / "vco.spice")).read_text()
+NODES = ["t1", "t2", "t3", "t4", "t5", "t6"] + (["td"] if "XQD " in text else [])
+for n in NODES:
     lines.append(f"echo {n} = $&v(xvco.{n})")
 lines.append("echo idd = $&i(vdd)")
 lines += [".endc", ".end"]
@@ -33,13 +37,13 @@ lines += [".endc", ".end"]
 # run the operating point
 print(f"# {c['name']}: band 8, sb = 1, vtune 0.9 V", flush=True)
 vals = sl.run(osc.circuit(c, 8, 1, "0.9") + "\n".join(lines) + "\n", sl.run_folder(f"vco-ref-op-{c['name']}"), "op")
-need = [f"i_{m}" for m in PFET] + ["t1", "t5", "t6", "td", "idd"]
+need = [f"i_{m}" for m in PFET] + NODES + ["idd"]
 missing = [k for k in need if k not in vals]
 if missing:
     raise SystemExit(f"not in the log: {missing}")
 
 # taps and currents
-for k in ["t1", "t2", "t3", "t4", "t5", "t6", "td"]:
+for k in NODES:
     print(f"{k} {vals[k]:.4f} V")
 ref = sum(abs(vals[f"i_{m}"]) for m in PFET)
 for m in PFET:

@@ -1,14 +1,17 @@
 #!/usr/bin/env python3
 """String-form tap reference as a vco netlist variant, and its taps over supply and temperature.
 
-    build/venv/bin/python benches/blocks/vco_taps_string.py <variant.spice>
+    build/venv/bin/python benches/blocks/vco_taps_string.py <variant.spice> [--t6]
     build/venv/bin/python benches/blocks/vco_taps_string.py --today      (the committed netlist's taps)
 
 The variant takes build/netlist/vco.spice and changes the reference: RX and QR go, a shunt RS (rfs to vss) and
 a supply resistor RG (vdd to rfs) set rfs (and the follower's t5) to about 0.48 vdd plus a PTAT part, MS3 (a copy
 of MS1 on rfp) injects a PTAT current at t1, and the string R2 .. R6 is re-proportioned. The segments take
-the weights below, and t6 stays an ideal B-source (no circuit gives it yet). Prints t1 .. t6 at 27 C and 1.8 V,
-their slopes from -40 to 125 C and their supply coefficients from 1.71 to 1.89 V, at tt, slow and fast.
+the weights below. t6 is an ideal B-source, or with --t6 a circuit in place of QD, MZ, RA and RB: V_EB of a
+second pnp (QR2) copied by a replica follower (MR2, MF2) onto RC gives a CTAT current, a PTAT current from rfp
+is taken from it (MND, MNM, MSQ, MNE), and MN6 sinks the difference through RA6 from vdd.
+Prints t1 .. t6 at 27 C and 1.8 V, their slopes from -40 to 125 C (end points) and their supply coefficients
+from 1.71 to 1.89 V, at tt, slow and fast, and vdd - t6 at -40, 27 and 125 C.
 """
 import os
 import re
@@ -33,9 +36,27 @@ CONDS = [(1.8, -40), (1.8, 27), (1.8, 125), (1.71, 27), (1.89, 27)]
 NODES = ["t1", "t2", "t3", "t4", "t5", "t6"]
 
 
-def variant(out):
+T6_CIRCUIT = """XMSA e2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=35 nf=1 {p}
+XQR2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
+XMR2 h2 h2 e2 e2 sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 {p}
+XMB2 h2 ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.6 nf=1 {p}
+XMSF f2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=53 nf=1 {p}
+XMF2 d1 h2 f2 f2 sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 {p}
+XRC f2 vss vss sky130_fd_pr__res_high_po W=0.35 L=26.90 mult=1 m=1
+XMND d1 d1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
+XMNM d2 d1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
+XMSQ d2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=17.81 nf=1 {p}
+XMNE d2 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
+XMN6 t6 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
+XRA6 vdd t6 vss sky130_fd_pr__res_high_po W=0.35 L=62.09 mult=1 m=1
+"""
+
+
+def variant(out, t6_circuit=False):
     text = (NET / "vco.spice").read_text()
     text = re.sub(r"^XRX .*\n|^XQR .*\n|^XRA .*\n|^XRB .*\n", "", text, flags=re.M)
+    if t6_circuit:
+        text = re.sub(r"^XQD .*\n|^XMZ .*\n", "", text, flags=re.M)
     for name, (a, b, length) in STRING.items():
         text = re.sub(rf"^X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L=\S+",
                       f"X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L={length:.2f}", text, flags=re.M)
@@ -50,8 +71,11 @@ def variant(out):
                           text, flags=re.M)
     add = (f"XRS rfs vss vss sky130_fd_pr__res_high_po W=0.35 L={LS}\n"
            f"XRG vdd rfs vss sky130_fd_pr__res_high_po W=0.35 L={LG}\n"
-           f"XMS3 t1 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W={W3} nf=1 {PFET}\n"
-           f"Bt6 t6 vss V=v(vdd)-{T6[0]}+{T6[1] * 1e-3:.6g}*(temper-27)\n")
+           f"XMS3 t1 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W={W3} nf=1 {PFET}\n")
+    if t6_circuit:
+        add += T6_CIRCUIT.format(p=PFET)
+    else:
+        add += f"Bt6 t6 vss V=v(vdd)-{T6[0]}+{T6[1] * 1e-3:.6g}*(temper-27)\n"
     Path(out).write_text(text.replace("\n.ends", "\n" + add + ".ends", 1))
 
 
@@ -79,7 +103,7 @@ def main():
         print("# the committed netlist", flush=True)
     else:
         out = Path(sys.argv[1])
-        variant(out)
+        variant(out, "--t6" in sys.argv)
         print(f"# variant written: {out.name}", flush=True)
     for corner in ("tt", "slow", "fast"):
         t, i3 = taps(out, corner)
@@ -88,7 +112,9 @@ def main():
         coef = (t[(1.89, 27)] - t[(1.71, 27)]) / 0.18
         print(f"{corner}: taps at 27 C, 1.8 V " + " ".join(f"{x:.4f}" for x in lev)
               + " | mV/K " + " ".join(f"{x:.3f}" for x in slope)
-              + " | V/V " + " ".join(f"{x:.3f}" for x in coef) + (f" | MS3 {i3 * 1e6:.1f} uA" if i3 else ""), flush=True)
+              + " | V/V " + " ".join(f"{x:.3f}" for x in coef) + (f" | MS3 {i3 * 1e6:.1f} uA" if i3 else "")
+              + " | vdd - t6 at -40, 27, 125 C " + " ".join(f"{1.8 - t[(1.8, k)][5]:.4f}" for k in (-40, 27, 125)),
+              flush=True)
 
 
 if __name__ == "__main__":

@@ -24,8 +24,9 @@ B-sources). The model takes the large-signal C-V of a unit segment through its M
 swing (benches/blocks/vco_segcv.py). For segments 1 .. 5 that C-V depends on vtune - t_i alone, within 0.05 fF
 at vtune 0.4, 0.9 and 1.4 V wherever the tap is above 0.3 V. With today's taps the model reads 22.7 % at worst,
 against 22.2 to 25.5 % on the osc bench. Over the grids below the bench reads 1.7 points below to 3.9 points
-above the model, and the largest differences are at band 15 and -40 C. Bench records are in doc/runs/vco-taps-attempts.txt, model records
-in doc/runs/vco-taps-model.txt and stress runs in doc/runs/vco-taps-stress.txt.
+above the model, and the largest differences are at band 15 and -40 C. Bench records of the ideal taps are in
+doc/runs/vco-taps-attempts.txt, model records in doc/runs/vco-taps-model.txt and their stress runs in
+doc/runs/vco-taps-stress.txt.
 
 Every candidate holds the tank capacitance at vdd/2 and the span of the window at tt and 27 C. Band 8 at tt, 27 C
 spans 3.134 to 3.249 GHz (3.191 GHz at vdd/2) for c13, against 3.134 to 3.249 GHz (3.193 GHz) with today's segments.
@@ -80,7 +81,7 @@ schematic is not changed). RX and QR go. A shunt RS (W=0.35, L=51.67) from rfs t
 from vdd to rfs set rfs, and so the follower's t5, to about 0.48 vdd plus the PTAT part of I1 x (RS || RG). MS3
 (W=141, L=2, a copy of MS1 on rfp, 78 uA at tt) injects a PTAT current at t1. The string keeps its W=2.85 and
 total length and is re-proportioned (R2 .. R6 L = 15.33, 18.25, 28.40, 16.51, 26.51). t6 stays an ideal
-B-source. The segments were refitted in the model to these taps.
+B-source. The segment weights (in the script) were refitted to these taps with the tank model.
 
 | Corner | t1 .. t5 at 27 C, 1.8 V | Slopes (mV/K) | Supply coefficients (V/V) |
 |---|---|---|---|
@@ -102,21 +103,53 @@ doc/runs/vco-taps-string.txt.
 - The pfet mirrors draw 469 uA at tt with MS3 (0.84 mW), RG about 8 uA more (estimated from the node's
   currents, not measured).
 
+## The whole reference in the netlist
+
+With --t6 the same script replaces QD, MZ, RA and RB by a t6 circuit. V_EB of a second pnp (QR2, biased by MSA
+from rfp) is copied onto RC (W=0.35, L=30.97) by a replica follower (MR2 with MB2, MF2 with MSF, as MR and MF
+do for t5), which gives a CTAT current. MF2's drain current (MSF's current less RC's) is mirrored (MND, MNM) and
+taken from MSQ's PTAT current at d2, so the diode MNE carries RC's current less a PTAT part. MN6 copies it and
+sinks it through RA6 from vdd. Records are in doc/runs/vco-taps-full.txt.
+
+vdd - t6 bends, while the wanted line is 0.29 / 0.18 / 0.02 V at -40 / 27 / 125 C. The first tune (RC L=30.97,
+MSQ W=20.54, RA6 L=55.49) matched 27 C and the end-to-end slope. The second tune (RC L=26.90, MSQ W=17.81, RA6
+L=62.09, in the script) matches 27 C and 125 C and leaves -40 C 70 mV high.
+
+| Tune, corner | vdd - t6 at -40 / 27 / 125 C | t6's supply coefficient |
+|---|---|---|
+| first, tt | 0.346 / 0.180 / 0.075 V | 1.05 V/V |
+| second, tt | 0.361 / 0.180 / 0.035 V | 1.08 V/V |
+| second, slow | 0.351 / 0.185 / 0.034 V | 1.07 V/V |
+| second, fast | 0.371 / 0.188 / 0.043 V | 1.08 V/V |
+
+- With the first tune the full grid reads 3.5 to 11.8 %. It misses at 125 C: 10.5 % at tt band 0, 10.1 % at tt
+  band 8 and 11.8 % at slow band 0, because t6 sits 55 mV low there. Every -40 C and 27 C point reads 7.7 % or
+  less.
+- With the second tune, four points read 9.8 % (slow 125 C band 0), 8.0 % and 8.4 % (tt 125 C bands 0 and 8)
+  and 6.8 % (slow -40 C band 15). The rest of the grid was not run.
+- Stress at ff, 1.89 V, 125 C in the mirror mode reads 1.977 V (first tune, gp5 to vss) and 1.950 V / 1.951 V
+  (second tune, gp5 to vss and t6 to vss), against 1.914 V with the ideal t6. The mirror mode's swing grows
+  (0.91 to 1.06 V against 0.82 to 0.93 V), and t6 carries more of the gates' 2f ripple through RA6's higher
+  resistance. At fast (-40 C) it reads 1.890 V.
+- t6 settles slowly, because RA6 with CT gives a time constant of tens of ns. At fast, -40 C, band 0 (first
+  tune) t6 is 88 mV below its operating point of 1.533 V at 20 ns, 51 mV below at 30 ns and 17 mV above at 50 ns.
+- The pfet mirrors draw 530 uA at tt (0.95 mW, first tune), with RG and RA6 on top.
+
 ## What is left
 
-The schematic is unchanged, because no circuit gives t6 yet. Two parts are needed.
+The schematic is unchanged. The whole reference exists only as the netlist variant that
+benches/blocks/vco_taps_string.py --t6 writes, and that variant is not ready. What is left is this.
 
-- t1 .. t5: the netlist variant above must be drawn into the schematic (RS, RG, MS3, the string, and RX and QR
-  removed). Note that its supply coefficient departs from the architecture's supply-independent reference.
-  Without it (c144) the fast corner reads 10.1 % on the bench.
-- t6 = vdd - 0.18 V + 1.64 mV/K (29 mV below vdd at 125 C, 0.29 V below at -40 C): the divider to vdd - V_EB(QD)
-  fixes the ratio of slope to offset near that of V_EB. A pfet current source into t6 has no headroom at 125 C.
-  One way is a resistor from vdd to t6 with an nfet sink whose current falls linearly to near zero at about
-  140 C, for example a flat current less a PTAT current through a mirror.
-
-The reference must stay under about 1 mW. Today its pfet mirrors draw 390 uA from vdd at tt (0.70 mW, MS2's
-350 uA most of it), and the string variant draws 469 uA (doc/runs/vco-taps-reference-op.txt). That leaves
-about 0.15 mW for t6, unless MS2's follower current is cut. The taps must also come back within a few mV about
-20 ns after start-up (osc_start_settle.py with TAPS=1), which neither today's netlist nor the variant does at slow,
-125 C. Then the osc bench must run at the three corners. The ideal B-source taps of c144, c13 and c13s have no
-settling, so their bench runs do not cover start-up.
+- Draw the variant into xschem/vco.sch. That means the segments and MIMs (weights in the script), the string
+  lengths, RS, RG, MS3, the t6 circuit (QR2, MSA, MR2, MB2, MSF, MF2, RC, MND, MNM, MSQ, MNE, MN6, RA6), and
+  the removal of RX, QR, QD, MZ, RA and RB. Keep CT on t6.
+- Note that the supply coefficient of t1 .. t5 (0.2 to 0.6 V/V) departs from the architecture's
+  supply-independent reference. Without it (c144) the fast corner reads 10.1 % on the bench.
+- Bring the power down. The pfet mirrors draw 530 uA at tt (0.95 mW), and RG and RA6 add a little on top
+  (doc/runs/vco-taps-reference-op.txt). MS2's 350 uA for the t5 follower is the place to cut.
+- Lower t6's resistance (a smaller RA6 with a larger sink current, within the power left after MS2 is cut) so
+  that t6 settles within a few mV in 20 ns and carries less ripple. Then check the stress at ff, 1.89 V,
+  125 C again.
+- Straighten t6's bend (not tried), then run the whole grid again.
+- Check settling (osc_start_settle.py with TAPS=1) and run the osc bench at the three corners. Its rows include
+  range, overlap, swing, start-up margin and stress, which these block runs cover only in part.

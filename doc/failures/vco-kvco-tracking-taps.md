@@ -106,7 +106,7 @@ doc/runs/vco-taps-string.txt.
 ## The whole reference in the netlist
 
 With --t6 the same script replaces QD, MZ, RA and RB by a t6 circuit. V_EB of a second pnp (QR2, biased by MSA
-from rfp) is copied onto RC (W=0.35, L=30.97) by a replica follower (MR2 with MB2, MF2 with MSF, as MR and MF
+from rfp) is copied onto RC by a replica follower (MR2 with MB2, MF2 with MSF, as MR and MF
 do for t5), which gives a CTAT current. MF2's drain current (MSF's current less RC's) is mirrored (MND, MNM) and
 taken from MSQ's PTAT current at d2, so the diode MNE carries RC's current less a PTAT part. MN6 copies it and
 sinks it through RA6 from vdd. Records are in doc/runs/vco-taps-full.txt.
@@ -128,12 +128,13 @@ L=62.09, in the script) matches 27 C and 125 C and leaves -40 C 70 mV high.
 - With the second tune, four points read 9.8 % (slow 125 C band 0), 8.0 % and 8.4 % (tt 125 C bands 0 and 8)
   and 6.8 % (slow -40 C band 15). The rest of the grid was not run.
 - Stress at ff, 1.89 V, 125 C in the mirror mode reads 1.977 V (first tune, gp5 to vss) and 1.950 V / 1.951 V
-  (second tune, gp5 to vss and t6 to vss), against 1.914 V with the ideal t6. The mirror mode's swing grows
-  (0.91 to 1.06 V against 0.82 to 0.93 V), and t6 carries more of the gates' 2f ripple through RA6's higher
-  resistance. At fast (-40 C) it reads 1.890 V.
+  (second tune, gp5 to vss and t6 to vss), against 1.914 V with the ideal t6. The mirror mode's swing there
+  grows from 0.82 .. 0.93 V to 0.91 .. 1.06 V (the cause was not looked into), and t6 itself reaches 1.951 V,
+  61 mV above vdd, so it carries ripple. At fast (-40 C) the stress reads 1.890 V.
 - t6 settles slowly, because RA6 with CT gives a time constant of tens of ns. At fast, -40 C, band 0 (first
   tune) t6 is 88 mV below its operating point of 1.533 V at 20 ns, 51 mV below at 30 ns and 17 mV above at 50 ns.
-- The pfet mirrors draw 530 uA at tt (0.95 mW, first tune), with RG and RA6 on top.
+- The pfet mirrors draw 530 uA at tt with the first tune and 529 uA with the second (0.95 mW), with RG and RA6
+  on top.
 
 ## What is left
 

@@ -27,10 +27,10 @@ KCAL_SETTLE = 512          # wait after each level change, reference cycles
 KCAL_ICP = 8               # pump code that sets level B
 DV = 0.25                  # V: KCAL_ICP x 6.25 uA x 5 kohm
 ICP_R1_NOM = 0.225         # V: 6.25 uA x 36 kohm, the pump step times R1 by design
-# 945 rather than 1620 / 1.5625 = 1037: the counts read the slope over vdd/2 - dV .. vdd/2, below the slope
-# where the bands lock at 125 C. 935 .. 970 meets the loop rows at the nine model points, and 945 leaves the
-# widest margin to both bandwidth bounds.
-KCAL_NUM = 945
+# 1065 rather than 1620 / 1.5625 = 1037: on the vco with settled taps 1000 .. 1140 meets the loop rows at the
+# nine model points, and 1060 .. 1070 leaves the widest margin to both bandwidth bounds (945 was chosen on tuning
+# curves read before the taps settled; doc/failures/model-kcal-varactor-hot.md)
+KCAL_NUM = 1065
 KCAL_DMIN, KCAL_DMAX = 26, 192
 CODE_MIN, CODE_MAX = 1, 31
 PEAKING_MAX_DB = 1.5        # the peaking row's limit

@@ -38,7 +38,7 @@ module pll_ctrl #(
   localparam int W_KCAL      = 8192;
   localparam int KCAL_SETTLE = 512;
   localparam int KCAL_ICP    = 8;
-  localparam int KCAL_NUM    = 945;
+  localparam int KCAL_NUM    = 1065;
   localparam int KCAL_DMIN   = 26;
   localparam int KCAL_DMAX   = 192;
   // fb edges with no sign of the reference before locked is dropped

@@ -111,7 +111,7 @@ def kvco_secant(p, band, sb=1, dv=0.25):
     return (f_at(p, band, v, sb) - f_at(p, band, v - dv, sb)) / dv
 
 
-KCAL_NUM = 945          # rtl/pll_ctrl.sv's KCAL_NUM (tests/model/test_kcal.py holds the model to it)
+KCAL_NUM = 1065         # rtl/pll_ctrl.sv's KCAL_NUM (tests/model/test_kcal.py holds the model to it)
 
 
 def kcal_expected(p, band, f_ref, sb=1):
@@ -386,6 +386,21 @@ async def wait_until(dut, cond, max_cycles, what):
         if cond():
             return n + 1
     raise AssertionError(f"{what}: not within {max_cycles} reference cycles")
+
+
+def watch_windows(dut, loop):
+    """Start a monitor of the lock windows in LOCKING and LOCKED: each window's fb count and the plant's vtune at
+    its end. Returns (task, counts, vtunes); cancel the task when done."""
+    counts, vts = [], []
+
+    async def run():
+        while True:
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            if dut.win_done.value == 1 and int(dut.state.value) in (S_LOCKING, S_LOCKED):
+                counts.append(int(dut.cnt_fin.value))
+                vts.append(loop.plant.vtune)
+    return cocotb.start_soon(run()), counts, vts
 
 
 class Watch:

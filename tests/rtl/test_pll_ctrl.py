@@ -10,10 +10,10 @@ import cocotb
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer, ValueChange
 
 from harness import (A_BAND, A_CTRL, A_ICP, A_KCAL, A_LOCKWIN, A_STATUS, A_WAITS, CTRL_AUTO, CTRL_ENABLE,
-                     CTRL_MANUAL, CTRL_RESET, K_COUNT_A, K_COUNT_B, OUTPUTS, RESET_VALUES, S_KCAL, S_LOCKED,
+                     CTRL_MANUAL, CTRL_RESET, K_COUNT_A, K_COUNT_B, OUTPUTS, RESET_VALUES, S_KCAL,
                      S_LOCKING, S_NOBAND, Loop, Watch, bands_of, cycles, f_at, fmid, icp_table, kcal_expected,
                      kvco_secant, load_case, now_us, reach, read, reset, scale_kvco, shift_mode, value, wait_until,
-                     write)
+                     watch_windows, write)
 
 N_DIV = 32
 # KCAL's cost in reference cycles: two levels of 512 settling and 8192 counting, the divide and the hand-overs
@@ -387,17 +387,7 @@ async def _manual_no_lock(dut, corner, f_ref, band, lock_win, what):
     await write(dut, A_BAND, band)
     await write(dut, A_LOCKWIN, 0x30 | lock_win)
     await write(dut, A_WAITS, 0x10)                     # LOCK_TIMEOUT code 0: 512 cycles
-    counts, vts = [], []
-
-    async def window_counts():
-        while True:
-            await RisingEdge(dut.ref_clk)
-            await ReadOnly()
-            if dut.win_done.value == 1 and int(dut.state.value) in (S_LOCKING, S_LOCKED):
-                counts.append(int(dut.cnt_fin.value))
-                vts.append(loop.plant.vtune)
-
-    mon = cocotb.start_soon(window_counts())
+    mon, counts, vts = watch_windows(dut, loop)
     await write(dut, A_CTRL, CTRL_RESET | CTRL_MANUAL | CTRL_ENABLE)
     await wait_until(dut, lambda: dut.no_band_r.value == 1, 4000, f"{what}: NO_BAND after the LOCKING timeout")
     mon.cancel()
@@ -850,21 +840,11 @@ async def test_slip_toggle(dut):
     LOCKING times out into NO_BAND (design review C-14)."""
     p = load_case("tt")
     band = min(nearest_bands(p, N_DIV * 100e6))
-    counts, vts = [], []
     loop = Loop(dut, p, 100e6, seed=16)
     await reset(dut, loop)
     watch = Watch(dut)
     loop.fb_shift_every = 40
-
-    async def window_counts():
-        while True:
-            await RisingEdge(dut.ref_clk)
-            await ReadOnly()
-            if dut.win_done.value == 1 and int(dut.state.value) in (S_LOCKING, S_LOCKED):
-                counts.append(int(dut.cnt_fin.value))
-                vts.append(loop.plant.vtune)
-
-    mon = cocotb.start_soon(window_counts())
+    mon, counts, vts = watch_windows(dut, loop)
     await _manual_lock(dut, loop, band, lockwin=0x30, waits=0x10)
     await wait_until(dut, lambda: dut.no_band_r.value == 1, 3000, "NO_BAND after the LOCKING timeout")
     mon.cancel()

@@ -195,7 +195,7 @@ kept band's KVCO after the search (KCAL: two 8192-cycle counts at vdd/2 and vdd/
 pump's own DN current into its hold divider) and sets the pump code for a flat I_cp·KVCO. Its rtl bench passes 32
 cocotb cases against the edge model as its plant and catches all 16 planted mutations of the RTL, each aimed at one
 case (doc/runs/rtl-kcal.txt); a cold start at 100 MHz locks in about 212 µs in that bench, of which KCAL takes
-174 µs. Yosys maps it to 1605 sky130hd cells with no latch (tests/rtl/synth.sh, doc/runs/rtl-synth.txt). The
+174 µs. Yosys maps it to 1572 sky130hd cells with no latch (tests/rtl/synth.sh, doc/runs/rtl-synth.txt). The
 model's tests (tests/model) check the loop against closed forms. Four planted faults, all caught in CI's run of the
 record above: a swapped pump in the loop, fb's count sampled on the wrong edge and R1 drawn narrow (peaking 3.06 to
 5.61 dB at the nine points against 1.5 dB, doc/runs/fault-model-r1-narrow-ci.txt) in the loop's configuration

@@ -92,9 +92,8 @@ code for a flat I_cp·KVCO:
    After 512 cycles, fb is counted over 8192 cycles: n_b.
 3. delta = n_a − n_b (the curve rises with vtune). One count is 32 × f_ref / 8192 / ΔV = 1.5625 MHz/V of KVCO at
    100 MHz.
-4. code = round(KCAL_NUM / delta), KCAL_NUM = 945 (the table rule code ≈ 1620 / KVCO[MHz/V] would give 1037; the
-   counts read the slope below where the bands lock at 125 °C, and 945 centres the loop's bandwidth at the nine
-   model points, doc/failures/model-kcal-varactor-hot.md),
+4. code = round(KCAL_NUM / delta), KCAL_NUM = 1065 (the table rule code ≈ 1620 / KVCO[MHz/V] would give 1037;
+   1065 centres the loop's bandwidth at the nine model points, doc/failures/model-kcal-varactor-hot.md),
    clamped to 1..31. A sequential divider (repeated subtraction of 2·delta from 2·KCAL_NUM + delta, at most
    32 steps) forms it.
 5. delta inside 26..192 (KVCO 40 to 300 MHz/V) is in range: the code drives the pump from CLOSE on. Outside it,
@@ -182,7 +181,7 @@ Access: RW read/write, RO read-only, W1C read, write 1 to clear.
 | | | 3 | vt_hi | RO | 0 | vt_hi, synchronised |
 | | | 4 | vt_lo | RO | 0 | vt_lo, synchronised |
 | | | 7:5 | state | RO | 0 | the sequencer's state (table above; KCAL reads 3) |
-| 0x6 | KCAL | 4:0 | code | RO | 0 | the last measurement's code, round(945 / delta) clamped to 1..31 |
+| 0x6 | KCAL | 4:0 | code | RO | 0 | the last measurement's code, round(1065 / delta) clamped to 1..31 |
 | | | 5 | in_range | RO | 0 | 1: delta was inside 26..192 and the code drives the pump (cleared by a new search, a mode change or enable = 0) |
 | | | 6 | — | RO | 0 | reserved |
 | | | 7 | busy | RO | 0 | KCAL is running |
@@ -216,7 +215,7 @@ have.
   - registers: every field, reserved bits, KCAL and unused addresses, STATUS read-only;
   - cold start with defaults and one write of enable: 97.5, 100 and 102.5 MHz (tt set), 100 MHz (slow and fast
     sets); the band kept must be the one nearest the target at vdd/2; KCAL runs once on it with icp 8 and vtune
-    at vdd/2 − 0.25 V in level B, its code in range, within 1 of round(945 / delta) for the plant's secant
+    at vdd/2 − 0.25 V in level B, its code in range, within 1 of round(1065 / delta) for the plant's secant
     between vdd/2 − 0.25 V and vdd/2 (scaled by f_ref / 100 MHz), and driving `icp`;
   - every reference midway between two bands inside 97.5 to 102.5 MHz, with the slow and the tt set's band
     tables: never NO_BAND, locked on one of the two (second review, case 1);
@@ -287,32 +286,32 @@ have.
 ## Results
 
 The rtl bench (`build/venv/bin/python benches/rtl.py`, `doc/runs/rtl-kcal.txt`): 49 test runs (32 tests in the
-main build, the ±100 ps case again in the meta build, and 16 mutations), 0 failures, 652 s on one core with the
-machine loaded. The plant sets are generated from the osc records of the vco with the faster taps. From that run:
+main build, the ±100 ps case again in the meta build, and 16 mutations), 0 failures, 529 s on one core. The plant sets are generated from the osc records of the vco with the
+faster taps. From that run:
 
 | Case | Outcome |
 |---|---|
-| cold start, 100 MHz, tt / slow / fast | locked 212.02 / 212.01 / 211.38 µs after enable on bands 8 / 4 / 13; KCAL codes 13 / 12 / 13, as round(945 / delta) of the plant's secant (112.2 / 118.4 / 111.7 MHz/V) gives; KCAL took 17 421 to 17 422 cycles |
-| cold start, tt, 97.5 / 102.5 MHz | 216.81 / 206.84 µs on bands 10 / 6, codes 14 / 12 (14 / 13 expected with the reference's scaling) |
+| cold start, 100 MHz, tt / slow / fast | locked 212.04 / 212.03 / 211.40 µs after enable on bands 8 / 4 / 13; KCAL codes 15 / 14 / 15, as round(1065 / delta) of the plant's secant (112.2 / 118.4 / 111.7 MHz/V) gives; KCAL took 17 423 to 17 424 cycles |
+| cold start, tt, 97.5 / 102.5 MHz | 216.82 / 206.86 µs on bands 10 / 6, codes 15 / 14 (16 / 14 expected with the reference's scaling) |
 | midway between bands, slow (2/3 to 5/6) | all locked, 208.0 to 217.2 µs, 21.8 to 24.3 MHz off at vdd/2, vtune 0.66 to 0.67 V (vt_lo 0.5 V) |
 | midway between bands, tt (6/7 to 9/10) | all locked, 208.5 to 217.1 µs, 18.8 to 21.2 MHz off at vdd/2, vtune 0.72 to 0.73 V |
 | beyond band 0 / band 15; fb dead | NO_BAND 3458 cycles after enable (bound 3472); cp_en and locked never rose |
 | 0.3 % slip with LOCK_WIN = 1; band 0 beyond vt_hi | windows counted 61 to 64 with vtune at 1.799 to 1.800 V, and 1.401 to 1.437 V: no lock |
 | slip with LOCK_WIN = 0, vtune inside its window | windows counted 64 (the first 61) with vtune 1.077 to 1.089 V: no lock, NO_BAND |
 | fb within ±100 ps of ref | lock held 40 windows in both builds; meta build: 814 randomised captures during the cold start, none in the 40 windows |
-| KCAL glitches | 2 edges dropped and 1 doubled: code 14 (13 without them); 60 dropped: out of range, ICP_TABLE's 15 |
+| KCAL glitches | 2 edges dropped and 1 doubled: code 15 (15 without them); 60 dropped: out of range, ICP_TABLE's 15 |
 | KVCO × 3.2 / × 0.3 | count difference about 230 / 22: out of range, ICP_TABLE's 15 |
-| ICP.override, code 5 | KCAL code 13 in range, icp 5 with the loop closed, locked |
-| LOCKING timeout | the neighbouring band 7 measured (code 13) and locked; with the target 3.5 steps away, NO_BAND |
+| ICP.override, code 5 | KCAL code 15 in range, icp 5 with the loop closed, locked |
+| LOCKING timeout | the neighbouring band 7 measured (code 15) and locked; with the target 3.5 steps away, NO_BAND |
 | vt_hi chattering, 20 seeds | vt_hi high in 77 to 82 % of LOCKING's cycles, every retry on band 7 |
 | vt_hi for 20 cycles in one window, three times | lock held, lol 0; 200 cycles: loss of lock |
 | vtune leaving its window | loss of lock at vtune 1.310 V, lol sticky, relock on the neighbouring band |
-| auto_relock after a jump to 102.7 MHz | a new search and KCAL (code 12), relock on band 5, 203.1 µs after the loss of lock |
+| auto_relock after a jump to 102.7 MHz | a new search and KCAL (code 14), relock on band 5, 203.1 µs after the loss of lock |
 | shortened waits | AMP 2 cycles after BIAS_WAIT 7 to 0, NO_BAND 2 cycles after LOCK_TIMEOUT 7 to 0; LOCK_CNT 7 with LOCK_TIMEOUT 0 locked 576 cycles into LOCKING |
 | reference stopped | locked fell 18 fb cycles later; lol set and relock when it returned |
-| self-biased to mirror, mirror bands 2.5 % lower | sb fell 3 edges after the write, hold already high; relock on band 6 (self-biased 8) with KCAL code 12 (13 expected, within the case's one code), 209.9 µs after the write |
-| rst_n in KCAL's level B and while locked | every output at reset within 1 ns, every register at its reset value, locked again 212.02 µs after enable |
+| self-biased to mirror, mirror bands 2.5 % lower | sb fell 3 edges after the write, hold already high; relock on band 6 (self-biased 8) with KCAL code 14, 209.9 µs after the write |
+| rst_n in KCAL's level B and while locked | every output at reset within 1 ns, every register at its reset value, locked again 212.04 µs after enable |
 | mutations | all 16 caught |
 
-The synthesis test maps pll_ctrl to 1605 cells with 241 flip-flops, 13 867 µm² (`doc/runs/rtl-synth.txt`), against 955 cells before KCAL, the
+The synthesis test maps pll_ctrl to 1572 cells with 241 flip-flops, 13 966 µm² (`doc/runs/rtl-synth.txt`), against 955 cells before KCAL, the
 watchdog and the other changes above.

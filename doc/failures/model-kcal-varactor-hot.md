@@ -33,3 +33,14 @@ This meets the rows, not the tighter aim of 2.2 to 3.2 MHz and at most 1 dB. The
 against the aim's 1.45 : 1, and a different KCAL_NUM only shifts that span. Even an unquantised code from the
 secant would leave 2.10 to 3.19 MHz over the nine points, or 1.52 : 1. Closing the gap needs a flatter
 varactor slope at 125 C from about 0.6 to 1.1 V, which is the oscillator's tap network.
+
+## On the vco with settled taps
+
+The taps were then made to settle after the tank starts, and the osc bench now reads each curve on settled taps
+(doc/failures/vco-tap-settle.md). The slope no longer rises at 125 C across the lock points as above; instead it
+falls at -40 C from the window's bottom to its top. With KCAL_NUM 945 the nine model points read 1.86 to 2.83 MHz:
+bw_low missed at fast -40 C (1.86 MHz), tt -40 C (1.94 MHz) and fast 27 C (1.93 MHz), peaking at most 1.10 dB
+(signoff sim ... model at each point). The sweep over those nine parameter sets
+(doc/runs/model-kcal-num-sweep-settled.txt) meets every loop row from 1000 to 1140, and 1060 to 1070 reads 2.18 to
+3.14 MHz with at most 1.01 dB. KCAL_NUM is now 1065, in the logic and the model alike (tests/model/test_kcal.py
+holds them equal).

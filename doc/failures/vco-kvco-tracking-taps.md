@@ -1,7 +1,8 @@
 # vco: KVCO over the whole window needs taps that track the C-V step in temperature and supply
 
-The row kvco_window (every band, self-biased, tt, slow and fast at -40, 27 and 125 C) reads 22.2 % at tt,
-22.3 % at slow and 25.5 % at fast against 10 %. At -40 C the slope falls about 30 % from the window's bottom to
+The row kvco_window (every band, self-biased, tt, slow and fast at -40, 27 and 125 C) read 22.2 % at tt,
+22.3 % at slow and 25.5 % at fast against 10 % with the staircase started at 20 ns (the runs this study compared
+against), and reads 24.9 / 24.9 / 26.5 % with the 40 ns start (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt). At -40 C the slope falls about 30 % from the window's bottom to
 its top, and at 125 C it is flat and then drops 15 % over the top one or two intervals.
 
 ## Cause
@@ -38,7 +39,7 @@ mode. t6 stays at least 20 mV below vdd at 125 C.
 
 | Candidate | Taps (27 C, 1.8 V) | Model, worst | Bench, worst |
 |---|---|---|---|
-| today | t1 .. t5 +0.18 .. +0.53 mV/K, t6 +0.27 mV/K | 22.7 % | 22.2 / 22.3 / 25.5 % (osc bench) |
+| today | t1 .. t5 +0.18 .. +0.53 mV/K, t6 +0.27 mV/K | 22.7 % | 22.2 / 22.3 / 25.5 % (osc bench, 20 ns start) |
 | ideal13 | today's levels, every tap +1.3 mV/K, today's segments | 21.1 % | 15.5 to 20.9 % (four points) |
 | c144 | common +1.44 mV/K, t6 vdd - 0.213 V + 1.52 mV/K, reweighted | 7.6 % | 10.1 % (fast -40 C band 15), 8.7 % (fast 125 C band 15) |
 | c13 | common +1.3 mV/K with supply coefficients 0.07 .. 0.58 V/V, t6 vdd - 0.186 V + 1.60 mV/K | 4.6 % | 7.9 %, every point of the grid |

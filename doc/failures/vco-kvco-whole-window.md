@@ -60,3 +60,11 @@ osc bench then reads, self-biased, 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and
   on unsettled taps and does not stand. Left: taps that all track at about +1 to +1.3 mV/K (the string between a
   PTAT node and that node plus a temperature-flat voltage, and t6 as vdd less a slope-matched drop), then a new
   weighting of the segments.
+- Attempt 8 (doc/failures/vco-kvco-tracking-taps.md): with ideal taps that track the C-V in temperature (t1 +0.97
+  to t5 +1.46 mV/K, t6 = vdd - 0.181 V + 1.64 mV/K) and follow part of the supply, and the segments reweighted,
+  the staircase reads 6.7 % at worst over bands 0, 8 and 15 at the three corners and -40, 27 and 125 C. A
+  reference of that form in netlist only (not in the schematic yet) reads 7.6 % or less with an ideal t6; its own
+  t6 reads up to 9.8 % and reaches 1.950 V at ff, 1.89 V, 125 C. Left: t6 with a lower resistance and a straight
+  curve, the variant drawn into the schematic, and the osc bench's rows at the three corners. Note that taps
+  following the supply depart from the architecture's supply-independent reference; without that (temperature
+  tracking alone) the fast corner read 10.1 %.

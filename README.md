@@ -180,8 +180,8 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
   hand-over (C-1) is the fix left.
 - **kvco_window** (whole window, 10 %): 24.9 / 24.9 / 26.5 % at tt / slow / fast on settled taps, and
   **kvco_flat** (middle half) 13.4 % at fast; see the oscillator below.
-- **bw_high**: 3.52 MHz at tt −40 °C against 3.5 MHz; the other eight points lie inside 2 to 3.5 MHz with peaking at
-  most 1.0 dB (see Results). The pump code from the measured KVCO is the next step.
+- **lock_time** (stretch, 40 µs): the cold start takes about 211 µs, of which KCAL's two 8192-cycle counts take
+  174 µs; KCAL brought the loop's bandwidth inside 2.18 to 3.14 MHz at the nine points (see Results).
 - **quadrature on the drawn divider** (5°, mean + 3σ of 30 samples): 5.20° / 5.13° / 5.35° at tt / slow / fast on
   the extraction, in divbuf's own configuration (doc/runs/signoff-divbuf/) and, at tt, in the loop's.
 - **agreement**: the agree bench is built but its 400 ns of the whole transistor loop do not fit a bench run.

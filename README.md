@@ -174,10 +174,11 @@ The loop simulates divbuf's extraction here; on divbuf's schematic the same benc
 
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
 
-- **det_jitter** (5 ps) and, at tt, **lock_correction**: the lock bench hands over 31 ns after the tank starts,
-  and the amplitude-loop vco starts at a larger swing whose pull on the varactor gates comes back over tens of ns:
-  76.9 / 29.3 / 83.8 ps at tt / slow / fast (freq_error_ppm +774 at tt; doc/runs/signoff/lock-*.txt). The settled
-  hand-over (C-1) is the fix left.
+- **det_jitter** (5 ps), at tt **lock_correction**, and at fast **lock_corners** and **lock_period**: the lock
+  bench hands over 31 ns after the tank starts, while the varactor's taps are still returning: 68.6 / 24.1 /
+  170.9 ps at tt / slow / fast, freq_error_ppm +691 / +243 / −1717, fb_offset 337 ps and a period error of
+  1.08 ps at fast (doc/runs/signoff/lock-*.txt, doc/failures/lock-fast-tap-drift.md). The settled hand-over (C-1)
+  is the fix left.
 - **kvco_window** (whole window, 10 %): 24.9 / 24.9 / 26.5 % at tt / slow / fast on settled taps, and
   **kvco_flat** (middle half) 13.4 % at fast; see the oscillator below.
 - **lock_time** (stretch, 40 µs): the cold start takes about 211 µs, of which KCAL's two 8192-cycle counts take

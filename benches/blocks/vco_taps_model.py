@@ -172,10 +172,11 @@ def fit(slope, start, s6_fixed=None):
 
 
 # variant netlist with ideal taps
-def netlist(cand, out):
+def resize_segments(text, weights):
+    """The vco netlist with each segment pair at weight w (units of 19 um, about 2 um fingers) and its coupling
+    MIMs at the side that the square root of the weight gives."""
     import re
-    text = (ROOT / "build" / "netlist" / "vco.spice").read_text()
-    for i, w in enumerate(cand["w"]):
+    for i, w in enumerate(weights):
         width, side = round(19 * w, 2), round(float(np.sqrt(179.5 * w)), 2)
         nf = max(1, round(width / 1.95))
         for m in (f"XM2{i + 1}", f"XM9{i + 1}"):
@@ -184,6 +185,12 @@ def netlist(cand, out):
         for cap in (f"XC1{i + 1}", f"XC2{i + 1}"):
             text = re.sub(rf"^({cap} \S+ \S+ sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", rf"\g<1> W={side} L={side}",
                           text, flags=re.M)
+    return text
+
+
+def netlist(cand, out):
+    import re
+    text = resize_segments((ROOT / "build" / "netlist" / "vco.spice").read_text(), cand["w"])
     # the taps' resistors go; B-sources take their place
     text = re.sub(r"^XR[2-6] .*\n|^XRA .*\n|^XRB .*\n", "", text, flags=re.M)
     s = np.broadcast_to(np.asarray(cand["s"], float), (5,))

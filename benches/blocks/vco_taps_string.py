@@ -23,6 +23,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import spicelib as sl  # noqa: E402
 import osc  # noqa: E402
+from vco_taps_model import resize_segments  # noqa: E402
 
 NET = sl.ROOT / "build" / "netlist"
 PFET = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' "
@@ -60,15 +61,7 @@ def variant(out, t6_circuit=False):
     for name, (a, b, length) in STRING.items():
         text = re.sub(rf"^X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L=\S+",
                       f"X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L={length:.2f}", text, flags=re.M)
-    for i, w in enumerate(WEIGHTS):
-        width, side = round(19 * w, 2), round(float(np.sqrt(179.5 * w)), 2)
-        nf = max(1, round(width / 1.95))
-        for m in (f"XM2{i + 1}", f"XM9{i + 1}"):
-            text = re.sub(rf"^({m} \S+ \S+ \S+ \S+ sky130_fd_pr__pfet_01v8 L=0.5) W=\S+ nf=\d+",
-                          rf"\g<1> W={width} nf={nf}", text, flags=re.M)
-        for cap in (f"XC1{i + 1}", f"XC2{i + 1}"):
-            text = re.sub(rf"^({cap} \S+ \S+ sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", rf"\g<1> W={side} L={side}",
-                          text, flags=re.M)
+    text = resize_segments(text, WEIGHTS)
     add = (f"XRS rfs vss vss sky130_fd_pr__res_high_po W=0.35 L={LS}\n"
            f"XRG vdd rfs vss sky130_fd_pr__res_high_po W=0.35 L={LG}\n"
            f"XMS3 t1 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W={W3} nf=1 {PFET}\n")

@@ -2,6 +2,10 @@
 """lock bench: a lock that proves itself, in two runs (the specification allows two when a whole transistor settle
 would take over 30 minutes a corner), each showing the loop acting.
 
+0. Polarity: bias + pfd + cp (pll_pd as the loop wires them) + lpf at vdd/2 with ideal clocks, fb 40 ps late
+   then 40 ps early. A net charge slope below half the pump's nominal current, or of the wrong sign (a dead or
+   swapped detector or pump), prints correction_ok = 0 and stops the bench within a minute.
+
 1. Calibration: open-loop runs of the loaded transistor tank (pll_tank of spice/pll.spice: bias, vco, coil,
    divbuf, div16, the routes and the loop filter; fb loaded by a detector's input as in the loop) at the loop's
    fixed step. vtune and C1 are precharged to the run's vtune and held there through the tank's start-up (until
@@ -435,6 +439,41 @@ set num_threads=1
 """
 
 
+POL_SKEWS = (40e-12, -40e-12)   # polarity check: fb - ref skews, POL_CYCLES each after one warm cycle
+POL_CYCLES = 3
+POL_CVT = 0.6e-12                # the vco's capacitance on vtune, a mid value (0.23 to 0.65 pF over the bands)
+
+
+def polarity(c, band, c1_node, folder):
+    """The detector and pump's net charge slope (A) against fb - ref, before any calibration: pll_pd as the loop
+    wires it at vdd/2, with ideal clocks. A dead or swapped detector or pump shows here within a minute."""
+    vdd = c["vdd"]
+    n = 1 + len(POL_SKEWS) * POL_CYCLES
+    skews = [POL_SKEWS[0]] + [s for s in POL_SKEWS for _ in range(POL_CYCLES)]
+    fb_edges = [2e-9 + k * T_REF for k in range(n)]
+    ref_edges = [e - s for e, s in zip(fb_edges, skews)]
+    t_end = fb_edges[-1] + 7e-9
+    control = f"""tran {STEP:.3e} {t_end:.6e} 0 {HO_STEP:.3e}
+wrdata wave.txt v(ref) v(fb) i(v.xpd.vicp)"""
+    deck = pd_deck(c, band, pump_code(band), vdd / 2, POL_CVT, c1_node, "polarity",
+                   f"Vfb fb 0 {pwl(ref_points(vdd, fb_edges, t_end))}", pwl(ref_points(vdd, ref_edges, t_end)),
+                   ".save v(ref) v(fb) i(v.xpd.vicp)\n", control)
+    d = Path(folder) / "polarity"
+    sl.run(deck, d, "polarity")
+    t, (ref, fb, icp) = read_wave(d, 3)
+    q = []
+    for e in ref_edges:
+        sel = (t >= e - 3e-9) & (t < e + 7e-9)
+        q.append(np.trapezoid(icp[sel], t[sel]))
+    # each skew: the mean of its last two cycles
+    late = np.mean(q[POL_CYCLES - 1:POL_CYCLES + 1])
+    early = np.mean(q[-2:])
+    slope = (late - early) / (POL_SKEWS[0] - POL_SKEWS[1])
+    say(f"# polarity: fb {POL_SKEWS[0] * 1e12:+.0f} ps: {late * 1e15:+.3f} fC a cycle, fb {POL_SKEWS[1] * 1e12:+.0f} ps: "
+        f"{early * 1e15:+.3f} fC a cycle; slope {slope * 1e6:.2f} uA")
+    return float(slope)
+
+
 def handover(c, cal, cvt, c1_node, folder):
     """The skew fb - ref (s) at which the transistor detector and pump give zero net charge a cycle, and the
     slope of the charge against the skew (A). fb is the calibration run's own waveform, repeated each 10 ns."""
@@ -586,13 +625,13 @@ echo settled = $&settled"""
 
 # ---------------------------------------------------------------- 4. transistor run
 
-def loop_deck(c, cal, vt, c1_node, ref_edges, en_at, t_stop, progress, cp_en=True):
+def loop_deck(c, cal, vt, c1_node, ref_edges, en_at, t_stop, progress):
     """The whole loop: pll.spice with its blocks, the PHY's 40 fF on each phase, static controls; ngspice stops
     at each progress time and appends a line to the progress file."""
     vdd = c["vdd"]
     ic = [f"v(xpll.vtune)={vt:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vt:.6f}",
           f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
-    cpen = (f"pwl(0 0 {en_at:.6e} 0 {en_at + 50e-12:.6e} {vdd})" if cp_en else "0")
+    cpen = f"pwl(0 0 {en_at:.6e} 0 {en_at + 50e-12:.6e} {vdd})"
     stops = "\n".join(f"""delete all
 stop when time > {tp:.6e}
 {'tran %.3e %.6e 0 %.3e' % (STEP, t_stop, STEP) if i == 0 else 'resume'}
@@ -659,7 +698,7 @@ def phase_figures(t, ph, w0, w1, vdd):
             float(np.max(np.abs(np.array(periods) - T_OUT))))
 
 
-def transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True, extra_cycles=None, step=None):
+def transistor_run(c, cal, conf, skew0, c1_node, folder, extra_cycles=None, step=None):
     """The whole transistor loop from the hand-over. extra_cycles/step are for the agree bench: after the
     reference edge that resets the detector, the edges are placed on the hand-over for `pre` cycles, then
     delayed by step (s) for the rest. Returns (figures dict, arrays)."""
@@ -677,7 +716,7 @@ def transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True, extra_cycle
     d = Path(folder) / "loop"
     d.mkdir(parents=True, exist_ok=True)
     with Progress(Path(folder) / "loop_progress.txt") as pg:
-        deck = loop_deck(c, cal, conf["v"], c1_node, edges, edges[0] + 1e-9, t_stop, str(pg.path), cp_en)
+        deck = loop_deck(c, cal, conf["v"], c1_node, edges, edges[0] + 1e-9, t_stop, str(pg.path))
         sl.run(deck, d, "loop", timeout=7200)
     t, (ref, fb, p0, p90, p180, p270, vtl, idd, icp) = read_wave(d, 9)
     return edges, t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl, idd=idd, icp=icp)
@@ -720,8 +759,21 @@ def main():
     c1_node = lpf_c1_node()
     say(f"# lock bench, corner {c['name']}")
 
+    band = int(os.environ.get("LOCK_BAND", 7))
+
+    # polarity first: a dead or swapped detector or pump stops the bench here
+    pol_slope = polarity(c, band, c1_node, folder)
+    i_nom = pump_code(band) * 6.25e-6
+    if not pol_slope > 0.5 * i_nom:
+        say(f"# the detector and pump do not correct a phase error: net charge slope {pol_slope * 1e6:.2f} uA "
+            f"against the pump's nominal {i_nom * 1e6:.2f} uA (fb late must charge vtune)")
+        say(f"polarity_slope_ua = {pol_slope * 1e6:.3f}")
+        say("correction_ok = 0")
+        say(f"run_seconds = {time.time() - start:.0f}")
+        return 0
+
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
-        cal = calibrate(c, int(os.environ.get("LOCK_BAND", 7)), c1_node, folder, pool)
+        cal = calibrate(c, band, c1_node, folder, pool)
         say(f"# band {cal['band']}, pump code {cal['code']} (ICP_TABLE), vtune estimate {cal['vt']:.5f} V, "
             f"local KVCO {cal['kvco'] / 1e6:.2f} MHz/V")
         cvt = c_vtune(c, cal["band"], cal["vt"], folder)
@@ -743,10 +795,10 @@ def main():
         # side by side: the transistor loop and the settling run
         if JOBS >= 2:
             f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
-            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True)
+            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder)
             st = f_set.result()
         else:
-            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder, cp_en=True)
+            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder)
             st = settle_run(c, cal, cvt, c1_node, folder)
 
     # ---- the transistor run's figures
@@ -789,6 +841,7 @@ def main():
     figs = [("band", cal["band"], "d"), ("icp_code", cal["code"], "d"), ("vtune_v", conf["v"], ".5f"),
             ("kvco_mhz_per_v", cal["kvco"] / 1e6, ".2f"), ("cal_error_khz", (conf["f"] - F_VCO) / 1e3, ".2f"),
             ("c_vtune_pf", cvt * 1e12, ".4f"), ("fb_rise_ps", conf["rise"] * 1e12, ".1f"),
+            ("polarity_slope_ua", pol_slope * 1e6, ".3f"),
             ("handover_skew_ps", skew0 * 1e12, ".2f"), ("handover_slope_ua", slope * 1e6, ".3f"),
             ("settled", st["settled"], "d"), ("settle_us", st["settle_us"], ".3f"),
             ("settle_cycles", st["settle_k"], "d"), ("settled_offset_ps", st["offset"] * 1e12, ".2f"),

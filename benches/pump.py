@@ -25,7 +25,9 @@ and capacitor, the switches and levels of the DC part, the integrator.
 
 Pump code: the code of band MID_BAND in the pump-code table (model.icp_table), a fixed mid band.
 Prints phase_error_ps (the signed worst of the three points), the three values, reset_ps, the currents and
-mismatch at each point, run_seconds. Exits non-zero on a failed run or a failed check.
+mismatch at each point, run_seconds. The nominal run (no mismatch sample) also prints the loop gain's analog
+product as the model bench measures it (benches/measure.py, pump): r1_kohm and icp_r1_v, the pump's current a
+code step at vdd/2 times lpf's R1 from its AC fit. Exits non-zero on a failed run or a failed check.
 """
 import os
 import sys
@@ -38,6 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))          # the project root, for the package model/
 import spicelib as sl  # noqa: E402
+import measure  # noqa: E402
 from model.icp_table import code as icp_code  # noqa: E402  (the generated pump-code table; fails when missing)
 
 MID_BAND = 7            # a fixed mid band of the 16 (the lock bench's default start band)
@@ -77,7 +80,9 @@ def deck(c, code, skews, vts, hold="cap", tstop=None, extra="", dc=False):
     fbs = [r + s for r, s in zip(refs, skews)]
     bits = [(code >> b) & 1 for b in range(5)]
     lines = [f"* pump bench at {c['name']}, code {code}", sl.header_text(c) + sl.cells_text(["bias", "pfd", "cp", "lpf"]),
-             ".option method=trap reltol=1e-4 trtol=1",
+             # itl1=500: the DC points' Newton gets 500 iterations before gmin stepping (fast sample 26's
+             # UP-alone point took 254 s in gmin stepping at 100; doc/failures/pump-dc-gmin-stall.md)
+             ".option method=trap reltol=1e-4 trtol=1 itl1=500",
              f"Vdd vdd 0 {vdd}", f"Venb en_bias 0 {vdd}", f"Vcpen cp_en 0 {vdd}", "Vhold hold 0 0"]
     lines += [f"Vi{b} icp{b} 0 {vdd * bits[b]}" for b in range(5)]
     lines += ["xbias en_bias ib_vco ib_cp ib_div vdd 0 bias",
@@ -238,6 +243,13 @@ def main():
                 and res[0]["vt_lo_min"] > vdd / 2 and res[2]["vt_hi_min"] > vdd / 2
                 and res[0]["vt_hi_max"] < vdd / 2 and res[2]["vt_lo_max"] < vdd / 2)
     print(f"window_flags_ok = {int(flags_ok)}")
+
+    # loop gain, nominal run only
+    if not seed:
+        (Path(folder) / "gain").mkdir(exist_ok=True)
+        gain = measure.pump(c, code, Path(folder) / "gain")
+        print(f"r1_kohm = {gain['r1_ohm'] / 1e3:.3f}")
+        print(f"icp_r1_v = {gain['icp_unit_a'] * gain['r1_ohm']:.5f}")
     print(f"run_seconds = {time.time() - start:.1f}")
     if not flags_ok:
         print("FAIL: window comparators do not follow vtune", file=sys.stderr)

@@ -5,7 +5,8 @@ Runs tests/rtl/test_pll_ctrl.py through tests/rtl/runner.py: the main build (the
 the meta build (the fb synchroniser replaced by its randomised metastability model, the fb-near-ref test). Parses
 each build's results.xml and prints, as comment lines, each test's outcome and the findings the tests logged
 (lock times, bands, vtune, window counts). Then each mutation of tests/rtl/mutations (a deliberate test bug
-applied to a copy of rtl/) is built and its aimed tests run: one line each, caught or NOT CAUGHT. Then the lock
+applied to a copy of rtl/) is built and its aimed tests run: one line each, caught or NOT CAUGHT. The builds and
+the mutations run RTL_JOBS (2) at a time, each in its own folder. Then the lock
 times the tests wrote as figures, then
 
     tests = N        test runs of both builds, plus one a mutation
@@ -22,12 +23,23 @@ signoff runs it, else build/runs/rtl.
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests" / "rtl"))
+JOBS = int(os.environ.get("RTL_JOBS", 2))   # simulations side by side, each in its own folder
 
 import runner  # noqa: E402
+
+
+def mutation(patch, folder):
+    t1 = time.time()
+    try:
+        caught, detail, _ = runner.mutate(patch, folder)
+    except Exception as e:  # a mutation that does not apply, build or run is no catch
+        caught, detail = False, f"did not run: {e!r}"
+    return caught, detail, time.time() - t1
 
 
 def main():
@@ -39,10 +51,20 @@ def main():
         if not (ROOT / f).is_file():
             print(f"rtl: {f} is missing", file=sys.stderr)
             return 1
+    muts = runner.mutations()
+    if not muts:
+        print("rtl: no mutation in tests/rtl/mutations", file=sys.stderr)
+        return 1
+
+    # both builds and every mutation, side by side
+    pool = ThreadPoolExecutor(max_workers=JOBS)
+    main_run = pool.submit(runner.run, folder)
+    mut_runs = [pool.submit(mutation, patch, folder) for patch in muts]
     try:
-        res = runner.run(folder)
+        res = main_run.result()
     except Exception as e:  # a crash of the runner or an unreadable results file is no result
         print(f"rtl: the cocotb bench did not run to its results: {e!r}", file=sys.stderr)
+        pool.shutdown(cancel_futures=True)
         return 1
     expected = {"main": len(runner.test_names()), "meta": len(runner.META_TESTS)}
     n = nfail = 0
@@ -67,20 +89,12 @@ def main():
     if set(res) != set(expected):
         print(f"rtl: builds run {sorted(res)}, expected {sorted(expected)}", file=sys.stderr)
         return 1
-    muts = runner.mutations()
-    if not muts:
-        print("rtl: no mutation in tests/rtl/mutations", file=sys.stderr)
-        return 1
-    for patch in muts:
-        t1 = time.time()
-        try:
-            caught, detail, _ = runner.mutate(patch, folder)
-        except Exception as e:  # a mutation that does not apply, build or run is no catch
-            caught, detail = False, f"did not run: {e!r}"
+    for patch, run in zip(muts, mut_runs):
+        caught, detail, real = run.result()
         n += 1
         nfail += not caught
-        print(f"# mutation {patch.stem}: {'caught' if caught else 'NOT CAUGHT'}  real {time.time() - t1:.0f} s  "
-              f"{detail[:300]}")
+        print(f"# mutation {patch.stem}: {'caught' if caught else 'NOT CAUGHT'}  real {real:.0f} s  {detail[:300]}")
+    pool.shutdown()
     figs = folder / "figures.txt"
     if figs.exists():
         for ln in figs.read_text().splitlines():

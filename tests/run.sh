@@ -6,8 +6,9 @@ set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
 pass=0; fail=0
-ok()  { echo "PASS $1"; pass=$((pass + 1)); }
-bad() { echo "FAIL $1"; fail=$((fail + 1)); }
+t0=$SECONDS
+ok()  { echo "PASS $1 ($((SECONDS - t0)) s)"; pass=$((pass + 1)); t0=$SECONDS; }
+bad() { echo "FAIL $1 ($((SECONDS - t0)) s)"; fail=$((fail + 1)); t0=$SECONDS; }
 
 # 1. every block netlists, with the architecture's ports in order
 python3 tests/check_ports.py && ok "ports of every block as in the architecture" || bad "ports"
@@ -46,5 +47,5 @@ for cfg in signoff/*.toml; do
   esac
 done
 
-echo "$pass passed, $fail failed"
+echo "$pass passed, $fail failed, $SECONDS s in all"
 [ "$fail" -eq 0 ]

@@ -276,7 +276,9 @@ have.
 
 - `benches/rtl.py` is the sign-off bench `rtl`: it prints each test's outcome and findings, one line a
   mutation (caught or NOT CAUGHT), then `tests` (test runs plus mutations), `failures` (failed runs plus
-  mutations not caught) and `run_seconds`; the row rtl_bench asks failures = 0.
+  mutations not caught) and `run_seconds`; the row rtl_bench asks failures = 0. It runs the builds and the
+  mutations two at a time (`RTL_JOBS`, default 2), each in its own folder: 265 s in all
+  (`doc/runs/rtl-two-jobs.txt`, the same 49 runs and 0 failures as the one-core run below).
 - `tests/rtl/synth.sh`: Verilator lint (-Wall), then Yosys (read_slang) to sky130_fd_sc_hd at tt 25 °C 1.80 V,
   failing on any warning, latch or unmapped cell (`doc/runs/rtl-synth.txt`).
 - Fault `tests/faults/rtl_fb_sample_edge.patch` (in `signoff/parts/rtl.toml`): the Gray count sampled on ref's

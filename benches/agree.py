@@ -75,9 +75,9 @@ def run_agree(c, params, folder):
         raise SystemExit(f"agree: the detector and pump do not correct a phase error (slope {slope * 1e6:.2f} uA)")
     # the model, before the long transistor run, so that a missing or garbled parameter fails at once
     m = model_response(params, cal["band"], cal["code"], N_CYCLES)
-    edges, t, w = lock.transistor_run(c, cal, conf, skew0, c1_node, folder, extra_cycles=(PRE, N_CYCLES),
+    edges, t, w = lock.transistor_run(c, cal, conf, skew0, slope, c1_node, folder, extra_cycles=(PRE, N_CYCLES),
                                       step=STEP_S)
-    offs, _, _ = lock.fb_offsets(t, w, edges[1:], vdd)
+    offs, _, _ = lock.fb_offsets(t, w, edges[lock.PRE_EDGES:], vdd)
     if np.any(np.isnan(offs)):
         raise SystemExit(f"agree: an fb edge is missing near a reference edge: {np.round(offs * 1e12, 1).tolist()}")
     tr = offs[PRE:PRE + N_CYCLES] - offs[:PRE].mean()

@@ -8,10 +8,10 @@ would take over 30 minutes a corner), each showing the loop acting.
 
 1. Calibration: open-loop runs of the loaded transistor tank (pll_tank of spice/pll.spice: bias, vco, coil,
    divbuf, div16, the routes and the loop filter; fb loaded by a detector's input as in the loop) at the loop's
-   fixed step. vtune and C1 are precharged to the run's vtune and held there through the tank's start-up (until
-   T_HOLD), as in the loop. The tank's frequency is still settling when div16's reset is released, so each run's
-   per-cycle frequency is fitted with f(t) = f_inf + A exp(-t / 25 ns) from 14 ns and taken as its mean over
-   the span the loop run measures. Two runs a band at 0.5 V and vdd - 0.5 V (side by side) pick the band whose
+   fixed step. vtune and C1 are precharged to the run's vtune and held there through the run (62 ns), as the
+   loop's lead-in holds them. Each run's per-cycle frequency from 30 ns on is fitted with
+   f(t) = f_inf + A exp(-t / 15 ns), and f_inf is taken: the held tank is settled to a few ppm by 50 to 100 ns
+   (doc/runs/lock-tank-settle-*.txt). Two runs a band at 0.5 V and vdd - 0.5 V (side by side) pick the band whose
    f(vdd/2) is nearest 32 f_ref; secant steps from there find the vtune at which the tank runs at 32 f_ref within
    30 kHz (the confirming run). These points give the behavioural oscillator of the settling run; the vco's
    capacitance on vtune is measured at the calibrated band and vtune (small-signal, as
@@ -31,11 +31,17 @@ would take over 30 minutes a corner), each showing the loop acting.
    settle_us (the first reference edge from which every offset stays within 10 ps of the settled one), the
    settled offset and the residual drift a cycle; settled = 0 (and a non-zero exit) if it never settles.
 4. Transistor run: the whole loop (pll of spice/pll.spice) with C1, C2 precharged to the calibrated vtune and the
-   tank started as in the calibration; the reference's edges are placed on the calibration run's fb edges less
-   the hand-over skew. The first reference edge (with fb's short first period after div16's reset) only resets
-   the detector (the pump is enabled 1 ns after it); the ten measured cycles follow; then one more reference
-   edge comes E_KNOWN (40 ps) early, a known phase error (fb late), and the run ends 3 ns after it.
-   ngspice stops at each reference cycle and writes a progress line, which this script prints as it comes.
+   tank started as in the calibration. A settled lead-in comes first: vtune and C1 stay held and the pump off
+   while the bank's and taps' slow nodes settle (corrections at 70 and 92 ns at tt and fast, 150 and 252 ns
+   elsewhere);
+   twice, ph0's frequency over the span before is measured in the run and the held vtune moved by its error
+   over the calibration's KVCO. The loop closes on the next fb edge: the reference's edges are placed from it
+   less the hand-over skew, and 1 ns after the first (which only resets the detector) the pump is enabled and
+   the hold released. The ten measured cycles follow; then one more reference edge comes E_KNOWN (40 ps)
+   early, a known phase error (fb late), and the run ends 3 ns after it. ngspice stops at each reference cycle
+   and writes a progress line, which this script prints as it comes. Side by side, the open twin (the loaded
+   tank and dividers of step 1) goes through the same lead-in and corrections and stays held: its ph0 TIE over
+   the loop's measured span, tank_drift_ps, is the tank's own drift, which dj_pp_ps must not be read as.
 
 Prints, for the ten measured cycles: fb_offset_ps (largest |fb - ref|), dj_pp_ps (ph0 TIE against the ideal
 625 ps grid from the first measured reference edge, peak to peak), freq_error_ppm, power_mw (mean supply power,
@@ -47,7 +53,9 @@ ph0 cycles = 32 tank cycles between fb edges); q_lock_fc (mean net pump charge a
 into vtune, the vco speeds up and fb moves earlier, reducing the error) and correction_ok (1 when q_correction_fc
 is at least half of the hand-over's slope x 40 ps). Each charge window runs between ph0 edges (whole tank cycles,
 over which the tank's 2f ripple on the pump's output cancels). Also band, icp_code, vtune_v,
-kvco_mhz_per_v, cal_error_khz, c_vtune_pf, handover_skew_ps, handover_slope_ua, settle figures, run_seconds.
+kvco_mhz_per_v, cal_error_khz, c_vtune_pf, polarity_slope_ua, handover_skew_ps, handover_slope_ua, settle figures,
+handover_ns (the first reference edge), tank_drift_ps and open_freq_error_ppm (the open twin over the measured
+span), run_seconds.
 """
 import itertools
 import os
@@ -70,9 +78,9 @@ F_VCO = N_DIV * F_REF
 T_OUT = 2.0 / F_VCO            # 625 ps: the 1.6 GHz output period
 STEP = 1.5e-12                 # the loop's fixed step: T_vco/208, <= 2 ps (DR-5)
 T_RST = 20e-9                  # div16's reset is released here, once the tank has settled
-FIT_FROM = 14e-9               # the tank's frequency is fitted per cycle from here to the run's end
+FIT_FROM = 30e-9               # the tank's frequency is fitted per cycle from here to the run's end
 TAU_SETTLE = 15e-9             # its settling time constant: the value whose fit matched the loop at tt (lock-vco-start-drift.md)
-CAL_STOP = T_RST + 13e-9       # a calibration run ends here, after the first two fb edges
+CAL_STOP = 62e-9               # a calibration run ends here, the tank settled to a few ppm with vtune held
 CAL_TOL_HZ = 30e3
 BAND_STEP_HZ = 40e6            # about one band's step, to move to the band nearest the target
 MEASURED = 10                  # reference cycles measured in the transistor run
@@ -89,6 +97,15 @@ SETTLE_DRIFT = 1e-12           # settled: offset moved less than this over each 
 SETTLE_STEP = 100e-12          # the settling run's largest step (its edges set their own steps)
 SETTLE_BAND = 10e-12           # settle_us: from the first edge after which every offset stays this close
 JOBS = int(os.environ.get("LOCK_JOBS", 2))   # ngspice processes side by side (2; 1 to share the machine)
+LEAD = {"tt": (70e-9, 92e-9), "fast": (70e-9, 92e-9)}   # transistor run: the two vtune corrections; the
+LEAD_SLOW = (150e-9, 252e-9)                 # hand-over at the next fb edge. The held tank settles within a
+                                             # few ppm by 50 to 100 ns at tt and fast, but at slow it rises
+                                             # 158 ppm with a 46 ns time constant from 50 ns on
+                                             # (doc/runs/lock-tank-settle-*.txt)
+CORR_SPANS = (20e-9, 16e-9)                  # ph0 is timed over this span before each correction
+PRE_EDGES = 2                                # reference edges before the measured cycles: the detector's
+                                             # reset, and the cycle whose net charge places the rest
+DS_MAX = 30e-12                              # the in-loop hand-over moves the reference by at most this
 
 
 NETLIST = None                 # the blocks' netlists this run reads (frozen at its start), see freeze_cells()
@@ -242,23 +259,24 @@ class Progress:
 
 # ---------------------------------------------------------------- 1. calibration
 
-def hold_lines(vtune, vt_node, c1_full):
+def hold_lines(vtune, vt_node, c1_full, until=T_HOLD):
     """Switches that hold vtune and C1 at vtune through the tank's start-up: the swing's build-up moves the
     varactors' mean charge, which would kick vtune on C2 and leave it to creep back through R1 (R1 C2 about
     40 ns) during the measured cycles (doc/failures/lock-vco-start-drift.md). Released at T_HOLD, before div16's
     reset ends; the loop and its calibration runs hold alike."""
-    return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {T_HOLD:.4e} 1 {T_HOLD + 100e-12:.4e} 0)\n"
+    return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {until:.4e} 1 {until + 100e-12:.4e} 0)\n"
             f".model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e13\n"
             f"Shv hv {vt_node} hctl 0 swhold\nShc hv {c1_full} hctl 0 swhold\n")
 
 
-def tank_deck(c, band, code, vtune, c1_node, stop=CAL_STOP, save=None):
+def tank_deck(c, band, code, vtune, c1_node, stop=CAL_STOP, save=None, control=None, hold=T_HOLD):
     """Open loop: the loaded tank and the dividers, vtune on the precharged filter (held until T_HOLD) as in the
-    loop."""
+    loop. control replaces the plain transient (the open twin of the settled transistor run)."""
     ic = f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]} v(vtune)={vtune:.6f} v(xtank.xlpf.{c1_node})={vtune:.6f}"
     vecs = save or "v(fb) v(xtank.outp) v(xtank.outn)"
+    control = control or f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\nwrdata wave.txt {vecs}"
     return f"""{head(c, 'calibration, open loop')}{controls(c, band, code)}Ribcp ib_cp 0 100k
-{hold_lines(vtune, 'vtune', f'xtank.xlpf.{c1_node}')}* fb's load as in the loop: the detector's input (its reference held low, so it only latches dn)
+{hold_lines(vtune, 'vtune', f'xtank.xlpf.{c1_node}', hold)}* fb's load as in the loop: the detector's input (its reference held low, so it only latches dn)
 Vref0 ref0 0 0
 xpfdload ref0 fb 0 up0 upb0 dn0 dnb0 vdd 0 pfd
 xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd 0 pll_tank
@@ -267,8 +285,7 @@ xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp
 .save {vecs}
 .control
 set num_threads=1
-tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}
-wrdata wave.txt {vecs}
+{control}
 .endc
 .end
 """
@@ -278,7 +295,7 @@ def tank_frequency(zc, t_from, t_to):
     """The tank's mean frequency over [t_from, t_to] from its rising zero crossings: the per-cycle frequency from
     FIT_FROM on is fitted (least squares) with f_inf + A exp(-t / TAU_SETTLE), the start-up's settling with its
     time constant fixed (a free one did not converge on every run, and runs of one band must be read alike), and
-    that curve's mean over the span is taken. Returns (f, f_last8ns)."""
+    that curve's mean over the span is taken (its settled value f_inf when t_from is None). Returns (f, f_last8ns)."""
     z = zc[zc > FIT_FROM]
     f_i = 1.0 / np.diff(z)
     t_i = 0.5 * (z[1:] + z[:-1])
@@ -286,6 +303,8 @@ def tank_frequency(zc, t_from, t_to):
     f_last = (len(zl) - 1) / (zl[-1] - zl[0])
     a = np.column_stack([np.ones_like(t_i), np.exp(-t_i / TAU_SETTLE)])
     (fi, amp), *_ = np.linalg.lstsq(a, f_i, rcond=None)
+    if t_from is None:
+        return float(fi), float(f_last)
     f = fi + amp * TAU_SETTLE * (np.exp(-t_from / TAU_SETTLE) - np.exp(-t_to / TAU_SETTLE)) / (t_to - t_from)
     return float(f), float(f_last)
 
@@ -294,7 +313,7 @@ def cal_run(c, band, code, v, c1_node, d):
     """One calibration run. Returns dict(v, f (mean over the loop's measured span), f_last, fb edges after
     div16's reset, fb's 10-90% rise time at the second edge, the fb waveform (t, v) from 8 ns before it)."""
     vdd = c["vdd"]
-    sl.run(tank_deck(c, band, code, v, c1_node), d, "cal")
+    sl.run(tank_deck(c, band, code, v, c1_node, hold=1e-6), d, "cal")
     t, (fb, op, on) = read_wave(d, 3)
     zc = crossings(t, op - on, 0.0)
     sw = np.max(np.abs(op - on)[t > T_RST])
@@ -305,14 +324,13 @@ def cal_run(c, band, code, v, c1_node, d):
     fbe = fbe[fbe > T_RST]
     if len(fbe) < 2:
         raise SystemExit(f"calibration run {d}: fewer than two fb edges after div16's reset ({len(fbe)})")
-    # the first period after the reset is short (doc/failures/lock-first-fb-period.md): the loop's cycles are
-    # counted from the second edge, so the frequency that matters is the mean over the ten measured cycles
-    f, f_last = tank_frequency(zc, fbe[1], fbe[1] + (MEASURED + 1) * T_REF)
+    # the frequency that matters is the settled one: the loop closes after the settled lead-in, vtune held alike
+    f, f_last = tank_frequency(zc, None, None)
     r10 = crossings(t, fb, 0.1 * vdd)
     r90 = crossings(t, fb, 0.9 * vdd)
     rise = r90[r90 > fbe[1]][0] - r10[r10 < fbe[1]][-1]
     sel = t >= fbe[1] - 8e-9
-    say(f"# calibration {d.name}: band {band}, vtune {v:.5f} V: {f / 1e9:.6f} GHz over the measured span "
+    say(f"# calibration {d.name}: band {band}, vtune {v:.5f} V: {f / 1e9:.6f} GHz settled "
         f"({f_last / 1e9:.6f} GHz over the run's last 8 ns), "
         f"swing {sw:.3f} V")
     return dict(v=v, f=f, f_last=f_last, fb=fbe, rise=rise, wave=(t[sel], fb[sel]), swing=sw)
@@ -625,19 +643,98 @@ echo settled = $&settled"""
 
 # ---------------------------------------------------------------- 4. transistor run
 
-def loop_deck(c, cal, vt, c1_node, ref_edges, en_at, t_stop, progress):
-    """The whole loop: pll.spice with its blocks, the PHY's 40 fF on each phase, static controls; ngspice stops
-    at each progress time and appends a line to the progress file."""
+def lead_control(c, cal, t_a, t_b, progress):
+    """Control lines of the settled lead-in, alike in the loop and its open twin: vtune held and the pump off
+    while the bank's and taps' slow nodes settle; at t_a and t_b ph0's frequency over the span before is
+    measured and the held vtune moved by its error over KVCO, so that the tank runs at 32 f_ref when the loop
+    closes."""
+    vh = c["vdd"] / 2
+    k_ph0 = cal["kvco"] / 2
+    lines = []
+    for i, (t, span) in enumerate(zip((t_a, t_b), CORR_SPANS)):
+        n = int(span / T_OUT) - 2
+        lines += ["delete all", f"stop when time > {t:.6e}", "resume",
+                  f"meas tran pa{i} when v(ph0)={vh:.4f} rise=1 td={t - span:.6e}",
+                  f"meas tran pb{i} when v(ph0)={vh:.4f} rise={n + 1} td={t - span:.6e}",
+                  f"let fm{i} = {n} / (pb{i} - pa{i})",
+                  f"let vhold = vhold + ({F_VCO / 2:.6e} - fm{i}) / {k_ph0:.6e}",
+                  "alter vhv dc = vhold",
+                  f'echo "# lead-in: ph0 at $&fm{i} Hz over {span * 1e9:.0f} ns before {t * 1e9:.1f} ns, '
+                  f'vtune held at $&vhold V from there" >> {progress}']
+    lines[2] = f"tran {STEP:.3e} {{t_stop}} 0 {STEP:.3e}"
+    return [f"let vhold = {cal['v_lead']:.6f}"] + lines
+
+
+def ref_offsets(extra_cycles=None, step=None):
+    """Each reference edge's time after the first (the detector's reset edge): the in-loop hand-over's cycle,
+    ten measured cycles, then the known error; or, for the agree bench, `pre` cycles on the hand-over and `n`
+    delayed by step."""
+    head_ = [k * T_REF for k in range(PRE_EDGES)]
+    if extra_cycles is None:
+        return head_ + [(PRE_EDGES - 1 + k) * T_REF for k in range(1, MEASURED + 1)] + \
+            [(PRE_EDGES + MEASURED) * T_REF - E_KNOWN]
+    pre, n = extra_cycles
+    return head_ + [(PRE_EDGES - 1 + k) * T_REF + (step if k > pre else 0.0) for k in range(1, pre + n + 1)]
+
+
+def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
+    """The whole loop: pll.spice with its blocks, the PHY's 40 fF on each phase, static controls. The settled
+    lead-in (lead_control), then the hand-over on the next fb edge after t_b: the reference's edges placed there
+    less the hand-over skew, the pump on and the hold off 1 ns after the first. The hand-over run has no tank, so
+    its zero-charge skew misses the loop's by a few ps: the net charge of the first whole cycle, over the charge
+    slope, moves every later reference edge to the loop's own zero (the in-loop hand-over). ngspice stops after
+    each reference edge and appends a line to the progress file."""
     vdd = c["vdd"]
+    vt = cal["v_lead"]
     ic = [f"v(xpll.vtune)={vt:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vt:.6f}",
           f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
-    cpen = f"pwl(0 0 {en_at:.6e} 0 {en_at + 50e-12:.6e} {vdd})"
-    stops = "\n".join(f"""delete all
-stop when time > {tp:.6e}
-{'tran %.3e %.6e 0 %.3e' % (STEP, t_stop, STEP) if i == 0 else 'resume'}
-echo "# loop: {label}, simulated to {tp * 1e9:.1f} ns" >> {progress}""" for i, (tp, label) in enumerate(progress_points(progress, ref_edges)))
-    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}')}Vref ref 0 {pwl(ref_points(vdd, ref_edges, t_stop))}
-Vcpen cp_en 0 {cpen}
+    t_stop = t_b + T_REF + offsets[-1] + 5e-9
+    ctl = lead_control(c, cal, t_a, t_b, progress)
+    ctl[3] = ctl[3].format(t_stop=f"{t_stop:.6e}")
+    # hand-over: the reference's edges from the last fb edge
+    ctl += [f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=last",
+            f"let th = tfb + {T_REF:.6e} - ({skew0:.6e})",
+            f"if th < {t_b + 1e-9:.6e}", f"let th = th + {T_REF:.6e}", "end"]
+    pts = [("0", 0.0)]
+    for k, o in enumerate(offsets):
+        pts += [(f"th + {o - 10e-12:.6e}", 0.0), (f"th + {o + 10e-12:.6e}", vdd),
+                (f"th + {o + 5e-9 - 10e-12:.6e}", vdd), (f"th + {o + 5e-9 + 10e-12:.6e}", 0.0)]
+    pts.append(("1e-6", 0.0))
+    ctl += [f"let pw = vector({2 * len(pts)})"]
+    for i, (t, v) in enumerate(pts):
+        ctl += [f"let pw[{2 * i}] = {t}", f"let pw[{2 * i + 1}] = {v:.5f}"]
+    ctl += ["alter @vref[pwl] = pw",
+            "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", "let pe[2] = th + 1e-9", "let pe[3] = 0",
+            "let pe[4] = th + 1.05e-9", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
+            "alter @vcpen[pwl] = pe",
+            "let ph = vector(8)", "let ph[0] = 0", "let ph[1] = 1", "let ph[2] = th + 1e-9", "let ph[3] = 1",
+            "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
+            "alter @vhctl[pwl] = ph",
+            f'echo "# loop: hand-over at $&th s, the pump on and the hold off 1 ns later" >> {progress}']
+    # one stop after each reference edge; the run ends 3 ns after the last
+    n = len(offsets)
+    for k, o in enumerate(offsets):
+        label = ("resets the detector" if k == 0 else "the in-loop hand-over" if k < PRE_EDGES else
+                 f"measured cycle {k - PRE_EDGES + 1}" if k < PRE_EDGES + MEASURED else "the last cycle")
+        ctl += ["delete all", f"let tk = th + {o + 3e-9:.6e}", "stop when time > tk", "resume",
+                f'echo "# loop: reference edge {k} of {n - 1}, {label}, simulated to $&tk s" >> {progress}']
+        if k == PRE_EDGES - 1:
+            # in-loop hand-over: this cycle's net charge, between ph0 edges, moves the later edges
+            ctl += [f"let tq = th + {o - 3e-9:.6e}",
+                    f"meas tran qa when v(ph0)={vdd / 2:.4f} rise=1 td=$&tq",
+                    f"meas tran qb when v(ph0)={vdd / 2:.4f} rise=last",
+                    "meas tran q1 integ i(v.xpll.xpd.vicp) from=$&qa to=$&qb",
+                    f"let ds = -q1 / {slope:.6e}",
+                    f"if ds > {DS_MAX:.3e}", f"let ds = {DS_MAX:.3e}", "end",
+                    f"if ds < {-DS_MAX:.3e}", f"let ds = {-DS_MAX:.3e}", "end"]
+            first = 1 + 4 * PRE_EDGES
+            for j in range(first, first + 4 * (n - PRE_EDGES)):
+                ctl.append(f"let pw[{2 * j}] = pw[{2 * j}] - ds")
+            ctl += ["alter @vref[pwl] = pw",
+                    f'echo "# loop: net charge $&q1 C in that cycle: the later reference edges $&ds s earlier" '
+                    f'>> {progress}']
+    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}', 1e-6)}Vref ref 0 pwl(0 0 1e-6 0)
+Vcpen cp_en 0 pwl(0 0 1e-6 0)
 Vhold hold 0 0
 xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en
 + rstb_div vt_hi vt_lo vdd 0 pll
@@ -646,25 +743,27 @@ xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias
 .save v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
 .control
 set num_threads=1
-{stops}
-delete all
-resume
-echo "# loop: reference edge {len(ref_edges) - 1} of {len(ref_edges) - 1}, simulated to {t_stop * 1e9:.1f} ns, done" >> {progress}
+""" + "\n".join(ctl) + f"""
 wrdata wave.txt v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
 .endc
 .end
 """
 
 
-def progress_points(progress, ref_edges):
-    """(time, label) after each reference edge of the transistor run: the detector's reset edge, the ten
-    measured cycles and the known-error cycle."""
-    n = len(ref_edges)
-    out = [(ref_edges[0] + 3e-9, f"reference edge 0 of {n - 1}, resets the detector, pump on 1 ns later")]
-    for k in range(1, n - 1):
-        what = "measured cycle" if k <= MEASURED else "cycle"
-        out.append((ref_edges[k] + 3e-9, f"reference edge {k} of {n - 1}, {what} {k}"))
-    return out
+def open_twin(c, cal, c1_node, t_a, t_b, t_stop, folder):
+    """The loop's open twin: the loaded tank and dividers through the same lead-in and corrections, then held
+    on to t_stop. Returns (t, ph0)."""
+    d = Path(folder) / "open"
+    d.mkdir(parents=True, exist_ok=True)
+    progress = d / "progress.txt"
+    ctl = lead_control(c, cal, t_a, t_b, progress)
+    ctl[3] = ctl[3].format(t_stop=f"{t_stop:.6e}")
+    ctl += ["delete all", "resume", "wrdata wave.txt v(ph0)"]
+    deck = tank_deck(c, cal["band"], cal["code"], cal["v_lead"], c1_node, save="v(ph0)",
+                     control="\n".join(ctl), hold=1e-6)
+    sl.run(deck, d, "open", timeout=7200)
+    a = np.loadtxt(d / "wave.txt")
+    return a[:, 0], a[:, 1]
 
 
 def phase_figures(t, ph, w0, w1, vdd):
@@ -698,28 +797,30 @@ def phase_figures(t, ph, w0, w1, vdd):
             float(np.max(np.abs(np.array(periods) - T_OUT))))
 
 
-def transistor_run(c, cal, conf, skew0, c1_node, folder, extra_cycles=None, step=None):
-    """The whole transistor loop from the hand-over. extra_cycles/step are for the agree bench: after the
-    reference edge that resets the detector, the edges are placed on the hand-over for `pre` cycles, then
-    delayed by step (s) for the rest. Returns (figures dict, arrays)."""
+def lead_times(c):
+    """The two vtune corrections of the settled lead-in (s); the loop closes on the first fb edge after the second."""
+    return LEAD.get(c["name"], LEAD_SLOW)
+
+
+def transistor_run(c, cal, conf, skew0, slope, c1_node, folder, extra_cycles=None, step=None):
+    """The whole transistor loop, closed after the settled lead-in. extra_cycles/step are for the agree bench:
+    after the reference edge that resets the detector, the edges are placed on the hand-over for `pre` cycles,
+    then delayed by step (s) for the rest. Returns (reference edges, t, arrays)."""
     vdd = c["vdd"]
-    fb1, fb2 = conf["fb"][0], conf["fb"][1]
-    t_fb = N_DIV / conf["f"]                       # fb's period at the calibrated frequency
-    edges = [fb1 - skew0]
-    if extra_cycles is None:
-        edges += [fb2 - skew0 + k * t_fb for k in range(MEASURED)]
-        edges.append(fb2 - skew0 + MEASURED * t_fb - E_KNOWN)
-    else:
-        pre, n = extra_cycles
-        edges += [fb2 - skew0 + k * t_fb + (step if k >= pre else 0.0) for k in range(pre + n)]
-    t_stop = edges[-1] + 3e-9
+    t_a, t_b = lead_times(c)
+    cal = dict(cal, v_lead=conf["v"])
+    offsets = ref_offsets(extra_cycles, step)
     d = Path(folder) / "loop"
     d.mkdir(parents=True, exist_ok=True)
     with Progress(Path(folder) / "loop_progress.txt") as pg:
-        deck = loop_deck(c, cal, conf["v"], c1_node, edges, edges[0] + 1e-9, t_stop, str(pg.path))
+        deck = loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, str(pg.path))
         sl.run(deck, d, "loop", timeout=7200)
     t, (ref, fb, p0, p90, p180, p270, vtl, idd, icp) = read_wave(d, 9)
-    return edges, t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl, idd=idd, icp=icp)
+    edges = crossings(t, ref, vdd / 2)
+    if len(edges) != len(offsets):
+        raise SystemExit(f"transistor run: {len(edges)} reference edges, {len(offsets)} expected")
+    return list(edges), t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl, idd=idd,
+                                icp=icp)
 
 
 def fb_offsets(t, w, edges_meas, vdd):
@@ -792,18 +893,25 @@ def main():
             say(f"run_seconds = {time.time() - start:.0f}")
             return 0
         conf = f_conf.result()
-        # side by side: the transistor loop and the settling run
+
+        # side by side: the transistor loop, its open twin and the settling run
+        t_a, t_b = lead_times(c)
+        t_open = t_b + T_REF + ref_offsets()[-1] + 5e-9
+        twin = ThreadPoolExecutor(max_workers=1)
+        f_open = twin.submit(open_twin, c, dict(cal, v_lead=conf["v"]), c1_node, t_a, t_b, t_open, folder)
         if JOBS >= 2:
             f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
-            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder)
+            edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
             st = f_set.result()
         else:
-            edges, t, w = transistor_run(c, cal, conf, skew0, c1_node, folder)
+            edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
             st = settle_run(c, cal, cvt, c1_node, folder)
+        t_o, ph0_o = f_open.result()
+        twin.shutdown()
 
     # ---- the transistor run's figures
-    meas_edges = edges[1:1 + MEASURED]
-    offs, re_, fe = fb_offsets(t, w, edges[1:], vdd)
+    meas_edges = edges[PRE_EDGES:PRE_EDGES + MEASURED]
+    offs, re_, fe = fb_offsets(t, w, edges[PRE_EDGES:], vdd)
     w0, w1 = meas_edges[0], meas_edges[0] + MEASURED * T_REF
     fb_count, count_err = 0, 0
     p = crossings(t, w["ph0"], vdd / 2)
@@ -816,7 +924,7 @@ def main():
             ok = len(nxt) == 1 and len(p[(p >= win[0]) & (p < nxt[0])]) == 16
         count_err += 0 if ok else 1
     fb_offset = float(np.nanmax(np.abs(offs[:MEASURED]))) if not np.all(np.isnan(offs[:MEASURED])) else float("nan")
-    q = cycle_charges(t, w, edges[1:], vdd)
+    q = cycle_charges(t, w, edges[PRE_EDGES:], vdd)
     q_lock, q_err = float(q[:MEASURED].mean()), float(q[MEASURED])
     q_corr = q_err - float(q[MEASURED - 1])
     correction_ok = int(q_corr > 0.5 * slope * E_KNOWN)
@@ -826,6 +934,15 @@ def main():
         raise SystemExit(f"ph0 has {len(p0)} rising edges in the ten measured cycles, not 160")
     n = np.round((p0 - p0[0]) / T_OUT)
     tie = p0 - (p0[0] + n * T_OUT)
+
+    # the open twin over the same span: its TIE is the tank's own drift
+    po = crossings(t_o, ph0_o, vdd / 2)
+    po = po[(po >= w0 - 1e-12) & (po < w1 - 1e-12)]
+    if len(po) < 16 * MEASURED - 1:
+        raise SystemExit(f"the open twin's ph0 has {len(po)} rising edges in the measured span, not 160")
+    tie_o = po - (po[0] + np.round((po - po[0]) / T_OUT) * T_OUT)
+    drift = float(tie_o.max() - tie_o.min())
+    ppm_o = ((len(po) - 1) / (po[-1] - po[0]) * T_OUT - 1) * 1e6
     dj = tie.max() - tie.min()
     ppm = ((len(p0) - 1) / (p0[-1] - p0[0]) * T_OUT - 1) * 1e6
     sel = (t >= w0) & (t <= w1)
@@ -850,7 +967,9 @@ def main():
             ("q_lock_fc", q_lock * 1e15, ".3f"), ("q_error_fc", q_err * 1e15, ".3f"),
             ("q_correction_fc", q_corr * 1e15, ".3f"), ("correction_ok", correction_ok, "d"),
             ("fb_offset_ps", fb_offset * 1e12, ".2f"),
-            ("dj_pp_ps", dj * 1e12, ".3f"), ("freq_error_ppm", ppm, ".2f"), ("power_mw", p_mw, ".3f"),
+            ("dj_pp_ps", dj * 1e12, ".3f"), ("freq_error_ppm", ppm, ".2f"),
+            ("handover_ns", edges[0] * 1e9, ".3f"), ("inloop_shift_ps", (edges[PRE_EDGES] - edges[PRE_EDGES - 1] - T_REF) * -1e12, ".3f"), ("tank_drift_ps", drift * 1e12, ".3f"),
+            ("open_freq_error_ppm", ppm_o, ".2f"), ("power_mw", p_mw, ".3f"),
             ("duty_min_pct", dmin, ".3f"), ("duty_max_pct", dmax, ".3f"),
             ("spacing_err_deg", sp_err, ".3f"), ("period_err_ps", per_err * 1e12, ".3f")]
     for name, val, fmt in figs:

@@ -40,3 +40,10 @@ and 201 s (SPARSE). The lead-in to the snapshot at 60 ns took 107 s, and each re
 
 The last two limits came from short scratch trials (a snapshot at 2 ns, not kept), which also showed the KLU
 crash. Not run: the slow and fast corners, other bands and vtune values, and any snapshot of the loop deck.
+
+## What the lock bench does instead
+
+The lock bench does not use a snapshot. Its transistor run keeps one ngspice process through the settled
+lead-in, corrects the held vtune twice from ph0's measured frequency, and places the reference's edges from the
+last fb edge before it closes the loop (`alter` of the sources' pwl while the run is stopped). The open twin that
+gives tank_drift_ps runs the same lead-in on the tank deck side by side (benches/lock.py, step 4).

@@ -46,3 +46,8 @@ Status: unmet; pending row `lock-runtime` with the best figure. The transistor l
 simulated ns on this machine under load (the cp netlist of this step is larger than the first loop's), against the
 2 s a ns measured on an idle machine. What would bring it under 10 minutes: an idle core (the loop is one ngspice
 process), or fewer devices in the loop deck; the measured span is fixed by the specification.
+
+5. The settled hand-over (doc/failures/lock-fast-tap-drift.md) lengthens the whole-loop run to about 224 ns at tt
+   and fast and 384 ns at slow, with its open twin and the settling run beside it (three processes). In CI's
+   run of commit 1ad443a the bench took 1171 / 1497 / 1129 s at tt / slow / fast (doc/runs/signoff/lock-*.txt),
+   under the architecture's 30 minutes a bench run, so the runtime is no longer on the pending list.

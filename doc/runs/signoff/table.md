@@ -5,18 +5,18 @@
 | Range: high end of the span the bands cover without a gap, self-biased | at least 3.28 | 3.4404 | GHz | slow | 3.4404 | 3.8019 | met on the schematic |
 | Range: least overlap of adjacent bands, as a share of the smaller band's span | at least 30 | 42.133 | % | slow | 42.133 | 63.619 | met on the schematic |
 | Reference spur at 100 MHz offset, slow corner, extracted | at most -42 | -70.07 | dBc | slow | -70.07 | -70.07 | met on the schematic |
-| Deterministic jitter, peak-to-peak TIE of the 1.6 GHz output, ten cycles in lock, noiseless | at most 5 | 170.88 | ps | fast | 24.127 | 170.88 | missed on the schematic |
+| Deterministic jitter, peak-to-peak TIE of the 1.6 GHz output, ten cycles in lock, noiseless | at most 5 | 3.39 | ps | fast | 0.867 | 3.39 | met on the schematic |
 | Random jitter, rms, 10 kHz to 50 MHz at the 1.6 GHz output, from .noise and the ISF | at most 2 | 0.58483 | ps | slow temp=-40 | 0.46315 | 0.58483 | met on the schematic |
-| Static phase error, untrimmed, mean and 3 sigma under mismatch | at least -50, at most 50 | 39.977 | ps | slow, 3sigma of 30 samples | -28.99 | 39.977 | met on the schematic |
+| Static phase error, untrimmed, mean and 3 sigma under mismatch | at least -50, at most 50 | 39.978 | ps | slow, 3sigma of 30 samples | -28.991 | 39.978 | met on the schematic |
 | Loop dynamics: closed-loop -3 dB bandwidth, lower bound | at least 2 | 2.1793 | MHz | fast temp=-40 | 2.1793 | 3.1385 | met on the schematic |
 | Loop dynamics: closed-loop -3 dB bandwidth, upper bound | at most 3.5 | 3.1385 | MHz | slow temp=125 | 2.1793 | 3.1385 | met on the schematic |
 | Loop dynamics: closed-loop jitter-transfer peaking | at most 1.5 | 1.0093 | dB | fast temp=-40 | 0.75886 | 1.0093 | met on the schematic |
 | Quadrature spacing: worst deviation of the four phase spacings from 90 degrees, under mismatch, extracted | at most 5 | 5.2004 | deg | tt, 3sigma of 30 samples | -0.0035719 | 5.2004 | missed on the schematic |
-| Power of the analog loop in lock, outputs loaded, typical corner | at most 19 | 15.065 | mW | tt | 15.065 | 15.065 | met on the schematic |
+| Power of the analog loop in lock, outputs loaded, typical corner | at most 19 | 15.263 | mW | tt | 15.263 | 15.263 | met on the schematic |
 | Power of the routed logic at 100 MHz, typical corner | at most 1 |  | mW |  |  |  | not measured |
 | Agreement of model and transistors on a reference phase-step response | at most 20 |  | % |  |  |  | not measured |
-| Lock held on transistors: largest reference-to-feedback edge offset over ten cycles, typical corner | at most 200 | 88.56 | ps | tt | 88.56 | 88.56 | met on the schematic |
-| Lock held on transistors at every corner: largest reference-to-feedback edge offset over ten cycles | at most 200 | 337.27 | ps | fast | 83.56 | 337.27 | missed on the schematic |
+| Lock held on transistors: largest reference-to-feedback edge offset over ten cycles, typical corner | at most 200 | 48.91 | ps | tt | 48.91 | 48.91 | met on the schematic |
+| Lock held on transistors at every corner: largest reference-to-feedback edge offset over ten cycles | at most 200 | 60.17 | ps | slow | 26.93 | 60.17 | met on the schematic |
 | Logic: failing cocotb cases against the model | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Logic flow: worst setup slack at 100 MHz | at least 0 |  | ns |  |  |  | not measured |
 | Logic flow: worst hold slack | at least 0 |  | ns |  |  |  | not measured |
@@ -33,15 +33,16 @@
 | ISF DC content at the tank, mirror tail | no limit |  |  |  |  |  | not measured (stretch) |
 | ISF peak at the tank, self-biased | no limit |  |  |  |  |  | not measured (stretch) |
 | ISF peak at the tank, mirror tail | no limit |  |  |  |  |  | not measured (stretch) |
-| The loop acts: in the transistor loop, a known 40 ps phase error (fb late) gives a net pump charge into vtune of at least half the hand-over's charge slope x 40 ps, and the transistor detector and pump's charge rises with fb's lateness (1 = both) | at least 1 | 0 |  | tt | 0 | 1 | missed on the schematic |
+| The loop acts: in the transistor loop, a known 40 ps phase error (fb late) gives a net pump charge into vtune of at least half the hand-over's charge slope x 40 ps, and the transistor detector and pump's charge rises with fb's lateness (1 = both) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Transistor loop: fb rising edges in the ten measured reference cycles (one a cycle) | at least 10, at most 10 | 10 |  | tt | 10 | 10 | met on the schematic |
 | Transistor loop: measured cycles without exactly one fb edge, or without 16 ph0 cycles (32 tank cycles) between fb edges | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Settling run (transistor pfd, cp, lpf; behavioural oscillator and dividers fitted to the corner) settles from the preset voltages and a 1 ns phase error: the offset moves under 1 ps over each of two ten-cycle spans (0.1 ps a cycle), within 500 reference cycles | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Settling run: time from the loop's closing (vtune at vdd/2, fb 1 ns late) until the fb - ref offset stays within 10 ps of its settled value | at most 3 | 2.9 | us | tt | 2.23 | 2.9 | met on the schematic |
-| Duty cycle of each of the four phases in the transistor loop, lowest, over the ten measured cycles (the DDR4 clock's 48 to 52 %) | at least 48 | 49.375 | % | fast | 49.375 | 51.016 | met on the schematic |
-| Duty cycle of each of the four phases in the transistor loop, highest, over the ten measured cycles (the DDR4 clock's 48 to 52 %) | at most 52 | 51.066 | % | slow | 49.407 | 51.066 | met on the schematic |
-| Quadrature in the transistor loop: worst \|spacing - 90 deg\| between successive phases' rising edges over the ten measured cycles (the quadrature row's 5 deg, nominal devices) | at most 5 | 1.273 | deg | slow | 0.636 | 1.273 | met on the schematic |
-| Transistor loop: worst \|mean period - 625 ps\| of the four phases over the ten measured cycles | at most 1 | 1.079 | ps | fast | 0.152 | 1.079 | missed on the schematic |
+| Settling run: time from the loop's closing (vtune at vdd/2, fb 1 ns late) until the fb - ref offset stays within 10 ps of its settled value | at most 3 | 2.33 | us | fast | 1.99 | 2.33 | met on the schematic |
+| Duty cycle of each of the four phases in the transistor loop, lowest, over the ten measured cycles (the DDR4 clock's 48 to 52 %) | at least 48 | 49.381 | % | fast | 49.381 | 51.015 | met on the schematic |
+| Duty cycle of each of the four phases in the transistor loop, highest, over the ten measured cycles (the DDR4 clock's 48 to 52 %) | at most 52 | 51.064 | % | slow | 49.414 | 51.064 | met on the schematic |
+| Quadrature in the transistor loop: worst \|spacing - 90 deg\| between successive phases' rising edges over the ten measured cycles (the quadrature row's 5 deg, nominal devices) | at most 5 | 0.541 | deg | fast | 0.141 | 0.541 | met on the schematic |
+| Review C-1: the loop's open twin (the loaded tank and dividers through the same settled lead-in and vtune corrections, then held) has a ph0 TIE of at most 1 ps peak to peak over the loop's measured span, so that dj_pp_ps measures the locked loop, not the tank's start-up | at most 1 | 0.342 | ps | fast | 0.017 | 0.342 | met on the schematic |
+| Transistor loop: worst \|mean period - 625 ps\| of the four phases over the ten measured cycles | at most 1 | 0.021 | ps | fast | 0.004 | 0.021 | met on the schematic |
 | Second review, case 3: the band chosen at this corner (f at vdd/2 nearest 3.2 GHz), run at the other end of the temperature range (-40 C or 125 C; both from 27 C), needs a vtune for 3.2 GHz inside vt_lo .. vt_hi (0.5 V .. vdd - 0.5 V): the least distance inside (negative outside) | at least 0 | 0.10346 | V | slow | 0.10346 | 0.44461 | met on the schematic |
 | Self-biased start-up: small-signal gm of the pair over 2/R_p of the loaded tank at the balanced operating point (vtune = vdd/2), least over the bands; 1 is the oscillation condition, 20 % above it for mismatch and model error (the staircase shows every band running) | at least 1.2 | 1.3021 |  | slow | 1.3021 | 2.0563 | met on the schematic |
 | DR-8: self-biased KVCO flat within +-10 % over the window's middle half, worst band: (kmax - kmin)/(kmax + kmin) of the staircase's slopes | at most 10 | 13.363 | % | fast | 2.4367 | 13.363 | missed on the schematic |
@@ -59,6 +60,7 @@
 | Review L-6: the dummy node moves at most 10 mV from its idle level while the whole of the other pump current is steered into or out of it (the first cut's buffer railed there) | at most 10 | 2.08 | mV | slow | 1.09 | 2.08 | met on the schematic |
 | Review L-6, DR-3: vt_hi and vt_lo sense vtune: low with vtune held at vdd/2 through the pump's one-sided states, vt_lo high at 0.4 V, vt_hi high at vdd - 0.4 V (1 = all) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Architecture, reference spur budget: vtune's 100 MHz line at most 3 mV in lock (worst of the three vtune points), read on the filter without the oscillator's own capacitance | at most 3 | 0.5733 | mV | slow | 0.5733 | 0.5733 | met on the schematic |
+| DR-2 at the pump bench's corners: the pump's current a code step times lpf's R1, within 0.225 V +- 4 %, measured as the model bench's icp_r1 rows measure it at each temperature; one short run a corner | at least 0.216, at most 0.234 | 0.21971 | V | slow | 0.21971 | 0.22986 | met on the schematic |
 | Duty cycle of the four phases, the lowest of the four, under mismatch (the DDR4 clock asks 48 to 52 %) | at least 48 | 48.645 | % | tt, 3sigma of 30 samples | 48.645 | 50.354 | met on the schematic |
 | Duty cycle of the four phases, the highest of the four, under mismatch (the DDR4 clock asks 48 to 52 %) | at most 52 | 51.281 | % | tt, 3sigma of 30 samples | 49.315 | 51.281 | met on the schematic |
 | Loop gain: the pump's current a code step times R1, as measured (bias block feeding cp; lpf's R1 at the corner), at least 0.225 V - 4 % (DR-2: I_cp R1 held within +-4 % over process, supply and temperature) | at least 0.216 | 0.21709 | V | slow temp=-40 | 0.21709 | 0.22986 | met on the schematic |

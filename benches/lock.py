@@ -643,17 +643,18 @@ echo settled = $&settled"""
 
 # ---------------------------------------------------------------- 4. transistor run
 
-def lead_control(c, cal, t_a, t_b, progress):
+def lead_control(c, cal, t_a, t_b, t_stop, progress):
     """Control lines of the settled lead-in, alike in the loop and its open twin: vtune held and the pump off
     while the bank's and taps' slow nodes settle; at t_a and t_b ph0's frequency over the span before is
     measured and the held vtune moved by its error over KVCO, so that the tank runs at 32 f_ref when the loop
     closes."""
     vh = c["vdd"] / 2
     k_ph0 = cal["kvco"] / 2
-    lines = []
+    lines = [f"let vhold = {cal['v_lead']:.6f}"]
     for i, (t, span) in enumerate(zip((t_a, t_b), CORR_SPANS)):
         n = int(span / T_OUT) - 2
-        lines += ["delete all", f"stop when time > {t:.6e}", "resume",
+        start = f"tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}" if i == 0 else "resume"
+        lines += ["delete all", f"stop when time > {t:.6e}", start,
                   f"meas tran pa{i} when v(ph0)={vh:.4f} rise=1 td={t - span:.6e}",
                   f"meas tran pb{i} when v(ph0)={vh:.4f} rise={n + 1} td={t - span:.6e}",
                   f"let fm{i} = {n} / (pb{i} - pa{i})",
@@ -661,8 +662,7 @@ def lead_control(c, cal, t_a, t_b, progress):
                   "alter vhv dc = vhold",
                   f'echo "# lead-in: ph0 at $&fm{i} Hz over {span * 1e9:.0f} ns before {t * 1e9:.1f} ns, '
                   f'vtune held at $&vhold V from there" >> {progress}']
-    lines[2] = f"tran {STEP:.3e} {{t_stop}} 0 {STEP:.3e}"
-    return [f"let vhold = {cal['v_lead']:.6f}"] + lines
+    return lines
 
 
 def ref_offsets(extra_cycles=None, step=None):
@@ -689,8 +689,7 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
     ic = [f"v(xpll.vtune)={vt:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vt:.6f}",
           f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
     t_stop = t_b + T_REF + offsets[-1] + 5e-9
-    ctl = lead_control(c, cal, t_a, t_b, progress)
-    ctl[3] = ctl[3].format(t_stop=f"{t_stop:.6e}")
+    ctl = lead_control(c, cal, t_a, t_b, t_stop, progress)
     # hand-over: the reference's edges from the last fb edge
     ctl += [f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=last",
             f"let th = tfb + {T_REF:.6e} - ({skew0:.6e})",
@@ -756,8 +755,7 @@ def open_twin(c, cal, c1_node, t_a, t_b, t_stop, folder):
     d = Path(folder) / "open"
     d.mkdir(parents=True, exist_ok=True)
     progress = d / "progress.txt"
-    ctl = lead_control(c, cal, t_a, t_b, progress)
-    ctl[3] = ctl[3].format(t_stop=f"{t_stop:.6e}")
+    ctl = lead_control(c, cal, t_a, t_b, t_stop, progress)
     ctl += ["delete all", "resume", "wrdata wave.txt v(ph0)"]
     deck = tank_deck(c, cal["band"], cal["code"], cal["v_lead"], c1_node, save="v(ph0)",
                      control="\n".join(ctl), hold=1e-6)

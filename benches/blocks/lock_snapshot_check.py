@@ -151,7 +151,7 @@ def main():
     p1 = wave(d / "part1.txt")
     ref = runs["ref_sparse"]
 
-    # check the lead-in against the reference, point by point
+    # check the first part against the reference, point by point
     n = min(len(p1["t"]), len(ref["t"]))
     diff = np.nonzero(p1["t"][:n] != ref["t"][:n])[0]
     k = int(diff[0]) if len(diff) else n

@@ -30,7 +30,7 @@ commands do all the set-up and the work. Each builds the Python venv (`build/ven
 netlists and divbuf's layout with its extraction first, and runs every script in that venv.
 
     make lock    # the lock bench at tt on the blocks' schematics (the sign-off's takes divbuf's extraction),
-                 # printing each calibration run, the lead-in's corrections and each simulated reference cycle
+                 # printing each calibration run, the warm-up's vtune corrections and each simulated reference cycle
                  # (three processes; 1171 s at tt in CI's run, doc/runs/signoff/lock-tt.txt)
     make test    # what CI runs: ports, the model's tests, the logic's synthesis, both sign-offs and the
                  # pending list, each step's time, and 'N passed, N failed' (58 minutes on 8 cores in CI's run of

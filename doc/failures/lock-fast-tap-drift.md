@@ -32,7 +32,7 @@
      runs ended at 33 ns, released the hold at 12 ns and fitted the start-up with a fixed 15 ns), so the first
      correction stepped the held vtune by 40 mV, and that step's kick through the varactors returned over the
      next 100 ns.
-  4. The calibration runs hold vtune to 62 ns, as the lead-in does, and take the fit's settled frequency; the
+  4. The calibration runs hold vtune to 62 ns, as the warm-up does, and take the fit's settled frequency; the
      lead-in's first correction comes at 70 ns and the hand-over at about 101 ns
      (doc/runs/lock-settled-70-signoff.txt). The corrections are now 0.1 to 1.4 mV. tank_drift reads 0.017 ps at
      tt and 0.342 ps at fast, dj_pp 1.09 / 3.59 / 3.39 ps, but at slow the twin still rises +70 ppm over the

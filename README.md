@@ -262,8 +262,9 @@ doc/runs/osc-*-8ns.txt). The taps now return within a few mV in about 40 ns, and
 at −40 °C and over its top intervals at 125 °C: the taps rise +0.2 to +0.5 mV/K, the varactor's C-V steps
 +1.3 mV/K against the gate. With ideal taps that all rise +1.3 mV/K the curve keeps one shape from −40 to 125 °C,
 so taps that track and a new weighting of the segments are the attempt left (doc/failures/vco-kvco-whole-window.md).
-The same slow start moves the tank over the lock bench's first 100 ns (freq_error_ppm +774 at tt,
-doc/runs/lock-tt-ampvco.txt), which the lock bench's hand-over does not yet wait out (C-1). At slow the fallback
+The same slow start moved the tank over the lock bench's first 100 ns (freq_error_ppm +774 at tt,
+doc/runs/lock-tt-ampvco.txt); the lock bench now waits it out with vtune held (C-1: the held tank settles within a
+few ppm by 50 to 100 ns at tt and fast and by about 250 ns at slow, doc/runs/lock-tank-settle-*.txt). At slow the fallback
 tank does not start in the model bench's tank deck, where its tail gate sits 86 mV off its diode
 (doc/failures/vco-fallback-slow-isf.md); the model bench then leaves the fallback's figures unprinted and judges
 the self-biased rows.

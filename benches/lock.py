@@ -849,6 +849,16 @@ def cycle_charges(t, w, edges, vdd):
     return np.array(out)
 
 
+def no_correction(figure, slope, i_nom, start):
+    """The fast failure: a net charge slope below half the pump's nominal current, or of the wrong sign."""
+    say(f"# the detector and pump do not correct a phase error: net charge slope {slope * 1e6:.2f} uA "
+        f"against the pump's nominal {i_nom * 1e6:.2f} uA (fb late must charge vtune)")
+    say(f"{figure} = {slope * 1e6:.3f}")
+    say("correction_ok = 0")
+    say(f"run_seconds = {time.time() - start:.0f}")
+    return 0
+
+
 def main():
     start = time.time()
     c = sl.corner()
@@ -864,12 +874,7 @@ def main():
     pol_slope = polarity(c, band, c1_node, folder)
     i_nom = pump_code(band) * 6.25e-6
     if not pol_slope > 0.5 * i_nom:
-        say(f"# the detector and pump do not correct a phase error: net charge slope {pol_slope * 1e6:.2f} uA "
-            f"against the pump's nominal {i_nom * 1e6:.2f} uA (fb late must charge vtune)")
-        say(f"polarity_slope_ua = {pol_slope * 1e6:.3f}")
-        say("correction_ok = 0")
-        say(f"run_seconds = {time.time() - start:.0f}")
-        return 0
+        return no_correction("polarity_slope_ua", pol_slope, i_nom, start)
 
     with ThreadPoolExecutor(max_workers=JOBS) as pool:
         cal = calibrate(c, band, c1_node, folder, pool)
@@ -884,12 +889,7 @@ def main():
         i_nom = cal["code"] * 6.25e-6
         if not slope > 0.5 * i_nom:
             f_conf.cancel()
-            say(f"# the detector and pump do not correct a phase error: net charge slope {slope * 1e6:.2f} uA "
-                f"against the pump's nominal {i_nom * 1e6:.2f} uA (fb late must charge vtune)")
-            say(f"handover_slope_ua = {slope * 1e6:.3f}")
-            say("correction_ok = 0")
-            say(f"run_seconds = {time.time() - start:.0f}")
-            return 0
+            return no_correction("handover_slope_ua", slope, i_nom, start)
         conf = f_conf.result()
 
         # side by side: the transistor loop, its open twin and the settling run

@@ -66,10 +66,7 @@ Xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 hold en ib_cp cpo vth vtl vdd 0 cp
 Vo cpo vt 0
 Vvt vt 0 dc {vdd / 2:.4f} ac 1
 Hcp hcp 0 Vo 1
-* filter alone, driven by its own source: Y(f) = -i(Vl)
-Xlpf vl 0 lpf
-Vl vl 0 dc {vdd / 2:.4f} ac 1
-.option method=trap
+""" + filter_elements(vdd) + """.option method=trap
 .control
 option numdgt=8
 """]
@@ -83,11 +80,49 @@ option numdgt=8
             ctl += [f"alter vup dc = {u * vdd}", f"alter vupb dc = {(1 - u) * vdd}",
                     f"alter vdn dc = {dn * vdd}", f"alter vdnb dc = {(1 - dn) * vdd}", "op",
                     f"let i_{name}{i} = i(vo)", f"print i_{name}{i}"]
-    # filter admittance at 1 kHz and 100 MHz
+    ctl += filter_control()
+    return "\n".join(d) + "\n".join(ctl) + "\n.endc\n.end\n", pts
+
+
+def filter_elements(vdd):
+    return f"""* filter alone, driven by its own source: Y(f) = -i(Vl)
+Xlpf vl 0 lpf
+Vl vl 0 dc {vdd / 2:.4f} ac 1
+"""
+
+
+def filter_control():
+    """The filter's admittance at 1 kHz and 100 MHz."""
+    ctl = []
     for k, f in enumerate((1e3, 1e8)):
         ctl += [f"ac lin 1 {f:.0e} {f:.0e}", f"let yre{k} = real(-i(vl))", f"let yim{k} = imag(-i(vl))",
                 f"print yre{k} yim{k}"]
-    return "\n".join(d) + "\n".join(ctl) + "\n.endc\n.end\n", pts
+    return ctl
+
+
+def filter_fit(v):
+    """R1, C1, C2 from the admittance: Y = jw C2 + jw C1 / (1 + jw R1 C1); 1 kHz gives C1 + C2, 100 MHz gives
+    1/R1 and C2."""
+    w0, w1 = 2 * np.pi * 1e3, 2 * np.pi * 1e8
+    ctot = v["yim0"] / w0
+    c2 = v["yim1"] / w1
+    r1 = 1 / v["yre1"]
+    for _ in range(4):
+        c1 = ctot - c2
+        x = w1 * r1 * c1
+        r1 = (x * x / (1 + x * x)) / v["yre1"]
+        c2 = (v["yim1"] - w1 * c1 / (1 + x * x)) / w1
+    if not (1e3 < r1 < 1e6 and 1e-12 < ctot - c2 < 1e-9 and 0 <= c2 < 1e-11):
+        raise RuntimeError(f"filter fit out of range: R1 {r1:.4g}, C1 {ctot - c2:.4g}, C2 {c2:.4g}")
+    return dict(r1_ohm=r1, c1_f=ctot - c2, c2_f=c2)
+
+
+def filter_rc(c, folder):
+    """lpf alone at this corner: R1, C1, C2 (the pump bench's loop-gain row)."""
+    deck = (f"* lpf alone, {c['name']}\n{sl.header_text(c)}{sl.cells_text(['lpf'])}\n" + filter_elements(c["vdd"]) +
+            ".control\noption numdgt=8\n" + "\n".join(filter_control()) + "\n.endc\n.end\n")
+    sl.run(deck, folder, "lpf", timeout=300)
+    return filter_fit(_figs((Path(folder) / "lpf.log").read_text(), ["yre0", "yim0", "yre1", "yim1"]))
 
 
 def pfd_deck(c, code):
@@ -169,19 +204,7 @@ def pump(c, code, folder):
     out["cp_white_a2_hz"] = sw
     out["cp_flicker_a2"] = kf
     out["cp_in2_a2_hz"] = sw + kf * np.log(3e6 / 1e4) / (3e6 - 1e4)
-    # filter: Y = jw C2 + jw C1 / (1 + jw R1 C1); 1 kHz gives C1 + C2, 100 MHz gives 1/R1 and C2
-    w0, w1 = 2 * np.pi * 1e3, 2 * np.pi * 1e8
-    ctot = v["yim0"] / w0
-    c2 = v["yim1"] / w1
-    r1 = 1 / v["yre1"]
-    for _ in range(4):
-        c1 = ctot - c2
-        x = w1 * r1 * c1
-        r1 = (x * x / (1 + x * x)) / v["yre1"]
-        c2 = (v["yim1"] - w1 * c1 / (1 + x * x)) / w1
-    out.update(r1_ohm=r1, c1_f=ctot - c2, c2_f=c2)
-    if not (1e3 < r1 < 1e6 and 1e-12 < ctot - c2 < 1e-9 and 0 <= c2 < 1e-11):
-        raise RuntimeError(f"filter fit out of range: R1 {r1:.4g}, C1 {ctot - c2:.4g}, C2 {c2:.4g}")
+    out.update(filter_fit(v))
     # detector: up and dn pulses of each cycle
     sl.run(pfd_deck(c, code), folder, "pfd", timeout=900)
     a = np.loadtxt(folder / "pfd.txt")

@@ -26,8 +26,8 @@ and capacitor, the switches and levels of the DC part, the integrator.
 Pump code: the code of band MID_BAND in the pump-code table (model.icp_table), a fixed mid band.
 Prints phase_error_ps (the signed worst of the three points), the three values, reset_ps, the currents and
 mismatch at each point, run_seconds. The nominal run (no mismatch sample) also prints the loop gain's analog
-product as the model bench measures it (benches/measure.py, pump): r1_kohm and icp_r1_v, the pump's current a
-code step at vdd/2 times lpf's R1 from its AC fit. Exits non-zero on a failed run or a failed check.
+product as the model bench defines it: r1_kohm and icp_r1_v, the pump's DC current a code step at vdd/2 times
+lpf's R1 from its AC fit (benches/measure.py, filter_rc). Exits non-zero on a failed run or a failed check.
 """
 import os
 import sys
@@ -244,12 +244,13 @@ def main():
                 and res[0]["vt_hi_max"] < vdd / 2 and res[2]["vt_lo_max"] < vdd / 2)
     print(f"window_flags_ok = {int(flags_ok)}")
 
-    # loop gain, nominal run only
+    # loop gain, nominal run only: the DC currents at vdd/2 above, R1 from lpf's own AC fit
     if not seed:
         (Path(folder) / "gain").mkdir(exist_ok=True)
-        gain = measure.pump(c, code, Path(folder) / "gain")
-        print(f"r1_kohm = {gain['r1_ohm'] / 1e3:.3f}")
-        print(f"icp_r1_v = {gain['icp_unit_a'] * gain['r1_ohm']:.5f}")
+        r1 = measure.filter_rc(c, Path(folder) / "gain")["r1_ohm"]
+        icp_unit = (res[1]["iup_dc"] + res[1]["idn_dc"]) / 2 / code
+        print(f"r1_kohm = {r1 / 1e3:.3f}")
+        print(f"icp_r1_v = {icp_unit * r1:.5f}")
     print(f"run_seconds = {time.time() - start:.1f}")
     if not flags_ok:
         print("FAIL: window comparators do not follow vtune", file=sys.stderr)

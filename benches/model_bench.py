@@ -38,8 +38,8 @@ REF_L_DBC_HZ (the reference is outside this IP) and the dividers' and detector's
 
 Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters,
 KCAL's reading of the kept band (kcal_delta, kcal_kvco_mhz_per_v, kcal_code) and run_seconds. Fails (exit 1,
-nothing printed for the rows) when a run fails, an oscillator or divider is dead, or a parameter is missing; a dead mirror-mode (fallback) tank leaves only the mirror's figures unprinted. --agree: then benches/agree.py's run_agree(c, params, folder) (the transistor loop
-after a reference phase step against the model). --plots: doc/plots/isf_<corner>.png and
+nothing printed for the rows) when a run fails, an oscillator or divider is dead, or a parameter is missing; a dead mirror-mode (fallback) tank leaves only the mirror's figures unprinted. --agree: then benches/agree.py (two transistor loop runs, the second
+with a reference phase step, against the model). --plots: doc/plots/isf_<corner>.png and
 doc/plots/phase_noise_<corner>.png from this run. Under --agree, model_seconds (the measurements and the model),
 agree's own run_seconds (the transistor part) and total_seconds are printed.
 """
@@ -443,7 +443,7 @@ def main():
         # agree prints its own run_seconds (the transistor part); the whole run is total_seconds
         print(f"model_seconds = {time.time() - t_start:.1f}", flush=True)
         import agree
-        agree.run_agree(c, params, folder)
+        agree.run_agree(c, params, band, code, vt_lock, div["div16_delay_s"], folder / "agree")
         print(f"total_seconds = {time.time() - t_start:.1f}")
     else:
         print(f"run_seconds = {time.time() - t_start:.1f}")

@@ -182,6 +182,14 @@ lock_correction is the row that tells a locked loop from an open one. The held t
 50 to 100 ns at tt and fast but rises 158 ppm with a 46 ns time constant at slow (doc/runs/lock-tank-settle-*.txt),
 so the slow hand-over comes at 261 ns; attempts in doc/failures/lock-fast-tap-drift.md.
 
+The agree bench checks the model against the transistors. After the model bench's measurements at the corner,
+it runs the loop twice side by side, identical but for a 100 ps reference step, and takes the response as the
+difference of the two runs, so that the tank's start-up drift and the 3 ps step's frequency error cancel. bias,
+vco, coil, divbuf, lpf, pfd and cp are transistors, and div16 is its measured delay. The transistor loop recovers
+faster than the model at tt (time to 50 % 68.4 ns against 78.8 ns; 14.8 % against 20 %, doc/runs/agree-tt.txt),
+because the detector's gain about the loop's offset runs above the pump's DC current
+(doc/failures/model-detector-gain.md).
+
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
 
 - **kvco_window** (whole window, 10 %): 24.9 / 24.9 / 26.5 % at tt / slow / fast on settled taps, and
@@ -190,7 +198,6 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
   174 µs; KCAL brought the loop's bandwidth inside 2.18 to 3.14 MHz at the nine points (see Results).
 - **quadrature on the drawn divider** (5°, mean + 3σ of 30 samples): 5.20° / 5.13° / 5.35° at tt / slow / fast on
   the extraction, in divbuf's own configuration (doc/runs/signoff-divbuf/) and, at tt, in the loop's.
-- **agreement**: the agree bench is built but its 400 ns of the whole transistor loop do not fit a bench run.
 - The plan's own rows: the detector's reset 117 ps at fast (window 150 to 200 ps), the pump's DC mismatch 2.6% at
   fast 125 °C; the stretch rows fallback_startup (1.11 at slow) and fallback_rj where the fallback tank does not
   start in the model bench's tank deck at slow.

@@ -1,7 +1,8 @@
 # kul-strobe-pll: the flow, in order. Every target builds the Python venv (build/venv, from requirements.txt)
 # first and runs every script in it.
 #   make netlist   xschem schematics -> build/netlist/NAME.spice (one .subckt a block)
-#   make lock      the typical-corner lock run (benches/lock.py), printing its progress and figures
+#   make lock      the lock bench at tt as the sign-off runs it (divbuf extracted): its figures, then each row with
+#                  its limit and verdict; progress in build/lock-tt/spec/lock/tt/command.log
 #   make layout    divbuf's layout: layout/divbuf.tcl run by Magic -> build/layout/divbuf.gds, and its
 #                  extraction for simulation (layout/extract.tcl) -> build/layout/divbuf_pex.spice
 #   make layout-plot  doc/plots/layout_divbuf.png from that GDS (KLayout's Python module: PYTHON_EXE)
@@ -62,8 +63,8 @@ PYTHON_EXE ?= python3
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
-lock: venv netlist
-	CORNER=tt $(PYTHON) benches/lock.py
+lock: venv netlist layout
+	signoff sim signoff/kul-strobe-pll.toml lock --corner tt -j 2 --out build/lock-tt
 
 tuning: venv netlist
 	CORNER=tt $(PYTHON) benches/osc.py --tuning --jobs $(JOBS) --folder osc-tt-tuning

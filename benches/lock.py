@@ -1015,4 +1015,6 @@ if __name__ == "__main__":
     if len(sys.argv) == 4 and sys.argv[1] == "--plot":
         plot(sys.argv[2], sys.argv[3])
         sys.exit(0)
+    if len(sys.argv) > 1:
+        sys.exit("usage: lock.py (the corner from $CORNER), or lock.py --plot RUN_FOLDER OUT.png")
     sys.exit(main())

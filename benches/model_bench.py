@@ -171,7 +171,8 @@ def lock_vtune(entry, vdd):
     try:
         v = brentq(lambda x: float(fv(x)) - F_TARGET, 0.4, vdd - 0.4)
     except ValueError:
-        v = vdd / 2
+        raise RuntimeError(f"band {entry['band']} (sb {entry['sb']}) does not reach {F_TARGET / 1e9:g} GHz inside "
+                           f"0.4 V to vdd - 0.4 V: {float(fv(0.4)) / 1e9:.4f} to {float(fv(vdd - 0.4)) / 1e9:.4f} GHz")
     return float(v)
 
 

@@ -17,7 +17,8 @@ out: a linear LC tank integrated by trap runs at w_d = (2/h) atan(w h / 2), so f
 
 Every measured point must show a differential peak swing of at least SWING_MIN and at least MIN_CYCLES
 cycles, or the point counts as dead: a dead self-biased point fails the bench (exit 1, its figures not
-printed); a dead mirror point leaves the mirror figures unprinted (their rows fail). A missing cell netlist
+printed); a dead mirror point leaves the mirror figures unprinted and fails the bench too (exit 1, after the
+self-biased figures are printed). A missing cell netlist
 (bias, vco, divbuf) fails the bench; there is no stand-in load.
 
 Printed figures (name = number):
@@ -692,7 +693,7 @@ def main():
     print(f"core_minutes = {(ru.ru_utime + ru.ru_stime) / 60:.2f}")
     if args.tuning:
         plot(data, modes, bands, c, vdd)
-    if failed and (1 in modes and not alive_mode.get(1, True) or any("drift" in f or "crossing" in f for f in failed)):
+    if failed:
         print("# osc: FAILED: " + "; ".join(failed))
         sys.exit(1)
 

@@ -29,9 +29,10 @@ Verilator, Yosys and the sky130A kit under `$PDK_ROOT`, default `/opt/pdk`; and 
 commands do all the set-up and the work. Each builds the Python venv (`build/venv`, from `requirements.txt`), the
 netlists and divbuf's layout with its extraction first, and runs every script in that venv.
 
-    make lock    # the lock bench at tt on the blocks' schematics (the sign-off's takes divbuf's extraction),
-                 # printing each calibration run, the warm-up's vtune corrections and each simulated reference cycle
-                 # (three processes; 1171 s at tt in CI's run, doc/runs/signoff/lock-tt.txt)
+    make lock    # the lock bench at tt as the sign-off runs it (divbuf extracted): its figures, then each row
+                 # with its limit and verdict; each calibration run, the warm-up's vtune corrections and each
+                 # simulated reference cycle go to build/lock-tt/spec/lock/tt/command.log (three processes;
+                 # the same command made CI's record, doc/runs/signoff/lock-tt.txt)
     make test    # what CI runs: ports, the model's tests, the logic's synthesis, both sign-offs and the
                  # pending list, each step's time, and 'N passed, N failed' (58 minutes on 8 cores in CI's run of
                  # commit 1ad443a, see Run times; the benches' processes together peaked at 4.0 GB in an earlier CI run)
@@ -284,8 +285,8 @@ the kit's device generators and draws the wires: four identical buffer slices in
 each output straight down to the bottom edge, shields between the slices), the latch-output bus above them with
 equal drops to every slice, the master and slave latches mirror images with their pairs common-centroid and dummies
 at the row ends inside p-tap rings, and the AC couplings of the two clock inputs mirror images about the axis with
-the bias replica between them. **84.26 × 100.98 µm (8509 µm²)**; DRC clean (Magic's full rules and the kit's
-KLayout deck), LVS matched by netgen, 681.5 fF of wiring capacitance; the planted slip (slice c's inputs crossed)
+the bias replica between them. **84.26 × 100.98 µm (8509 µm²)**; DRC clean under Magic's full rules and the kit's
+KLayout deck (antenna and density rules not run, signoff/pending), LVS matched by netgen, 681.5 fF of wiring capacitance; the planted slip (slice c's inputs crossed)
 is caught by LVS (doc/runs/divbuf-layout-checks.txt). `make layout` draws it (build/layout/divbuf.gds, not kept)
 and extracts it for simulation (`layout/extract.tcl`, `layout/pex_merge.py`: Magic's capacitance netlist with each
 device's fingers merged into one instance, the same figures at a third of the run time,

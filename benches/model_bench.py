@@ -164,6 +164,10 @@ def kept_band(entries, vdd, sb=1):
                key=lambda e: abs(float(linear.tuning_curve(e)(vdd / 2)) - F_TARGET))["band"]
 
 
+class OutOfWindow(RuntimeError):
+    pass
+
+
 def lock_vtune(entry, vdd):
     """vtune where the band runs at 3.2 GHz, kept inside the window."""
     from scipy.optimize import brentq
@@ -171,7 +175,7 @@ def lock_vtune(entry, vdd):
     try:
         v = brentq(lambda x: float(fv(x)) - F_TARGET, 0.4, vdd - 0.4)
     except ValueError:
-        raise RuntimeError(f"band {entry['band']} (sb {entry['sb']}) does not reach {F_TARGET / 1e9:g} GHz inside "
+        raise OutOfWindow(f"band {entry['band']} (sb {entry['sb']}) does not reach {F_TARGET / 1e9:g} GHz inside "
                            f"0.4 V to vdd - 0.4 V: {float(fv(0.4)) / 1e9:.4f} to {float(fv(vdd - 0.4)) / 1e9:.4f} GHz")
     return float(v)
 
@@ -316,7 +320,7 @@ def main():
         iso0, nz0, vco0, st0 = osc_noise(c, m_band, 0, lock_vtune(next(e for e in m_entries if e["band"] == m_band),
                                                                    vdd), folder)
     except RuntimeError as err:
-        if "dead" not in str(err) and "no oscillation" not in str(err):
+        if not isinstance(err, OutOfWindow) and "dead" not in str(err) and "no oscillation" not in str(err):
             raise
         print(f"# mirror (fallback) mode: {err}; rj_mirror_ps and the mirror's figures are not printed", flush=True)
         mir, m_entries, m_band, iso0, nz0, vco0, st0 = {}, [], None, None, None, None, None

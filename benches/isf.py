@@ -334,3 +334,101 @@ def noise(c, band, sb, vtune, iso, folder):
     for k in list(out):
         out[k] = np.asarray(out[k])
     return out
+
+
+# ---- the isf bench: both bias modes at the corner
+
+F_TARGET = 3.2e9
+CLAIM = ("'A Single-Event Immune Oscillator for On-Chip Clock Systems', section 2.1: with the dynamic self-bias the "
+         "ISF at the output becomes odd-symmetric, its DC term near zero, and its peak lower than with a mirror tail, "
+         "so less flicker noise is upconverted")
+
+
+def nearest_band(c, folder):
+    """The band nearest 3.2 GHz at vdd/2, from bands 0 and 15 (1/f^2 is linear in the band code)."""
+    import osc
+    coarse = osc.measure(c, [0, 15], 1, [c["vdd"] / 2], Path(folder) / "osc-coarse")
+    f0, f15 = coarse[0][0][1], coarse[15][0][1]
+    a, b = 1 / f0 ** 2, (1 / f15 ** 2 - 1 / f0 ** 2) / 15
+    return min(range(16), key=lambda k: abs((a + b * k) ** -0.5 - F_TARGET))
+
+
+def plot_modes(c, band, isos, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axs = plt.subplots(1, 2, figsize=(10, 4), sharex=True)
+    for ax, kind, title in ((axs[0], "d", "at the tank (outn -> outp)"), (axs[1], "c", "at the tail (into ct)")):
+        for sb, label, colour in ((1, "self-biased", "C0"), (0, "mirror tail", "C3")):
+            if sb not in isos:
+                continue
+            th, g = isos[sb][f"theta_{kind}"], isos[sb][f"gamma_{kind}"]
+            grid, gi = harmonics(th, g, 256)
+            ax.plot(grid / (2 * np.pi), gi, "-", color=colour, lw=1,
+                    label=f"{label}, DC {np.mean(gi):+.3f}")
+            ax.plot(np.asarray(th) / (2 * np.pi), g, "o", color=colour, ms=3)
+        ax.axhline(0, color="k", lw=0.5)
+        ax.set_title(f"ISF {title}", fontsize=9)
+        ax.set_xlabel("kick phase (cycles after outp - outn rises through 0)", fontsize=9)
+        ax.grid(alpha=0.3)
+        ax.legend(fontsize=8)
+    axs[0].set_ylabel("Gamma = dphi q_max / dq")
+    fig.suptitle(f"ISF from charge kicks, band {band} at vdd/2, {c['name']} {c['temp']:.0f} C (isf bench)",
+                 fontsize=10)
+    fig.tight_layout()
+    fig.savefig(out, dpi=80)
+    plt.close(fig)
+
+
+def main():
+    import time
+    start = time.time()
+    c = sl.corner()
+    folder = sl.run_folder(f"isf-{c['name']}")
+    print(f"# isf bench: corner {c['name']}, {c['vdd']} V, {c['temp']} C", flush=True)
+    band = nearest_band(c, folder)
+    print(f"# band {band}, vtune at vdd/2; {N_KICK} kicks a mode, alternately at the tank and into the tail",
+          flush=True)
+
+    # measure both modes side by side
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {sb: pool.submit(measure, c, band, sb, c["vdd"] / 2, folder / f"isf-s{sb}") for sb in (1, 0)}
+        isos = {}
+        for sb, job in jobs.items():
+            try:
+                isos[sb] = job.result()
+            except RuntimeError as err:
+                if sb == 1 or "dead" not in str(err):
+                    raise
+                print(f"# mirror tail: {err}; its figures are not printed", flush=True)
+
+    out = {"band": band}
+    for sb, name in ((1, "self"), (0, "mirror")):
+        if sb not in isos:
+            continue
+        iso = isos[sb]
+        tank, tail = isf_stats(iso["theta_d"], iso["gamma_d"]), isf_stats(iso["theta_c"], iso["gamma_c"])
+        out.update({f"f0_{name}_ghz": iso["f0"] / 1e9, f"vpeak_{name}_v": iso["vpeak"],
+                    f"isf_dc_{name}": tank["dc"], f"isf_peak_{name}": tank["peak"], f"isf_rms_{name}": tank["rms"],
+                    f"isf_tail_dc_{name}": tail["dc"], f"isf_tail_peak_{name}": tail["peak"]})
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+
+    # the claim, read against this corner
+    print(f"# claim: {CLAIM}")
+    if 0 in isos:
+        for where, key in (("tank", "isf_dc"), ("tail", "isf_tail_dc")):
+            s, m = out[f"{key}_self"], out[f"{key}_mirror"]
+            print(f"# here, at the {where}: DC {s:+.4f} self-biased against {m:+.4f} with the mirror tail: "
+                  f"{'smaller' if abs(s) < abs(m) else 'not smaller'} in the self-biased mode")
+        s, m = out["isf_peak_self"], out["isf_peak_mirror"]
+        print(f"# here, the peak at the tank: {s:.4f} self-biased against {m:.4f}: "
+              f"{'lower' if s < m else 'not lower'} in the self-biased mode")
+    plot_modes(c, band, isos, folder / f"isf_modes_{c['name']}.png")
+    print(f"# plot: isf_modes_{c['name']}.png in the run folder", flush=True)
+    print(f"run_seconds = {time.time() - start:.1f}")
+
+
+if __name__ == "__main__":
+    main()

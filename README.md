@@ -277,6 +277,22 @@ tank does not start in the model bench's tank deck, where its tail gate sits 86 
 (doc/failures/vco-fallback-slow-isf.md); the model bench then leaves the fallback's figures unprinted and judges
 the self-biased rows.
 
+The isf bench measures the ISF of both modes with 32 charge kicks a mode, alternately at the tank and into the
+tail, in the band nearest 3.2 GHz at vdd/2. The reference paper ("A Single-Event Immune Oscillator for On-Chip
+Clock Systems", section 2.1) finds that its dynamic self-bias makes the ISF odd-symmetric with a DC term near zero.
+This vco does not show that. Its self-biased ISF carries the larger DC term at both places, as the table shows.
+The amplitude loop turns a kick's change of swing into a change of tail current, and the varactors turn that into a
+frequency shift while the loop settles. The flicker corner this implies is covered by the model's rj estimate,
+which takes these ISFs with each source's `.noise`.
+
+| Corner | DC at the tank, self / mirror | DC at the tail, self / mirror | Peak at the tank, self / mirror | Run |
+|---|---|---|---|---|
+| tt | −0.145 / −0.026 | +0.055 / +0.026 | 1.150 / 1.059 | doc/runs/isf-tt.txt |
+| slow | −0.118 / not measured | +0.043 / not measured | 1.268 / not measured | doc/runs/isf-slow.txt (the fallback tank decays in this deck) |
+| fast | −0.109 / −0.019 | +0.041 / +0.031 | 1.006 / 1.041 | doc/runs/isf-fast.txt |
+
+![ISF of both modes at tt](doc/plots/isf_modes_tt.png)
+
 ## The drawn block: divbuf
 
 divbuf (the CML divide-by-2 and its four CML-to-CMOS buffers) is the one block drawn, because its layout sets the

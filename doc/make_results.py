@@ -3,7 +3,7 @@
 
     python3 doc/make_results.py --save LOG                 # after `signoff run signoff/kul-strobe-pll.toml`
     python3 doc/make_results.py --save LOG --config divbuf # after `signoff run signoff/divbuf.toml`
-    python3 doc/make_results.py                            # rewrite README.md's tables (between the markers)
+    python3 doc/make_results.py                            # rewrite the tables of README.md and doc/datasheet.md
 
 --save copies, from the run's folder (build/, not kept), into doc/runs/signoff/ (the loop) or
 doc/runs/signoff-divbuf/ (the drawn divider alone): the verdict line and
@@ -15,6 +15,7 @@ each bench simulated (from the configuration's benches and [[cell]] entries), si
 'on the schematic' whenever any cell of a run is a schematic.
 """
 import argparse
+import csv
 import re
 import shutil
 import sys
@@ -24,6 +25,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 README = ROOT / "README.md"
+DATASHEET = ROOT / "doc" / "datasheet.md"
+CORNERS = ("tt", "slow", "fast")
+# self-biased row -> the fallback (mirror) mode's row of the same figure
+FALLBACK = {"range_low": "fallback_range_low", "range_high": "fallback_range_high", "rand_jitter": "fallback_rj",
+            "startup_margin": "fallback_startup", "vco_mm_startup": "vco_mm_mirror_startup"}
 # each configuration: its run folder (not kept), where its record is committed, its locked limits
 CONFIGS = {
     "kul-strobe-pll": (ROOT / "build" / "signoff" / "kul-strobe-pll", ROOT / "doc" / "runs" / "signoff",
@@ -142,6 +148,77 @@ def rows_of(config, pending):
     return rows, vline
 
 
+def values_of(config):
+    """row -> corner -> [(where, value)] from the saved values.csv."""
+    _, SAVED, _ = CONFIGS[config]
+    lines = [l for l in (SAVED / "values.csv").read_text().splitlines() if not l.startswith("#")]
+    out = {}
+    for r in csv.DictReader(lines):
+        corner = r["where"].split()[0].strip(",")
+        if corner in CORNERS and r["value"]:
+            out.setdefault(r["row"], {}).setdefault(corner, []).append((r["where"], float(r["value"])))
+    return out
+
+
+def figure(vals):
+    """One cell: the value, or the range over temperatures or samples."""
+    if not vals:
+        return "not measured"
+    v = sorted(x for _, x in vals)
+    fmt = lambda x: f"{x:.4g}"
+    sigma = " (mean ± 3σ)" if any("3sigma" in w for w, _ in vals) else ""
+    return fmt(v[0]) if len(v) == 1 or fmt(v[0]) == fmt(v[-1]) else f"{fmt(v[0])} to {fmt(v[-1])}{sigma}"
+
+
+def printed(saved, fig):
+    """corner -> [(record, value)] of a figure read from the bench records, for a row signoff left without values
+    (a row with some runs unprinted is left out of values.csv whole)."""
+    bench, _, name = fig.partition(".")
+    out = {}
+    for f in sorted(saved.glob(f"{bench}-*.txt")):
+        corner = f.stem[len(bench) + 1:].split("_")[0]
+        m = re.findall(rf"^{re.escape(name)}\s*=\s*({NUM})\s*$", f.read_text(), re.M)
+        if corner in CORNERS and m:
+            out.setdefault(corner, []).append((f.name, float(m[-1])))
+    return out
+
+
+def datasheet_tables(pending, config="kul-strobe-pll"):
+    """The datasheet's row table (every row, each corner, its source and record) and the modes table."""
+    _, SAVED, LIMITS = CONFIGS[config]
+    specs = tomllib.loads(LIMITS.read_text())["spec"]
+    if config == "kul-strobe-pll":
+        for part in sorted((ROOT / "signoff" / "parts").glob("*.toml")):
+            specs += [dict(r, project=True) for r in tomllib.loads(part.read_text()).get("spec", [])]
+    vals = values_of(config)
+    source = sources(config)
+    where = SAVED.relative_to(ROOT)
+    rows = ["| Row | Limit | tt | slow | fast | From | Record |", "|---|---|---|---|---|---|---|"]
+    for s in specs:
+        name, bench = s["name"], s["figure"].split(".")[0]
+        unit = s.get("unit", "")
+        limit = " and ".join(x for x in (f"at least {s['min']:g}" if "min" in s else "",
+                                          f"at most {s['max']:g}" if "max" in s else "") if x) or "no limit"
+        tags = " (stretch)" if s.get("stretch") else " (project)" if s.get("project") else ""
+        got = vals.get(name) or printed(SAVED, s["figure"])
+        cells = [figure(got.get(k, [])) for k in CORNERS]
+        state = "pending" if f"{config}:spec:{name}" in pending else ""
+        record = ("none" if not got else f"{where}/{bench}-CORNER.txt" if list(SAVED.glob(f"{bench}-*.txt"))
+                  else f"{where}/values.csv")
+        rows.append(f"| {name}{tags} | {limit} {unit} | " + " | ".join(cells) +
+                    f" | {source.get(bench, 'not built') if got else 'not built'} | {record}"
+                    f"{'; ' + state if state else ''} |")
+    modes = ["| Figure | Mode | tt | slow | fast |", "|---|---|---|---|---|"]
+    for self_row, fb_row in FALLBACK.items() if config == "kul-strobe-pll" else ():
+        for row, mode in ((self_row, "self-biased"), (fb_row, "fallback (mirror tail)")):
+            spec = next(x for x in specs if x["name"] == row)
+            got = vals.get(row) or printed(SAVED, spec["figure"])
+            modes.append(f"| {self_row} | {mode} | " + " | ".join(figure(got.get(k, [])) for k in CORNERS) + " |")
+    head = (f"Generated by `doc/make_results.py` from the committed record of the last whole `{command(config)}` "
+            f"({where}/); a range is over the row's temperatures or samples at that corner.")
+    return [head, ""] + rows, [head, ""] + modes
+
+
 def render():
     pending = {}
     for line in PENDING.read_text().splitlines():
@@ -171,6 +248,16 @@ def render():
         if n != 1:
             sys.exit(f"README.md has no {mark} markers")
     README.write_text(text)
+    rows, modes = datasheet_tables(pending)
+    divbuf_rows, _ = datasheet_tables(pending, "divbuf")
+    text = DATASHEET.read_text()
+    for mark, body in (("rows", rows), ("modes", modes), ("divbuf-rows", divbuf_rows)):
+        text, n = re.subn(rf"(<!-- {mark}:begin -->\n).*?(<!-- {mark}:end -->)",
+                          lambda m: m.group(1) + "\n".join(body) + "\n" + m.group(2), text, flags=re.S)
+        if n != 1:
+            sys.exit(f"doc/datasheet.md has no {mark} markers")
+    DATASHEET.write_text(text)
+    print(f"doc/datasheet.md: {len(rows) - 4} rows")
     print(f"README.md: {sum(l.startswith('| ') for l in out) - 2 * len(CONFIGS)} rows, {len(times) - 4} bench run times")
 
 

@@ -61,7 +61,7 @@ on the pending list `signoff/pending`, which CI prints.
 | Quadrature spacing | 90° ±5° under mismatch, extracted | transistors, divider and buffer bench (quad) |
 | Power | at most 20 mW at typical (19 mW analog, 1 mW logic) | transistors (lock) plus the logic's flow |
 | Agreement | model and transistors within 20% on a phase-step response | model against the transistor loop (agree) |
-| Cold start (stretch) | to lock within 40 µs | model driving the RTL |
+| Cold start (stretch) | to lock within 40 µs | model driving the RTL (here the edge model plus the logic's counted cycles before it closes the loop, not an RTL run) |
 | Swing (stretch) | self-biased swing within ±10% of 0.70 V across corners | transistors, oscillator bench |
 
 Corners: tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, resistors and capacitors high), fast (ff, 1.89 V, −40 °C,

@@ -31,6 +31,7 @@ PFET = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2
 STRING = {"R2": ("t4", "t5", 15.33), "R3": ("t3", "t4", 18.25), "R4": ("t2", "t3", 28.40),
           "R5": ("t1", "t2", 16.51), "R6": ("vss", "t1", 26.51)}
 LS, LG, W3 = 51.67, 56.54, 141.01
+W_MS2, W_MF = 480, 200     # the t5 follower at 3/4 of the committed current
 WEIGHTS = [1.6707, 0.7708, 0.5363, 1.0853, 0.3846, 1.8094]
 T6 = (0.1804, 1.6368)          # t6 = vdd - 0.1804 V + 1.6368 mV/K (T - 27)
 CONDS = [(1.8, -40), (1.8, 27), (1.8, 125), (1.71, 27), (1.89, 27)]
@@ -41,15 +42,15 @@ T6_CIRCUIT = """XMSA e2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=35 nf=1 {p}
 XQR2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1 mult=1
 XMR2 h2 h2 e2 e2 sky130_fd_pr__pfet_01v8_lvt L=1 W=16 nf=1 {p}
 XMB2 h2 ib vss vss sky130_fd_pr__nfet_01v8 L=1 W=1.6 nf=1 {p}
-XMSF f2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=53 nf=1 {p}
-XMF2 d1 h2 f2 f2 sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 {p}
-XRC f2 vss vss sky130_fd_pr__res_high_po W=0.35 L=26.90 mult=1 m=1
+XMSF f6 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=80 nf=1 {p}
+XMF2 d1 h2 f6 f6 sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=1 {p}
+XRC f6 vss vss sky130_fd_pr__res_high_po W=1.41 L=98.31 mult=1 m=1
 XMND d1 d1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
 XMNM d2 d1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
-XMSQ d2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=17.81 nf=1 {p}
+XMSQ d2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=33.76 nf=1 {p}
 XMNE d2 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
-XMN6 t6 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
-XRA6 vdd t6 vss sky130_fd_pr__res_high_po W=0.35 L=62.09 mult=1 m=1
+XMN6 t6 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 {p}
+XRA6 vdd t6 vss sky130_fd_pr__res_high_po W=1.41 L=20.73 mult=1 m=1
 """
 
 
@@ -61,6 +62,8 @@ def variant(out, t6_circuit=False):
     for name, (a, b, length) in STRING.items():
         text = re.sub(rf"^X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L=\S+",
                       f"X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L={length:.2f}", text, flags=re.M)
+    text = re.sub(r"^(XMS2 t5 rfp vdd vdd \S+ L=2) W=640", rf"\1 W={W_MS2}", text, flags=re.M)
+    text = re.sub(r"^(XMF vss rfd t5 t5 \S+ L=1) W=304", rf"\1 W={W_MF}", text, flags=re.M)
     text = resize_segments(text, WEIGHTS)
     add = (f"XRS rfs vss vss sky130_fd_pr__res_high_po W=0.35 L={LS}\n"
            f"XRG vdd rfs vss sky130_fd_pr__res_high_po W=0.35 L={LG}\n"

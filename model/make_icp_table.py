@@ -36,9 +36,7 @@ from model.icp_table import CODE_REF, KVCO_REF, code_for
 
 ROOT = Path(__file__).resolve().parent.parent
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-# The committed table is made from the osc records of the amplitude-loop vco with the six-segment varactor, divbuf
-# extracted (tt and slow from commit 6cccf70, fast from 50b5d64: the two differ only in the fallback's tail, which
-# the self-biased tuning lines do not see).
+# The committed table is made from the osc records of the vco with the tracking-tap reference, divbuf extracted.
 RECORDS = ["doc/runs/osc-tt.txt", "doc/runs/osc-slow.txt", "doc/runs/osc-fast.txt"]
 VT_LO, VT_HI_MARGIN = 0.5, 0.5     # cp's window comparators at 0.5 V and vdd - 0.5 V (architecture, cp row)
 

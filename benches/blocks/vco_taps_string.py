@@ -10,8 +10,10 @@ of MS1 on rfp) injects a PTAT current at t1, and the string R2 .. R6 is re-propo
 the weights below. t6 is an ideal B-source, or with --t6 a circuit in place of QD, MZ, RA and RB: V_EB of a
 second pnp (QR2) copied by a replica follower (MR2, MF2) onto RC gives a CTAT current, a PTAT current from rfp
 is taken from it (MND, MNM, MSQ, MNE), and MN6 sinks the difference through RA6 from vdd.
+Once the schematic holds the reference (xschem/vco.sch), the variant is that netlist as it is (--t6) or with t6
+an ideal B-source in place of its circuit.
 Prints t1 .. t6 at 27 C and 1.8 V, their slopes from -40 to 125 C (end points) and their supply coefficients
-from 1.71 to 1.89 V, at tt, slow and fast, and vdd - t6 at -40, 27 and 125 C.
+from 1.71 to 1.89 V, at tt, slow and fast, and vdd - t6 at -40, -10, 27, 75 and 125 C.
 """
 import os
 import re
@@ -34,7 +36,7 @@ LS, LG, W3 = 51.67, 56.54, 141.01
 W_MS2, W_MF = 480, 200     # the t5 follower at 3/4 of the committed current
 WEIGHTS = [1.6707, 0.7708, 0.5363, 1.0853, 0.3846, 1.8094]
 T6 = (0.1804, 1.6368)          # t6 = vdd - 0.1804 V + 1.6368 mV/K (T - 27)
-CONDS = [(1.8, -40), (1.8, 27), (1.8, 125), (1.71, 27), (1.89, 27)]
+CONDS = [(1.8, -40), (1.8, 27), (1.8, 125), (1.71, 27), (1.89, 27), (1.8, -10), (1.8, 75)]
 NODES = ["t1", "t2", "t3", "t4", "t5", "t6"]
 
 
@@ -49,13 +51,24 @@ XMND d1 d1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
 XMNM d2 d1 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
 XMSQ d2 rfp vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=33.76 nf=1 {p}
 XMNE d2 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 {p}
-XMN6 t6 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=16 nf=1 {p}
-XRA6 vdd t6 vss sky130_fd_pr__res_high_po W=1.41 L=20.73 mult=1 m=1
+XMN6 t6 d2 vss vss sky130_fd_pr__nfet_01v8 L=1 W=32 nf=1 {p}
+XRA6 vdd t6 vss sky130_fd_pr__res_high_po W=1.41 L=9.69 mult=1 m=1
 """
 
 
 def variant(out, t6_circuit=False):
     text = (NET / "vco.spice").read_text()
+
+    # schematic that already holds the reference: at most t6 made ideal
+    if "XRS " in text:
+        if not t6_circuit:
+            for name in re.findall(r"^X(\S+) ", T6_CIRCUIT, flags=re.M):
+                text = re.sub(rf"^X{name} .*\n(\+.*\n)*", "", text, flags=re.M)
+            text = text.replace("\n.ends", f"\nBt6 t6 vss V=v(vdd)-{T6[0]}+{T6[1] * 1e-3:.6g}*(temper-27)\n.ends", 1)
+        Path(out).write_text(text)
+        return
+
+    # committed netlist before the reference was drawn
     text = re.sub(r"^XRX .*\n|^XQR .*\n|^XRA .*\n|^XRB .*\n", "", text, flags=re.M)
     if t6_circuit:
         text = re.sub(r"^XQD .*\n|^XMZ .*\n", "", text, flags=re.M)
@@ -109,7 +122,8 @@ def main():
         print(f"{corner}: taps at 27 C, 1.8 V " + " ".join(f"{x:.4f}" for x in lev)
               + " | mV/K " + " ".join(f"{x:.3f}" for x in slope)
               + " | V/V " + " ".join(f"{x:.3f}" for x in coef) + (f" | MS3 {i3 * 1e6:.1f} uA" if i3 else "")
-              + " | vdd - t6 at -40, 27, 125 C " + " ".join(f"{1.8 - t[(1.8, k)][5]:.4f}" for k in (-40, 27, 125)),
+              + " | vdd - t6 at -40, -10, 27, 75, 125 C "
+              + " ".join(f"{1.8 - t[(1.8, k)][5]:.4f}" for k in (-40, -10, 27, 75, 125)),
               flush=True)
 
 

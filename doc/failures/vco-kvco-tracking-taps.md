@@ -2,8 +2,11 @@
 
 The row kvco_window (every band, self-biased, tt, slow and fast at -40, 27 and 125 C) read 22.2 % at tt,
 22.3 % at slow and 25.5 % at fast against 10 % with the staircase started at 20 ns (the runs this study compared
-against), and reads 24.9 / 24.9 / 26.5 % with the 40 ns start (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt). At -40 C the slope falls about 30 % from the window's bottom to
-its top, and at 125 C it is flat and then drops 15 % over the top one or two intervals.
+against), and read 24.9 / 24.9 / 26.5 % with the 40 ns start (doc/runs/osc-tt-before-tracking.txt,
+osc-slow-before-tracking.txt, osc-fast-before-tracking.txt). At -40 C the slope fell about 30 % from the window's
+bottom to its top, and at 125 C it was flat and then dropped 15 % over the top one or two intervals. With the
+tracking taps drawn into the schematic it reads 5.6 / 9.8 / 7.6 % (doc/runs/osc-tt.txt, osc-slow.txt,
+osc-fast.txt; see "The reference in the schematic" below).
 
 ## Cause
 
@@ -137,21 +140,71 @@ L=62.09, in the script) matches 27 C and 125 C and leaves -40 C 70 mV high.
 - The pfet mirrors draw 530 uA at tt with the first tune and 529 uA with the second (0.95 mW), with RG and RA6
   on top.
 
+## The reference in the schematic
+
+The whole reference is now drawn in xschem/vco.sch, and the netlist that `make netlist` writes matches the variant
+that benches/blocks/vco_taps_string.py --t6 wrote for attempt A below, device for device and value for value
+(checked by a sorted comparison of the two netlists). RX, QR, QD, MZ, RA and RB are gone and CT stays on t6. The
+block records are in doc/runs/vco-taps-t6-sink.txt, the osc bench's in doc/runs/osc-tt.txt, osc-slow.txt and
+osc-fast.txt.
+
+In the variant that the earlier tunes used, MSF, MF2 and RC shared the node f2 with the amplitude loop's mirror
+(M75, M76, M77, M15, M17). The t6 circuit was therefore tuned with that mirror's diode in it, and the mirror
+mode's larger swing at ff, 1.89 V, 125 C came from the same short. With the node renamed (f6) and nothing else
+changed, vdd - t6 reads 0.483 / 0.373 / 0.007 V at tt, so the t6 circuit had to be tuned again.
+
+| Attempt | Change | t6 at 20 ns after the start (fast, -40 C, band 0) | Osc bench, kvco_window at tt / slow / fast |
+|---|---|---|---|
+| A | t6 retuned, RA6 at 5 kOhm, MS2 cut to 480 | 19 mV low | 6.2 / 11.5 / 8.2 % |
+| B | as A, RA6 at 2.5 kOhm (MN6 at 8 x MNE) | 7 mV low | 5.6 / 9.8 / 7.6 % |
+
+- Attempt A fitted RC, MSQ and RA6 to the line vdd - 0.1804 V + 1.64 mV/K at -40, 27 and 125 C (tt). MSF went to
+  W=80 so that MF2 still carries current at -40 C, which removes the bend (at tt vdd - t6 reads 0.248 V at -10 C
+  and 0.097 V at 75 C, against 0.241 V and 0.102 V on the line). RC went to W=1.41 like RA6 and the bias's R0, so
+  that the ratio of RA6 to RC and the PTAT share both follow the resistor corner. At 27 C, slow and fast sit 20 mV
+  and 15 mV off tt. MS2 went from 640 to 480 and MF from 304 to 200, so t5 moves by 3 mV and +0.06 mV/K
+  (doc/runs/vco-taps-string.txt against vco-taps-t6-sink.txt).
+- Attempt A met every osc row at tt and fast, but kvco_window read 11.5 % at slow, -40 C, band 15
+  (doc/runs/osc-tt-sink5k.txt, osc-slow-sink5k.txt, osc-fast-sink5k.txt). At that point, t6 with an ideal source
+  reads 7.4 % and the drawn t6 reads 11.4 %. The cause is the staircase itself. As vtune rises at about 25 mV/ns
+  on average, segment 6's gate-to-well capacitance drives a current through R16 and R26 into t6, and t6 rises by
+  that current times RA6. Over the staircase t6 climbed from 1.426 V to 1.456 V (26 mV above its operating point),
+  while the ideal tap stayed at 1.420 V. A 40 x 40 um CT in place of 20 x 20 read 9.9 %, and RA6 at 2.5 kOhm read
+  7.7 %.
+- Attempt B halves RA6 (W=1.41, L=9.69) and doubles MN6 (W=32), refitted to the same line. Every osc row is met at
+  tt, slow and fast, except fallback_startup at slow (1.069 against 1.2), which missed before this work too
+  (1.073, doc/runs/osc-slow-before-tracking.txt).
+
+| Corner | kvco_window | kvco_flat | stress | stress_crossings | swing | startup_margin | range | overlap |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.59 % | 2.43 % | 1.820 V | 1.903 V | 0.719 V | 1.69 | 2.900 to 3.610 GHz | 55.8 % |
+| slow | 9.78 % | 0.87 % | 1.728 V | 1.901 V | 0.652 V | 1.30 | 2.741 to 3.426 GHz | 43.2 % |
+| fast | 7.55 % | 6.37 % | 1.915 V | 1.920 V | 0.669 V | 2.06 | 3.076 to 3.815 GHz | 64.8 % |
+
+- The worst kvco_window point is still slow, -40 C, band 15 (9.78 %), where the swing is lowest (about 0.49 V) and
+  the segments' bumps show most. The block run of the drawn schematic reads 9.6 % there. t6 sits 10 mV above the
+  line there (1.430 V against 1.420 V), and the 2.5 kOhm trial above, whose t6 sat 17 mV lower because it was not
+  refitted, read 7.7 %. So that point gains from a lower t6 at slow, -40 C.
+- Stress at ff, 1.89 V, 125 C in the mirror mode reads 1.921 V with attempt A (gp5 to vss, band 0, swing 0.82 ..
+  0.92 V, the block run), against 1.950 V before. The osc bench's crossings read 1.920 V at fast with attempt B.
+- t6 settles faster but not within a few mV in 20 ns everywhere. At 20 ns after the start t6 is 7 mV low at fast,
+  -40 C, band 0 and 23 mV low at slow, 125 C, band 0. There the gates themselves lag through the 10 kOhm gate
+  resistors (gp6 is 35 mV below t6), so a smaller RA6 no longer helps. The osc bench starts its staircase at 40
+  ns.
+- Power at tt (doc/runs/vco-taps-reference-op.txt): the pfet mirrors draw 465 uA and MN6 sinks 72 uA through RA6,
+  536 uA or 0.97 mW in all (RG not counted). The second tune's variant drew 529 uA in its mirrors. MS2 saves 87
+  uA, but the lower RA6 needs most of it back. The whole circuit draws 9.866 mA against 9.822 mA with the
+  schematic before this work.
+
 ## What is left
 
-The schematic is unchanged. The whole reference exists only as the netlist variant that
-benches/blocks/vco_taps_string.py --t6 writes, and that variant is not ready. What is left is this.
-
-- Draw the variant into xschem/vco.sch. That means the segments and MIMs (weights in the script), the string
-  lengths, RS, RG, MS3, the t6 circuit (QR2, MSA, MR2, MB2, MSF, MF2, RC, MND, MNM, MSQ, MNE, MN6, RA6), and
-  the removal of RX, QR, QD, MZ, RA and RB. Keep CT on t6.
-- Note that the supply coefficient of t1 .. t5 (0.2 to 0.6 V/V) departs from the architecture's
-  supply-independent reference. Without it (c144) the fast corner reads 10.1 % on the bench.
-- Bring the power down. The pfet mirrors draw 530 uA at tt (0.95 mW), and RG and RA6 add a little on top
-  (doc/runs/vco-taps-reference-op.txt). MS2's 350 uA for the t5 follower is the place to cut.
-- Lower t6's resistance (a smaller RA6 with a larger sink current, within the power left after MS2 is cut) so
-  that t6 settles within a few mV in 20 ns and carries less ripple. Then check the stress at ff, 1.89 V,
-  125 C again.
-- Straighten t6's bend (not tried), then run the whole grid again.
-- Check settling (osc_start_settle.py with TAPS=1) and run the osc bench at the three corners. Its rows include
-  range, overlap, swing, start-up margin and stress, which these block runs cover only in part.
+- Power. The reference draws about 0.97 mW at tt. A smaller core (RC, MSF, MSQ and MSA scaled down, MN6 at a
+  larger ratio) or a pnp-free t6 was not tried.
+- The supply coefficient of t1 .. t5 (0.2 to 0.6 V/V) departs from the architecture's supply-independent
+  reference, and t6 follows vdd at 1.08 V/V.
+- t6 still lags 23 mV 20 ns after the start at slow, 125 C, through the gate resistors, and a fast vtune ramp
+  lifts it by the gates' current times RA6 (at slow, -40 C, band 15 it climbs 15 mV over the staircase, against 26
+  mV with 5 kOhm).
+- Margin at slow, -40 C, band 15 (9.78 % against 10 %). A t6 that sits lower at slow and cold would help there
+  (see above). It was not tried on the osc bench.
+- vco_mm at tt: {MM}

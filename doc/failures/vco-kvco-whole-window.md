@@ -51,8 +51,8 @@ osc bench then reads, self-biased, 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and
   is both the bench's start (it must wait out the gates) and the top tap's temperature slope.
 - Attempt 7 (doc/failures/vco-tap-settle.md): the taps themselves were found to move after the start, so every
   figure above was read on taps that had not settled. With the tap network made faster and the staircase started
-  at 40 ns, the osc bench reads the settled curve: 24.9 / 24.9 / 26.5 % at tt / slow / fast (doc/runs/osc-tt.txt,
-  osc-slow.txt, osc-fast.txt). At -40 C the slope falls about 30 % from the window's bottom to its top, and at
+  at 40 ns, the osc bench reads the settled curve: 24.9 / 24.9 / 26.5 % at tt / slow / fast (doc/runs/osc-tt-before-tracking.txt,
+  osc-slow-before-tracking.txt, osc-fast-before-tracking.txt). At -40 C the slope falls about 30 % from the window's bottom to its top, and at
   125 C it drops 15 % over the top intervals: the taps rise +0.2 to +0.5 mV/K (in proportion to their level)
   while the C-V steps move +1.3 mV/K against the gate. Ideal taps that all rise +1.3 mV/K (or +0.9 mV/K) give
   one shape from -40 to 125 C, a U with the bottom about 20 % high and the middle 7 % low (doc/runs/vco-tap-settle.txt,
@@ -68,3 +68,7 @@ osc bench then reads, self-biased, 4.3 to 6.3 % at tt, 8.0 to 11.6 % at slow and
   curve, the variant drawn into the schematic, and the osc bench's rows at the three corners. Note that taps
   following the supply depart from the architecture's supply-independent reference; without that (temperature
   tracking alone) the fast corner read 10.1 %.
+- Attempt 9 (doc/failures/vco-kvco-tracking-taps.md, "The reference in the schematic"): the tracking-tap
+  reference drawn into the schematic, with t6 from a CTAT-less-PTAT current sunk through a 2.5 kOhm RA6. The osc
+  bench reads KVCO over the whole window 5.6 / 9.8 / 7.6 % and over the middle half 2.4 / 0.9 / 6.4 % at tt /
+  slow / fast (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt). The worst point is slow, -40 C, band 15.

@@ -27,7 +27,7 @@
   starts its staircase at 40 ns instead of 8 ns; by then the low taps, which set the window's first points, have
   settled, and t6, which sets its top, settles before the staircase reaches it.
 - What the settled curve shows: KVCO over the whole window 24.9 / 24.9 / 26.5 % at tt / slow / fast, over the
-  middle half 5.5 / 2.4 / 13.4 % (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt; 32.5 / 26.5 / 30.4 % and
+  middle half 5.5 / 2.4 / 13.4 % (doc/runs/osc-tt-before-tracking.txt, osc-slow-before-tracking.txt, osc-fast-before-tracking.txt; 32.5 / 26.5 / 30.4 % and
   8.3 / 11.0 / 7.2 % with the 8 ns start, doc/runs/osc-*-8ns.txt). At -40 C the slope falls
   about 30 % from the window's bottom to its top; at 125 C it is flat and drops 15 % over the top intervals. The
   taps' temperature slope (+0.2 to +0.5 mV/K, proportional to each tap's level) does not follow the C-V steps

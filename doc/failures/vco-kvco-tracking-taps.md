@@ -158,12 +158,14 @@ changed, vdd - t6 reads 0.483 / 0.373 / 0.007 V at tt, so the t6 circuit had to 
 | A | t6 retuned, RA6 at 5 kOhm, MS2 cut to 480 | 19 mV low | 6.2 / 11.5 / 8.2 % |
 | B | as A, RA6 at 2.5 kOhm (MN6 at 8 x MNE) | 7 mV low | 5.6 / 9.8 / 7.6 % |
 
-- Attempt A fitted RC, MSQ and RA6 to the line vdd - 0.1804 V + 1.64 mV/K at -40, 27 and 125 C (tt). MSF went to
-  W=80 so that MF2 still carries current at -40 C, which removes the bend (at tt vdd - t6 reads 0.248 V at -10 C
-  and 0.097 V at 75 C, against 0.241 V and 0.102 V on the line). RC went to W=1.41 like RA6 and the bias's R0, so
-  that the ratio of RA6 to RC and the PTAT share both follow the resistor corner. At 27 C, slow and fast sit 20 mV
-  and 15 mV off tt. MS2 went from 640 to 480 and MF from 304 to 200, so t5 moves by 3 mV and +0.06 mV/K
-  (doc/runs/vco-taps-string.txt against vco-taps-t6-sink.txt).
+- Attempt A fitted RC, MSQ and RA6 (benches/blocks/vco_t6_fit.py, doc/runs/vco-t6-fit.txt) to the line vdd -
+  0.1804 V + 1.64 mV/K at -40, 27 and 125 C (tt). MSF went to W=80 so that MF2 still carries current at -40 C,
+  which removes the bend (at tt vdd - t6 reads 0.248 V at -10 C and 0.097 V at 75 C, against 0.241 V and 0.102 V
+  on the line). RC went to W=1.41 like RA6 and the bias's R0, so that the ratio of RA6 to RC and the PTAT share
+  both follow the resistor corner. With RC at W=0.35, slow and fast sat 34 and 28 mV off tt at 27 C, and fast's t6
+  came within 5 mV of vdd at 125 C. With W=1.41 they sit 20 mV and 15 mV off tt. MS2 went from 640 to 480
+  and MF from 304 to 200, so t5 moves by 3 mV and +0.06 mV/K (doc/runs/vco-taps-string.txt against
+  vco-taps-t6-sink.txt).
 - Attempt A met every osc row at tt and fast, but kvco_window read 11.5 % at slow, -40 C, band 15
   (doc/runs/osc-tt-sink5k.txt, osc-slow-sink5k.txt, osc-fast-sink5k.txt). At that point, t6 with an ideal source
   reads 7.4 % and the drawn t6 reads 11.4 %. The cause is the staircase itself. As vtune rises at about 25 mV/ns

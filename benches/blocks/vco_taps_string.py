@@ -71,7 +71,7 @@ def variant(out, t6_circuit=False):
     # committed netlist before the reference was drawn
     text = re.sub(r"^XRX .*\n|^XQR .*\n|^XRA .*\n|^XRB .*\n", "", text, flags=re.M)
     if t6_circuit:
-        text = re.sub(r"^XQD .*\n|^XMZ .*\n", "", text, flags=re.M)
+        text = re.sub(r"^XQD .*\n|^XMZ .*\n(\+.*\n)*", "", text, flags=re.M)
     for name, (a, b, length) in STRING.items():
         text = re.sub(rf"^X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L=\S+",
                       f"X{name} {a} {b} vss sky130_fd_pr__res_high_po W=2.85 L={length:.2f}", text, flags=re.M)

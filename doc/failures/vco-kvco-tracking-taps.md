@@ -193,6 +193,9 @@ changed, vdd - t6 reads 0.483 / 0.373 / 0.007 V at tt, so the t6 circuit had to 
   -40 C, band 0 and 23 mV low at slow, 125 C, band 0. There the gates themselves lag through the 10 kOhm gate
   resistors (gp6 is 35 mV below t6), so a smaller RA6 no longer helps. The osc bench starts its staircase at 40
   ns.
+- The vco_mm bench at tt (30 mismatch samples) meets its four rows: tail sigma/mean 0.025, swing 0.639 V
+  (the row's 3-sigma figure, at least 0.63 V), start-up margin 1.64 and the mirror's 1.38 (doc/runs/vco-mm-tt-tracking.txt). Slow and fast were not
+  run with this reference.
 - Power at tt (doc/runs/vco-taps-reference-op.txt): the pfet mirrors draw 465 uA and MN6 sinks 72 uA through RA6,
   536 uA or 0.97 mW in all (RG not counted). The second tune's variant drew 529 uA in its mirrors. MS2 saves 87
   uA, but the lower RA6 needs most of it back. The whole circuit draws 9.866 mA against 9.822 mA with the
@@ -209,4 +212,3 @@ changed, vdd - t6 reads 0.483 / 0.373 / 0.007 V at tt, so the t6 circuit had to 
   mV with 5 kOhm).
 - Margin at slow, -40 C, band 15 (9.78 % against 10 %). A t6 that sits lower at slow and cold would help there
   (see above). It was not tried on the osc bench.
-- vco_mm at tt: {MM}

@@ -193,8 +193,6 @@ because the detector's gain about the loop's offset runs above the pump's DC cur
 
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
 
-- **kvco_window** (whole window, 10 %): 24.9 / 24.9 / 26.5 % at tt / slow / fast on settled taps, and
-  **kvco_flat** (middle half) 13.4 % at fast; see the oscillator below.
 - **lock_time** (stretch, 40 µs): the cold start takes about 211 µs, of which KCAL's two 8192-cycle counts take
   174 µs; KCAL brought the loop's bandwidth inside 2.18 to 3.14 MHz at the nine points (see Results).
 - **quadrature on the drawn divider** (5°, mean + 3σ of 30 samples): 5.20° / 5.13° / 5.35° at tt / slow / fast on
@@ -237,39 +235,40 @@ its gates AC-coupled to the tank and biased at 0.67 of a replica's V_GS, so it c
 mean current, mirrored by a 20/1 lvt pair, is held against ib (plus 0.2 and 0.05 × ib on b3 and b2) on the tail
 gate, and a clamp starts the tail near 4 mA. The fallback (sb = 0) mirrors a temperature-flat current (an lvt
 V_GS on a res_high_po, plus a 0.1 × ib PTAT share) into the tail at 1/122, through a 26 kHz RC. The varactor is six
-pfet segments a side, wells on vtune: five gates on taps of 0.43 to 1.31 V from a supply-independent reference
-(a string of about 12.5 kΩ under a follower), the sixth on vdd less a quarter of a pnp's V_EB with its source and
-drain on vtune, so that no gate faces vss at a rail. The attempts behind it are in doc/failures/vco-selfbias-amplitude.md, vco-kvco-whole-window.md and
+pfet segments a side, wells on vtune. Five gates sit on taps of a resistor string (0.50 to 1.27 V at tt, 27 °C)
+that rise about +1.1 to +1.5 mV/K and follow 0.2 to 0.6 of the supply's change, as the varactor's C-V steps do.
+The sixth sits on vdd − 0.18 V rising +1.6 mV/K, made by a CTAT current less a PTAT one sunk through 2.5 kΩ from
+vdd, with its source and drain on vtune, so that no gate faces vss at a rail. Note that the taps therefore
+follow the supply in part, where the architecture asks for a supply-independent reference. The attempts behind it are in doc/failures/vco-selfbias-amplitude.md, vco-kvco-whole-window.md and
 vco-mismatch-dead-sample.md.
 
 | Figure (self-biased unless named) | tt | slow | fast |
 |---|---|---|---|
-| cover over vt_lo..vt_hi (GHz) | 2.901–3.609 | 2.749–3.440 | 3.071–3.802 |
-| least band overlap (%) | 54.4 | 42.1 | 63.6 |
-| KVCO over the bands at vdd/2 (MHz/V) | 85–148 | 78–146 | 99–168 |
-| swing, every band and window point (V, differential peak) | 0.683–0.718 | 0.655–0.726 | 0.669–0.697 |
-| tail current (mA) | 1.92–3.37 | 2.22–4.41 | 1.71–2.76 |
+| cover over vt_lo..vt_hi (GHz) | 2.900–3.610 | 2.741–3.426 | 3.076–3.815 |
+| least band overlap (%) | 55.8 | 43.2 | 64.8 |
+| KVCO over the bands at vdd/2 (MHz/V) | 92–159 | 80–142 | 106–180 |
+| swing, every band and window point (V, differential peak) | 0.682–0.719 | 0.652–0.726 | 0.669–0.698 |
+| tail current (mA) | 1.92–3.38 | 2.23–4.44 | 1.70–2.75 |
 | start-up margin, least band, self / mirror | 1.69 / 1.45 | 1.30 / 1.07 | 2.06 / 1.86 |
 | stress, both modes, vtune up to the rail (V) | 1.820 | 1.728 | 1.915 |
-| stress at 1.71 V and 1.89 V, 125 °C, both modes (V) | 1.904 | 1.901 | 1.908 |
-| KVCO over the middle half of the window (%) | 5.5 | 2.4 | 13.4 |
-| KVCO over the whole window, the corner's temperature / the other end(s) (%) | 16.3 / 24.9 | 13.8 / 24.9 | 26.5 / 11.3 |
+| stress at 1.71 V and 1.89 V, 125 °C, both modes (V) | 1.903 | 1.901 | 1.920 |
+| KVCO over the middle half of the window (%) | 2.4 | 0.9 | 6.4 |
+| KVCO over the whole window, the corner's temperature / the other end(s) (%) | 2.5 / 5.6 | 3.1 / 9.8 | 7.6 / 5.3 |
 | under mismatch (30 samples): tail σ/mean (%) | 2.1 | 2.0 | 2.4 |
 | under mismatch: swing mean − 3σ .. mean + 3σ (V) | 0.639–0.735 | 0.659–0.759 | 0.632–0.736 |
 | under mismatch: start-up mean − 3σ, self / mirror | 1.61 / 1.34 | 1.27 / 1.00 | 1.90 / 1.71 |
 
-Runs: the osc bench at each corner on this tree (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt, divbuf
-extracted); the mismatch rows are from the sign-off run in CI of commit 1ad443a (doc/runs/signoff/values.csv). On the vco before the amplitude loop the same vco_mm bench found one
+Runs: the osc bench at each corner with the tracking taps (doc/runs/osc-tt.txt, osc-slow.txt, osc-fast.txt, divbuf
+extracted); the mismatch rows are from the sign-off run in CI of commit 1ad443a, on the taps before
+(doc/runs/signoff/values.csv), and at tt with the tracking taps in doc/runs/vco-mm-tt-tracking.txt. On the vco before the amplitude loop the same vco_mm bench found one
 of 11 samples at tt dead in self-biased mode and the others' tail spread 11 % (doc/runs/vco-mm-tt-before.txt).
 
-The whole-window figure is not met. When the tank starts, its common mode falls and the coupling MIMs carry that
-step into the varactor's taps; with the earlier tap network the taps took 60 ns or more to return, and the
-staircase, which then started at 8 ns, read the curve on taps still moving (32.5 / 26.5 / 30.4 %,
-doc/runs/osc-*-8ns.txt). The taps now return within a few mV in about 40 ns, and the staircase starts at 40 ns
-(doc/failures/vco-tap-settle.md, doc/runs/vco-tap-settle.txt). The settled curve falls about 30 % across the window
-at −40 °C and over its top intervals at 125 °C: the taps rise +0.2 to +0.5 mV/K, the varactor's C-V steps
-+1.3 mV/K against the gate. With ideal taps that all rise +1.3 mV/K the curve keeps one shape from −40 to 125 °C,
-so taps that track and a new weighting of the segments are the attempt left (doc/failures/vco-kvco-whole-window.md).
+KVCO stays within 10 % of its mean over the whole window at every corner and from −40 to 125 °C. The taps
+return within a few mV about 40 ns after the tank starts, and the osc bench's staircase starts at 40 ns
+(doc/failures/vco-tap-settle.md). The margin is thinnest at slow, −40 °C, band 15 (9.8 %), where segment 6's
+gate capacitance lifts t6 by about 15 mV while vtune ramps. The taps that did not track (+0.2 to +0.5 mV/K
+against the C-V steps' +1.3 mV/K) read 24.9 / 24.9 / 26.5 % (doc/runs/osc-*-before-tracking.txt); the attempts
+are in doc/failures/vco-kvco-whole-window.md and vco-kvco-tracking-taps.md.
 The same slow start moved the tank over the lock bench's first 100 ns (freq_error_ppm +774 at tt,
 doc/runs/lock-tt-ampvco.txt); the lock bench now waits it out with vtune held (C-1: the held tank settles within a
 few ppm by 50 to 100 ns at tt and fast and by about 250 ns at slow, doc/runs/lock-tank-settle-*.txt). At slow the fallback

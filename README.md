@@ -187,8 +187,8 @@ The agree bench checks the model against the transistors. After the model bench'
 it runs the loop twice side by side, identical but for a 100 ps reference step, and takes the response as the
 difference of the two runs, so that the tank's start-up drift and the 3 ps step's frequency error cancel. bias,
 vco, coil, divbuf, lpf, pfd and cp are transistors, and div16 is its measured delay. The transistor loop recovers
-faster than the model at tt (time to 50 % 68.4 ns against 78.8 ns; 14.8 % against 20 %, doc/runs/agree-tt.txt),
-because the detector's gain about the loop's offset runs above the pump's DC current
+faster than the model (time to 50 % 70.2 ns against 78.9 ns at tt; 11.8 / 11.8 / 3.3 % at tt / slow / fast against
+20 %, doc/runs/agree-*.txt), because the detector's charge a cycle is not linear in the phase error
 (doc/failures/model-detector-gain.md).
 
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):

@@ -1,27 +1,35 @@
-# Model: the detector and pump's gain is not linear about the loop's offset
+# Model: the transistor loop recovers from a phase step faster than the edge model
 
-The agree bench compares the transistor loop's response to a 100 ps reference step with the edge model's. At tt
-the transistor loop recovers faster than the model. Its time to 50 % is 68.4 ns against the model's 78.8 ns, and
-its zero crossing is at 138.5 ns against 185.4 ns. The figure is 14.8 % against the row's 20 % (doc/runs/agree-tt.txt).
-At slow the figure is 11.0 % and at fast 5.4 %. Against a model with the pump's current raised by 20 %, the same tt
-response reads 5.5 %.
+The agree bench compares the transistor loop's response to a 100 ps reference step with the edge model's
+(doc/runs/agree-tt.txt, agree-slow.txt, agree-fast.txt, the tracking-tap vco). The transistor loop recovers faster
+at every corner.
 
-## Cause
+| Corner | step_error | Time to 50 %, transistors / model | Zero crossing, transistors / model | Against the model with I_cp × 0.8 / × 1.2 |
+|---|---|---|---|---|
+| tt | 11.8 % | 70.2 / 78.9 ns | 146.3 / 185.8 ns | 23.4 / 3.0 % |
+| slow | 11.8 % | 75.2 / 83.5 ns | 148.0 / 182.7 ns | 23.9 / 2.8 % |
+| fast | 3.3 % | 70.4 / 71.5 ns | 163.7 / 177.1 ns | 14.1 / 7.6 % |
 
-The transistor loop sits at an fb - ref offset of about -38 ps, where the detector's down pulse is the longer one.
-The charge a cycle that the step adds, divided by the phase error it adds, is the detector and pump's gain about
-that point. Read from the two runs' pump current (cycle windows on ph0 edges, as the lock bench reads them), it goes
-from 85 uA with the full 100 ps error to about 125 uA at 15 ps, against the model's linear 94 uA
-(code 15 times the measured unit current). The mean over the first ten cycles is 97 uA at tt and 109 uA at fast,
-where the model has 115 uA. The lock bench's hand-over run shows the same curvature with div16's own fb edge.
-Its charge slope is 93 uA between +40 and 0 ps and 120 uA between -40 and -80 ps (CI's lock record at tt).
+The row (at most 20 %) is met at every corner, and the response agrees with a model whose pump current is about
+15 % higher. On the vco before the tracking taps the figures were 14.8 / 11.0 / 5.4 %.
 
-The tank is not the cause. Its KVCO in the agree bench's deck, from two held runs 20 mV apart, reads 105.6 MHz/V
-against the model's 107.4 MHz/V at the same point. Scaling the vco's vtune capacitance or C2 in the model does not
-bring it closer (0.5 to 1.5 times: 14.0 to 18.5 %).
+## What was looked at
+
+- The tank. Its KVCO in the agree bench's deck, from two held runs 20 mV apart, reads 105.6 MHz/V against the
+  model's 107.4 MHz/V at the same point (dev run on the schematics, tt).
+- The filter. Scaling the vco's vtune capacitance or C2 in the model by 0.5 to 1.5 moves the tt figure between
+  14.0 and 18.5 %, never closer.
+- The detector and pump. The charge a cycle that the step adds, over the phase error it adds, read from the two
+  runs' pump current (cycle windows on ph0 edges, as the lock bench reads them), averages 87.7 µA over the first
+  ten cycles at tt, the same as the model's 87.8 µA (KCAL's code 14). Cycle by cycle it is not constant. It rises
+  from 78 µA with the whole 100 ps error to about 125 µA at 12 ps. So each cycle's charge also depends on the
+  cycles before it. Two things could give that. vtune differs between the two runs, and the pump's up/down
+  mismatch moves with vtune. The pump's inner nodes could also carry charge from one cycle into the next. Neither
+  has been measured on its own. The lock bench's hand-over run shows the same curvature with div16's own fb edge
+  (93 µA between +40 and 0 ps, 120 µA between -40 and -80 ps).
 
 ## Fix
 
-The row is met at every corner, so nothing is changed yet. The model should take the detector's measured charge
-against skew over the loop's offset, not the pump's DC current alone. The same curve sets the static phase error,
-which the margins step takes up (the detector's gain and offset rows).
+Not made, because the row is met. The model's pump is linear, with one current and one mismatch. It should take
+the detector's measured charge against skew about the loop's offset, and the mismatch against vtune. The margins
+step takes up the detector's gain and offset rows.

@@ -4,15 +4,21 @@
 pfd + cp + lpf on transistors, with the bias block feeding the pump's ib (ib_cp), at the corner of
 $SIGNOFF_CORNER / $CORNER. vtune is held at 0.4 V, vdd/2 and vdd - 0.4 V in turn by a 1 nF capacitor
 (precharged through 100 kOhm, a 100 us time constant) with the loop filter on it; a 0 V source between the
-pump's vtune pin and the node reads the pump's output current. ref and fb are ideal 100 MHz clocks (40 ps
-edges); fb's rising edge is skewed by s = t_fb - t_ref, one value a cycle, in one transient a vtune point:
+pump's vtune pin and the node reads the pump's output current. fb carries div16's own edge: a first short run
+of div16 (clocked by an ideal 1.6 GHz fbclk with 40 ps edges) with its 20 fF route and the detector's input
+gives fb's rising and falling edges, which the main transient replays as fb's source (div16 itself in the main
+transient took several times as long). ref is an ideal 100 MHz clock with 40 ps (10-90 %) edges, placed so
+that fb - ref (both at vdd/2) takes one value a cycle, in one transient a vtune point:
 
-    cycle 0: s = 0 (start-up), cycles 1..3: s = -20, 0, +20 ps
+    cycle 0: s = 0 (start-up), cycles 1..4: s = -20, -5, +5, +20 ps
 
-The net pump charge of a cycle (10 ns window from 2 ns before the ref edge) is linear in s near zero; the line
-through cycles 1..3 gives the skew of zero net charge, s0, which is where the loop settles: the static phase
-error (fb minus ref). Its slope must be near the pump current (a dead detector or pump, or up and down swapped,
-fail). The aligned cycle 2 gives the detector's reset pulse width (up and dn both above vdd/2).
+The skews are read back from the waveforms (ref and fb at vdd/2). The net pump charge of a cycle (10 ns window
+from 2 ns before the ref edge) is linear in s near zero; the line through cycles 1..4 gives the skew of zero net
+charge, s0, which is where the loop settles: the static phase error (fb minus ref). Its slope must be near the
+pump current (a dead detector or pump, or up and down swapped, fail). Cycles 2 and 3 (+-5 ps) give the dead zone
+and the detector's gain there: the net charge must be negative at -5 ps and positive at +5 ps, and the charge
+difference over their skew difference, against the pump's DC current, is the gain. The aligned cycle 0 gives
+the detector's reset pulse width (up and dn both above vdd/2).
 After each transient, ideal switches hand the pump's four inputs from the detector to ideal levels (the same
 pump, so the same mismatch sample) and three operating points with vtune held (idle, UP alone, DN alone) give the
 DC UP and DN currents and their mismatch, how far the dummy node moves from its idle level (which carries the
@@ -20,11 +26,13 @@ buffer's designed offset) while the whole of the other current is steered into o
 buffer railed there), and the window comparators' outputs, which sense vtune: held at vdd/2 both must stay low
 (in the transient and the one-sided states), at 0.4 V vt_lo high, at vdd - 0.4 V vt_hi high.
 Trap at a 100 ps maximum step with reltol 1e-4 and trtol 1 (the zero-charge skews agree within 0.05 ps with a
-25 ps maximum step); about 15 to 25 s of one core a run. Bench-only ideal parts: the clocks, the holding source
+25 ps maximum step); about 20 to 35 s of one core a run. Bench-only ideal parts: the clocks, the holding source
 and capacitor, the switches and levels of the DC part, the integrator.
 
-Pump code: the code of band MID_BAND in the pump-code table (model.icp_table), a fixed mid band.
-Prints phase_error_ps (the signed worst of the three points), the three values, reset_ps, the currents and
+Pump code: the code of the band the lock bench locks in at the corner (LOCK_BAND; MID_BAND at a crossing), from
+the pump-code table (model.icp_table).
+Prints phase_error_ps (the signed worst of the three points), the three values, reset_ps (the widest of the
+three points) and reset_narrow_ps, deadzone_ok and detector_gain (the gain farthest from 1), the currents and
 mismatch at each point, run_seconds. The nominal run (no mismatch sample) also prints the loop gain's analog
 product as the model bench defines it: r1_kohm and icp_r1_v, the pump's DC current a code step at vdd/2 times
 lpf's R1 from its AC fit (benches/measure.py, filter_rc). Exits non-zero on a failed run or a failed check.
@@ -44,18 +52,26 @@ import measure  # noqa: E402
 from model.icp_table import code as icp_code  # noqa: E402  (the generated pump-code table; fails when missing)
 
 MID_BAND = 7            # a fixed mid band of the 16 (the lock bench's default start band)
+LOCK_BAND = {"tt": 8, "slow": 4, "fast": 12}   # the bands the lock bench locks in (README, lock table)
 T_REF = 10e-9           # 100 MHz reference
+T_CLK = 625e-12         # div16's clock, fbclk at 1.6 GHz
 T0 = 4e-9               # first ref edge
 TR = 40e-12 / 0.8       # 0-100 % edge of an ideal 40 ps (10-90 %) edge
 T_HIGH = 4.5e-9         # clock high time (the TSPC flop holds up only while its clock is high)
-SKEWS = [0.0, -20e-12, 0.0, 20e-12]
-ZERO_CYCLES = [1, 2, 3]
+SKEWS = [0.0, -20e-12, -5e-12, 5e-12, 20e-12]
+ZERO_CYCLES = [1, 2, 3, 4]
+ALIGNED = 0             # the start-up cycle is aligned: its reset pulse is read, its charge is not
+DEAD_ZONE = (2, 3)      # the cycles at -5 and +5 ps
 MAX_STEP = 100e-12
 
 
 def pump_code(band=MID_BAND):
     """The pump code of the band, from the generated table (model/icp_table.csv)."""
     return int(icp_code(band))
+
+
+def lock_band(c):
+    return LOCK_BAND.get(c["name"], MID_BAND)
 
 
 def vpoints(vdd):
@@ -70,14 +86,61 @@ def pwl_clock(edges, vdd):
     return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
 
 
-def deck(c, code, skews, vts, hold="cap", tstop=None, extra="", dc=False):
+def div16_edge(c, folder):
+    """div16's own fb edges, from div16 and the detector alone (fbclk an ideal 1.6 GHz clock with 40 ps edges,
+    fb with its 20 fF route and the detector's input, ref held low): the first counted rising edge and the falling
+    edge after it, each as (time from its vdd/2 crossing, volts) over -0.3 to +0.4 ns, and the high time."""
+    vdd = c["vdd"]
+    d = [f"* pump bench: div16's fb edge at {c['name']}", sl.header_text(c) + sl.cells_text(["pfd", "div16"]),
+         ".option method=trap reltol=1e-4", f"Vdd vdd 0 {vdd}", "Vref ref 0 0", "Vhold hold 0 0",
+         f"Vclk fbclk 0 PULSE(0 {vdd} 0.2n {TR:.4e} {TR:.4e} {T_CLK / 2 - TR:.4e} {T_CLK:.4e})",
+         f"Vrstb rstb 0 PWL(0 0 0.5n 0 0.55n {vdd})", "xdiv16 fbclk rstb fb vdd 0 div16",
+         "xpfd ref fb hold up upb dn dnb vdd 0 pfd", "Cw_fb fb 0 20f",
+         ".control", "set wr_singlescale", "tran 1p 23n 0 2p", "wrdata fbedge.txt v(fb)", ".endc", ".end"]
+    sl.run("\n".join(d) + "\n", folder, "fbedge")
+    a = np.loadtxt(Path(folder) / "fbedge.txt")
+    t, v = a[:, 0], a[:, 1]
+    # the edge of div16's start-up state before its first count is skipped
+    rise = crossings(t, v, vdd / 2, True)
+    rise = rise[rise > 3e-9]
+    fall = crossings(t, v, vdd / 2, False)
+    fall = fall[fall > rise[0]] if len(rise) else fall
+    if len(rise) < 2 or not len(fall) or abs(rise[1] - rise[0] - T_REF) > 50e-12:
+        raise RuntimeError(f"div16 gives fb rising edges at {rise * 1e9} ns: dead or miscounting")
+    # 10 ps steps over the edge: each PWL corner is a time step the transient must take
+    grid = np.arange(-0.3e-9, 0.4e-9 + 1e-15, 10e-12)
+    shape = lambda e: (grid, np.interp(e + grid, t, v))
+    r, f = shape(rise[0]), shape(fall[0])
+    t10, t90 = np.interp([0.1 * vdd, 0.9 * vdd], r[1], r[0])
+    return dict(rise=r, fall=f, high=fall[0] - rise[0], rise_1090=t90 - t10)
+
+
+def pwl_div16(edges, shape):
+    """fb as div16 drives it: its measured rising edge with the vdd/2 crossing at each of 'edges', its falling
+    edge 'high' later."""
+    pts = [(0.0, float(shape["rise"][1][0]))]
+    for e in edges:
+        for tr, vr in zip(*shape["rise"]):
+            pts.append((e + tr, vr))
+        for tf, vf in zip(*shape["fall"]):
+            pts.append((e + shape["high"] + tf, vf))
+    return " ".join(f"{t:.6e} {v:.4f}" for t, v in pts)
+
+
+def deck(c, code, skews, vts, hold="cap", tstop=None, extra="", dc=False, fb_shape=None):
     """The bench's deck: one transient a vtune point (vts), fb skewed by skews[k] in cycle k.
     hold = 'cap': vtune held by 1 nF with the filter on it; 'free': the filter alone (spur bench).
-    dc: after each transient, the DC UP and DN currents with ideal levels on the pump's inputs."""
+    dc: after each transient, the DC UP and DN currents with ideal levels on the pump's inputs.
+    fb_shape: fb with div16's own edges (div16_edge) crossing vdd/2 at T0 + k T_REF, and ref's 40 ps edges
+    crossing vdd/2 skews[k] before them. Without it, fb is an ideal clock as ref, skewed by skews[k]."""
     vdd = c["vdd"]
     tstop = tstop or (T0 + len(skews) * T_REF - 1e-9)
-    refs = [T0 + k * T_REF for k in range(len(skews))]
-    fbs = [r + s for r, s in zip(refs, skews)]
+    if fb_shape:
+        fbs = [T0 + k * T_REF for k in range(len(skews))]
+        refs = [f - s - TR / 2 for f, s in zip(fbs, skews)]
+    else:
+        refs = [T0 + k * T_REF for k in range(len(skews))]
+        fbs = [r + s for r, s in zip(refs, skews)]
     bits = [(code >> b) & 1 for b in range(5)]
     lines = [f"* pump bench at {c['name']}, code {code}", sl.header_text(c) + sl.cells_text(["bias", "pfd", "cp", "lpf"]),
              # itl1=500: the DC points' Newton gets 500 iterations before gmin stepping (fast sample 26's
@@ -88,8 +151,9 @@ def deck(c, code, skews, vts, hold="cap", tstop=None, extra="", dc=False):
     lines += ["xbias en_bias ib_vco ib_cp ib_div vdd 0 bias",
               "* the oscillator's and divider's bias inputs: resistive stand-ins at their pin voltage",
               "Rlv ib_vco 0 10k", "Rld ib_div 0 5k",
-              f"Vref ref 0 PWL({pwl_clock(refs, vdd)})",
-              f"Vfb fb 0 PWL({pwl_clock(fbs, vdd)})",
+              f"Vref ref 0 PWL({pwl_clock(refs, vdd)})"]
+    lines += [f"Vfb fb 0 PWL({pwl_div16(fbs, fb_shape) if fb_shape else pwl_clock(fbs, vdd)})"]
+    lines += [
               "xpfd ref fb hold up_p upb_p dn_p dnb_p vdd 0 pfd",
               "* the pump's inputs: the detector's outputs (sel0 high), or ideal levels for the DC currents (sel1 high)",
               "Vs0 sel0 0 1", "Vs1 sel1 0 0", ".model swsel sw vt=0.5 vh=0 ron=0.01 roff=1e12"]
@@ -146,21 +210,34 @@ def crossings(t, v, level, rising=True):
     return t[idx] - s[idx] * (t[idx + 1] - t[idx]) / (s[idx + 1] - s[idx])
 
 
-def measure_point(w, vdd, code):
-    """Figures of one vtune point from its waveforms; raises on a dead or wrong circuit."""
+def measure_point(w, vdd, refs):
+    """Figures of one vtune point from its waveforms (ref's intended edges in refs); raises on a dead or wrong
+    circuit."""
     t = w["t"]
     h = vdd / 2
-    refs = [T0 + k * T_REF for k in range(len(SKEWS))]
     qn = lambda x: np.interp(x, t, w["qn"]) * 1e-15
     q = [qn(r + 8e-9) - qn(r - 2e-9) if r + 8e-9 <= t[-1] else np.nan for r in refs]
-    s = np.array([SKEWS[k] for k in ZERO_CYCLES])
+    # the skews as they arrive at the detector, ref and fb at vdd/2
+    er, ef = crossings(t, w["ref"], h, True), crossings(t, w["fb"], h, True)
+    skews = []
+    for r in refs:
+        if not len(er) or not len(ef):
+            raise RuntimeError("no ref or fb edge in the transient")
+        tr_, tf_ = er[np.argmin(abs(er - r))], ef[np.argmin(abs(ef - r))]
+        if abs(tr_ - r) > 0.2e-9 or abs(tf_ - r) > 0.2e-9:
+            raise RuntimeError(f"ref or fb edge missing near {r * 1e9:.2f} ns")
+        skews.append(tf_ - tr_)
+    s = np.array([skews[k] for k in ZERO_CYCLES])
     qz = np.array([q[k] for k in ZERO_CYCLES])
     slope, q0 = np.polyfit(s, qz, 1)
-    out = {"s0": -q0 / slope, "slope": slope, "q": qz}
-    # reset pulse: up and dn both high in the aligned cycle 2
+    out = {"s0": -q0 / slope, "slope": slope, "q": qz, "skews": skews}
+    m, p = DEAD_ZONE
+    out["q_m5"], out["q_p5"] = q[m], q[p]
+    out["slope5"] = (q[p] - q[m]) / (skews[p] - skews[m])
+    # reset pulse: up and dn both high in the aligned cycle
     ur, uf = crossings(t, w["up"], h, True), crossings(t, w["up"], h, False)
     dr, df = crossings(t, w["dn"], h, True), crossings(t, w["dn"], h, False)
-    r2 = refs[2]
+    r2 = refs[ALIGNED]
     sel = lambda x: x[(x > r2 - 0.5e-9) & (x < r2 + 1.5e-9)]
     if min(len(sel(ur)), len(sel(uf)), len(sel(dr)), len(sel(df))) == 0:
         raise RuntimeError("no up or dn pulse in the aligned cycle: detector dead")
@@ -175,13 +252,19 @@ def measure_point(w, vdd, code):
     return out
 
 
-def zero_skews(c, code, folder, vts=None):
-    """Run the three points; returns (list of per-point dicts, vtune points)."""
+def zero_skews(c, code, folder, vts=None, fb_div16=True):
+    """Run the three points; returns (list of per-point dicts, vtune points). fb_div16: fb from div16 (the
+    pump bench), else an ideal clock (the spur bench, whose lock runs drive ideal edges)."""
     vts = vts or vpoints(c["vdd"])
-    vals = sl.run(deck(c, code, SKEWS, vts, dc=True), folder, "pump")
+    fb_shape = div16_edge(c, folder) if fb_div16 else None
+    if fb_shape:
+        refs = [T0 + k * T_REF - s for k, s in enumerate(SKEWS)]
+    else:
+        refs = [T0 + k * T_REF for k in range(len(SKEWS))]
+    vals = sl.run(deck(c, code, SKEWS, vts, dc=True, fb_shape=fb_shape), folder, "pump")
     res = []
     for i in range(len(vts)):
-        r = measure_point(read(folder, i), c["vdd"], code)
+        r = measure_point(read(folder, i), c["vdd"], refs)
         for nm in ("iup", "idn", "idledum", "iupdum", "idndum", "iuphi", "iuplo", "idnhi", "idnlo"):
             if f"{nm}{i}" not in vals:
                 raise RuntimeError(f"{nm}{i} missing from the run's output")
@@ -192,7 +275,9 @@ def zero_skews(c, code, folder, vts=None):
         # the net charge must grow with fb's lag at about the pump current (the detector's net width tracks
         # the skew with a gain near 1, the pulse edges add up to about 40 %): a dead detector or pump, or up
         # and down swapped, fail here
-        r["slope_ratio"] = r["slope"] / ((r["iup_dc"] + r["idn_dc"]) / 2)
+        icp = (r["iup_dc"] + r["idn_dc"]) / 2
+        r["slope_ratio"] = r["slope"] / icp
+        r["gain5"] = r["slope5"] / icp
         if not (0.5 < r["slope_ratio"] < 2.0):
             raise RuntimeError(f"net charge slope {r['slope']:.3e} A against the pump current: detector or pump "
                                "dead, or up and down swapped")
@@ -201,6 +286,8 @@ def zero_skews(c, code, folder, vts=None):
         r["vt_lo_max"] = max(r["vt_lo_max"], r["iuplo_dc"], r["idnlo_dc"])
         r["vt_hi_min"] = min(r["vt_hi_min"], r["iuphi_dc"], r["idnhi_dc"])
         r["vt_lo_min"] = min(r["vt_lo_min"], r["iuplo_dc"], r["idnlo_dc"])
+        if fb_shape:
+            r["fb_rise_ps"] = fb_shape["rise_1090"] * 1e12
         res.append(r)
     return res, vts
 
@@ -211,10 +298,12 @@ def main():
     vdd = c["vdd"]
     seed = os.environ.get("SIGNOFF_SEED", "")
     folder = sl.run_folder(f"pump-{c['name']}{'-s' + seed if seed else ''}")
-    code = pump_code()
+    band = lock_band(c)
+    code = pump_code(band)
     res, vts = zero_skews(c, code, folder)
     worst = max((r["s0"] for r in res), key=abs)
-    print(f"# pump bench, corner {c['name']}, band {MID_BAND}, code {code} (I_cp nominal {code * 6.25:.2f} uA)")
+    print(f"# pump bench, corner {c['name']}, band {band}, code {code} (I_cp nominal {code * 6.25:.2f} uA); "
+          f"fb from div16, ref with 40 ps edges")
     print(f"phase_error_ps = {worst * 1e12:.3f}")
     names = ["lo", "mid", "hi"]
     mm = []
@@ -228,13 +317,23 @@ def main():
         print(f"idn_{n}_ua = {idn * 1e6:.3f}")
         print(f"mismatch_{n}_pct = {mm[-1]:.3f}")
         print(f"gain_{n} = {r['slope_ratio']:.4f}")
+        print(f"# skews at the detector {', '.join(f'{x * 1e12:.2f}' for x in r['skews'][1:])} ps; net charge "
+              f"{r['q_m5'] * 1e15:+.3f} fC at -5 ps, {r['q_p5'] * 1e15:+.3f} fC at +5 ps")
+        print(f"q_m5_{n}_fc = {r['q_m5'] * 1e15:.4f}")
+        print(f"q_p5_{n}_fc = {r['q_p5'] * 1e15:.4f}")
+        print(f"gain5_{n} = {r['gain5']:.4f}")
         r["dum_move"] = max(abs(r["iupdum_dc"] - r["idledum_dc"]), abs(r["idndum_dc"] - r["idledum_dc"]))
         print(f"# dummy minus vtune: {r['idledum_dc'] * 1e3:.2f} mV idle (the buffer's designed offset), "
               f"{r['iupdum_dc'] * 1e3:.2f} mV with UP alone, {r['idndum_dc'] * 1e3:.2f} mV with DN alone (the whole "
               f"other current steered into the dummy); vt_hi {r['vt_hi_max']:.2f} V, "
               f"vt_lo {r['vt_lo_min']:.2f} to {r['vt_lo_max']:.2f} V")
         print(f"dum_dc_{n}_mv = {r['dum_move'] * 1e3:.2f}")
+    print(f"fb_rise_ps = {res[0]['fb_rise_ps']:.1f}")
     print(f"reset_ps = {max(r['reset'] for r in res) * 1e12:.2f}")
+    print(f"reset_narrow_ps = {min(r['reset'] for r in res) * 1e12:.2f}")
+    # dead zone: -5 ps must give a negative net charge, +5 ps a positive one, at every point
+    print(f"deadzone_ok = {int(all(r['q_m5'] < 0 < r['q_p5'] for r in res))}")
+    print(f"detector_gain = {max((r['gain5'] for r in res), key=lambda g: abs(g - 1)):.4f}")
     print(f"mismatch_pct = {max(mm, key=abs):.3f}")
     print(f"dum_dc_mv = {max(r['dum_move'] for r in res) * 1e3:.2f}")
     # window comparators on vtune: held at vdd/2 they must stay low through the one-sided pulses; held at

@@ -2,7 +2,8 @@
 """spur bench: the reference spur from vtune's 100 MHz line in lock, at the corner of $SIGNOFF_CORNER / $CORNER.
 
 1. The pump bench's zero-charge skew s0 at vtune = 0.4 V, vdd/2 and vdd - 0.4 V (pfd + cp + lpf with the bias,
-   vtune held; benches/pump.py), with the pump code of band MID_BAND from the pump-code table.
+   vtune held; benches/pump.py, with fb an ideal clock as in the lock runs below), with the pump code of band
+   MID_BAND from the pump-code table.
 2. At each point, pfd + cp + lpf in lock: ref and fb ideal 100 MHz clocks with fb s0 after ref, the filter free
    (only 1 MOhm to the point's voltage, 30 us with C1, to set the operating point), N_CYCLES reference cycles.
    The loop at lock repeats the same pulse every cycle, so the open run at s0 is the locked waveform; the small
@@ -53,7 +54,7 @@ def main():
     band = pump.MID_BAND
     code = pump.pump_code(band)
     vts = pump.vpoints(vdd)
-    res, _ = pump.zero_skews(c, code, folder / "zero", vts)
+    res, _ = pump.zero_skews(c, code, folder / "zero", vts, fb_div16=False)
     print(f"# spur bench, corner {c['name']}, band {band}, code {code}")
     lines = []
     for i, (v, r) in enumerate(zip(vts, res)):

@@ -51,26 +51,26 @@ C {devices/lab_pin.sym} 380 600 0 0 {name=l22 lab=rs}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l23 lab=vss}
 C {devices/lab_pin.sym} 420 600 0 0 {name=l24 lab=vss}
 T {Output buffer: fb = q4 through two inverters (drives the pfd's fb + 10 fF wire)} 800 -100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MO1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=1: light load on the dynamic q4} 860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MO1 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=1.5: still a light load on the dynamic q4, and a fan-out of 4 into MO3} 860 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l26 lab=q4}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l27 lab=fbi}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MO2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=0.5: half the pfet} 860 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MO2 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=0.75: half the pfet} 860 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 820 170 0 0 {name=l29 lab=fbi}
 C {devices/lab_pin.sym} 780 200 0 0 {name=l30 lab=q4}
 C {devices/lab_pin.sym} 820 230 0 0 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 820 200 0 0 {name=l32 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MO3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=2: fb driver, ~15 fF (pfd input + wire), ~40 ps edges} 1260 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MO3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=6: fb driver into the 20 fF route and the pfd's input buffer (about 12 fF). At W=2 fb rose in 172 / 190 / 214 ps (10-90 %) at fast / tt / slow (doc/runs/div16-fb-edge-base.txt), and the detector's zero-charge skew hung on that edge; at W=6 it rises in 70 / 84 / 102 ps (fb_rise_ps in doc/runs/pump-fbdiv16-*.txt)} 1260 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l34 lab=fbi}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l35 lab=fb}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l36 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MO4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=1: half the pfet} 1260 180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=MO4 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=3: half the pfet} 1260 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l37 lab=fb}
 C {devices/lab_pin.sym} 1180 200 0 0 {name=l38 lab=fbi}
 C {devices/lab_pin.sym} 1220 230 0 0 {name=l39 lab=vss}

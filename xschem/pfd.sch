@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MU2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=0.5: series with MU1; small so ref's edge kicks floating X less above vdd} 60 180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=ua}
-C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=ref}
+C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=refc}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=ux}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MU3 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 20 400 0 0 {name=l12 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MU4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {W=1: precharges Y while ref is low (slow is fine)} 460 -20 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l13 lab=vdd}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=ref}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l14 lab=refc}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l15 lab=uy}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MU7 L=0.15 W=7.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 420 200 0 0 {name=l20 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MU5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {W=3: discharges Y on the ref edge (ref-to-up delay, ~10 um load)} 460 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l21 lab=uy}
-C {devices/lab_pin.sym} 380 400 0 0 {name=l22 lab=ref}
+C {devices/lab_pin.sym} 380 400 0 0 {name=l22 lab=refc}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l23 lab=ub}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MU6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 20 1000 0 0 {name=l64 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1200 0 0 {name=MD2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MU2} 60 1180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1170 0 0 {name=l65 lab=da}
-C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=fb}
+C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=fbc}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l67 lab=dx}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l68 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MD3 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 20 1400 0 0 {name=l72 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1000 0 0 {name=MD4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {as MU4} 460 980 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 970 0 0 {name=l73 lab=vdd}
-C {devices/lab_pin.sym} 380 1000 0 0 {name=l74 lab=fb}
+C {devices/lab_pin.sym} 380 1000 0 0 {name=l74 lab=fbc}
 C {devices/lab_pin.sym} 420 1030 0 0 {name=l75 lab=dy}
 C {devices/lab_pin.sym} 420 1000 0 0 {name=l76 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 1200 0 0 {name=MD7 L=0.15 W=7.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 420 1200 0 0 {name=l80 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MD5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MU5} 460 1380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l81 lab=dy}
-C {devices/lab_pin.sym} 380 1400 0 0 {name=l82 lab=fb}
+C {devices/lab_pin.sym} 380 1400 0 0 {name=l82 lab=fbc}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l83 lab=db}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l84 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -260,3 +260,52 @@ C {devices/lab_pin.sym} 2420 2170 0 0 {name=l173 lab=rstb}
 C {devices/lab_pin.sym} 2380 2200 0 0 {name=l174 lab=rst}
 C {devices/lab_pin.sym} 2420 2230 0 0 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 2420 2200 0 0 {name=l176 lab=vss}
+T {Input buffers: ref and fb each through the same two inverters, so both flops are clocked by edges of one shape and one strength, and the zero-charge skew hangs on the inputs' edges only through the first inverter (its delay still grows with its input's ramp, so div16's fb driver is sized for a fast edge too; doc/failures/pump-static-phase.md)} -400 -1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -1200 0 0 {name=MIR1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=5 against 2: threshold near vdd/2 (ref_vm in doc/runs/pfd-inputs.txt); strong against its load, because an inverter's delay grows with its input's ramp time, the less the lighter its load (ramp_growth_ps in the same record)} -360 -1260 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -380 -1230 0 0 {name=lir1S lab=vdd}
+C {devices/lab_pin.sym} -420 -1200 0 0 {name=lir1G lab=ref}
+C {devices/lab_pin.sym} -380 -1170 0 0 {name=lir1D lab=refi}
+C {devices/lab_pin.sym} -380 -1200 0 0 {name=lir1B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -400 -1000 0 0 {name=MIR2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=2: as MIR1, and for threshold matching between the two inputs} -360 -1060 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} -380 -1030 0 0 {name=lir2D lab=refi}
+C {devices/lab_pin.sym} -420 -1000 0 0 {name=lir2G lab=ref}
+C {devices/lab_pin.sym} -380 -970 0 0 {name=lir2S lab=vss}
+C {devices/lab_pin.sym} -380 -1000 0 0 {name=lir2B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1200 0 0 {name=MIR3 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=3.5: drives the flop's clock gates (4.5 um) with a sharp edge} 40 -1260 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -1230 0 0 {name=lir3S lab=vdd}
+C {devices/lab_pin.sym} -20 -1200 0 0 {name=lir3G lab=refi}
+C {devices/lab_pin.sym} 20 -1170 0 0 {name=lir3D lab=refc}
+C {devices/lab_pin.sym} 20 -1200 0 0 {name=lir3B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -1000 0 0 {name=MIR4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=1.5: as MIR3} 40 -1060 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 20 -1030 0 0 {name=lir4D lab=refc}
+C {devices/lab_pin.sym} -20 -1000 0 0 {name=lir4G lab=refi}
+C {devices/lab_pin.sym} 20 -970 0 0 {name=lir4S lab=vss}
+C {devices/lab_pin.sym} 20 -1000 0 0 {name=lir4B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -1200 0 0 {name=MIF1 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as MIR1} 840 -1260 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 -1230 0 0 {name=lif1S lab=vdd}
+C {devices/lab_pin.sym} 780 -1200 0 0 {name=lif1G lab=fb}
+C {devices/lab_pin.sym} 820 -1170 0 0 {name=lif1D lab=fbi}
+C {devices/lab_pin.sym} 820 -1200 0 0 {name=lif1B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -1000 0 0 {name=MIF2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as MIR2} 840 -1060 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 820 -1030 0 0 {name=lif2D lab=fbi}
+C {devices/lab_pin.sym} 780 -1000 0 0 {name=lif2G lab=fb}
+C {devices/lab_pin.sym} 820 -970 0 0 {name=lif2S lab=vss}
+C {devices/lab_pin.sym} 820 -1000 0 0 {name=lif2B lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -1200 0 0 {name=MIF3 L=0.15 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {as MIR3} 1240 -1260 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 -1230 0 0 {name=lif3S lab=vdd}
+C {devices/lab_pin.sym} 1180 -1200 0 0 {name=lif3G lab=fbi}
+C {devices/lab_pin.sym} 1220 -1170 0 0 {name=lif3D lab=fbc}
+C {devices/lab_pin.sym} 1220 -1200 0 0 {name=lif3B lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -1000 0 0 {name=MIF4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {as MIR4} 1240 -1060 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1220 -1030 0 0 {name=lif4D lab=fbc}
+C {devices/lab_pin.sym} 1180 -1000 0 0 {name=lif4G lab=fbi}
+C {devices/lab_pin.sym} 1220 -970 0 0 {name=lif4S lab=vss}
+C {devices/lab_pin.sym} 1220 -1000 0 0 {name=lif4B lab=vss}

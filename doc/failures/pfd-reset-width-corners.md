@@ -32,3 +32,8 @@ slow (the static phase error budget's 200 ps) and asks no dead zone.
 - Still pending: reset_min at fast (best 120.3 ps). A fix needs a shorter reset loop (the output pulse ended by r
   directly, three transitions, with the flop's own reset in the background) plus a corner-flat current-set delay,
   or a bias pin on the pfd (a port change for the architecture's owner).
+- Replaced: the project row reset_min is dropped from signoff/parts/pump.toml in favour of rows on the dead zone
+  and the gain themselves (detector_deadzone, detector_gain; pfd-deadzone-gain.md), which judge what the lower end
+  of the window stood for. reset_max stays and reads the widest of the pump bench's three vtune points: 154.70 /
+  192.88 / 117.55 ps at tt / slow / fast, the narrowest 154.48 / 192.82 / 117.19 ps (doc/runs/pump-fbdiv16-*.txt,
+  with the detector's new input buffers, which sit outside the reset loop).

@@ -30,3 +30,38 @@ over the samples (limit +-50 ps).
   DN switches with their drive re-timed.
 - The statistic is the signed worst of three points, so it is bimodal when the points' errors differ in sign; a
   vtune-flat systematic error keeps its spread down.
+
+## fb with div16's own edge
+
+Attempt 3 drove both inputs with ideal 40 ps edges. In the loop fb comes from div16, whose output inverter
+(MO3/MO4, W=2 and 1) rose in 172 / 190 / 214 ps (10-90 %) at fast / tt / slow
+(doc/runs/div16-fb-edge-base.txt), and the lock bench's hand-over, with that edge, read the
+zero-charge skew at -19.9 / -52.6 / -62.9 ps at fast / tt / slow (doc/runs/signoff/lock-*.txt). The detector's
+TSPC flops take their clock straight on a clock NMOS, which starts to conduct near its threshold, so a slow fb
+edge clocks earlier than a fast ref edge.
+
+The pump bench now drives fb with div16's own edge. Each run first simulates div16 (clocked by an ideal 1.6 GHz
+fbclk) with its 20 fF route and the detector's input, and replays its measured rising and falling edges as fb
+in the main transient; ref keeps ideal 40 ps (10-90 %) edges. The pump code is that of the band the lock bench
+locks in (8 / 4 / 12 at tt / slow / fast). Putting div16 itself in the main transient was tried first: with the
+1.6 GHz clock the run took several times as long, and div16's start-up edge, 10 ns before the first
+reference edge, disturbed the servo for the cycles that followed (design-aid run, not kept).
+
+- Attempt 4 (design aid, not kept): the detector's clocks through two identical inverters on each input
+  (xschem/pfd.sch, MIR1 to MIR4 and MIF1 to MIF4), div16 unchanged. An inverter's delay also grows with its
+  input's ramp, so with div16's old edge the nominal skews at tt stayed far below the ideal-edge values.
+- Attempt 5 (kept): the input inverters' first stage made strong against its load (W=5 and 2) and div16's output
+  driver sharpened (MO1/MO2 W=1.5 and 0.75, MO3/MO4 W=6 and 3). fb's rise time (10-90 %) is printed as fb_rise_ps in the
+  pump records. The input stage's delay growth from a 50 ps to a 220 ps ramp and its threshold are in
+  doc/runs/pfd-inputs.txt. The row at 30 samples: see the table below.
+
+| Corner | fb rise (ps) | nominal s0 at 0.4 V / vdd/2 / vdd - 0.4 V (ps) | static_phase, 3 sigma of 30 (ps) | record |
+|---|---|---|---|---|
+| tt | 83.9 | -2.0 / -5.7 / -8.8 | -30.7 to +16.0 | doc/runs/pump-fbdiv16-tt.txt |
+| slow | 102.4 | -4.4 / -10.4 / -16.8 | -41.5 to +9.7 | doc/runs/pump-fbdiv16-slow.txt |
+| fast | 69.5 | +0.4 / -1.7 / -3.7 | -21.0 to +19.3 | doc/runs/pump-fbdiv16-fast.txt |
+
+static_phase is met at every corner with div16's edge. The pump code is now the lock band's, and the pump's
+servo and hold switch changed at the same time (cp-servo-headroom.md). What remains of the edge-rate term pulls
+the nominal values negative, the more at slow, where fb's edge is slowest, and at vdd - 0.4 V. The lock bench
+was not rerun with the new div16 and detector, so its hand-over skews above are those of the old design.

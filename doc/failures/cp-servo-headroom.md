@@ -41,3 +41,9 @@ the scan on commit 1860018's netlists).
    (doc/runs/model-pump-mismatch.txt).
 
 The pump bench's own rows at tt, slow and fast, with these changes, are in doc/runs/pump-fbdiv16-*.txt.
+
+## Cost and side effects
+
+At tt the pump draws 720.8 uW static against the first cut's 668.8 uW (power_uw_static in doc/runs/cp-tt-folded.txt
+and doc/runs/cp-tt.txt): the second tail unit and the folded branches. The hold level moved closer to vdd/2 (-1.7 mV
+from 0.4 V against -7.2 mV, hold_final_minus_half_mv in the same records). The window comparators' trip points are unchanged (1.297 V and 0.499 V at tt).

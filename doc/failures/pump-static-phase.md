@@ -65,3 +65,9 @@ static_phase is met at every corner with div16's edge. The pump code is now the 
 servo and hold switch changed at the same time (cp-servo-headroom.md). What remains of the edge-rate term pulls
 the nominal values negative, the more at slow, where fb's edge is slowest, and at vdd - 0.4 V. The lock bench
 was not rerun with the new div16 and detector, so its hand-over skews above are those of the old design.
+
+The input buffers sit outside the reset loop: the detector alone reads a reset of 152.1 / 192.8 / 114.4 ps at
+tt / slow / fast, as before, and draws 98.7 / 92.2 / 105.8 uW against 86.2 / 80.2 / 92.7 uW (reset_width_ps and
+power_uw in doc/runs/pfd-*-inbuf.txt against doc/runs/pfd-*.txt). The first inverter's threshold sits 35 mV
+below vdd/2 at tt, 15 mV above at slow and 62 mV below at fast, and its delay grows by 22.2 / 29.1 / 14.4 ps from
+a 50 ps to a 220 ps ramp (doc/runs/pfd-inputs.txt).

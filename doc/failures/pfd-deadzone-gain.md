@@ -41,7 +41,15 @@ saw the same curvature in the loop.
 - Attempt 1 (design aid, a netlist only): the pump's switch gate drivers MG1 to MG4 at twice their widths. The
   gain at tt read 1.229 / 1.281 / 1.182 at the three points against 1.249 / 1.302 / 1.423
   (doc/runs/pump-gates2x-tt.txt). Not enough, and not kept.
-- Not tried for lack of time: a longer reset at fast (reset_max caps slow at 200 ps, slow reads 193 ps), faster
-  steering switches (smaller gates, less charge), and a model of the pump's charge against pulse width.
+- Attempt 2 (design aid, a netlist only): the detector's output drivers (MU10, MU11, MU14, MU15 and the DN
+  copies) at twice their widths. The gain at tt read 1.177 / 1.257 / 1.337, but the reset grew to 177.09 ps at
+  tt, since the drivers load the reset loop, which would take slow past 200 ps (doc/runs/pump-pfddrv2x-tt.txt).
+  Not kept.
+- Likely cause, not yet shown: the steering switches' source nodes sp and sn (about 0.1 pF each, the arrays'
+  drains) with the switches' on resistance form a time constant close to the reset pulse, so the charge a pulse
+  carries has not settled when the pulse ends, and a longer pulse adds more than the DC current times its extra
+  width. Levers not tried for lack of time: less capacitance on sp and sn (bit switches above the arrays), a
+  make-before-break overlap of the steering gates, and a longer reset at fast (reset_max caps slow at 200 ps,
+  slow reads 193 ps).
 
 The row stays missed with its best figure 1.42 / 1.32 / 1.60 (the kept design).

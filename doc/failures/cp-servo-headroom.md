@@ -46,4 +46,9 @@ The pump bench's own rows at tt, slow and fast, with these changes, are in doc/r
 
 At tt the pump draws 720.8 uW static against the first cut's 668.8 uW (power_uw_static in doc/runs/cp-tt-folded.txt
 and doc/runs/cp-tt.txt): the second tail unit and the folded branches. The hold level moved closer to vdd/2 (-1.7 mV
-from 0.4 V against -7.2 mV, hold_final_minus_half_mv in the same records). The window comparators' trip points are unchanged (1.297 V and 0.499 V at tt).
+from 0.4 V against -7.2 mV, hold_final_minus_half_mv in the same records). The window comparators' trip points are unchanged (1.297 V and
+0.499 V at tt).
+
+With en low the pump's leak into vtune at ff, 1.71 V, 125 C falls from 358 nA (doc/runs/crossings-pfd-cp.txt) to
+0.21 nA (leak_en0_na_worst in doc/runs/cp-ff171-125-folded.txt): that leak too was MHP's, not the low-Vt steering
+switches'.

@@ -38,7 +38,8 @@ the scan on commit 1860018's netlists).
    codes 12 to 18, 0.4 V to vdd - 0.4 V, both ways (doc/runs/cp-servo-scan.txt). The worst points are now at
    vdd - 0.4 V and cold (-1.11 % at ss, -40 C). The model bench's pump deck (benches/blocks/model_pump.py)
    reads -0.22 / -0.24 / -0.25 % at fast 125 C, codes 16 / 17 / 18, against 2.93 % before
-   (doc/runs/model-pump-mismatch.txt).
+   (doc/runs/model-pump-mismatch.txt), and the model bench itself at fast 125 C, KCAL's code 17, reads
+   pump_mismatch 0.238 % (doc/runs/model-fast-125-servo.txt).
 
 The pump bench's own rows at tt, slow and fast, with these changes, are in doc/runs/pump-fbdiv16-*.txt.
 

@@ -23,8 +23,8 @@ detector_deadzone is met at fast and missed at tt and slow, and detector_gain is
 
 The net charge grows with the skew at every point and corner (q at +5 ps is always above q at -5 ps), so there is
 no flat region. The row misses because the zero-charge skew itself lies below -5 ps at vdd/2 and vdd - 0.4 V at
-tt (-5.7 and -8.8 ps) and at every point at slow (-4.4, -10.4 and -16.8 ps), so fb 5 ps early still gives a
-positive charge there. That is the static phase error of attempt 5 in pump-static-phase.md: what is left of
+tt (-5.7 and -8.8 ps) and at slow (-10.4 and -16.8 ps), so fb 5 ps early still gives a positive charge
+there. That is the static phase error of attempt 5 in pump-static-phase.md: what is left of
 fb's slower edge (84 / 102 ps against ref's 40 ps) and the pump's own charge error. The row is judged on the
 nominal run. A smaller offset needs fb's edge closer to ref's, or ref's stated edge closer to fb's.
 

@@ -51,11 +51,11 @@ reference edge, disturbed the servo for the cycles that followed (design-aid run
   (xschem/pfd.sch, MIR1 to MIR4 and MIF1 to MIF4), div16 unchanged. An inverter's delay also grows with its
   input's ramp, so with div16's old edge the nominal skews at tt stayed far below the ideal-edge values.
 - Attempt 5 (kept): the input inverters' first stage made strong against its load (W=5 and 2) and div16's output
-  driver sharpened (MO1/MO2 W=1.5 and 0.75, MO3/MO4 W=6 and 3). fb's rise time (10-90 %) is printed as fb_rise_ps in the
-  pump records. The input stage's delay growth from a 50 ps to a 220 ps ramp and its threshold are in
+  driver sharpened (MO1/MO2 W=1.5 and 0.75, MO3/MO4 W=6 and 3). fb's rise time (10-90 %) is printed as
+  fb_rise_ps in the pump records. The input stage's delay growth from a 50 ps to a 220 ps ramp and its threshold are in
   doc/runs/pfd-inputs.txt. The row at 30 samples: see the table below.
 
-| Corner | fb rise (ps) | nominal s0 at 0.4 V / vdd/2 / vdd - 0.4 V (ps) | static_phase, 3 sigma of 30 (ps) | record |
+| Corner | fb rise (ps) | nominal s0 at 0.4 V / vdd/2 / vdd - 0.4 V (ps) | static_phase, mean +- 3 sigma of 30 (ps) | record |
 |---|---|---|---|---|
 | tt | 83.9 | -2.0 / -5.7 / -8.8 | -30.7 to +16.0 | doc/runs/pump-fbdiv16-tt.txt |
 | slow | 102.4 | -4.4 / -10.4 / -16.8 | -41.5 to +9.7 | doc/runs/pump-fbdiv16-slow.txt |

@@ -34,9 +34,7 @@ The charge per picosecond of skew near zero runs 25 to 60 % above the pump's DC 
 vdd - 0.4 V and at fast, where the reset pulse is shortest (117 ps). The detector alone, into 15 fF loads, gives
 a net up-minus-dn width of +5.37 / -5.48 ps for +5 / -5 ps at tt and +5.48 / -5.58 ps at fast (net_p5_ps and
 net_m5_ps in doc/runs/pfd-tt-inbuf.txt and pfd-fast-inbuf.txt), a gain near 1.09, so most of the excess is in
-the pump. The likely cause, not yet shown in isolation, is that its switches do not settle inside a pulse as
-short as the reset, so that a pulse's charge grows faster than its width. model-detector-gain.md
-saw the same curvature in the loop.
+the pump (attempts below). model-detector-gain.md saw the same curvature in the loop.
 
 - Attempt 1 (design aid, a netlist only): the pump's switch gate drivers MG1 to MG4 at twice their widths. The
   gain at tt read 1.229 / 1.281 / 1.182 at the three points against 1.249 / 1.302 / 1.423
@@ -45,11 +43,17 @@ saw the same curvature in the loop.
   copies) at twice their widths. The gain at tt read 1.177 / 1.257 / 1.337, but the reset grew to 177.09 ps at
   tt, since the drivers load the reset loop, which would take slow past 200 ps (doc/runs/pump-pfddrv2x-tt.txt).
   Not kept.
-- Likely cause, not yet shown: the steering switches' source nodes sp and sn (about 0.1 pF each, the arrays'
-  drains) with the switches' on resistance form a time constant close to the reset pulse, so the charge a pulse
-  carries has not settled when the pulse ends, and a longer pulse adds more than the DC current times its extra
-  width. Levers not tried for lack of time: less capacitance on sp and sn (bit switches above the arrays), a
-  make-before-break overlap of the steering gates, and a longer reset at fast (reset_max caps slow at 200 ps,
-  slow reads 193 ps).
+- Attempts 3 and 4 (design aids, netlists only): the pump's steering switches MUA, MUB, MDA, MDB at twice and at
+  half their widths (the replica's switches unchanged). The gain at tt read 1.527 / 1.512 / 1.639 at twice and
+  1.177 / 1.233 / 1.159 at half (doc/runs/pump-switch2x-tt.txt, pump-switchhalf-tt.txt). Not kept: half-size
+  switches alone leave the gain above 1.1, and the replica, the servo and the headroom at the window's ends
+  would have to follow.
+- Cause, as far as these show: the excess grows with the steering switches' size, so it lies in their gate
+  charge (the charge their gate edges couple into vtune and the source nodes sp and sn) rather than in the
+  detector's widths, and it grows as the reset pulse shortens (fast) and toward vdd - 0.4 V. Levers not tried
+  for lack of time: smaller switches with a scaled replica, dummy switches that cancel the gate charge, less
+  capacitance on sp and sn (bit switches above the arrays), and a longer reset at fast (reset_max caps slow at
+  200 ps, slow reads 193 ps).
 
-The row stays missed with its best figure 1.42 / 1.32 / 1.60 (the kept design).
+The row stays missed after four recorded attempts, with the kept design's 1.42 / 1.32 / 1.60 at tt / slow /
+fast.

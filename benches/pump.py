@@ -52,7 +52,7 @@ import measure  # noqa: E402
 from model.icp_table import code as icp_code  # noqa: E402  (the generated pump-code table; fails when missing)
 
 MID_BAND = 7            # a fixed mid band of the 16 (the lock bench's default start band)
-LOCK_BAND = {"tt": 8, "slow": 4, "fast": 12}   # the bands the lock bench locks in (README, lock table)
+LOCK_BAND = {"tt": 8, "slow": 4, "fast": 13}   # the bands the lock bench locks in (its records, doc/runs/lock-*-tracking.txt)
 T_REF = 10e-9           # 100 MHz reference
 T_CLK = 625e-12         # div16's clock, fbclk at 1.6 GHz
 T0 = 4e-9               # first ref edge

@@ -68,7 +68,7 @@ Corners: tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V, 125 °C, resistors and capaci
 resistors and capacitors low); the model's rows also at −40, 27 and 125 °C at each. The locked limits are
 `signoff/kul-strobe-pll.limits.toml` (an unchanged copy); rows the project adds (the lock bench's count and
 correction, the osc bench's start-up and temperature-drift margins, KVCO over the whole window and the stress at
-the crossings of supply and temperature, the vco under mismatch, the pump's reset window) are in `signoff/parts/`.
+the crossings of supply and temperature, the vco under mismatch, the detector's dead zone and gain) are in `signoff/parts/`.
 
 ## Results
 
@@ -197,10 +197,11 @@ What stands open, in short (each with its figure, run and attempts in `signoff/p
   174 µs; KCAL brought the loop's bandwidth inside 2.18 to 3.14 MHz at the nine points (see Results).
 - **quadrature on the drawn divider** (5°, mean + 3σ of 30 samples): 5.20° / 5.13° / 5.35° at tt / slow / fast on
   the extraction, in divbuf's own configuration (doc/runs/signoff-divbuf/) and, at tt, in the loop's.
-- The plan's own rows: the detector's reset 117 ps at fast (window 150 to 200 ps), the pump's DC mismatch 2.6% at
-  fast 125 °C; the stretch rows fallback_startup (1.11 at slow) and fallback_rj where the fallback tank does not
-  start in the model bench's tank deck at slow.
-- Not built yet: the logic's OpenROAD flow, the ISF bench, the datasheet.
+- The detector's rows: its gain about aligned edges is 1.25 to 1.60 times the pump's current against 0.9 to 1.1,
+  and at tt and slow its zero-charge skew lies beyond the dead-zone row's −5 ps (doc/failures/pfd-deadzone-gain.md).
+- lock_settle_time at slow, 3.01 µs against 3 µs on the tracking-tap vco (doc/failures/lock-settle-slow-tracking.md).
+- The stretch rows fallback_startup (1.07 at slow) and fallback_rj, isf_dc_mirror and isf_peak_mirror where the
+  fallback tank does not start in the tank deck at slow.
 
 The logic: `pll_ctrl` (doc/pll_ctrl.md: ports, sequencer, search, KCAL, lock rules, register map) measures the
 kept band's KVCO after the search (KCAL: two 8192-cycle counts at vdd/2 and vdd/2 − 0.25 V, the second level the

@@ -88,15 +88,10 @@ module pll_ctrl #(
   pll_sync #(.W(5), .NEG(1'b1)) u_fb_sync (
     .clk(ref_clk), .rst_n(rst_s), .d({fb_tog, fb_gray}), .q(fb_sync));
 
-  logic [4:0] fb_cur, fb_prev;
+  logic [4:0] fb_cur;
   always_ff @(posedge ref_clk or negedge rst_s)
-    if (!rst_s) begin
-      fb_cur  <= '0;
-      fb_prev <= '0;
-    end else begin
-      fb_cur  <= fb_sync;
-      fb_prev <= fb_cur;
-    end
+    if (!rst_s) fb_cur <= '0;
+    else        fb_cur <= fb_sync;
 
   function automatic logic [3:0] gray2bin(input logic [3:0] g);
     gray2bin[3] = g[3];
@@ -105,10 +100,18 @@ module pll_ctrl #(
     gray2bin[0] = g[3] ^ g[2] ^ g[1] ^ g[0];
   endfunction
 
+  // fb edges in the last cycle and the toggle's flip, registered: the values a decode of this cycle's and the
+  // last cycle's samples would give, with the Gray decode taken off the count's path to meet the slow corner
   logic [3:0] fb_delta;
   logic       tog_flip;
-  assign fb_delta = gray2bin(fb_cur[3:0]) - gray2bin(fb_prev[3:0]);
-  assign tog_flip = fb_cur[4] ^ fb_prev[4];
+  always_ff @(posedge ref_clk or negedge rst_s)
+    if (!rst_s) begin
+      fb_delta <= '0;
+      tog_flip <= 1'b0;
+    end else begin
+      fb_delta <= gray2bin(fb_sync[3:0]) - gray2bin(fb_cur[3:0]);
+      tog_flip <= fb_sync[4] ^ fb_cur[4];
+    end
 
   // window comparators
   logic [1:0] vt_sync;

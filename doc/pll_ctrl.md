@@ -315,5 +315,7 @@ faster taps. From that run:
 | rst_n in KCAL's level B and while locked | every output at reset within 1 ns, every register at its reset value, locked again 212.04 µs after enable |
 | mutations | all 16 caught |
 
-The synthesis test maps pll_ctrl to 1572 cells with 241 flip-flops, 13 966 µm² (`doc/runs/rtl-synth.txt`), against 955 cells before KCAL, the
-watchdog and the other changes above.
+The synthesis test maps pll_ctrl to 1593 cells with 241 flip-flops, 13 865 µm² (`doc/runs/rtl-synth.txt`), against 955 cells before KCAL, the
+watchdog and the other changes above. The fb edge count of each cycle (`fb_delta`) and the toggle's flip are registered from
+the samples one cycle ahead, which gives the same values in every cycle, so that the Gray decode stays off the window count's path at
+the slow corner (`doc/failures/flow-fb-delta-path.md`).

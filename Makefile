@@ -7,6 +7,8 @@
 #                  extraction for simulation (layout/extract.tcl) -> build/layout/divbuf_pex.spice
 #   make layout-plot  doc/plots/layout_divbuf.png from that GDS (KLayout's Python module: PYTHON_EXE)
 #   make tuning    tuning curves of every band, both modes, at tt (doc/plots/tuning_tt.png), JOBS runs at once
+#   make flow      the logic's flow bench (pll_ctrl through OpenROAD-flow-scripts, Magic and Netgen, flow/run.sh) as the
+#                  sign-off runs it, in build/signoff/flow, then doc/plots/layout_pll_ctrl.png from its GDS
 #   make signoff   the sign-off: signoff run signoff/kul-strobe-pll.toml
 #   make test      what CI runs: ports, the logic's and the model's own tests, the sign-off, the pending list
 export PDK_ROOT ?= /opt/pdk
@@ -18,7 +20,7 @@ PYTHON  := $(CURDIR)/$(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout layout-plot lock tuning signoff test clean
+.PHONY: all venv netlist layout layout-plot lock flow tuning signoff test clean
 all: netlist layout
 
 venv: $(VENV)/.done
@@ -65,6 +67,10 @@ layout-plot: layout
 
 lock: venv netlist layout
 	signoff sim signoff/kul-strobe-pll.toml lock --corner tt -j 2 --out build/lock-tt
+
+flow: venv
+	signoff sim signoff/kul-strobe-pll.toml flow --corner tt -j 2 --out build/signoff/flow
+	$(PYTHON_EXE) layout/plot_pll_ctrl.py
 
 tuning: venv netlist
 	CORNER=tt $(PYTHON) benches/osc.py --tuning --jobs $(JOBS) --folder osc-tt-tuning

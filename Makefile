@@ -68,9 +68,10 @@ layout-plot: layout
 lock: venv netlist layout
 	signoff sim signoff/kul-strobe-pll.toml lock --corner tt -j 2 --out build/lock-tt
 
+# the picture is drawn even when a row is missed; the bench's exit status is kept
 flow: venv
-	signoff sim signoff/kul-strobe-pll.toml flow --corner tt -j 2 --out build/signoff/flow
-	$(PYTHON_EXE) layout/plot_pll_ctrl.py
+	signoff sim signoff/kul-strobe-pll.toml flow --corner tt -j 2 --out build/signoff/flow; status=$$?; \
+	  $(PYTHON_EXE) layout/plot_pll_ctrl.py && exit $$status
 
 tuning: venv netlist
 	CORNER=tt $(PYTHON) benches/osc.py --tuning --jobs $(JOBS) --folder osc-tt-tuning

@@ -13,4 +13,5 @@ paid for the decode in the same cycle as the count.
 gone (both reset to zero, as before). The rtl bench then ran 49 tests with 0 failures and caught all 16 mutations,
 and every lock time it printed equals its record before the change to the nanosecond (`doc/runs/rtl-kcal.txt`;
 the new run is `doc/runs/rtl-fb-delta.txt`). The planted fault `tests/faults/rtl_fb_sample_edge.patch` has its
-last context line changed to the new declaration and still applies. The flow then closed at +0.39 ns.
+last context line changed to the new declaration and still applies. The flow then closed at +0.39 ns, and at
++0.440 ns in the recorded bench run (`doc/runs/flow.txt`).

@@ -208,12 +208,31 @@ kept band's KVCO after the search (KCAL: two 8192-cycle counts at vdd/2 and vdd/
 pump's own DN current into its hold divider) and sets the pump code for a flat I_cp·KVCO. Its rtl bench passes 32
 cocotb cases against the edge model as its plant and catches all 16 planted mutations of the RTL, each aimed at one
 case, two simulations at a time (doc/runs/rtl-two-jobs.txt); a cold start at 100 MHz locks in about 212 µs in that bench, of which KCAL takes
-174 µs. Yosys maps it to 1572 sky130hd cells with no latch (tests/rtl/synth.sh, doc/runs/rtl-synth.txt). The
+174 µs. Yosys maps it to 1593 sky130hd cells with no latch (tests/rtl/synth.sh, doc/runs/rtl-synth.txt). The
 model's tests (tests/model) check the loop against closed forms. Four planted faults, all caught in CI's run of the
 record above: a swapped pump in the loop, fb's count sampled on the wrong edge and R1 drawn narrow in the loop's
 configuration (doc/runs/signoff/verdict.txt: faults 3 of 3), and slice c's inputs crossed in the divider's layout
 script, caught by LVS in divbuf's (doc/runs/signoff-divbuf/verdict.txt). A fifth, the pump held off in the whole
 loop, needs the whole lock bench and is run by tests/lock_dead_pump.sh outside CI (doc/runs/lock-tt-dead-pump.txt).
+
+`pll_ctrl` goes through OpenROAD-flow-scripts on sky130hd (`flow/config.mk`, `flow/constraint.sdc`), routed
+and timed at the standard cells' slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty corners with a
+5 % derate. Magic's full DRC and extraction and Netgen's LVS against the routed netlist then check the GDS.
+`make flow` runs the flow bench (`flow/run.sh`, about 7 minutes on 2 cores) and draws
+`doc/plots/layout_pll_ctrl.png`. The block is 227 × 227 µm at 41 % utilisation. Power is OpenSTA's estimate at
+tt with its default activity, and it misses the 1 mW row because every register is clocked every cycle; clock
+gating is not built (doc/failures/flow-logic-power.md). To meet setup at the slow corner, the fb count's
+difference and toggle are registered one cycle early (doc/failures/flow-fb-delta-path.md).
+
+| Figure (doc/runs/flow.txt) | Result | Limit |
+|---|---|---|
+| setup slack, worst of slow and fast | 0.440 ns | at least 0 |
+| hold slack, worst of slow and fast | 0.122 ns | at least 0 |
+| DRC violations (router, KLayout, Magic) | 0 | 0 |
+| LVS mismatches (Netgen) | 0 | 0 |
+| power at 100 MHz, tt | 4.575 mW | at most 1 mW (missed) |
+
+![pll_ctrl routed](doc/plots/layout_pll_ctrl.png)
 
 Tuning curves at tt, every band in both modes, from the osc bench's run in doc/runs/osc-tt.txt (divbuf extracted;
 drawn from that run's tuning.csv by `benches/osc.py --replot`; each curve starts where the varactors' vtune_eff

@@ -77,23 +77,10 @@ def loop_deck(c, band, code, vt, delay, skew0, step, c1_node, progress):
             "alter @vfb[pwl] = pw"]
 
     # hand-over: the reference from the first fb edge
-    pts = [("0", 0.0)]
-    for m in range(n_ref):
-        o = m * lock.T_REF + (step if m > PRE else 0.0)
-        pts += [(f"th + {o - 10e-12:.6e}", 0.0), (f"th + {o + 10e-12:.6e}", vdd),
-                (f"th + {o + 5e-9 - 10e-12:.6e}", vdd), (f"th + {o + 5e-9 + 10e-12:.6e}", 0.0)]
-    pts.append(("1e-6", 0.0))
-    ctl += ["if kf = 0", f"let th = te + {lock.T_REF:.6e} - ({skew0:.6e})", f"let pr = vector({2 * len(pts)})"]
-    for i, (t, v) in enumerate(pts):
-        ctl += [f"let pr[{2 * i}] = {t}", f"let pr[{2 * i + 1}] = {v:.5f}"]
-    ctl += ["alter @vref[pwl] = pr",
-            "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", "let pe[2] = th + 1e-9", "let pe[3] = 0",
-            "let pe[4] = th + 1.05e-9", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
-            "alter @vcpen[pwl] = pe",
-            "let ph = vector(8)", "let ph[0] = 0", "let ph[1] = 1", "let ph[2] = th + 1e-9", "let ph[3] = 1",
-            "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
-            "alter @vhctl[pwl] = ph",
-            f"let tend = th + {(n_ref - 1) * lock.T_REF + 3e-9:.6e}",
+    offsets = [m * lock.T_REF + (step if m > PRE else 0.0) for m in range(n_ref)]
+    ctl += ["if kf = 0", f"let th = te + {lock.T_REF:.6e} - ({skew0:.6e})"]
+    ctl += lock.closing_lines(vdd, offsets, "pr")
+    ctl += [f"let tend = th + {(n_ref - 1) * lock.T_REF + 3e-9:.6e}",
             "end",
             f'echo "# fb edge $&kf at $&te s" >> {progress}',
             "let tz = zk",

@@ -677,6 +677,28 @@ def ref_offsets(extra_cycles=None, step=None):
     return head_ + [(PRE_EDGES - 1 + k) * T_REF + (step if k > pre else 0.0) for k in range(1, pre + n + 1)]
 
 
+def closing_lines(vdd, offsets, vec):
+    """Control lines that close the loop at the control variable th: the reference's edges (20 ps, 5 ns high) at
+    th + each offset, written into the vector vec and onto Vref's pwl; the pump enabled 1 ns after th and the
+    hold switches opened 1.1 ns after it."""
+    pts = [("0", 0.0)]
+    for o in offsets:
+        pts += [(f"th + {o - 10e-12:.6e}", 0.0), (f"th + {o + 10e-12:.6e}", vdd),
+                (f"th + {o + 5e-9 - 10e-12:.6e}", vdd), (f"th + {o + 5e-9 + 10e-12:.6e}", 0.0)]
+    pts.append(("1e-6", 0.0))
+    lines = [f"let {vec} = vector({2 * len(pts)})"]
+    for i, (t, v) in enumerate(pts):
+        lines += [f"let {vec}[{2 * i}] = {t}", f"let {vec}[{2 * i + 1}] = {v:.5f}"]
+    return lines + [
+        f"alter @vref[pwl] = {vec}",
+        "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", "let pe[2] = th + 1e-9", "let pe[3] = 0",
+        "let pe[4] = th + 1.05e-9", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
+        "alter @vcpen[pwl] = pe",
+        "let ph = vector(8)", "let ph[0] = 0", "let ph[1] = 1", "let ph[2] = th + 1e-9", "let ph[3] = 1",
+        "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
+        "alter @vhctl[pwl] = ph"]
+
+
 def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
     """The whole loop: pll.spice with its blocks, the PHY's 40 fF on each phase, static controls. The settled
     lead-in (lead_control), then the hand-over on the next fb edge after t_b: the reference's edges placed there
@@ -694,22 +716,8 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
     ctl += [f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=last",
             f"let th = tfb + {T_REF:.6e} - ({skew0:.6e})",
             f"if th < {t_b + 1e-9:.6e}", f"let th = th + {T_REF:.6e}", "end"]
-    pts = [("0", 0.0)]
-    for k, o in enumerate(offsets):
-        pts += [(f"th + {o - 10e-12:.6e}", 0.0), (f"th + {o + 10e-12:.6e}", vdd),
-                (f"th + {o + 5e-9 - 10e-12:.6e}", vdd), (f"th + {o + 5e-9 + 10e-12:.6e}", 0.0)]
-    pts.append(("1e-6", 0.0))
-    ctl += [f"let pw = vector({2 * len(pts)})"]
-    for i, (t, v) in enumerate(pts):
-        ctl += [f"let pw[{2 * i}] = {t}", f"let pw[{2 * i + 1}] = {v:.5f}"]
-    ctl += ["alter @vref[pwl] = pw",
-            "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", "let pe[2] = th + 1e-9", "let pe[3] = 0",
-            "let pe[4] = th + 1.05e-9", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
-            "alter @vcpen[pwl] = pe",
-            "let ph = vector(8)", "let ph[0] = 0", "let ph[1] = 1", "let ph[2] = th + 1e-9", "let ph[3] = 1",
-            "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
-            "alter @vhctl[pwl] = ph",
-            f'echo "# loop: hand-over at $&th s, the pump on and the hold off 1 ns later" >> {progress}']
+    ctl += closing_lines(vdd, offsets, "pw")
+    ctl += [f'echo "# loop: hand-over at $&th s, the pump on and the hold off 1 ns later" >> {progress}']
     # one stop after each reference edge; the run ends 3 ns after the last
     n = len(offsets)
     for k, o in enumerate(offsets):

@@ -16,6 +16,9 @@ curve is a quadratic through the calibration points, and the new varactor's curv
 point is shaped differently from the old one's, so the acquisition leaves a different tail. The cause of the
 2 mV step near cycle 296 has not been traced.
 
+With the pump's folded servo, the detector's input buffers and div16's sharper fb driver merged, the same row
+reads 3.12 us at slow, 2.45 us at tt and 1.62 us at fast (doc/runs/lock-*-servo.txt).
+
 ## Fix
 
 Not made. The row stands on the pending list with this figure. A higher pump code at slow would shorten the tail

@@ -187,7 +187,7 @@ The agree bench checks the model against the transistors. After the model bench'
 it runs the loop twice side by side, identical but for a 100 ps reference step, and takes the response as the
 difference of the two runs, so that the tank's start-up drift and the 3 ps step's frequency error cancel. bias,
 vco, coil, divbuf, lpf, pfd and cp are transistors, and div16 is its measured delay. The transistor loop recovers
-faster than the model (time to 50 % 70.2 ns against 78.9 ns at tt; 11.8 / 11.8 / 3.3 % at tt / slow / fast against
+faster than the model (time to 50 % 73.7 ns against 78.9 ns at tt; 7.0 / 14.2 / 4.9 % at tt / slow / fast against
 20 %, doc/runs/agree-*.txt), because the detector's charge a cycle is not linear in the phase error
 (doc/failures/model-detector-gain.md).
 

@@ -22,6 +22,24 @@ loop (edge by edge and linear) takes its parameters from the benches of each cor
              └───────────────────────────────────────────┘         └──────┘         └──────────┘
 ```
 
+## Ports
+
+The loop's top level, `pll` in spice/pll.spice, and its control logic, `pll_ctrl` in rtl/pll_ctrl.sv, which runs on
+the reference. The registers, the modes and every figure at each corner are in the datasheet (doc/datasheet.md).
+
+| Port | Direction | Function |
+|---|---|---|
+| `ref` | in | reference clock, 100 MHz |
+| `ph0`, `ph90`, `ph180`, `ph270` | out | the four 1.6 GHz strobe phases, 40 fF each |
+| `fb` | out | div16's output, to `pll_ctrl` |
+| `b3` .. `b0`, `icp4` .. `icp0` | in | bank code and pump code, from `pll_ctrl` |
+| `sb`, `en_bias`, `en_vco`, `hold`, `cp_en`, `rstb_div` | in | tail mode, enables, vtune hold, pump enable, divider reset, from `pll_ctrl` |
+| `vt_hi`, `vt_lo` | out | vtune above vdd − 0.5 V, below 0.5 V, to `pll_ctrl` |
+| `vdd`, `vss` | supply | 1.8 V ±5 % |
+| `ref_clk`, `rst_n` | in | `pll_ctrl`'s clock (the reference) and reset |
+| `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_rdata[7:0]` | in, out | `pll_ctrl`'s register port |
+| `locked` | out | `pll_ctrl`: the loop is locked |
+
 ## Quick start
 
 On a fresh clone (a Debian machine with the EDA image: ngspice 45, xschem, Magic, netgen, KLayout, Icarus,
@@ -40,7 +58,8 @@ netlists and divbuf's layout with its extraction first, and runs every script in
 `bash .ci/run` installs what is missing (make, rsync, the venv module) and runs `make test`. Other targets:
 `make netlist` (xschem → `build/netlist/NAME.spice`), `make layout` (divbuf's layout and its extraction, in
 `build/layout/`), `make layout-plot` (`doc/plots/layout_divbuf.png`), `make tuning` (tuning curves of every band at
-tt, `doc/plots/tuning_tt.png`), `make signoff` (the loop's sign-off alone).
+tt, `doc/plots/tuning_tt.png`), `make flow` (the logic's flow bench and `doc/plots/layout_pll_ctrl.png`), `make signoff`
+(the loop's sign-off alone).
 
 **The sign-off is `signoff`**, a tool that this project needs and does not contain: `signoff run
 signoff/kul-strobe-pll.toml` judges every row of the specification at every corner, and `signoff run

@@ -235,10 +235,11 @@ def render():
                 "|---|---|---|---|---|---|"] + rows + [""]
     out.append("Pending rows and their reasons are in `signoff/pending`.")
     SAVED = CONFIGS["kul-strobe-pll"][1]
-    times = ["Each bench's run time in that run (its own `run_seconds`, wall time of one run; the mismatch "
-             "samples' times are in values.csv):", "", "| Bench | Where | run_seconds |", "|---|---|---|"]
+    times = ["Each bench's run time in that run (its own `run_seconds`, or `total_seconds` where it prints both, wall "
+             "time of one run; the mismatch samples' times are in values.csv):", "", "| Bench | Where | run_seconds |", "|---|---|---|"]
     for f in sorted(SAVED.glob("*-*.txt")):
-        m = re.findall(rf"^run_seconds\s*=\s*({NUM})", f.read_text(), re.M)
+        text = f.read_text()
+        m = re.findall(rf"^total_seconds\s*=\s*({NUM})", text, re.M) or re.findall(rf"^run_seconds\s*=\s*({NUM})", text, re.M)
         bench, _, where = f.stem.partition("-")
         times.append(f"| {bench} | {where} | {float(m[-1]):.0f} |" if m else f"| {bench} | {where} | not printed |")
     text = README.read_text()

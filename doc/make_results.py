@@ -140,11 +140,15 @@ def rows_of(config, pending):
         bench = s["figure"].split(".")[0]
         reason = pending.get(f"{config}:spec:{name}", "")
         fig = f"{worst} {unit} ({where})" if worst else "not measured"
+        part = {} if worst else printed(SAVED, s["figure"])
+        if part:
+            got = sorted(v for vals in part.values() for _, v in vals)
+            fig = f"{got[0]:.4g} to {got[-1]:.4g} {unit} where measured ({', '.join(sorted(part))}; signoff reads the row as not measured)"
         state = status + (f"; pending: {reason}" if reason else "")
         stretch = " (stretch)" if s.get("stretch") else ""
         stretch += " (project)" if s.get("project") else ""
         rows.append(f"| {name}{stretch} | {limit} {unit} | {fig} | {state} | {bench} | "
-                    f"{source.get(bench, 'not built') if worst else 'not built'} |")
+                    f"{source.get(bench, 'not built') if worst or part else 'not built'} |")
     return rows, vline
 
 

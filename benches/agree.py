@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""agree bench: the loop's phase-step response, transistors against the edge model"""
+# agree bench: the loop's phase-step response, transistors against the edge model
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor

@@ -1,13 +1,8 @@
 #!/usr/bin/env python3
-"""cp servo scan: the pump's DC up/down match across the tuning window at one corner.
-
-bias + cp as in the model bench's pump deck (benches/measure.py, pump_deck), vtune held by a source. For each
-code and each vtune point: UP alone, DN alone, both on and both off; prints the mismatch both ways (the model bench's
-net current with both on over I_cp, and the pump bench's UP-alone minus DN-alone), the idle current into vtune
-(leakage, which enters the first with its sign and the second twice), and the servo's mid node (against vtune)
-and vbp. Corner from $CORNER (tt, slow, fast, or PROCESS,VDD,TEMP,RES,CAP) with $SIGNOFF_TEMP honoured.
-    python3 benches/blocks/cp_servo.py [--codes 12-18] [--step 0.1]
-"""
+# cp servo scan: the pump's DC up/down match across the window at one corner
+#   python3 benches/blocks/cp_servo.py [--codes 12-18] [--step 0.1]   (corner from $CORNER, $SIGNOFF_TEMP honoured)
+# Prints the mismatch both ways: the model bench's (both on, net over I_cp) and the pump bench's (UP alone less
+# DN alone). The idle leak enters the first with its sign and the second twice.
 import sys
 from pathlib import Path
 

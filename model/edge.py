@@ -3,7 +3,11 @@ the divider, advanced exactly from one event to the next.
 
     detector    a ref edge sets up, an fb edge sets dn; once both are high they are reset together
                 pfd_reset_s later (edges meanwhile change nothing); a held detector keeps both low
-    pump        i = up I_up - dn I_dn,  I_up = I_cp (1 + m/2),  I_dn = I_cp (1 - m/2),  I_cp = code icp_unit_a
+    pump        i = g (up I_up - dn I_dn),  I_up = I_cp (1 + m/2),  I_dn = I_cp (1 - m/2),  I_cp = code icp_unit_a
+                g, the detector's measured gain, scales the charge a cycle, so that its slope against skew
+                about the lock point is g I_cp while its zero (the static offset) stays where m puts it; the
+                same g applies at every skew, so a large phase error is corrected somewhat too fast
+                (the circuit's gain falls towards 1 far from the lock point)
     filter      vtune on C2t = C2 + C_vtune, R1 in series with C1 from vtune to ground. With i constant between
                 events the state (vtune, v_C1) is updated in closed form:
                     Q = C2t vtune + C1 v_C1           dQ/dt = i                 -> Q(t) = Q0 + i t
@@ -79,6 +83,7 @@ class EdgeLoop:
         self.tr = p["pfd_reset_s"]
         self.dd = p["div_delay_s"]
         self.m = p["icp_mismatch"]
+        self.g = P.check_gain(p["detector_gain"])
         self._curves = {}
         self.sb = sb
         self.band = band
@@ -122,11 +127,11 @@ class EdgeLoop:
         return self.curve()[3]
 
     def current(self):
-        """The pump's output current (A) now."""
+        """The pump's output current (A) now, scaled by the detector's gain."""
         if not self.cp_en or self.hold:
             return 0.0
         icp = self.icp_code * self.p["icp_unit_a"]
-        return self.up * icp * (1 + self.m / 2) - self.dn * icp * (1 - self.m / 2)
+        return self.g * (self.up * icp * (1 + self.m / 2) - self.dn * icp * (1 - self.m / 2))
 
     def _filter(self, tau_s, i):
         """(vtune, v_C1) after tau_s (scalar or array) with the pump current i constant."""

@@ -114,12 +114,13 @@ def sweep(sets, nums):
         yield num, points
 
 
-def spread(p, gain=None):
-    """The bandwidth span (MHz) inside one parameter set with an unquantised code, I_cp = gain / KVCO, for two
-    readings of KVCO: KCAL's two-level secant of each band, and the local slope at each lock point. gain
-    defaults to KCAL_NUM counts times I_unit times 1.5625 MHz/V."""
+def spread(p, icp_kvco=None):
+    """The bandwidth span (MHz) inside one parameter set with an unquantised code, I_cp = icp_kvco / KVCO, for
+    two readings of KVCO: KCAL's two-level secant of each band, and the local slope at each lock point. icp_kvco
+    defaults to KCAL_NUM counts times I_unit times 1.5625 MHz/V. The set's detector gain enters the loop, not
+    the code."""
     from . import params as P
-    gain = gain or KCAL_NUM * p["icp_unit_a"] * kvco_read(1)
+    icp_kvco = icp_kvco or KCAL_NUM * p["icp_unit_a"] * kvco_read(1)
     dv = dv_at(p["icp_unit_a"] * p["r1_ohm"])
     out = {}
     for reading in ("secant", "local"):
@@ -131,7 +132,8 @@ def spread(p, gain=None):
                 c2t = linear.c2_total(p["c2_f"], cv)
                 for _, _, k in r["points"]:
                     kv = (f_a - f_b) / dv if reading == "secant" else k
-                    bw, _ = linear.bw_peaking(gain / kv, k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"], p["f_ref"])
+                    bw, _ = linear.bw_peaking(icp_kvco / kv, k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"], p["f_ref"],
+                                              gain=p["detector_gain"])
                     bws.append(bw / 1e6)
         out[reading] = (min(bws), max(bws))
     return out

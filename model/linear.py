@@ -1,13 +1,15 @@
 """Linear model of the loop: a type-II, third-order charge-pump PLL.
 
-    detector and pump   K_d = I_cp / (2 pi)                                  A/rad
+    detector and pump   K_d = g I_cp / (2 pi)                                A/rad
+                        g: the detector and pump's measured small-signal gain, the slope of the net charge
+                        a cycle against skew about the lock point over I_cp (the pump bench's method)
     filter (to vtune)   Z(s) = (1 + s R1 C1) / (s (C1 + C2t) (1 + s R1 Cs)),  Cs = C1 C2t / (C1 + C2t)
                         C2t = C2 + C_vtune  (the lpf's own C2 and the vco's capacitance on vtune)
     oscillator          K_v / s = 2 pi KVCO / s                               rad/s/V over s
     divider             1 / N
     sampling delay      D(s) = exp(-s T_ref / 2)   (the detector samples once a reference period T_ref)
 
-    open loop           G(s) = K_d Z(s) K_v D(s) / (N s) = I_cp KVCO Z(s) D(s) / (N s)    (KVCO in Hz/V)
+    open loop           G(s) = K_d Z(s) K_v D(s) / (N s) = g I_cp KVCO Z(s) D(s) / (N s)    (KVCO in Hz/V)
     jitter transfer     H(s) = G(s) / (1 + G(s))       (reference to output phase, over N)
     error transfer      E(s) = 1 / (1 + G(s)) = 1 - H(s)
 
@@ -18,7 +20,8 @@ Pade approximation of order PADE_ORDER, for time responses and margins.
 loop_rows(params) evaluates the loop at every band the search can reach at that corner (rule in reachable():
 the band pll_ctrl's search keeps for each target in 3.12 .. 3.28 GHz), at each target's lock point with the
 local KVCO there, with the pump code of that band (the table's, or KCAL's for that target), over the measured
-spread of the vtune capacitance, and returns the worst figures.
+spread of the vtune capacitance, and returns the worst figures. The pump code is never divided by g: the
+excess charge comes from the steering pair that every code bit shares, so it does not scale with the code.
 """
 import numpy as np
 import control
@@ -50,39 +53,40 @@ def rescale(sys_, time_unit_s):
     return control.tf(sc(sys_.num[0][0]), sc(sys_.den[0][0]))
 
 
-def open_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True, time_unit_s=1.0):
+def open_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True, time_unit_s=1.0, *, gain):
     """G(s) as a python-control transfer function; the sampling delay exp(-s T/2) as a Pade approximation
     of order PADE_ORDER (delay=False leaves it out). time_unit_s: the time unit of s (1e-9 gives s in 1/ns,
     well conditioned for time responses; times then in ns)."""
-    g = control.tf([icp_a * kvco_hz_per_v / n_div], [1.0, 0.0]) * filter_z(r1, c1, c2t)
+    kd = P.check_gain(gain) * icp_a
+    g = control.tf([kd * kvco_hz_per_v / n_div], [1.0, 0.0]) * filter_z(r1, c1, c2t)
     if delay:
         num, den = control.pade(0.5 / f_ref, PADE_ORDER)
         g = g * control.tf(num, den)
     return g if time_unit_s == 1.0 else rescale(g, time_unit_s)
 
 
-def closed_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True, time_unit_s=1.0):
+def closed_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True, time_unit_s=1.0, *, gain):
     """H(s) = G / (1 + G), the jitter transfer (python-control, Pade delay as in open_loop)."""
-    g = open_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay, time_unit_s)
+    g = open_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay, time_unit_s, gain=gain)
     return control.feedback(g, 1)
 
 
-def phase_step_linear(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, step_s, t_s, delay=True):
+def phase_step_linear(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, step_s, t_s, delay=True, *, gain):
     """The linear loop's fb-minus-ref offset (s) at times t_s after a reference phase step of step_s:
     step_s (h(t) - 1), h the step response of H (Pade delay), computed with time in ns."""
-    h = closed_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay, time_unit_s=1e-9)
+    h = closed_loop(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay, time_unit_s=1e-9, gain=gain)
     t_ns = np.asarray(t_s, float) * 1e9
     fine = np.linspace(0, max(t_ns.max(), 1.0), int(max(t_ns.max(), 1.0) * 4) + 1)
     _, y = control.step_response(h, T=fine)
     return step_s * (np.interp(t_ns, fine, np.asarray(y).ravel()) - 1)
 
 
-def g_jw(f_hz, icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True):
-    """G(j 2 pi f) evaluated directly, with the exact delay exp(-j w T/2)."""
+def g_jw(f_hz, icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True, *, gain):
+    """G(j 2 pi f) evaluated directly, with the exact delay exp(-j w T/2); gain is the detector's g."""
     s = 2j * np.pi * np.asarray(f_hz, dtype=float)
     cs = c1 * c2t / (c1 + c2t)
     z = (1 + s * r1 * c1) / (s * (c1 + c2t) * (1 + s * r1 * cs))
-    g = icp_a * kvco_hz_per_v * z / (n_div * s)
+    g = P.check_gain(gain) * icp_a * kvco_hz_per_v * z / (n_div * s)
     if delay:
         g = g * np.exp(-s * 0.5 / f_ref)
     return g
@@ -94,33 +98,33 @@ def h_jw(f_hz, *args, **kw):
     return g / (1 + g)
 
 
-def bw_peaking(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True):
+def bw_peaking(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True, *, gain):
     """(-3 dB bandwidth in Hz, peaking in dB) of the jitter transfer |H(j w)|, exact delay.
 
     Peaking is max 20 log10 |H| (0 dB when H never rises above 1). The bandwidth is the lowest frequency above
     the peak where |H| falls to 1/sqrt(2)."""
     args = (icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref)
     f = np.logspace(3, np.log10(0.5 * f_ref), 4000)
-    mag = np.abs(h_jw(f, *args, delay=delay))
+    mag = np.abs(h_jw(f, *args, delay=delay, gain=gain))
     i = int(np.argmax(mag))
     lo, hi = max(i - 1, 0), min(i + 1, len(f) - 1)
     # refine the peak on a fine grid around the coarse maximum
     ff = np.linspace(f[lo], f[hi], 2001)
-    peak = max(float(np.max(np.abs(h_jw(ff, *args, delay=delay)))), 1.0)
+    peak = max(float(np.max(np.abs(h_jw(ff, *args, delay=delay, gain=gain)))), 1.0)
     target = 1 / np.sqrt(2)
     below = np.nonzero(mag[i:] < target)[0]
     if not len(below):
         raise ValueError("|H| does not fall to -3 dB below f_ref/2: the loop is too wide for this model")
     j = i + int(below[0])
-    fb = brentq(lambda x: abs(h_jw(x, *args, delay=delay)) - target, f[j - 1], f[j], xtol=1e-3)
+    fb = brentq(lambda x: abs(h_jw(x, *args, delay=delay, gain=gain)) - target, f[j - 1], f[j], xtol=1e-3)
     return fb, 20 * np.log10(peak)
 
 
-def phase_margin_deg(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True):
+def phase_margin_deg(icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref, delay=True, *, gain):
     """Phase margin (deg) at the unity-gain frequency of G, exact delay; also returns that frequency (Hz)."""
     args = (icp_a, kvco_hz_per_v, r1, c1, c2t, n_div, f_ref)
-    fc = brentq(lambda x: abs(g_jw(x, *args, delay=delay)) - 1, 1e3, 0.5 * f_ref)
-    return 180 + np.degrees(np.angle(g_jw(fc, *args, delay=delay))), fc
+    fc = brentq(lambda x: abs(g_jw(x, *args, delay=delay, gain=gain)) - 1, 1e3, 0.5 * f_ref)
+    return 180 + np.degrees(np.angle(g_jw(fc, *args, delay=delay, gain=gain))), fc
 
 
 def tuning_curve(band_entry):
@@ -194,8 +198,10 @@ def loop_rows(p, codes=None, sb=1, kvco="local", delay=True, rule="search"):
     kvco_hz_per_v (middle of the window) once.
     Each band is evaluated with every vtune capacitance of the set (params.c_vtune_values).
 
-    Returns dict(bw_min_hz, bw_max_hz, peaking_db, n_bands, rows=[dict(band, code, icp_a, kvco_hz_per_v,
-    c_vtune_f, vtune, f_target_hz, bw_hz, peaking_db), ...]); bw_min_hz is judged by bw_low, bw_max_hz by
+    Every row takes the set's detector_gain g (K_d = g I_cp / 2 pi) with the code as given.
+
+    Returns dict(bw_min_hz, bw_max_hz, peaking_db, n_bands, rows=[dict(band, code, icp_a, detector_gain,
+    kvco_hz_per_v, c_vtune_f, vtune, f_target_hz, bw_hz, peaking_db), ...]); bw_min_hz is judged by bw_low, bw_max_hz by
     bw_high, peaking_db (the largest) by peaking."""
     P.validate(p)
     if codes is None:
@@ -204,6 +210,7 @@ def loop_rows(p, codes=None, sb=1, kvco="local", delay=True, rule="search"):
     reach = reachable(p, sb=sb, rule=rule)
     if not reach:
         raise ValueError(f"no band reaches {TARGET_LO_HZ / 1e9}..{TARGET_HI_HZ / 1e9} GHz at corner {p['corner']}")
+    g = p["detector_gain"]
     rows = []
     for r in reach:
         pts = r["points"] if kvco == "local" else [(None, None, r["kvco_mid"])]
@@ -213,8 +220,9 @@ def loop_rows(p, codes=None, sb=1, kvco="local", delay=True, rule="search"):
                 at = codes(r["band"], ft) if callable(codes) else [codes[r["band"]]]
                 for code in sorted({int(c) for c in at}):
                     icp = code * p["icp_unit_a"]
-                    bw, pk = bw_peaking(icp, k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"], p["f_ref"], delay)
-                    rows.append(dict(band=r["band"], code=code, icp_a=icp, kvco_hz_per_v=k, c_vtune_f=cv,
-                                     vtune=v, f_target_hz=ft, bw_hz=bw, peaking_db=pk))
+                    bw, pk = bw_peaking(icp, k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"], p["f_ref"], delay,
+                                        gain=g)
+                    rows.append(dict(band=r["band"], code=code, icp_a=icp, detector_gain=g, kvco_hz_per_v=k,
+                                     c_vtune_f=cv, vtune=v, f_target_hz=ft, bw_hz=bw, peaking_db=pk))
     return dict(bw_min_hz=min(x["bw_hz"] for x in rows), bw_max_hz=max(x["bw_hz"] for x in rows),
                 peaking_db=max(x["peaking_db"] for x in rows), n_bands=len(reach), rows=rows)

@@ -39,6 +39,8 @@ DESIGN = {
     "icp_unit_a": (6.25e-6, "cp: I_cp = code x 6.25 uA at tt (architecture, cp row), scaled by R1(tt)/R1(corner) "
                             "at the other corners: ib_cp = V_ref/R_rep holds I_cp R1 (architecture, bias row)"),
     "icp_mismatch": (0.02, "the architecture's systematic up/down budget, 2 %"),
+    "detector_gain": (1.0, "the detector and pump's small-signal gain as designed (charge slope about the lock "
+                           "point over I_cp, held within 0.9 to 1.1); the model bench measures it at each corner"),
     "pfd_reset_s": (175e-12, "pfd's reset target, 150 to 200 ps (architecture, pfd row)"),
     "div_delay_s": (150e-12, "an estimate of divbuf + div16 (not measured here)"),
     "c_vtune_f": ([0.23e-12, 0.65e-12], "the vco's capacitance on vtune across the bands (benches/blocks/vco_cvtune.py)"),
@@ -130,6 +132,7 @@ def make(corner):
          "runs": sorted({str(rec.relative_to(ROOT)), str(lpf.relative_to(ROOT)), "doc/runs/lpf-tt.txt"}),
          "corner": corner, "temp_c": temp, "vdd": vdd, "f_ref": DESIGN["f_ref"][0], "n_div": DESIGN["n_div"][0],
          "bands": bands, "icp_unit_a": DESIGN["icp_unit_a"][0] * r1_tt / r1, "icp_mismatch": DESIGN["icp_mismatch"][0],
+         "detector_gain": DESIGN["detector_gain"][0],
          "r1_ohm": r1, "c1_f": c1, "c2_f": c2, "c_vtune_f": DESIGN["c_vtune_f"][0],
          "pfd_reset_s": DESIGN["pfd_reset_s"][0], "div_delay_s": DESIGN["div_delay_s"][0],
          "vt_lo_v": vt_lo, "vt_hi_v": vt_hi, "noise": DESIGN["noise"][0],

@@ -63,15 +63,15 @@ def vco_psd(vco, f):
 
 
 def source_psds(p, icp_a, kvco_hz_per_v, c_vtune_f, vco=None, f=None):
-    """Each source's spectrum at the oscillator's output phase (rad^2/Hz), shaped by the closed loop.
-    Returns (f, dict name -> array)."""
+    """Each source's spectrum at the oscillator's output phase (rad^2/Hz), shaped by the closed loop (with the
+    set's detector_gain in G). Returns (f, dict name -> array)."""
     f = freq_grid() if f is None else f
     n, fr = p["n_div"], p["f_ref"]
     r1, c1 = p["r1_ohm"], p["c1_f"]
     c2t = c2_total(p["c2_f"], c_vtune_f)
     cs = c1 * c2t / (c1 + c2t)
     s = 2j * np.pi * f
-    g = g_jw(f, icp_a, kvco_hz_per_v, r1, c1, c2t, n, fr)
+    g = g_jw(f, icp_a, kvco_hz_per_v, r1, c1, c2t, n, fr, gain=p["detector_gain"])
     e = 1 / (1 + g)                       # error transfer, 1 - H
     h = g / (1 + g)
     kv_s = 2 * np.pi * kvco_hz_per_v / s

@@ -19,6 +19,9 @@ Keys (all required unless marked optional):
                              c_vtune_f       optional float or list, this band's capacitance on vtune
     icp_unit_a      float  pump current a code step (6.25e-6); I_cp = code x icp_unit_a
     icp_mismatch    float  fractional up-minus-down mismatch: I_up = I_cp (1 + m/2), I_dn = I_cp (1 - m/2)
+    detector_gain   float  g, the detector and pump's small-signal gain: the slope of the net pump charge a cycle
+                           against skew about the lock point, over the pump's DC current (dimensionless, > 0;
+                           measured at the corner, never assumed)
     r1_ohm          float  the filter's series resistor
     c1_f            float  the filter's series capacitor
     c2_f            float  the filter's own shunt capacitor
@@ -50,9 +53,9 @@ import json
 import math
 from pathlib import Path
 
-NUMBERS = ["temp_c", "vdd", "f_ref", "icp_unit_a", "icp_mismatch", "r1_ohm", "c1_f", "c2_f",
+NUMBERS = ["temp_c", "vdd", "f_ref", "icp_unit_a", "icp_mismatch", "detector_gain", "r1_ohm", "c1_f", "c2_f",
            "pfd_reset_s", "div_delay_s", "vt_lo_v", "vt_hi_v"]
-POSITIVE = ["vdd", "f_ref", "icp_unit_a", "r1_ohm", "c1_f", "pfd_reset_s"]
+POSITIVE = ["vdd", "f_ref", "icp_unit_a", "detector_gain", "r1_ohm", "c1_f", "pfd_reset_s"]
 NONNEGATIVE = ["c2_f", "div_delay_s"]
 REQUIRED = ["corner", "n_div", "bands", "c_vtune_f", "noise"] + NUMBERS
 NOISE_NUMBERS = ["cp_in2_a2_hz", "ref_l_dbc_hz", "div_l_dbc_hz"]
@@ -70,6 +73,13 @@ def _num(where, x, positive=False, nonnegative=False):
     if nonnegative and x < 0:
         raise ParamError(f"{where}: must be >= 0, is {x!r}")
     return float(x)
+
+
+def check_gain(g, where="detector_gain"):
+    """The detector's gain g as a float; ParamError when it is missing, not finite or not above zero."""
+    if g is None:
+        raise ParamError(f"{where}: missing (the detector's measured gain has no default)")
+    return _num(where, g, positive=True)
 
 
 def _caps(where, x):

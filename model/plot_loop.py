@@ -27,7 +27,7 @@ def main(argv=None):
         _, _, k = r["points"][len(r["points"]) // 2]
         for c in (min(cv), max(cv)):
             h = linear.h_jw(f, code * p["icp_unit_a"], k, p["r1_ohm"], p["c1_f"], p["c2_f"] + c, p["n_div"],
-                            p["f_ref"])
+                            p["f_ref"], gain=p["detector_gain"])
             a.semilogx(f / 1e6, 20 * np.log10(np.abs(h)), lw=0.8)
     a.axhline(-3, color="k", lw=0.5, ls=":")
     a.axvspan(2.0, 3.5, color="g", alpha=0.08)
@@ -42,7 +42,7 @@ def main(argv=None):
     k = params.band_entry(p, band)["kvco_hz_per_v"]
     c2t = p["c2_f"] + float(np.mean(params.c_vtune_values(p, band)))
     lin = linear.phase_step_linear(code * p["icp_unit_a"], k, p["r1_ohm"], p["c1_f"], c2t, p["n_div"],
-                                   p["f_ref"], step, t)
+                                   p["f_ref"], step, t, gain=p["detector_gain"])
     b.plot(t * 1e9, resp * 1e12, "o", ms=3, label="edge model")
     b.plot(t * 1e9, lin * 1e12, "-", label="linear, exp(-sT/2) as Pade(3)")
     b.set_xlabel("t after the step (ns)"); b.set_ylabel("fb - ref - static offset (ps)")

@@ -24,7 +24,8 @@ def main(argv=None):
     cv = params.c_vtune_values(p)
     print(f"# corner {p['corner']}, R1 {p['r1_ohm'] / 1e3:.2f} kohm, C1 {p['c1_f'] * 1e12:.2f} pF, "
           f"C2 {p['c2_f'] * 1e12:.3f} pF, C_vtune {', '.join(f'{c * 1e12:.2f}' for c in cv)} pF, "
-          f"N {p['n_div']}, f_ref {p['f_ref'] / 1e6:g} MHz, delay exp(-s T/2)")
+          f"N {p['n_div']}, f_ref {p['f_ref'] / 1e6:g} MHz, detector gain {p['detector_gain']:.4g}, "
+          "delay exp(-s T/2)")
     reach = {r["band"]: r for r in linear.reachable(p)}
     print("# band reach  kvco_mid  code  icp_ua  kvco_lock_min..max  bw_mhz_min..max  peaking_db_max")
     for b in sorted(p["bands"], key=lambda x: x["band"]):
@@ -34,7 +35,8 @@ def main(argv=None):
         code = icp_table.code(band)
         icp = code * p["icp_unit_a"]
         ks = [k for _, _, k in reach[band]["points"]] if band in reach else [b["kvco_hz_per_v"]]
-        res = [linear.bw_peaking(icp, k, p["r1_ohm"], p["c1_f"], p["c2_f"] + c, p["n_div"], p["f_ref"])
+        res = [linear.bw_peaking(icp, k, p["r1_ohm"], p["c1_f"], p["c2_f"] + c, p["n_div"], p["f_ref"],
+                                 gain=p["detector_gain"])
                for k in ks for c in cv]
         bw = np.array([r[0] for r in res]) / 1e6
         pk = max(r[1] for r in res)

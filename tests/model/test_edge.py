@@ -39,8 +39,8 @@ def test_step_response_against_linear_model():
     resp = E.phase_step_response(p, 7, 16, step, 80) - E.static_offset_s(p)
     t = np.arange(80) / p["f_ref"]
     args = (16 * 6.25e-6, 100e6, p["r1_ohm"], p["c1_f"], 0.8e-12, 32, 100e6, step, t)
-    assert np.max(np.abs(resp - L.phase_step_linear(*args, delay=True))) < 0.10 * step
-    assert np.max(np.abs(resp - L.phase_step_linear(*args, delay=False))) < 0.05 * step
+    assert np.max(np.abs(resp - L.phase_step_linear(*args, delay=True, gain=1.0))) < 0.10 * step
+    assert np.max(np.abs(resp - L.phase_step_linear(*args, delay=False, gain=1.0))) < 0.05 * step
 
 
 def test_plant_controls():

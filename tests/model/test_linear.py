@@ -24,7 +24,7 @@ def second_order(icp, kvco, r1):
 
 @pytest.mark.parametrize("icp,kvco,r1", [(112.5e-6, 90e6, R1), (75e-6, 160e6, R1), (50e-6, 70e6, 10e3)])
 def test_second_order_closed_form(icp, kvco, r1):
-    bw, pk = L.bw_peaking(icp, kvco, r1, C1, 0.0, N, FREF, delay=False)
+    bw, pk = L.bw_peaking(icp, kvco, r1, C1, 0.0, N, FREF, delay=False, gain=1.0)
     bw0, pk0 = second_order(icp, kvco, r1)
     assert bw == pytest.approx(bw0, rel=1e-4)
     assert pk == pytest.approx(pk0, abs=2e-3)
@@ -33,16 +33,16 @@ def test_second_order_closed_form(icp, kvco, r1):
 def test_control_objects_match_direct_evaluation():
     f = np.array([1e5, 1e6, 3e6, 1e7])
     args = (112.5e-6, 90e6, R1, C1, 0.8e-12, N, FREF)
-    g = L.open_loop(*args, delay=False)
-    assert np.allclose(g(2j * np.pi * f), L.g_jw(f, *args, delay=False), rtol=1e-9)
-    gp = L.open_loop(*args, delay=True)                 # Pade(3) of exp(-s T/2): close below f_ref/10
-    assert np.allclose(gp(2j * np.pi * f), L.g_jw(f, *args, delay=True), rtol=1e-4)
+    g = L.open_loop(*args, delay=False, gain=1.0)
+    assert np.allclose(g(2j * np.pi * f), L.g_jw(f, *args, delay=False, gain=1.0), rtol=1e-9)
+    gp = L.open_loop(*args, delay=True, gain=1.0)                 # Pade(3) of exp(-s T/2): close below f_ref/10
+    assert np.allclose(gp(2j * np.pi * f), L.g_jw(f, *args, delay=True, gain=1.0), rtol=1e-4)
 
 
 def test_delay_adds_to_bandwidth_and_peaking():
     args = (112.5e-6, 90e6, R1, C1, 0.8e-12, N, FREF)
-    bw0, pk0 = L.bw_peaking(*args, delay=False)
-    bw1, pk1 = L.bw_peaking(*args, delay=True)
+    bw0, pk0 = L.bw_peaking(*args, delay=False, gain=1.0)
+    bw1, pk1 = L.bw_peaking(*args, delay=True, gain=1.0)
     assert bw1 > bw0 and pk1 > pk0
 
 
@@ -64,6 +64,6 @@ def test_loop_rows_reachable_rule():
         b["freq_hz"] = [f + 25e6 for f in b["freq_hz"]]
     assert len(L.reachable(p2, rule="span")) > len(L.reachable(p2, rule="search"))
     rows = L.loop_rows(p, codes={b: 16 for b in range(16)})
-    one = L.bw_peaking(16 * 6.25e-6, 100e6, R1, C1, 0.35e-12 + 0.45e-12, N, FREF)
+    one = L.bw_peaking(16 * 6.25e-6, 100e6, R1, C1, 0.35e-12 + 0.45e-12, N, FREF, gain=1.0)
     assert rows["bw_max_hz"] == pytest.approx(one[0], rel=1e-6)   # straight lines: one KVCO everywhere
     assert rows["n_bands"] == len(kept)

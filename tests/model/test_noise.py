@@ -46,7 +46,7 @@ def test_free_running_vco_is_high_passed():
     f, psd = Nz.source_psds(p, 16 * 6.25e-6, 100e6, 0.45e-12)
     free = Nz.vco_psd(p["noise"]["vco"], f)
     from model.linear import g_jw
-    g = g_jw(f, 16 * 6.25e-6, 100e6, 35.95e3, 30e-12, 0.8e-12, 32, 100e6)
+    g = g_jw(f, 16 * 6.25e-6, 100e6, 35.95e3, 30e-12, 0.8e-12, 32, 100e6, gain=1.0)
     assert np.allclose(psd["vco"], free / np.abs(1 + g) ** 2)
     assert np.all(psd["vco"] <= free * 2)             # the error transfer's peaking stays under 3 dB here
     assert psd["vco"][0] < 1e-3 * free[0]             # far inside the loop: suppressed

@@ -20,6 +20,9 @@ run (no cache, no committed figure):
      vdd - 0.4 V with the bias block, the pump's .noise with up and dn on, the detector's reset pulse, R1, C1,
      C2; KCAL is taken again with dV scaled by the measured I_unit R1 (the hold divider is the same res_high_po as R1), and
      the pump measured again if the code moves;
+     the detector and pump's gain g at the kept band's lock point (its 3.2 GHz vtune) and KCAL's final code, by
+     the pump bench's method (benches/pump.py, gain_at: the net charge against skew about the skew of zero
+     charge s0, over the pump's DC current); the loop's detector gain is g I_cp / 2 pi in every row;
   4. the ISF and the oscillator's noise (benches/isf.py) in the kept band at its 3.2 GHz vtune, self-biased and
      in mirror mode; mirror-mode tuning of the kept band (and a neighbour if it reaches no target);
   5. the dividers' delays (measure.dividers) from a sine of the tank's frequency, swing and common mode;
@@ -36,7 +39,8 @@ settling cycles) and KCAL's 2 x (512 + 8192) cycles (model.kcal). It is not a ru
 Stated floors (not simulated here; the model's other noise terms are): the reference's phase-noise floor
 REF_L_DBC_HZ (the reference is outside this IP) and the dividers' and detector's floor DIV_L_DBC_HZ.
 
-Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters,
+Prints bw_mhz, bw_min_mhz, bw_max_mhz, peaking_db, rj_ps, rj_mirror_ps, lock_time_us, the measured parameters
+(with detector_gain_lock, detector_s0_ps, and the code and vtune they were taken at),
 KCAL's reading of the kept band (kcal_delta, kcal_kvco_mhz_per_v, kcal_code) and run_seconds. Fails (exit 1,
 nothing printed for the rows) when a run fails, an oscillator or divider is dead, or a parameter is missing; a dead mirror-mode (fallback) tank leaves only the mirror's figures unprinted. --agree: then benches/agree.py (two transistor loop runs, the second
 with a reference phase step, against the model). --plots: doc/plots/isf_<corner>.png and
@@ -62,6 +66,7 @@ import spicelib as sl  # noqa: E402
 import osc  # noqa: E402
 import isf  # noqa: E402
 import measure  # noqa: E402
+import pump as pump_bench  # noqa: E402
 
 F_REF = 100e6
 N_DIV = 32
@@ -233,6 +238,29 @@ def kcal_codes(entries, vdd, dv):
     return nominal, codes
 
 
+def detector_gain(c, code, vtune, folder):
+    """The detector and pump's gain at the lock point (benches/pump.py, gain_at); fails on a gain that is
+    missing, not finite or not above zero."""
+    det = pump_bench.gain_at(c, code, vtune, folder)
+    for k in ("s0_s", "gain", "icp_a", "q_fc"):
+        if k not in det:
+            raise RuntimeError(f"pump.gain_at returned no {k!r}")
+    det["gain"] = P.check_gain(det["gain"], "pump.gain_at's gain")
+    for k in ("s0_s", "icp_a"):
+        try:
+            det[k] = float(det[k])
+        except (TypeError, ValueError):
+            det[k] = math.nan
+        if not math.isfinite(det[k]):
+            raise RuntimeError(f"pump.gain_at: {k} is not a number")
+    return det
+
+
+def figure_name(key):
+    """A charge point's key as part of a figure name (-2 -> m2, +2.5 -> p2_5)."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", str(key).replace("-", "m").replace("+", "p"))
+
+
 def vco_noise(iso, nz):
     """The oscillator's noise terms (model.params noise.vco) from the ISF and the .noise at the bias points."""
     L, rs = iso["l_diff"], isf.coil_rs()
@@ -300,6 +328,10 @@ def main():
         code = kc[band]["code"]
         print(f"# KCAL code {code} at dV {dv:.4f} V: pump measured again at it", flush=True)
         pump = measure.pump(c, code, folder / "pump-kcal")
+    # 2b. the detector's gain at the lock point, with KCAL's final code
+    det = detector_gain(c, code, vt_lock, folder / "gain")
+    print(f"# detector gain {det['gain']:.4f} at the lock point: s0 {det['s0_s'] * 1e12:.2f} ps, code {code}, "
+          f"vtune {vt_lock:.3f} V, I_cp {det['icp_a'] * 1e6:.2f} uA", flush=True)
     # 3. oscillator noise, both modes
     iso1, nz1, vco1, st1 = osc_noise(c, band, 1, vt_lock, folder)
     # the mirror (fallback) mode: a dead fallback tank leaves its figures unprinted (their stretch rows fail), as
@@ -333,6 +365,7 @@ def main():
         corner=c["name"], temp_c=float(c["temp"]), vdd=float(vdd), f_ref=F_REF, n_div=N_DIV,
         bands=entries + m_entries,
         icp_unit_a=float(pump["icp_unit_a"]), icp_mismatch=float(pump["mismatch"][1]),
+        detector_gain=det["gain"],
         r1_ohm=float(pump["r1_ohm"]), c1_f=float(pump["c1_f"]), c2_f=float(pump["c2_f"]),
         c_vtune_f=[float(x) for x in cv], pfd_reset_s=float(pump["pfd_reset_s"]),
         div_delay_s=float(div["div_delay_s"]), vt_lo_v=VT_LO, vt_hi_v=vdd - VT_HI_MARGIN,
@@ -389,6 +422,13 @@ def main():
     if m_entries:
         out["kvco_mirror_mhz_per_v"] = m_entries[0]["kvco_hz_per_v"] / 1e6
     out["swing_min_v"] = min(sw for res in (coarse, swings, mir) for pts in res.values() for _, _, sw in pts)
+    out["detector_gain_lock"] = det["gain"]
+    out["detector_s0_ps"] = det["s0_s"] * 1e12
+    out["detector_gain_code"] = code
+    out["detector_gain_vtune_v"] = vt_lock
+    out["detector_icp_ua"] = det["icp_a"] * 1e6
+    for k, q in det["q_fc"].items():
+        out[f"detector_q_{figure_name(k)}_fc"] = float(q)
     out["icp_code"] = code
     out["icp_ua"] = pump["icp_a"] * 1e6
     out["icp_unit_ua"] = pump["icp_unit_a"] * 1e6
@@ -438,7 +478,8 @@ def main():
           f"(rtl/pll_ctrl.sv reset values) and KCAL's {n_kcal} (model/kcal.py); not an RTL run")
     print(f"# loop rows: KCAL's code on every reachable band, counted with the reference at each target / 32 and "
           f"every code the counts' phase can give (codes {codes_rows[0]} .. {codes_rows[-1]}), local KVCO at each "
-          f"lock point; KCAL_NUM {kcal.KCAL_NUM}, level B {dv:.4f} V below vdd/2")
+          f"lock point; KCAL_NUM {kcal.KCAL_NUM}, level B {dv:.4f} V below vdd/2; detector gain "
+          f"{det['gain']:.4f} (taken at band {band}'s lock point) in every row, the code not divided by it")
     print(f"# floors stated, not simulated: reference {REF_L_DBC_HZ} dBc/Hz, dividers and detector "
           f"{DIV_L_DBC_HZ} dBc/Hz (referred to fb)")
     sys.stdout.flush()

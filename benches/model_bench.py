@@ -257,8 +257,13 @@ def detector_gain(c, code, vtune, folder):
 
 
 def figure_name(key):
-    """A charge point's key as part of a figure name (-2 -> m2, +2.5 -> p2_5)."""
-    return re.sub(r"[^A-Za-z0-9_]", "_", str(key).replace("-", "m").replace("+", "p"))
+    """A charge point's skew offset (ps) as part of a figure name, as the pump bench writes it (-2 -> m2)."""
+    try:
+        o = float(key)
+    except (TypeError, ValueError):
+        return re.sub(r"[^A-Za-z0-9_]", "_", str(key))
+    tag = f"{abs(o):g}".replace(".", "_")
+    return f"m{tag}" if o < 0 else (f"p{tag}" if o > 0 else "0")
 
 
 def vco_noise(iso, nz):

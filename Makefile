@@ -3,6 +3,8 @@
 #   make netlist   xschem schematics -> build/netlist/NAME.spice (one .subckt a block)
 #   make lock      the lock bench at tt as the sign-off runs it (divbuf extracted): its figures, then each row with
 #                  its limit and verdict; progress in build/lock-tt/spec/lock/tt/command.log
+#   make agree-100 the agree bench with a 100 ps reference step at CORNER (tt unless given), recorded with its
+#                  printed output in doc/runs/agree-100ps-CORNER.txt, a missed row too
 #   make layout    divbuf's layout: layout/divbuf.tcl run by Magic -> build/layout/divbuf.gds, and its
 #                  extraction for simulation (layout/extract.tcl) -> build/layout/divbuf_pex.spice
 #   make layout-plot  doc/plots/layout_divbuf.png from that GDS (KLayout's Python module: PYTHON_EXE)
@@ -20,7 +22,7 @@ PYTHON  := $(CURDIR)/$(VENV)/bin/python
 JOBS    ?= $(shell nproc)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv netlist layout layout-plot lock flow tuning signoff test clean
+.PHONY: all venv netlist layout layout-plot lock agree-100 flow tuning signoff test clean
 all: netlist layout
 
 venv: $(VENV)/.done
@@ -67,6 +69,18 @@ layout-plot: layout
 
 lock: venv netlist layout
 	signoff sim signoff/kul-strobe-pll.toml lock --corner tt -j 2 --out build/lock-tt
+
+# the record is written whatever the verdict; the bench's exit status is kept
+agree-100: venv netlist layout
+	@mkdir -p build
+	{ AGREE_STEP_PS=100 signoff sim signoff/kul-strobe-pll.toml agree --corner $(or $(CORNER),tt) -j 3 \
+	  --out build/agree-100-$(or $(CORNER),tt) 2>&1; echo $$? >build/agree-100-$(or $(CORNER),tt).status; } | \
+	  tee build/agree-100-$(or $(CORNER),tt).log
+	{ echo "make agree-100 CORNER=$(or $(CORNER),tt)   # AGREE_STEP_PS=100 signoff sim signoff/kul-strobe-pll.toml agree --corner $(or $(CORNER),tt) -j 3 --out build/agree-100-$(or $(CORNER),tt)"; \
+	  sed 's|$(CURDIR)/||g' build/agree-100-$(or $(CORNER),tt).log; echo "# ---- the bench's printed output"; \
+	  sed 's|$(CURDIR)/||g' build/agree-100-$(or $(CORNER),tt)/spec/agree/$(or $(CORNER),tt)/command.log; } \
+	  >doc/runs/agree-100ps-$(or $(CORNER),tt).txt
+	@exit $$(cat build/agree-100-$(or $(CORNER),tt).status)
 
 # the picture is drawn even when a row is missed; the bench's exit status is kept
 flow: venv

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # agree bench: the loop's phase-step response, transistors against the edge model
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -8,17 +9,16 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import isf  # noqa: E402
 import lock  # noqa: E402
 import spicelib as sl  # noqa: E402
 
-STEP_S = 100e-12       # reference phase step, the reference later
-PRE = 2                # closed-loop reference cycles before the step
-N_CYCLES = 28          # reference cycles after the step
-T_VCO = 1 / lock.F_VCO
-T_LEAD = 30e-9         # vtune held and the pump off while the tank starts
-FB_RAMP = 200e-12      # fb's edge, 0 to 100 %: about div16's 10-90 % rise
+STEP_S = float(os.environ.get("AGREE_STEP_PS", "10")) * 1e-12   # reference phase step, the reference later
+PRE = 3                # reference edges after the detector's reset edge and before the step
+N_CYCLES = 25          # reference cycles after the step
+T_LEAD = 30e-9         # vtune held and the pump off while the tank starts; div16 counts from lock.T_RST
 STEP = 3e-12           # the runs' largest step: its frequency error is common to both runs
+DS_MAX = 80e-12        # the in-loop hand-over moves the reference by at most this
+HANDOVER_GAIN = 1.2    # the charge slope assumed for the in-loop hand-over, over the pump's current
 
 
 def model_response(params, band, code, n):
@@ -33,80 +33,67 @@ def model_response(params, band, code, n):
     return np.asarray(resp, float) - before, before
 
 
-def statics(c, band, code):
+def ref_offsets(step):
+    """Each reference edge's time after the detector's reset edge: PRE on the hand-over, then N_CYCLES late by
+    step."""
+    return [m * lock.T_REF + (step if m > PRE else 0.0) for m in range(1 + PRE + N_CYCLES)]
+
+
+def loop_deck(c, band, code, vt, skew0, slope, step, c1_node, progress):
+    """The whole loop (pll of spice/pll.spice): div16 on transistors drives fb through its route to the
+    detector. The reference's edges are placed from the last fb edge of the lead-in, less skew0; the pump and
+    the hold are released 1 ns after the first. The net charge of the next cycle, over slope, moves every later
+    edge to the loop's own zero-charge skew (the in-loop hand-over, alike in both runs); the edges after PRE
+    come `step` late."""
     vdd = c["vdd"]
-    b, cb = lock.bits(band, 4), lock.bits(code, 5)
-    s = [f"Vdd vdd 0 {vdd}", "Vss vss 0 0", f"Vsb sb 0 {vdd}", f"Venb en_bias 0 {vdd}", f"Venv en_vco 0 {vdd}",
-         "Vhold hold 0 0"]
-    s += [f"Vb{3 - i} b{3 - i} 0 {vdd * b[i]}" for i in range(4)]
-    s += [f"Vi{4 - i} icp{4 - i} 0 {vdd * cb[i]}" for i in range(5)]
-    return "\n".join(s) + "\n"
+    vh = vdd / 2
+    offsets = ref_offsets(step)
+    c1 = f"xpll.xtank.xlpf.{c1_node}"
 
+    # lead-in, then the hand-over on the last fb edge
+    ctl = [f"stop when time > {T_LEAD:.6e}", f"tran {STEP:.3e} 1e-6 0 {STEP:.3e}",
+           f"meas tran tfb when v(fb)={vh:.4f} rise=last",
+           f"let th = tfb + {lock.T_REF:.6e} - ({skew0:.6e})",
+           f"if th < {T_LEAD + 1e-9:.6e}", f"let th = th + {lock.T_REF:.6e}", "end"]
+    ctl += lock.closing_lines(vdd, offsets, "pw")
+    ctl += [f'echo "# agree: hand-over at $&th s, fb edge at $&tfb s" >> {progress}']
 
-def loop_deck(c, band, code, vt, delay, skew0, step, c1_node, progress):
-    """pll_tank's bias, vco, coil, divbuf and lpf, with pll_pd, on transistors, the PHY's 40 fF on each phase;
-    div16 as its delay: ngspice stops after each 16th rising edge of fbclk and places fb's edge `delay` after it.
-    The reference's edges are placed once the first fb edge is known: the first resets the detector, the pump
-    and the hold are released 1 ns after it, PRE cycles follow, then every later edge comes `step` late."""
-    vdd = c["vdd"]
-    n_ref = 1 + PRE + N_CYCLES
-    n_fb = n_ref + 1
-    # fb's pwl: its edges filled in as the run goes, placeholders after the tran's end
-    ctl = ["let pw = vector(" + str(2 * (1 + 4 * n_fb)) + ")", "let pw[0] = 0", "let pw[1] = 0"]
-    for j in range(1, 1 + 4 * n_fb):
-        ctl += [f"let pw[{2 * j}] = {1.001e-6 + j * 1e-12:.6e}", f"let pw[{2 * j + 1}] = 0"]
+    # in-loop hand-over: the first whole cycle's net charge, between ph0 edges
+    o = offsets[1]
+    ctl += ["delete all", f"let tk = th + {o + 3e-9:.6e}", "stop when time > tk", "resume",
+            f"let tq = th + {o - 3e-9:.6e}",
+            f"meas tran qa when v(ph0)={vh:.4f} rise=1 td=$&tq",
+            f"meas tran qb when v(ph0)={vh:.4f} rise=last",
+            "meas tran q1 integ i(v.xpll.xpd.vicp) from=$&qa to=$&qb",
+            f"let ds = -q1 / {slope:.6e}",
+            f"if ds > {DS_MAX:.3e}", f"let ds = {DS_MAX:.3e}", "end",
+            f"if ds < {-DS_MAX:.3e}", f"let ds = {-DS_MAX:.3e}", "end"]
+    first = 1 + 4 * 2
+    for j in range(first, 1 + 4 * len(offsets)):
+        ctl.append(f"let pw[{2 * j}] = pw[{2 * j}] - ds")
+    ctl += ["alter @vref[pwl] = pw",
+            f'echo "# agree: net charge $&q1 C in the first cycle: the later reference edges $&ds s earlier" '
+            f'>> {progress}']
 
-    # lead-in, then the first counted fbclk edge
-    ctl += [f"stop when time > {T_LEAD:.6e}", f"tran {STEP:.3e} 1e-6 0 {STEP:.3e}",
-            f"meas tran tz when v(fbclk)={vdd / 2:.4f} rise=1 td={T_LEAD - 3 * T_VCO:.6e}", "let kf = 0"]
+    # to 3 ns after the last edge
+    ctl += ["delete all", f"let tend = th - ds + {offsets[-1] + 3e-9:.6e}", "stop when time > tend", "resume",
+            f'echo "# agree: run ended at $&tend s" >> {progress}',
+            "wrdata wave.txt v(ref) v(fb) v(ph0) i(v.xpll.xpd.vicp) v(xpll.vtune)"]
 
-    # each fb edge from fbclk's 16th rising edge after the last
-    ctl += [f"while kf < {n_fb}",
-            "delete all",
-            f"let ts = tz + {32 * T_VCO + delay / 2:.6e}",
-            "stop when time > ts",
-            "resume",
-            f"let tq = tz + {T_VCO:.6e}",
-            f"meas tran zk when v(fbclk)={vdd / 2:.4f} rise=16 td=$&tq",
-            f"let te = zk + {delay:.6e}",
-            "let j = 2 * (1 + 4 * kf)",
-            f"let pw[j] = te - {FB_RAMP / 2:.6e}", "let pw[j + 1] = 0",
-            f"let pw[j + 2] = te + {FB_RAMP / 2:.6e}", f"let pw[j + 3] = {vdd:.5f}",
-            f"let pw[j + 4] = te + {5e-9 - FB_RAMP / 2:.6e}", f"let pw[j + 5] = {vdd:.5f}",
-            f"let pw[j + 6] = te + {5e-9 + FB_RAMP / 2:.6e}", "let pw[j + 7] = 0",
-            "alter @vfb[pwl] = pw"]
-
-    # hand-over: the reference from the first fb edge
-    offsets = [m * lock.T_REF + (step if m > PRE else 0.0) for m in range(n_ref)]
-    ctl += ["if kf = 0", f"let th = te + {lock.T_REF:.6e} - ({skew0:.6e})"]
-    ctl += lock.closing_lines(vdd, offsets, "pr")
-    ctl += [f"let tend = th + {(n_ref - 1) * lock.T_REF + 3e-9:.6e}",
-            "end",
-            f'echo "# fb edge $&kf at $&te s" >> {progress}',
-            "let tz = zk",
-            "let kf = kf + 1",
-            "end",
-            "delete all", "stop when time > tend", "resume",
-            "wrdata wave.txt v(ref) v(fb) v(ph0) i(v.xpd.vicp)"]
-
-    ic = f"v(outp)={lock.KICK[0]} v(outn)={lock.KICK[1]} v(vtune)={vt:.6f} v(xlpf.{c1_node})={vt:.6f}"
-    return f"""* agree bench: transistor loop, reference step {step * 1e12:.0f} ps, {c['name']}
+    ic = (f"v(xpll.vtune)={vt:.6f} v({c1})={vt:.6f} v(xpll.xtank.outp)={lock.KICK[0]} "
+          f"v(xpll.xtank.outn)={lock.KICK[1]}")
+    return f"""* agree bench: whole transistor loop, reference step {step * 1e12:g} ps, {c['name']}
 {sl.header_text(c)}{lock.cells()}.include {sl.ROOT}/spice/coil.spice
 .include {sl.ROOT}/spice/pll.spice
-{isf.tank_body(drop=('xdiv16',))}{statics(c, band, code)}{lock.hold_lines(vt, 'vtune', f'xlpf.{c1_node}', 1e-6)}Vref ref 0 pwl(0 0 1e-6 0)
+Vdd vdd 0 {vdd}
+{lock.controls(c, band, code)}{lock.hold_lines(vt, 'xpll.vtune', c1, 1e-6)}Vref ref 0 pwl(0 0 1e-6 0)
 Vcpen cp_en 0 pwl(0 0 1e-6 0)
-Vfb fb 0 pwl(0 0 1e-6 0)
-Cphy0 ph0 0 40f
-Cphy90 ph90 0 40f
-Cphy180 ph180 0 40f
-Cphy270 ph270 0 40f
-xpd ref fb icp4 icp3 icp2 icp1 icp0 hold cp_en ib_cp vtune vt_hi vt_lo vdd vss pll_pd
-Cw_ref ref 0 15f
-Cw_vtune vtune 0 10f
-Cw_ibcp ib_cp 0 15f
+Vhold hold 0 0
+xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en
++ rstb_div vt_hi vt_lo vdd 0 pll
 .ic {ic}
 .option method=trap klu
-.save v(ref) v(fb) v(fbclk) v(ph0) i(v.xpd.vicp)
+.save v(ref) v(fb) v(ph0) i(v.xpll.xpd.vicp) v(xpll.vtune)
 .control
 set num_threads=1
 """ + "\n".join(ctl) + """
@@ -115,14 +102,25 @@ set num_threads=1
 """
 
 
-def run_loop(c, band, code, vt, delay, skew0, step, c1_node, folder):
+def run_loop(c, band, code, vt, skew0, slope, step, c1_node, folder):
     """One loop run: fb - ref (s) and the pump's net charge (C) at each reference edge after the detector's
-    reset edge."""
-    vdd = c["vdd"]
+    reset edge, and the run's seconds."""
     d = Path(folder)
+    t0 = time.time()
     with lock.Progress(d / "progress.txt") as pg:
-        sl.run(loop_deck(c, band, code, vt, delay, skew0, step, c1_node, str(pg.path)), d, "loop", timeout=3600)
-    t, (ref, fb, ph0, icp) = lock.read_wave(d, 4)
+        sl.run(loop_deck(c, band, code, vt, skew0, slope, step, c1_node, str(pg.path)), d, "loop", timeout=3600)
+    seconds = time.time() - t0
+    offs, q, t_end = read_loop(c, d)
+    print(f"# agree: {d.name} run: {t_end * 1e9:.1f} ns simulated in {seconds:.0f} s "
+          f"({seconds / (t_end * 1e9):.2f} s a ns)", flush=True)
+    return offs, q, seconds
+
+
+def read_loop(c, d):
+    """fb - ref (s) and the pump's net charge (C) at each reference edge after the reset edge, and the run's end
+    (s), from a loop run's folder."""
+    vdd = c["vdd"]
+    t, (ref, fb, ph0, icp, vtune) = lock.read_wave(d, 5)
     re_ = lock.crossings(t, ref, vdd / 2)
     fe = lock.crossings(t, fb, vdd / 2)
     if len(re_) != 1 + PRE + N_CYCLES:
@@ -135,7 +133,7 @@ def run_loop(c, band, code, vt, delay, skew0, step, c1_node, folder):
                              f"{r * 1e9:.3f} ns in {d.name}")
         offs.append(near[0] - r)
     q = lock.cycle_charges(t, dict(ph0=ph0, icp=icp), re_[1:], vdd)
-    return np.array(offs), q
+    return np.array(offs), q, float(t[-1])
 
 
 def crossing_time(resp, level):
@@ -147,61 +145,69 @@ def crossing_time(resp, level):
     return float((i - 1 + (level - resp[i - 1]) / (resp[i] - resp[i - 1])) * lock.T_REF)
 
 
-def run_agree(c, params, band, code, vt, delay, folder):
+def run_agree(c, params, band, code, vt, div16_delay_s, folder):
+    """div16_delay_s is not used: div16 runs on transistors in the loop."""
     start = time.time()
     folder = Path(folder)
     lock.freeze_cells(folder)
     c1_node = lock.lpf_c1_node()
     m, before = model_response(params, band, code, N_CYCLES)
-    print(f"# agree: band {band}, pump code {code}, vtune {vt:.4f} V; divbuf on transistors, div16 behavioural: fb "
-          f"{delay * 1e12:.1f} ps (div16's measured delay) after each 16th rising edge of fbclk, a {FB_RAMP * 1e12:.0f} ps "
-          f"edge", flush=True)
-    print(f"# agree: two runs side by side, the reference {STEP_S * 1e12:.0f} ps late in the second from its "
-          f"{PRE + 2}th edge; the response is their difference", flush=True)
+    slope = HANDOVER_GAIN * code * float(params["icp_unit_a"])
+    print(f"# agree: band {band}, pump code {code}, vtune {vt:.4f} V; the whole loop on transistors (div16 "
+          f"included, fb on its route to the detector), {STEP * 1e12:.0f} ps largest step", flush=True)
+    print(f"# agree: two runs side by side, the reference {STEP_S * 1e12:g} ps late in the second from the "
+          f"detector's reset edge's {PRE + 1}th successor; the response is their difference", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(run_loop, c, band, code, vt, delay, before, s, c1_node, folder / name)
+        runs = [pool.submit(run_loop, c, band, code, vt, before, slope, s, c1_node, folder / name)
                 for name, s in (("base", 0.0), ("step", STEP_S))]
-        (base, q_base), (stepped, q_step) = (r.result() for r in runs)
+        (base, q_base, sec_base), (stepped, q_step, sec_step) = (r.result() for r in runs)
     diff = stepped - base
     pre_err = float(np.max(np.abs(diff[:PRE])))
-    if pre_err > 0.5e-12:
-        raise SystemExit(f"agree: the two runs differ by {pre_err * 1e12:.2f} ps before the step")
+    if pre_err > 0.05 * STEP_S:
+        raise SystemExit(f"agree: the two runs differ by {pre_err * 1e12:.3f} ps before the step")
     tr = diff[PRE:]
-    # the detector and pump's gain in the loop: the extra charge a cycle over the extra phase error, first ten cycles
+
+    # the detector and pump's gain in the loop: the extra charge a cycle over the extra phase error, ten cycles
     dq, dp = (q_step - q_base)[PRE:PRE + 10], tr[:10]
     gain = float(np.sum(dq * dp) / np.sum(dp * dp))
     err = 100 * np.max(np.abs(tr - m)) / np.max(np.abs(m))
-    print(f"# agree: base run fb - ref (ps): {np.round(base * 1e12, 2).tolist()}")
-    print(f"# agree: transistor response (ps): {np.round(tr * 1e12, 2).tolist()}")
-    print(f"# agree: model response (ps): {np.round(m * 1e12, 2).tolist()}", flush=True)
+    print(f"# agree: base run fb - ref (ps): {np.round(base * 1e12, 3).tolist()}")
+    print(f"# agree: transistor response (ps): {np.round(tr * 1e12, 3).tolist()}")
+    print(f"# agree: model response (ps): {np.round(m * 1e12, 3).tolist()}", flush=True)
+    t50, t50_m = crossing_time(tr, -STEP_S / 2), crossing_time(m, -STEP_S / 2)
+    tz, tz_m = crossing_time(tr, 0.0), crossing_time(m, 0.0)
+    print(f"# agree: time to 50 %: {t50 * 1e9:.1f} ns against the model's {t50_m * 1e9:.1f} ns; zero crossing "
+          f"{tz * 1e9:.1f} ns against {tz_m * 1e9:.1f} ns", flush=True)
+
     # the figure's reach: the same response against the model with the pump's current off by -20 % and +20 %
+    reach = {}
     for scale in (0.8, 1.2):
         m_off, _ = model_response(dict(params, icp_unit_a=params["icp_unit_a"] * scale), band, code, N_CYCLES)
-        print(f"# agree: against the model with I_cp x {scale}: "
-              f"{100 * np.max(np.abs(tr - m_off)) / np.max(np.abs(m_off)):.2f} %", flush=True)
-    figs = dict(band=band, icp_code=code, div16_delay_ps=delay * 1e12, model_offset_ps=before * 1e12,
+        reach[scale] = 100 * np.max(np.abs(tr - m_off)) / np.max(np.abs(m_off))
+        print(f"# agree: against the model with I_cp x {scale}: {reach[scale]:.2f} %", flush=True)
+    figs = dict(band=band, icp_code=code, step_ps=STEP_S * 1e12, model_offset_ps=before * 1e12,
                 detector_gain_ua=gain * 1e6, model_icp_ua=code * float(params["icp_unit_a"]) * 1e6,
                 pre_step_diff_ps=pre_err * 1e12,
-                t50_ns=crossing_time(tr, -STEP_S / 2) * 1e9, t50_model_ns=crossing_time(m, -STEP_S / 2) * 1e9,
-                tzero_ns=crossing_time(tr, 0.0) * 1e9, tzero_model_ns=crossing_time(m, 0.0) * 1e9,
+                t50_ns=t50 * 1e9, t50_model_ns=t50_m * 1e9, tzero_ns=tz * 1e9, tzero_model_ns=tz_m * 1e9,
                 step_peak_ps=float(np.max(np.abs(tr))) * 1e12, model_peak_ps=float(np.max(np.abs(m))) * 1e12,
-                step_error_pct=float(err), run_seconds=time.time() - start)
+                error_icp_low_pct=float(reach[0.8]), error_icp_high_pct=float(reach[1.2]),
+                step_error_pct=float(err), loop_seconds=max(sec_base, sec_step), run_seconds=time.time() - start)
     for k, v in figs.items():
         print(f"{k} = {v:.3f}" if isinstance(v, float) else f"{k} = {v}", flush=True)
     return figs
 
 
 def main():
-    """agree.py PARAMS.json BAND CODE VTUNE DIV16_DELAY: the transistor part alone on a saved parameter set."""
-    if len(sys.argv) != 6:
-        raise SystemExit("usage: agree.py PARAMS.json BAND CODE VTUNE DIV16_DELAY (benches/model_bench.py --agree "
-                         "builds the set and calls run_agree)")
+    """agree.py PARAMS.json BAND CODE VTUNE: the transistor part alone on a saved parameter set."""
+    if len(sys.argv) not in (5, 6):
+        raise SystemExit("usage: agree.py PARAMS.json BAND CODE VTUNE (benches/model_bench.py --agree builds the "
+                         "set and calls run_agree)")
     if str(sl.ROOT) not in sys.path:
         sys.path.insert(0, str(sl.ROOT))
     from model.params import load
     c = sl.corner()
-    run_agree(c, load(sys.argv[1]), int(sys.argv[2]), int(sys.argv[3]), float(sys.argv[4]),
-              float(sys.argv[5]), sl.run_folder(f"agree-{c['name']}"))
+    run_agree(c, load(sys.argv[1]), int(sys.argv[2]), int(sys.argv[3]), float(sys.argv[4]), None,
+              sl.run_folder(f"agree-{c['name']}"))
 
 
 if __name__ == "__main__":

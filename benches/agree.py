@@ -156,7 +156,7 @@ def run_agree(c, params, band, code, vt, div16_delay_s, folder):
     print(f"# agree: band {band}, pump code {code}, vtune {vt:.4f} V; the whole loop on transistors (div16 "
           f"included, fb on its route to the detector), {STEP * 1e12:.0f} ps largest step", flush=True)
     print(f"# agree: two runs side by side, the reference {STEP_S * 1e12:g} ps late in the second from the "
-          f"detector's reset edge's {PRE + 1}th successor; the response is their difference", flush=True)
+          f"{PRE + 1}th edge after the detector's reset edge; the response is their difference", flush=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         runs = [pool.submit(run_loop, c, band, code, vt, before, slope, s, c1_node, folder / name)
                 for name, s in (("base", 0.0), ("step", STEP_S))]

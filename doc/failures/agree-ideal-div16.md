@@ -29,6 +29,7 @@ close to linear between the two steps on the present detector and pump.
 | Corner | step_error_pct | Time to 50 %, transistors / model | Zero crossing, transistors / model | Against I_cp x 0.8 / x 1.2 | Gain in the loop | Loop runs / whole bench | Record |
 |---|---|---|---|---|---|---|---|
 | tt | 7.86 % | 72.3 / 78.9 ns | 157.5 / 185.8 ns | 19.5 / 2.7 % | 83.9 µA | 348 / 590 s | doc/runs/agree-100ps-tt.txt |
+| slow | 15.77 % | 72.4 / 83.5 ns | 139.2 / 182.7 ns | 27.8 / 6.1 % | 75.5 µA | 333 / 562 s | doc/runs/agree-100ps-slow.txt |
 
 ## Run time
 

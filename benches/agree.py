@@ -148,6 +148,8 @@ def crossing_time(resp, level):
 def run_agree(c, params, band, code, vt, div16_delay_s, folder):
     """div16_delay_s is not used: div16 runs on transistors in the loop."""
     start = time.time()
+    if not STEP_S > 0:
+        raise SystemExit(f"agree: AGREE_STEP_PS must be a positive step (the reference later), not {STEP_S * 1e12:g}")
     folder = Path(folder)
     lock.freeze_cells(folder)
     c1_node = lock.lpf_c1_node()

@@ -23,13 +23,15 @@ same bench with 100 ps and writes its record.
 | slow | 16.12 % | 71.2 / 83.6 ns | 138.6 / 182.9 ns | 28.2 / 6.1 % | 300 / 524 s | doc/runs/agree-10ps-slow.txt |
 | fast | 8.20 % | 66.8 / 71.6 ns | 147.3 / 177.4 ns | 19.4 / 4.0 % | 382 / 643 s | doc/runs/agree-10ps-fast.txt |
 
-The 100 ps step, through `make agree-100`, reads almost the same as the 10 ps step, so the loop's response is
-close to linear between the two steps on the present detector and pump.
+The 100 ps step, through `make agree-100`, reads almost the same as the 10 ps step at tt and slow, so there the
+loop's response is close to linear between the two steps on the present detector and pump. At fast the 100 ps
+response crosses zero 7 ns earlier than the 10 ps one and reads 10.7 % against 8.2 %.
 
 | Corner | step_error_pct | Time to 50 %, transistors / model | Zero crossing, transistors / model | Against I_cp x 0.8 / x 1.2 | Gain in the loop | Loop runs / whole bench | Record |
 |---|---|---|---|---|---|---|---|
 | tt | 7.86 % | 72.3 / 78.9 ns | 157.5 / 185.8 ns | 19.5 / 2.7 % | 83.9 µA | 348 / 590 s | doc/runs/agree-100ps-tt.txt |
 | slow | 15.77 % | 72.4 / 83.5 ns | 139.2 / 182.7 ns | 27.8 / 6.1 % | 75.5 µA | 333 / 562 s | doc/runs/agree-100ps-slow.txt |
+| fast | 10.70 % | 64.9 / 71.5 ns | 140.0 / 177.1 ns | 22.0 / 3.0 % | 113.4 µA | 313 / 573 s | doc/runs/agree-100ps-fast.txt |
 
 ## Run time
 

@@ -3,9 +3,9 @@
 The agree bench compares the loop's response to a reference phase step on transistors with the edge model's.
 Its first version ran div16 as an ideal delay: ngspice stopped at each 16th rising edge of fbclk and placed fb's
 edge, a 200 ps PWL ramp, at div16's measured delay after it. The specification allows no ideal delay in or
-between the IP's blocks in a transistor run. Its 100 ps step also sat where the detector and pump's gain is
-near 1 (1.07 to 1.25 at +-100 ps), while the gain about lock is 1.28 to 1.63, so a small-signal error of 30 %
-could pass.
+between the IP's blocks in a transistor run. Its 100 ps step also reached well outside the detector's
+small-signal region, where the pump bench reads a gain of 1.25 to 1.60 times the pump's current about aligned
+edges (doc/runs/pump-fbdiv16-*.txt), so an error of the model's small-signal gain could pass unseen.
 
 ## Fix
 
@@ -61,7 +61,7 @@ error, over the first ten cycles after the step.
 | slow | 76.6 µA | 71.4 µA |
 | fast | 109.9 µA | 114.9 µA |
 
-At 10 ps the loop therefore does not show the 1.28 to 1.63 gain that the pump bench measures about aligned edges.
+At 10 ps the loop therefore does not show the gain that the pump bench measures about aligned edges.
 In the base run fb leads the reference by 23 to 37 ps through the measured cycles, so the 10 ps response is taken
 about that point. The bench does not separate the loop's own static offset there from the lead-in's residual drift.
 These figures are for the present detector and pump.

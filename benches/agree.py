@@ -18,7 +18,6 @@ N_CYCLES = 25          # reference cycles after the step
 T_LEAD = 30e-9         # vtune held and the pump off while the tank starts; div16 counts from lock.T_RST
 STEP = 3e-12           # the runs' largest step: its frequency error is common to both runs
 DS_MAX = 80e-12        # the in-loop hand-over moves the reference by at most this
-HANDOVER_GAIN = 1.2    # the charge slope assumed for the in-loop hand-over, over the pump's current
 
 
 def model_response(params, band, code, n):
@@ -154,7 +153,8 @@ def run_agree(c, params, band, code, vt, div16_delay_s, folder):
     lock.freeze_cells(folder)
     c1_node = lock.lpf_c1_node()
     m, before = model_response(params, band, code, N_CYCLES)
-    slope = HANDOVER_GAIN * code * float(params["icp_unit_a"])
+    # the hand-over's charge slope: the detector's gain that the model bench measured at this corner
+    slope = float(params["detector_gain"]) * code * float(params["icp_unit_a"])
     print(f"# agree: band {band}, pump code {code}, vtune {vt:.4f} V; the whole loop on transistors (div16 "
           f"included, fb on its route to the detector), {STEP * 1e12:.0f} ps largest step", flush=True)
     print(f"# agree: two runs side by side, the reference {STEP_S * 1e12:g} ps late in the second from the "

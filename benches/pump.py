@@ -1,42 +1,5 @@
 #!/usr/bin/env python3
-"""pump bench: static phase error of the detector and pump at lock, one mismatch sample a run.
-
-pfd + cp + lpf on transistors, with the bias block feeding the pump's ib (ib_cp), at the corner of
-$SIGNOFF_CORNER / $CORNER. vtune is held at 0.4 V, vdd/2 and vdd - 0.4 V in turn by a 1 nF capacitor
-(precharged through 100 kOhm, a 100 us time constant) with the loop filter on it; a 0 V source between the
-pump's vtune pin and the node reads the pump's output current. fb carries div16's own edge: a first short run
-of div16 (clocked by an ideal 1.6 GHz fbclk with 40 ps edges) with its 20 fF route and the detector's input
-gives fb's rising and falling edges, which the main transient replays as fb's source (div16 itself in the main
-transient took several times as long). ref is an ideal 100 MHz clock with 40 ps (10-90 %) edges, placed so
-that fb - ref (both at vdd/2) takes one value a cycle, in one transient a vtune point:
-
-    cycle 0: s = 0 (start-up), cycles 1..4: s = -20, -5, +5, +20 ps
-
-The skews are read back from the waveforms (ref and fb at vdd/2). The net pump charge of a cycle (10 ns window
-from 2 ns before the ref edge) is linear in s near zero; the line through cycles 1..4 gives the skew of zero net
-charge, s0, which is where the loop settles: the static phase error (fb minus ref). Its slope must be near the
-pump current (a dead detector or pump, or up and down swapped, fail). Cycles 2 and 3 (+-5 ps) give the dead zone
-and the detector's gain there: the net charge must be negative at -5 ps and positive at +5 ps, and the charge
-difference over their skew difference, against the pump's DC current, is the gain. The aligned cycle 0 gives
-the detector's reset pulse width (up and dn both above vdd/2).
-After each transient, ideal switches hand the pump's four inputs from the detector to ideal levels (the same
-pump, so the same mismatch sample) and three operating points with vtune held (idle, UP alone, DN alone) give the
-DC UP and DN currents and their mismatch, how far the dummy node moves from its idle level (which carries the
-buffer's designed offset) while the whole of the other current is steered into or out of it (the first cut's
-buffer railed there), and the window comparators' outputs, which sense vtune: held at vdd/2 both must stay low
-(in the transient and the one-sided states), at 0.4 V vt_lo high, at vdd - 0.4 V vt_hi high.
-Trap at a 100 ps maximum step with reltol 1e-4 and trtol 1 (the zero-charge skews agree within 0.05 ps with a
-25 ps maximum step); about 20 to 35 s of one core a run. Bench-only ideal parts: the clocks, the holding source
-and capacitor, the switches and levels of the DC part, the integrator.
-
-Pump code: the code of the band the lock bench locks in at the corner (LOCK_BAND; MID_BAND at a crossing), from
-the pump-code table (model.icp_table).
-Prints phase_error_ps (the signed worst of the three points), the three values, reset_ps (the widest of the
-three points) and reset_narrow_ps, deadzone_ok and detector_gain (the gain farthest from 1), the currents and
-mismatch at each point, run_seconds. The nominal run (no mismatch sample) also prints the loop gain's analog
-product as the model bench defines it: r1_kohm and icp_r1_v, the pump's DC current a code step at vdd/2 times
-lpf's R1 from its AC fit (benches/measure.py, filter_rc). Exits non-zero on a failed run or a failed check.
-"""
+"""pump bench: zero-charge skew, gain and dead zone of the detector and pump at lock"""
 import os
 import sys
 import time
@@ -63,6 +26,14 @@ ZERO_CYCLES = [1, 2, 3, 4]
 ALIGNED = 0             # the start-up cycle is aligned: its reset pulse is read, its charge is not
 DEAD_ZONE = (2, 3)      # the cycles at -5 and +5 ps
 MAX_STEP = 100e-12
+
+# lowest pump code KCAL chooses at the corner: the least kcal_code_bNN over the reachable bands at -40, 27 and
+# 125 C (doc/runs/signoff/model-*.txt)
+LOW_CODE = {"tt": 13, "slow": 12, "fast": 13}
+
+# the second transient: a start-up cycle at s0, then fb at s0 plus each offset
+GAIN_OFFSETS = [-5, -2, 0, 2, 5]
+GAIN_SKEWS = [0] + GAIN_OFFSETS
 
 
 def pump_code(band=MID_BAND):
@@ -252,11 +223,15 @@ def measure_point(w, vdd, refs):
     return out
 
 
-def zero_skews(c, code, folder, vts=None, fb_div16=True):
+def zero_skews(c, code, folder, vts=None, fb_div16=True, fb_shape=None):
     """Run the three points; returns (list of per-point dicts, vtune points). fb_div16: fb from div16 (the
-    pump bench), else an ideal clock (the spur bench, whose lock runs drive ideal edges)."""
+    pump bench), else an ideal clock (the spur bench, whose lock runs drive ideal edges). fb_shape: div16's
+    edge from an earlier div16_edge run."""
     vts = vts or vpoints(c["vdd"])
-    fb_shape = div16_edge(c, folder) if fb_div16 else None
+    if fb_div16 and fb_shape is None:
+        fb_shape = div16_edge(c, folder)
+    elif not fb_div16:
+        fb_shape = None
     if fb_shape:
         refs = [T0 + k * T_REF - s for k, s in enumerate(SKEWS)]
     else:
@@ -286,10 +261,55 @@ def zero_skews(c, code, folder, vts=None, fb_div16=True):
         r["vt_lo_max"] = max(r["vt_lo_max"], r["iuplo_dc"], r["idnlo_dc"])
         r["vt_hi_min"] = min(r["vt_hi_min"], r["iuphi_dc"], r["idnhi_dc"])
         r["vt_lo_min"] = min(r["vt_lo_min"], r["iuplo_dc"], r["idnlo_dc"])
+        r["icp"] = icp
         if fb_shape:
             r["fb_rise_ps"] = fb_shape["rise_1090"] * 1e12
+            r["fb_shape"] = fb_shape
         res.append(r)
     return res, vts
+
+
+def charge_about(c, code, vtune, s0, icp, fb_shape, folder):
+    """The second transient at one vtune point: fb at s0 + GAIN_OFFSETS (ps), div16's edge. Returns the net
+    charge at each offset (fC), the skews read back (ps) and the +-2 ps slope against icp."""
+    skews = [s0 + o * 1e-12 for o in GAIN_SKEWS]
+    refs = [T0 + k * T_REF - s for k, s in enumerate(skews)]
+    sl.run(deck(c, code, skews, [vtune], fb_shape=fb_shape), folder, "gain")
+    w = read(folder, 0)
+    t = w["t"]
+    qn = lambda x: np.interp(x, t, w["qn"]) * 1e-15
+    er, ef = crossings(t, w["ref"], c["vdd"] / 2, True), crossings(t, w["fb"], c["vdd"] / 2, True)
+    q, sk = {}, {}
+    for k, o in enumerate(GAIN_SKEWS):
+        if k == 0:
+            continue
+        r = refs[k]
+        if r + 8e-9 > t[-1]:
+            raise RuntimeError(f"the gain transient ends before the cycle at {o:+d} ps")
+        tr_, tf_ = er[np.argmin(abs(er - r))], ef[np.argmin(abs(ef - r))]
+        if abs(tr_ - r) > 0.2e-9 or abs(tf_ - r) > 0.2e-9:
+            raise RuntimeError(f"ref or fb edge missing near {r * 1e9:.2f} ns")
+        q[o] = (qn(r + 8e-9) - qn(r - 2e-9)) * 1e15
+        sk[o] = (tf_ - tr_) * 1e12
+    gain = (q[2] - q[-2]) * 1e-15 / ((sk[2] - sk[-2]) * 1e-12) / icp
+    if not 0.5 < gain < 2.0:
+        raise RuntimeError(f"gain {gain:.3f} about s0 at {vtune} V: detector or pump dead, or up and down swapped")
+    return dict(q_fc=q, skews_ps=sk, gain=gain)
+
+
+def gain_at(c, code, vtune, folder):
+    """The pump bench's gain at one vtune point and one code, nominal devices: s0 from the first transient, the
+    net charge at s0 + GAIN_OFFSETS from the second, gain = the +-2 ps slope against the DC current."""
+    folder = Path(folder)
+    res, _ = zero_skews(c, code, folder / "zero", [vtune])
+    r = res[0]
+    g = charge_about(c, code, vtune, r["s0"], r["icp"], r["fb_shape"], folder / "about")
+    return dict(s0_s=r["s0"], gain=g["gain"], icp_a=r["icp"], q_fc=g["q_fc"])
+
+
+def deadzone_clear(q):
+    """Net charge negative at s0 - 2 and s0 - 5 ps, positive at s0 + 2 and s0 + 5 ps."""
+    return q[-5] < 0 and q[-2] < 0 and q[2] > 0 and q[5] > 0
 
 
 def main():
@@ -302,10 +322,22 @@ def main():
     code = pump_code(band)
     res, vts = zero_skews(c, code, folder)
     worst = max((r["s0"] for r in res), key=abs)
+    names = ["lo", "mid", "hi"]
+
+    # gain and dead zone about s0, nominal run only: the lock band's code and KCAL's lowest
+    about = {}
+    if not seed:
+        fb_shape = res[0]["fb_shape"]
+        low = LOW_CODE.get(c["name"], code)
+        for cd in dict.fromkeys([code, low]):
+            rc = res if cd == code else zero_skews(c, cd, Path(folder) / f"zero-c{cd}", fb_shape=fb_shape)[0]
+            for n, v, r in zip(names, vts, rc):
+                print(f"# gain about s0: code {cd}, vtune {v} V", flush=True)
+                g = charge_about(c, cd, v, r["s0"], r["icp"], fb_shape, Path(folder) / f"about-c{cd}-{n}")
+                about[(cd, n)] = dict(g, s0=r["s0"], icp=r["icp"])
     print(f"# pump bench, corner {c['name']}, band {band}, code {code} (I_cp nominal {code * 6.25:.2f} uA); "
           f"fb from div16, ref with 40 ps edges")
     print(f"phase_error_ps = {worst * 1e12:.3f}")
-    names = ["lo", "mid", "hi"]
     mm = []
     for n, v, r in zip(names, vts, res):
         iu, idn = r["iup_dc"], r["idn_dc"]
@@ -331,9 +363,20 @@ def main():
     print(f"fb_rise_ps = {res[0]['fb_rise_ps']:.1f}")
     print(f"reset_ps = {max(r['reset'] for r in res) * 1e12:.2f}")
     print(f"reset_narrow_ps = {min(r['reset'] for r in res) * 1e12:.2f}")
-    # dead zone: -5 ps must give a negative net charge, +5 ps a positive one, at every point
-    print(f"deadzone_ok = {int(all(r['q_m5'] < 0 < r['q_p5'] for r in res))}")
-    print(f"detector_gain = {max((r['gain5'] for r in res), key=lambda g: abs(g - 1)):.4f}")
+    if about:
+        for (cd, n), a in about.items():
+            q, sk = a["q_fc"], a["skews_ps"]
+            print(f"# code {cd}, vtune {n}: s0 {a['s0'] * 1e12:+.2f} ps, I_cp {a['icp'] * 1e6:.2f} uA; skews read "
+                  f"back {', '.join(f'{sk[o]:+.2f}' for o in GAIN_OFFSETS)} ps; net charge "
+                  f"{', '.join(f'{q[o]:+.4f}' for o in GAIN_OFFSETS)} fC")
+            print(f"s0_{n}_c{cd}_ps = {a['s0'] * 1e12:.3f}")
+            for o in GAIN_OFFSETS:
+                tag = f"m{-o}" if o < 0 else (f"p{o}" if o > 0 else "0")
+                print(f"q_{tag}_{n}_c{cd}_fc = {q[o]:.4f}")
+            print(f"gain_{n}_c{cd} = {a['gain']:.4f}")
+        # dead zone: net charge of the right sign at s0 +- 2 and +- 5 ps, every point and both codes
+        print(f"deadzone_ok = {int(all(deadzone_clear(a['q_fc']) for a in about.values()))}")
+        print(f"detector_gain = {max((a['gain'] for a in about.values()), key=lambda g: abs(g - 1)):.4f}")
     print(f"mismatch_pct = {max(mm, key=abs):.3f}")
     print(f"dum_dc_mv = {max(r['dum_move'] for r in res) * 1e3:.2f}")
     # window comparators on vtune: held at vdd/2 they must stay low through the one-sided pulses; held at

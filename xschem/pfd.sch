@@ -30,8 +30,8 @@ C {devices/lab_pin.sym} 20 170 0 0 {name=l5 lab=ua}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l6 lab=refc}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 lab=ux}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MU3 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=2.6: pulls X low in the reset loop (about 10.5 um of gate); the loop sized for a reset of at most 200 ps at slow and at slow and cold} 60 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MU3 L=0.15 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=5.2: pulls X low in the reset loop (about 12 um of gate); the loop sized for a reset of at most 200 ps at slow} 60 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 lab=ux}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 lab=r}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 lab=vss}
@@ -48,14 +48,14 @@ C {devices/lab_pin.sym} 420 170 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 380 200 0 0 {name=l18 lab=ux}
 C {devices/lab_pin.sym} 420 230 0 0 {name=l19 lab=uy}
 C {devices/lab_pin.sym} 420 200 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MU5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=3: discharges Y on the ref edge (ref-to-up delay, ~10 um load)} 460 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=MU5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=6: discharges Y on the ref edge; wide so that Y is settled low when the reset comes, else the flop set later resets sooner and the net width grows faster than the skew (S-1)} 460 380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 370 0 0 {name=l21 lab=uy}
 C {devices/lab_pin.sym} 380 400 0 0 {name=l22 lab=refc}
 C {devices/lab_pin.sym} 420 430 0 0 {name=l23 lab=ub}
 C {devices/lab_pin.sym} 420 400 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MU6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {W=3: series with MU5, gated by X} 460 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 600 0 0 {name=MU6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W=4: series with MU5, gated by X; wider loads X in the reset loop} 460 580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 570 0 0 {name=l25 lab=ub}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l26 lab=ux}
 C {devices/lab_pin.sym} 420 630 0 0 {name=l27 lab=vss}
@@ -121,7 +121,7 @@ C {devices/lab_pin.sym} 20 1170 0 0 {name=l65 lab=da}
 C {devices/lab_pin.sym} -20 1200 0 0 {name=l66 lab=fbc}
 C {devices/lab_pin.sym} 20 1230 0 0 {name=l67 lab=dx}
 C {devices/lab_pin.sym} 20 1200 0 0 {name=l68 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MD3 L=0.15 W=2.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MD3 L=0.15 W=5.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MU3} 60 1380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 20 1370 0 0 {name=l69 lab=dx}
 C {devices/lab_pin.sym} -20 1400 0 0 {name=l70 lab=r}
@@ -139,13 +139,13 @@ C {devices/lab_pin.sym} 420 1170 0 0 {name=l77 lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l78 lab=dx}
 C {devices/lab_pin.sym} 420 1230 0 0 {name=l79 lab=dy}
 C {devices/lab_pin.sym} 420 1200 0 0 {name=l80 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MD5 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MD5 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MU5} 460 1380 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 1370 0 0 {name=l81 lab=dy}
 C {devices/lab_pin.sym} 380 1400 0 0 {name=l82 lab=fbc}
 C {devices/lab_pin.sym} 420 1430 0 0 {name=l83 lab=db}
 C {devices/lab_pin.sym} 420 1400 0 0 {name=l84 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MD6 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1600 0 0 {name=MD6 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {as MU6} 460 1580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 420 1570 0 0 {name=l85 lab=db}
 C {devices/lab_pin.sym} 380 1600 0 0 {name=l86 lab=dx}
@@ -224,8 +224,8 @@ C {devices/lab_pin.sym} 20 2370 0 0 {name=l133 lab=m1}
 C {devices/lab_pin.sym} -20 2400 0 0 {name=l134 lab=di}
 C {devices/lab_pin.sym} 20 2430 0 0 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 20 2400 0 0 {name=l136 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=MR9 L=0.15 W=5.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {W=5.25: raises r (6 um of gate) when n1 falls: reset loop} 1660 1980 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2000 0 0 {name=MR9 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W=8: raises r (about 11 um of gate) when n1 falls: reset loop, wider to keep the reset under 200 ps at slow with MU3 / MU6 wider} 1660 1980 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1620 1970 0 0 {name=l153 lab=vdd}
 C {devices/lab_pin.sym} 1580 2000 0 0 {name=l154 lab=n1}
 C {devices/lab_pin.sym} 1620 2030 0 0 {name=l155 lab=r}

@@ -1,59 +1,105 @@
 # pfd and cp: the dead-zone and gain rows (detector_deadzone, detector_gain)
 
-The project's reset_min row (a reset pulse of at least 150 ps, to keep margin against a dead zone) is replaced by
-rows on the dead zone itself. The pump bench runs two cycles with fb 5 ps early and 5 ps late at each vtune point
-(0.4 V, vdd/2, vdd - 0.4 V), fb with div16's own edge and ref with 40 ps edges. detector_deadzone asks a negative
-net charge at -5 ps and a positive one at +5 ps at all three points. detector_gain asks the charge difference
-over the two cycles' skew difference, divided by the pump's DC current at the code, within 0.9 to 1.1 (the
-point farthest from 1 is printed). reset_max (200 ps) stays, judged on the widest of the three points, and the
-narrowest is printed as reset_narrow_ps.
+The loop's small-signal gain is the detector and pump's net charge a picosecond of skew about the skew of zero
+net charge s0, and the model carries it against the pump's DC current. The pump bench (benches/pump.py) measures
+it at vtune = 0.4 V, vdd/2 and vdd - 0.4 V with fb from div16's own edge. A first transient a point gives s0 (the
+line through -20, -5, +5 and +20 ps), and a second one, in the nominal run only, gives the net charge at s0,
+s0 +- 2 ps and s0 +- 5 ps. Both run at the lock band's pump code and at the lowest code KCAL chooses at the
+corner (13 / 12 / 13 at tt / slow / fast, the least kcal_code_bNN in doc/runs/signoff/model-*.txt).
 
-## First reading
+| Row | Figure | Limit |
+|---|---|---|
+| detector_gain | (q(s0 + 2) - q(s0 - 2)) over the skews read back, against the DC current at the code, the value farthest from 1 over three points and two codes | 0.9 to 1.1 |
+| detector_deadzone | q < 0 at s0 - 2 and s0 - 5 ps, q > 0 at s0 + 2 and s0 + 5 ps, every point and both codes | 1 |
+| reset_max | the detector's reset pulse, widest of the three points | 200 ps |
 
-| Corner | q at -5 ps / +5 ps, 0.4 V (fC) | vdd/2 (fC) | vdd - 0.4 V (fC) | gain at the three points | reset narrowest / widest (ps) | record |
-|---|---|---|---|---|---|---|
-| tt | -0.361 / +0.770 | +0.106 / +1.330 | +0.532 / +1.881 | 1.249 / 1.302 / 1.423 | 154.48 / 154.70 | doc/runs/pump-fbdiv16-tt.txt |
-| slow | -0.065 / +0.842 | +0.514 / +1.457 | +1.137 / +2.088 | 1.310 / 1.320 / 1.323 | 192.82 / 192.88 | doc/runs/pump-fbdiv16-slow.txt |
-| fast | -0.860 / +0.672 | -0.497 / +1.143 | -0.269 / +1.709 | 1.309 / 1.338 / 1.597 | 117.19 / 117.55 | doc/runs/pump-fbdiv16-fast.txt |
+`gain_at(c, code, vtune, folder)` in benches/pump.py runs the same method at one point and code for the model
+bench. benches/blocks/pump_gain.py runs it while designing, also on variant netlists.
 
-detector_deadzone is met at fast and missed at tt and slow, and detector_gain is missed at every corner
-(1.42 / 1.32 / 1.60 at tt / slow / fast). reset_max is met at every corner.
+## Why the gain is above 1
 
-## Why the dead-zone row misses at tt and slow
+The slope dQ/ds is the current of the pulse that grows, taken at its end, so any turn-on transient of the steering
+switches that has not settled within the detector's pulse (117 to 193 ps) shows as gain. Three parts were found.
 
-The net charge grows with the skew at every point and corner (q at +5 ps is always above q at -5 ps), so there is
-no flat region. The row misses because the zero-charge skew itself lies below -5 ps at vdd/2 and vdd - 0.4 V at
-tt (-5.7 and -8.8 ps) and at slow (-10.4 and -16.8 ps), so fb 5 ps early still gives a positive charge
-there. That is the static phase error of attempt 5 in pump-static-phase.md: what is left of
-fb's slower edge (84 / 102 ps against ref's 40 ps) and the pump's own charge error. The row is judged on the
-nominal run. A smaller offset needs fb's edge closer to ref's, or ref's stated edge closer to fb's.
+- The DN switches. At vdd - 0.4 V, MDA works as a source follower and sn held the 124 drains of the main array
+  (about 150 fF). The break in the steering (dneb falls before dne rises) dipped sn by 40 to 110 mV, and MDA then
+  drew up to 130 % of the DC current for about 300 ps while sn recovered.
+- The UP switches. At 0.4 V, MUA is the follower and sp rises by 80 to 100 mV while both gates cross near mid
+  level. The excess on sp drains through MUA with a time constant of about 70 ps. At vdd - 0.4 V, MUA is in
+  triode and its current rose slowly because upe (a NOR with series PMOS) was slow to turn MUB off.
+- The detector. Its net up-minus-dn width grows 1.05 to 1.12 times faster than the skew over +-30 ps
+  (benches/blocks/pump_sweep.py, width_slope). The flop set later resets sooner because its node Y is not yet
+  settled low when the reset arrives. The excess is largest where s0 lies near zero, so the gain depends on
+  where s0 falls.
 
-## Why the gain misses
+## Attempts
 
-The charge per picosecond of skew near zero runs 25 to 60 % above the pump's DC current, the more so at
-vdd - 0.4 V and at fast, where the reset pulse is shortest (117 ps). The detector alone, into 15 fF loads, gives
-a net up-minus-dn width of +5.37 / -5.48 ps for +5 / -5 ps at tt and +5.48 / -5.58 ps at fast (net_p5_ps and
-net_m5_ps in doc/runs/pfd-tt-inbuf.txt and pfd-fast-inbuf.txt), a gain near 1.09, so most of the excess is in
-the pump (attempts below). model-detector-gain.md saw the same curvature in the loop.
+Attempts 1 to 4 were measured with the earlier method (the +-5 ps slope about aligned edges). From attempt 5 on,
+each figure is the gain about s0 at tt and code 15, at 0.4 V / vdd/2 / vdd - 0.4 V (a dash where that point was
+not run), from `CORNER=tt python3 benches/blocks/pump_gain.py --points ... --codes lock --cp VARIANT` on the
+netlists that benches/blocks/cp_variants.py builds from the cp netlist of commit 9460a92
+(doc/runs/pump-gain-attempts-tt.txt). The design before them read 1.262 / 1.369 / 1.461.
 
-- Attempt 1 (design aid, a netlist only): the pump's switch gate drivers MG1 to MG4 at twice their widths. The
-  gain at tt read 1.229 / 1.281 / 1.182 at the three points against 1.249 / 1.302 / 1.423
-  (doc/runs/pump-gates2x-tt.txt). Not enough, and not kept.
-- Attempt 2 (design aid, a netlist only): the detector's output drivers (MU10, MU11, MU14, MU15 and the DN
-  copies) at twice their widths. The gain at tt read 1.177 / 1.257 / 1.337, but the reset grew to 177.09 ps at
-  tt, since the drivers load the reset loop, which would take slow past 200 ps (doc/runs/pump-pfddrv2x-tt.txt).
-  Not kept.
-- Attempts 3 and 4 (design aids, netlists only): the pump's steering switches MUA, MUB, MDA, MDB at twice and at
-  half their widths (the replica's switches unchanged). The gain at tt read 1.527 / 1.512 / 1.639 at twice and
-  1.177 / 1.233 / 1.159 at half (doc/runs/pump-switch2x-tt.txt, pump-switchhalf-tt.txt). Not kept: half-size
-  switches alone leave the gain above 1.1, and the replica, the servo and the headroom at the window's ends
-  would have to follow.
-- Cause, as far as these show: the excess grows with the steering switches' size, so it lies in their gate
-  charge (the charge their gate edges couple into vtune and the source nodes sp and sn) rather than in the
-  detector's widths, and it grows as the reset pulse shortens (fast) and toward vdd - 0.4 V. Levers not tried
-  for lack of time: smaller switches with a scaled replica, dummy switches that cancel the gate charge, less
-  capacitance on sp and sn (bit switches above the arrays), and a longer reset at fast (reset_max caps slow at
-  200 ps, slow reads 193 ps).
+- Attempt 1 (design aid): the pump's switch gate drivers MG1 to MG4 at twice their widths. The gain at tt read
+  1.229 / 1.281 / 1.182 against 1.249 / 1.302 / 1.423 (doc/runs/pump-gates2x-tt.txt). Not kept alone.
+- Attempt 2 (design aid): the detector's output drivers at twice their widths. The gain at tt read
+  1.177 / 1.257 / 1.337, but the reset grew to 177.09 ps at tt (doc/runs/pump-pfddrv2x-tt.txt). Not kept.
+- Attempts 3 and 4 (design aids): the steering switches MUA, MUB, MDA, MDB at twice and at half their widths.
+  The gain at tt read 1.527 / 1.512 / 1.639 and 1.177 / 1.233 / 1.159 (doc/runs/pump-switch2x-tt.txt,
+  pump-switchhalf-tt.txt). Not kept.
 
-The row stays missed after four recorded attempts, with the kept design's 1.42 / 1.32 / 1.60 at tt / slow /
-fast.
+| Attempt | Variant | What changed | Gain at tt, code 15 | Kept |
+|---|---|---|---|---|
+| 5 | v1 | each switch pair from one edge: NAND(up, ena) and AOI(kcal, dn ena) split into two inverters against a transmission gate and an inverter, weak cross-coupled inverters on the mid nodes | 1.860 / - / 1.824 | no |
+| 6 | v3 | as v1, smaller transmission gates, no cross-coupled inverters | 1.474 / - / 1.409 | no |
+| 7 | v2 | as v3, final inverters skewed so that each switch turns on before its partner turns off | 1.182 / - / failed (the bench's slope check read 2.008) | no |
+| 8 | v7 | the old gates, an NMOS cascode (4 x W=4) between sn and the main array and one between n2 and the replica array | 1.245 / - / 1.213 (I_cp 83.5 / 86.9 uA) | no |
+| 9 | v8 | as v7, cascode 8 x W=4, bias diode L=2 | 1.205 / - / 1.197 (I_cp 89.3 / 89.9 uA) | no |
+| 10 | v4 | v3's drivers with v7's cascode | 1.486 / - / 1.299 | no |
+| 11 | vC | v8, the steering gates MG1 to MG4 at twice their widths, the PMOS units MPU, MPR, MPD folded (nf=2) | 1.179 / - / 1.066 | no |
+| 12 | vD | as vC, the UP gates' pull-ups at 1x and pull-downs at 3x (the PMOS pair overlaps) | 1.097 / - / 1.198 | no |
+| 13 | vH | vC, the ib diode under its own cascode and the replica cascode at the main one's density, so the arrays copy ib at the same drain voltage (I_cp 93.4 uA at vdd/2 as before) | 1.162 / 1.173 / 1.077 | yes |
+| 14 | vI | vH, UP gates' pull-ups 1.5x and pull-downs 2.5x | 1.121 / 1.103 / 1.251 | no |
+| 15 | vJ | vH, UP gates 1x / 3x and the dummy buffer's designed offsets removed (MBA1 W=8, MBB1 W=16) | 1.110 / 1.109 / 1.185 | no |
+
+The one-edge drivers of attempts 5 to 7 added about 160 ps of delay and broke before they made: upe rose about
+40 ps before upeb fell, sp rose by 100 mV. Skewing the UP gates (attempts 12, 14, 15) trades 0.4 V against
+vdd - 0.4 V: the overlap helps where MUA is a follower and hurts where it is in triode, because there the
+current splits between vtune and the dummy node, which the buffer holds a few mV apart. Bypass capacitors on
+vbp (2 pF to vdd) and on the cascode bias vcn (0.5 pF) left the slope against skew unchanged, and a pulse
+stretcher inside the pump (attempt not listed) failed the bench's slope check, so neither has a record.
+
+For the detector, the width slope near the lock point (the largest of the 5 ps steps within +-15 ps) and the
+reset at tt, 0.4 V, with vH's pump, from `CORNER=tt python3 benches/blocks/pump_sweep.py --cp VARIANT
+--pfd-variant NAME` (doc/runs/pfd-gain-attempts.txt):
+
+| Variant | Change in pfd.sch | Width slope | Reset (ps) |
+|---|---|---|---|
+| as before | | 1.116 | 152.3 |
+| pB | MU5, MU6, MD5, MD6 W=6 | 1.058 | 170.8 |
+| pC | the same at W=10 | 1.046 | 192.6 |
+| pG | pB, MU3 / MD3 W=5.2, MR9 W=8 | 1.075 | 163.2 |
+| pI (kept) | MU5 / MD5 W=6, MU6 / MD6 W=4, MU3 / MD3 W=5.2, MR9 W=8 | 1.098 | 158.2 |
+
+Wider pull-downs on Y settle it sooner but load X in the reset loop, and the reset grows by about 1.25 from tt to
+slow (193 ps at slow with pI), so pI is as far as reset_max allows.
+
+## The kept design
+
+xschem/cp.sch: the NMOS cascodes MCN (8 x W=4, low-Vt), MCNR (its quarter) and MCI (the ib diode's), biased by
+MCP and MCB; MPU, MPR and MPD with nf=2; MG1 to MG4 at twice their widths. xschem/pfd.sch: pI. The sign-off
+simulations of the row (30 mismatch samples and the nominal run):
+
+| Corner | s0 at the three points, code of the lock band (ps) | gain, lock band's code | gain, lowest code | deadzone_ok | reset narrow / widest (ps) | static_phase, mean +- 3 sigma (ps) | record |
+|---|---|---|---|---|---|---|---|
+| tt | -6.2 / -6.5 / -17.5 | 1.131 / 1.118 / 1.064 (15) | 1.147 / 1.094 / 1.035 (13) | 1 | 158.19 / 158.28 | -31.9 to -1.3 | doc/runs/pump-gain-tt.txt |
+| slow | -10.2 / -10.3 / -19.4 | 1.178 / 1.143 / 1.131 (14) | 1.189 / 1.158 / 1.066 (12) | 1 | 197.45 / 197.61 | -36.5 to -0.5 | doc/runs/pump-gain-slow.txt |
+| fast | -0.9 / -3.7 / -24.3 | 1.272 / 1.224 / 1.064 (15) | 1.272 / 1.211 / 1.033 (13) | 1 | 118.05 / 118.21 | -36.2 to -11.2 | doc/runs/pump-gain-fast.txt |
+
+detector_gain stays missed after the attempts above, with the kept design's 1.147 / 1.189 / 1.272 at tt / slow /
+fast (1.461 / 1.39 / 1.63 before). detector_deadzone, reset_max, static_phase, pump_matching, dummy_held,
+window_on_vtune and pump_icp_r1 are met at every corner. reset_max has 2.4 ps of margin at slow. The largest excess is
+at 0.4 V and vdd/2, where MUA works as a follower and sp still carries the folded MPU's drains and the two switches'
+sources. Levers not tried for lack of time: a PMOS cascode between MPU and sp (the headroom at vdd - 0.4 V is
+about 0.36 V for MPU, the cascode and the switch), a steering drive whose crossing level follows vtune, and a
+detector whose outputs are reset directly from r rather than through X and Y.

@@ -60,11 +60,11 @@ def main():
     code = pump.pump_code(pump.lock_band(c))
     folder = ROOT / "build" / "runs" / f"sweep-{a.tag}-{c['name']}-{a.vtune}"
     folder.mkdir(parents=True, exist_ok=True)
-    probe_cp(a.cp, folder / "cp_probe.spice")
-    pfd = a.pfd
+    probe_cp(Path(a.cp).resolve(), folder / "cp_probe.spice")
+    pfd = Path(a.pfd).resolve()
     if a.pfd_variant:
         pfd = folder / "pfd_variant.spice"
-        pfd_variant(a.pfd, pfd, PFD_VARIANTS[a.pfd_variant])
+        pfd_variant(Path(a.pfd).resolve(), pfd, PFD_VARIANTS[a.pfd_variant])
 
     # one transient: an aligned start-up cycle, then -30 to +30 ps in 5 ps steps
     skews = [0] + [x * 1e-12 for x in range(-30, 31, 5)]

@@ -21,16 +21,16 @@ bench. benches/blocks/pump_gain.py runs it while designing, also on variant netl
 The slope dQ/ds is the current of the pulse that grows, taken at its end, so any turn-on transient of the steering
 switches that has not settled within the detector's pulse (117 to 193 ps) shows as gain. Three parts were found.
 
-- The DN switches. At vdd - 0.4 V, MDA works as a source follower and sn held the 124 drains of the main array
-  (about 150 fF). The break in the steering (dneb falls before dne rises) dipped sn by 40 to 110 mV, and MDA then
-  drew up to 130 % of the DC current for about 300 ps while sn recovered.
-- The UP switches. At 0.4 V, MUA is the follower and sp rises by 80 to 100 mV while both gates cross near mid
-  level. The excess on sp drains through MUA with a time constant of about 70 ps. At vdd - 0.4 V, MUA is in
-  triode and its current rose slowly because upe (a NOR with series PMOS) was slow to turn MUB off.
-- The detector. Its net up-minus-dn width grows 1.05 to 1.12 times faster than the skew over +-30 ps
-  (benches/blocks/pump_sweep.py, width_slope). The flop set later resets sooner because its node Y is not yet
-  settled low when the reset arrives. The excess is largest where s0 lies near zero, so the gain depends on
-  where s0 falls.
+- The DN switches. At vdd - 0.4 V, MDA works as a source follower, and sn held the 124 drains of the main array.
+  The break in the steering (dneb falls before dne rises) dipped sn, and MDA then drew more than the DC current
+  while sn recovered through MDA's own transconductance.
+- The UP switches. At 0.4 V, MUA is the follower, and sp rises while both gates cross near mid level. The excess
+  on sp drains through MUA after the crossing. At vdd - 0.4 V, MUA is in triode and its current rose slowly
+  because upe (a NOR with series PMOS) was slow to turn MUB off.
+- The detector. Its net up-minus-dn width grows up to 1.116 times faster than the skew near the lock point
+  (benches/blocks/pump_sweep.py, width_slope, doc/runs/pfd-gain-attempts.txt). The flop set later resets sooner
+  because its node Y is not yet settled low when the reset arrives. The excess is largest where s0 lies near
+  zero, so the gain depends on where s0 falls.
 
 ## Attempts
 
@@ -59,11 +59,11 @@ netlists that benches/blocks/cp_variants.py builds from the cp netlist of commit
 | 11 | vC | v8, the steering gates MG1 to MG4 at twice their widths, the PMOS units MPU, MPR, MPD folded (nf=2) | 1.179 / - / 1.066 | no |
 | 12 | vD | as vC, the UP gates' pull-ups at 1x and pull-downs at 3x (the PMOS pair overlaps) | 1.097 / - / 1.198 | no |
 | 13 | vH | vC, the ib diode under its own cascode and the replica cascode at the main one's density, so the arrays copy ib at the same drain voltage (I_cp 93.4 uA at vdd/2 as before) | 1.162 / 1.173 / 1.077 | yes |
-| 14 | vI | vH, UP gates' pull-ups 1.5x and pull-downs 2.5x | 1.121 / 1.103 / 1.251 | no |
-| 15 | vJ | vH, UP gates 1x / 3x and the dummy buffer's designed offsets removed (MBA1 W=8, MBB1 W=16) | 1.110 / 1.109 / 1.185 | no |
+| 14 | vI | vH, UP gates' pull-ups 1.5x and pull-downs 2.5x | 1.110 / 1.109 / 1.185 | no |
+| 15 | vJ | vH, UP gates 1x / 3x and the dummy buffer's designed offsets removed (MBA1 W=8, MBB1 W=16) | 1.121 / 1.103 / 1.251 | no |
 
-The one-edge drivers of attempts 5 to 7 added about 160 ps of delay and broke before they made: upe rose about
-40 ps before upeb fell, sp rose by 100 mV. Skewing the UP gates (attempts 12, 14, 15) trades 0.4 V against
+The one-edge drivers of attempts 5 to 7 added a long delay and broke before they made (upe rose before upeb
+fell, so sp rose). Skewing the UP gates (attempts 12, 14, 15) trades 0.4 V against
 vdd - 0.4 V: the overlap helps where MUA is a follower and hurts where it is in triode, because there the
 current splits between vtune and the dummy node, which the buffer holds a few mV apart. Bypass capacitors on
 vbp (2 pF to vdd) and on the cascode bias vcn (0.5 pF) left the slope against skew unchanged, and a pulse
@@ -75,14 +75,29 @@ reset at tt, 0.4 V, with vH's pump, from `CORNER=tt python3 benches/blocks/pump_
 
 | Variant | Change in pfd.sch | Width slope | Reset (ps) |
 |---|---|---|---|
-| as before | | 1.116 | 152.3 |
+| as before | | 1.116 | 152.1 |
 | pB | MU5, MU6, MD5, MD6 W=6 | 1.058 | 170.8 |
 | pC | the same at W=10 | 1.046 | 192.6 |
 | pG | pB, MU3 / MD3 W=5.2, MR9 W=8 | 1.075 | 163.2 |
 | pI (kept) | MU5 / MD5 W=6, MU6 / MD6 W=4, MU3 / MD3 W=5.2, MR9 W=8 | 1.098 | 158.2 |
 
 Wider pull-downs on Y settle it sooner but load X in the reset loop, and the reset grows by about 1.25 from tt to
-slow (193 ps at slow with pI), so pI is as far as reset_max allows.
+slow (193.3 ps and a width slope of 1.107 at slow with pI), so pI is as far as reset_max allows.
+
+The detector alone (benches/blocks/pfd_check.py, 15 fF loads) with pI reads:
+
+| Corner | Reset (ps) | Net width at -5 / +5 ps | Power (uW) | Before (reset, net width, power) | Record |
+|---|---|---|---|---|---|
+| tt | 158.2 | -5.436 / +5.310 | 111.9 | 152.1, -5.483 / +5.370, 98.7 | doc/runs/pfd-gain-tt.txt |
+| slow | 200.0 | -5.438 / +5.291 | 104.5 | 192.8, -5.518 / +5.378, 92.2 | doc/runs/pfd-gain-slow.txt |
+| fast | 117.5 | -5.567 / +5.446 | 119.8 | 114.4, -5.576 / +5.476, 105.8 | doc/runs/pfd-gain-fast.txt |
+| slow and cold (ss, 1.71 V, -40 C) | 207.3 | | | 198.0 | doc/runs/pfd-gain-slowcold.txt |
+
+The block check's own 150 to 200 ps window now fails at slow (200.0 ps) as it already did at fast. reset_max,
+judged in the pump bench with the pump's load, reads 197.61 ps at slow. Note that slow and cold, outside the
+sign-off corners, goes over 200 ps with pI (207.3 ps in the block check against 198.0 ps before). Reverting
+pfd.sch to its state before this change restores that margin and costs about 0.03 of gain (the vH row of the
+attempts against the kept design at tt).
 
 ## The kept design
 

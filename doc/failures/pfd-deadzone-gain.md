@@ -113,7 +113,9 @@ simulations of the row (30 mismatch samples and the nominal run):
 
 detector_gain stays missed after the attempts above, with the kept design's 1.147 / 1.189 / 1.272 at tt / slow /
 fast (1.461 / 1.39 / 1.63 before). detector_deadzone, reset_max, static_phase, pump_matching, dummy_held,
-window_on_vtune and pump_icp_r1 are met at every corner. reset_max has 2.4 ps of margin at slow. The largest excess is
+window_on_vtune and pump_icp_r1 are met at every corner. reset_max has 2.4 ps of margin at slow. The spur bench
+at slow reads vtune's line at 0.679 mV and the spur at -69.0 dBc (doc/runs/spur-gain-slow.txt; 0.567 mV and
+-72.2 dBc before, doc/runs/spur-slow-fbdiv16.txt). The largest excess is
 at 0.4 V and vdd/2, where MUA works as a follower and sp still carries the folded MPU's drains and the two switches'
 sources. Levers not tried for lack of time: a PMOS cascode between MPU and sp (the headroom at vdd - 0.4 V is
 about 0.36 V for MPU, the cascode and the switch), a steering drive whose crossing level follows vtune, and a

@@ -99,6 +99,46 @@ sign-off corners, goes over 200 ps with pI (207.3 ps in the block check against 
 pfd.sch to its state before this change restores that margin and costs about 0.03 of gain (the vH row of the
 attempts against the kept design at tt).
 
+## Attempts 16 to 19
+
+These start from the netlists of commit 54995ad. benches/blocks/pump_levers.py writes the variants, and each
+figure is at 0.4 V and the lock band's code unless the table says otherwise (doc/runs/pump-levers-attempts.txt).
+Attempt 17's figures come from benches/blocks/pfd_ref_current.py.
+
+| Attempt | What changed | Figures | Kept |
+|---|---|---|---|
+| 16 | MR9 at W=2 and at W=1, so r rises later and the reset grows | gain at fast 1.163 (W=2) and 1.121 (W=1) against 1.272; with W=2 the reset reads 159.4 ps at fast, 243.9 ps at slow and 267.3 ps at slow and cold, and the width slope at fast 1.021 against 1.131 | no |
+| 17 | a constant-gm cell (res_xhigh_po, NMOS pair 1:4) as the current of a starved reset delay | 2.19 / 2.18 / 2.46 / 1.57 uA at tt / fast / slow / slow and cold | not built into the pfd |
+| 18 | a PMOS cascode MCU (8 x W=4, L=0.35, low-Vt) between MPU and sp, its quarter MCUR in the replica, gate vcp from a diode MVP (W=2, L=2) fed by one ib unit MVN | the sign-off simulations below | no |
+| 19 | up = NOR(ut, r) and dn = NOR(dt, r), so that both pulses end on r, and r = NAND(n1 behind two inverters, rstb) | width slope and reset at fast: 1.058 and 142.7 ps (e1), 1.032 and 158.4 ps (e4), 1.064 and 137.1 ps (e5), 1.002 and 215.5 ps (e2); e1 at slow 1.054 and 224.0 ps | no |
+
+Attempt 16 shows where most of the excess at fast comes from. Once Y has settled before r arrives, the detector's
+width slope falls from 1.13 to 1.02, and the longer pulse lets the switches settle. A reset lengthened in the gates
+grows 1.53 times from fast to slow, though, so reset_max fails at slow long before the gain is met at fast.
+
+A delay set by a current stays flat only if the current falls where the gates are fast. The constant-gm cell of
+attempt 17 holds its current within 13 % over tt, fast and slow, but at slow and cold (ss, 1.71 V, -40 C, high
+resistance) it drops to 0.72 of its value at fast. That is where the loop's own gates are slowest (207.3 ps), so a
+stage starved from this cell would add the most delay where the reset is already over 200 ps. The cell was not put
+into the detector.
+
+Attempt 18 was run through the sign-off simulation (30 mismatch samples and the nominal run, records
+doc/runs/pump-cascode-fast.txt, pump-cascode-slow.txt, pump-cascode-tt.txt):
+
+| Corner | gain, lock band's code, 0.4 V / vdd/2 / vdd - 0.4 V | gain, lowest code | s0 at vdd - 0.4 V (ps) | static_phase (ps) | pump_matching (%) |
+|---|---|---|---|---|---|
+| tt | TT_LOCK | TT_LOW | TT_S0 | TT_STATIC | TT_MATCH |
+| slow | 1.138 / 1.170 / 1.081 (14) | 1.163 / 1.153 / 1.114 (12) | -22.7 (-19.4 before) | -40.9 (-36.5 before) | -0.902 (-0.022 before) |
+| fast | 1.252 / 1.217 / 1.060 (15) | 1.252 / 1.201 / 1.037 (13) | -28.5 (-24.3 before) | -41.0 (-36.2 before) | -1.264 (-0.34 before) |
+
+The worst gain falls from 1.272 to 1.252 at fast and from 1.189 to 1.170 at slow, and every other row stays met.
+The cascode takes MPU's headroom at vdd - 0.4 V, though, so s0 moves there and static_phase and pump_matching lose
+a third and a half of their margins at fast. The gain row stays missed either way, so the cascode was not kept.
+
+Attempt 19 takes Y's state out of the end of the pulses only if r arrives well before Y's own reset edge. The
+delay ahead of r that this needs lengthens the pulse as in attempt 16, and at a pulse that could fit reset_max at
+slow the width slope stays near 1.06 (e1: 142.7 ps at fast, already 224.0 ps at slow).
+
 ## The kept design
 
 xschem/cp.sch: the NMOS cascodes MCN (8 x W=4, low-Vt), MCNR (its quarter) and MCI (the ib diode's), biased by
@@ -117,6 +157,5 @@ window_on_vtune and pump_icp_r1 are met at every corner. reset_max has 2.4 ps of
 at slow reads vtune's line at 0.679 mV and the spur at -69.0 dBc (doc/runs/spur-gain-slow.txt; 0.567 mV and
 -72.2 dBc before, doc/runs/spur-slow-fbdiv16.txt). The largest excess is
 at 0.4 V and vdd/2, where MUA works as a follower and sp still carries the folded MPU's drains and the two switches'
-sources. Levers not tried for lack of time: a PMOS cascode between MPU and sp (the headroom at vdd - 0.4 V is
-about 0.36 V for MPU, the cascode and the switch), a steering drive whose crossing level follows vtune, and a
-detector whose outputs are reset directly from r rather than through X and Y.
+sources. The cascode of attempt 18 lowered it by 0.02 at fast and slow at the cost above. The lever still untried
+is a steering drive whose crossing level follows vtune.

@@ -103,8 +103,10 @@ LEAD_SLOW = (150e-9, 252e-9)                 # hand-over at the next fb edge. Th
                                              # 158 ppm with a 46 ns time constant from 50 ns on
                                              # (doc/runs/lock-tank-settle-*.txt)
 CORR_SPANS = (20e-9, 16e-9)                  # ph0 is timed over this span before each correction
-PRE_EDGES = 2                                # reference edges before the measured cycles: the detector's
-                                             # reset, and the cycle whose net charge places the rest
+PRE_EDGES = 2                                # reference edges before the measured cycles: the hold's
+                                             # release, and the cycle whose net charge places the rest
+HELD = 5                                     # reference cycles with the pump on into the held vtune before
+                                             # the hand-over (from before the last lead-in correction)
 DS_MAX = 30e-12                              # the in-loop hand-over moves the reference by at most this
 
 
@@ -138,6 +140,29 @@ def cells():
 
 def say(msg):
     print(msg, flush=True)
+
+
+T_START = time.time()
+
+
+def tell(msg):
+    """A progress line on the terminal: signoff keeps the bench's stdout in its command.log."""
+    print(f"lock [{time.time() - T_START:6.0f} s] {msg}", file=sys.stderr, flush=True)
+
+
+class Stage:
+    """Reports a run's start and end (with its seconds) on the terminal."""
+
+    def __init__(self, what):
+        self.what = what
+
+    def __enter__(self):
+        self.t0 = time.time()
+        tell(f"{self.what}: started")
+        return self
+
+    def __exit__(self, kind, *exc):
+        tell(f"{self.what}: {'ended' if kind is None else 'FAILED'} after {time.time() - self.t0:.0f} s")
 
 
 def bits(value, n):
@@ -313,7 +338,8 @@ def cal_run(c, band, code, v, c1_node, d):
     """One calibration run. Returns dict(v, f (mean over the loop's measured span), f_last, fb edges after
     div16's reset, fb's 10-90% rise time at the second edge, the fb waveform (t, v) from 8 ns before it)."""
     vdd = c["vdd"]
-    sl.run(tank_deck(c, band, code, v, c1_node, hold=1e-6), d, "cal")
+    with Stage(f"calibration run {d.name} (band {band}, vtune {v:.5f} V)"):
+        sl.run(tank_deck(c, band, code, v, c1_node, hold=1e-6), d, "cal")
     t, (fb, op, on) = read_wave(d, 3)
     zc = crossings(t, op - on, 0.0)
     sw = np.max(np.abs(op - on)[t > T_RST])
@@ -417,7 +443,8 @@ print cv
 .endc
 .end
 """
-    figs = sl.run(deck, Path(folder) / "cvtune", "cvtune")
+    with Stage("the vco's capacitance on vtune"):
+        figs = sl.run(deck, Path(folder) / "cvtune", "cvtune")
     if "cv" not in figs or not 0.05e-12 < figs["cv"] < 5e-12:
         raise SystemExit(f"vtune capacitance measure failed or out of range: {figs.get('cv')}")
     return figs["cv"]
@@ -477,7 +504,8 @@ wrdata wave.txt v(ref) v(fb) i(v.xpd.vicp)"""
                    f"Vfb fb 0 {pwl(ref_points(vdd, fb_edges, t_end))}", pwl(ref_points(vdd, ref_edges, t_end)),
                    ".save v(ref) v(fb) i(v.xpd.vicp)\n", control)
     d = Path(folder) / "polarity"
-    sl.run(deck, d, "polarity")
+    with Stage("polarity run"):
+        sl.run(deck, d, "polarity")
     t, (ref, fb, icp) = read_wave(d, 3)
     q = []
     for e in ref_edges:
@@ -524,7 +552,8 @@ wrdata wave.txt v(ref) v(fb) i(v.xpd.vicp) v(vtune)"""
                    f"Vfb fb 0 {pwl(pts)}", pwl(ref_points(vdd, ref_edges, t_end)),
                    ".save v(ref) v(fb) i(v.xpd.vicp) v(vtune)\n", control)
     d = Path(folder) / "handover"
-    sl.run(deck, d, "handover")
+    with Stage("hand-over skew run"):
+        sl.run(deck, d, "handover")
     t, (ref, fb, icp, vt) = read_wave(d, 4)
     re_ = crossings(t, ref, vdd / 2)
     fe = crossings(t, fb, vdd / 2)
@@ -621,7 +650,8 @@ echo settled = $&settled"""
     d = Path(folder) / "settle"
     with Progress(Path(folder) / "settle_progress.txt") as pg:
         deck = deck.replace(">> progress.txt", f">> {pg.path}")
-        figs = sl.run(deck, d, "settle", timeout=3600)
+        with Stage("settling run"):
+            figs = sl.run(deck, d, "settle", timeout=3600)
     offs, vts = [], []
     for line in pg.path.read_text().splitlines():
         m = re.match(rf"# settle: cycle (\d+) offset_ps ({sl.NUM}) vtune ({sl.NUM})", line)
@@ -643,19 +673,24 @@ echo settled = $&settled"""
 
 # ---------------------------------------------------------------- 4. transistor run
 
-def lead_control(c, cal, t_a, t_b, t_stop, progress):
-    """Control lines of the settled lead-in, alike in the loop and its open twin: vtune held and the pump off
-    while the bank's and taps' slow nodes settle; at t_a and t_b ph0's frequency over the span before is
-    measured and the held vtune moved by its error over KVCO, so that the tank runs at 32 f_ref when the loop
-    closes."""
+def lead_control(c, cal, t_a, t_b, t_stop, progress, extra=None):
+    """Control lines of the settled lead-in, alike in the loop and its open twin: vtune held while the bank's and
+    taps' slow nodes settle; at t_a and t_b ph0's frequency over the span before is measured and the held vtune
+    moved by its error over KVCO, so that the tank runs at 32 f_ref when the loop closes. extra = (t, lines):
+    a further stop at t whose lines run there (the loop's reference and pump start)."""
     vh = c["vdd"] / 2
     k_ph0 = cal["kvco"] / 2
+    stops = [(t_a, 0), (t_b, 1)] + ([(extra[0], None)] if extra else [])
     lines = [f"let vhold = {cal['v_lead']:.6f}"]
-    for i, (t, span) in enumerate(zip((t_a, t_b), CORR_SPANS)):
+    for j, (t, i) in enumerate(sorted(stops, key=lambda x: x[0])):
+        start = f"tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}" if j == 0 else "resume"
+        lines += ["delete all", f"stop when time > {t:.6e}", start]
+        if i is None:
+            lines += extra[1]
+            continue
+        span = CORR_SPANS[i]
         n = int(span / T_OUT) - 2
-        start = f"tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}" if i == 0 else "resume"
-        lines += ["delete all", f"stop when time > {t:.6e}", start,
-                  f"meas tran pa{i} when v(ph0)={vh:.4f} rise=1 td={t - span:.6e}",
+        lines += [f"meas tran pa{i} when v(ph0)={vh:.4f} rise=1 td={t - span:.6e}",
                   f"meas tran pb{i} when v(ph0)={vh:.4f} rise={n + 1} td={t - span:.6e}",
                   f"let fm{i} = {n} / (pb{i} - pa{i})",
                   f"let vhold = vhold + ({F_VCO / 2:.6e} - fm{i}) / {k_ph0:.6e}",
@@ -677,22 +712,27 @@ def ref_offsets(extra_cycles=None, step=None):
     return head_ + [(PRE_EDGES - 1 + k) * T_REF + (step if k > pre else 0.0) for k in range(1, pre + n + 1)]
 
 
-def closing_lines(vdd, offsets, vec):
+def closing_lines(vdd, offsets, vec, held=0):
     """Control lines that close the loop at the control variable th: the reference's edges (20 ps, 5 ns high) at
-    th + each offset, written into the vector vec and onto Vref's pwl; the pump enabled 1 ns after th and the
-    hold switches opened 1.1 ns after it."""
+    th + each offset, written into the vector vec and onto Vref's pwl; the hold switches opened 1.1 ns after th.
+    held = 0: the pump enabled 1 ns after th. held = n: n more edges a reference period apart before th, the
+    pump enabled 1 ns after the first of them, so that it runs into the held vtune for n cycles before the hold
+    opens."""
+    first = [-(held - m) * T_REF for m in range(held)]
     pts = [("0", 0.0)]
-    for o in offsets:
+    for o in first + list(offsets):
         pts += [(f"th + {o - 10e-12:.6e}", 0.0), (f"th + {o + 10e-12:.6e}", vdd),
                 (f"th + {o + 5e-9 - 10e-12:.6e}", vdd), (f"th + {o + 5e-9 + 10e-12:.6e}", 0.0)]
     pts.append(("1e-6", 0.0))
     lines = [f"let {vec} = vector({2 * len(pts)})"]
     for i, (t, v) in enumerate(pts):
         lines += [f"let {vec}[{2 * i}] = {t}", f"let {vec}[{2 * i + 1}] = {v:.5f}"]
+    t_on = f"th + {1e-9 - held * T_REF:.6e}" if held else "th + 1e-9"
+    t_up = f"th + {1.05e-9 - held * T_REF:.6e}" if held else "th + 1.05e-9"
     return lines + [
         f"alter @vref[pwl] = {vec}",
-        "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", "let pe[2] = th + 1e-9", "let pe[3] = 0",
-        "let pe[4] = th + 1.05e-9", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
+        "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", f"let pe[2] = {t_on}", "let pe[3] = 0",
+        f"let pe[4] = {t_up}", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
         "alter @vcpen[pwl] = pe",
         "let ph = vector(8)", "let ph[0] = 0", "let ph[1] = 1", "let ph[2] = th + 1e-9", "let ph[3] = 1",
         "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
@@ -711,17 +751,21 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
     ic = [f"v(xpll.vtune)={vt:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vt:.6f}",
           f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
     t_stop = t_b + T_REF + offsets[-1] + 5e-9
-    ctl = lead_control(c, cal, t_a, t_b, t_stop, progress)
-    # hand-over: the reference's edges from the last fb edge
-    ctl += [f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=last",
-            f"let th = tfb + {T_REF:.6e} - ({skew0:.6e})",
-            f"if th < {t_b + 1e-9:.6e}", f"let th = th + {T_REF:.6e}", "end"]
-    ctl += closing_lines(vdd, offsets, "pw")
-    ctl += [f'echo "# loop: hand-over at $&th s, the pump on and the hold off 1 ns later" >> {progress}']
+    # start the reference and the pump HELD cycles before the hand-over, while vtune is still held, so that the
+    # pump's enable settles into the hold and not onto C2 in the measured cycles
+    t_on = t_b - HELD * T_REF
+    start = [f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=last",
+             f"let tf1 = tfb + {T_REF:.6e} - ({skew0:.6e})",
+             f"if tf1 < {t_on + 1e-9:.6e}", f"let tf1 = tf1 + {T_REF:.6e}", "end",
+             f"let th = tf1 + {HELD * T_REF:.6e}"]
+    start += closing_lines(vdd, offsets, "pw", held=HELD)
+    start += [f'echo "# loop: reference from $&tf1 s, the pump on 1 ns later into the held vtune; '
+              f'hand-over at $&th s, the hold off 1.1 ns later" >> {progress}']
+    ctl = lead_control(c, cal, t_a, t_b, t_stop, progress, extra=(t_on, start))
     # one stop after each reference edge; the run ends 3 ns after the last
     n = len(offsets)
     for k, o in enumerate(offsets):
-        label = ("resets the detector" if k == 0 else "the in-loop hand-over" if k < PRE_EDGES else
+        label = ("the hold opens" if k == 0 else "the in-loop hand-over" if k < PRE_EDGES else
                  f"measured cycle {k - PRE_EDGES + 1}" if k < PRE_EDGES + MEASURED else "the last cycle")
         ctl += ["delete all", f"let tk = th + {o + 3e-9:.6e}", "stop when time > tk", "resume",
                 f'echo "# loop: reference edge {k} of {n - 1}, {label}, simulated to $&tk s" >> {progress}']
@@ -734,7 +778,7 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
                     f"let ds = -q1 / {slope:.6e}",
                     f"if ds > {DS_MAX:.3e}", f"let ds = {DS_MAX:.3e}", "end",
                     f"if ds < {-DS_MAX:.3e}", f"let ds = {-DS_MAX:.3e}", "end"]
-            first = 1 + 4 * PRE_EDGES
+            first = 1 + 4 * (HELD + PRE_EDGES)
             for j in range(first, first + 4 * (n - PRE_EDGES)):
                 ctl.append(f"let pw[{2 * j}] = pw[{2 * j}] - ds")
             ctl += ["alter @vref[pwl] = pw",
@@ -747,11 +791,11 @@ xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias
 + rstb_div vt_hi vt_lo vdd 0 pll
 .ic {' '.join(ic)}
 .option method=trap klu
-.save v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
+.save v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp) v(xpll.xtank.xlpf.{c1_node})
 .control
 set num_threads=1
 """ + "\n".join(ctl) + f"""
-wrdata wave.txt v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
+wrdata wave.txt v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp) v(xpll.xtank.xlpf.{c1_node})
 .endc
 .end
 """
@@ -767,7 +811,8 @@ def open_twin(c, cal, c1_node, t_a, t_b, t_stop, folder):
     ctl += ["delete all", "resume", "wrdata wave.txt v(ph0)"]
     deck = tank_deck(c, cal["band"], cal["code"], cal["v_lead"], c1_node, save="v(ph0)",
                      control="\n".join(ctl), hold=1e-6)
-    sl.run(deck, d, "open", timeout=7200)
+    with Stage("open twin run"):
+        sl.run(deck, d, "open", timeout=7200)
     a = np.loadtxt(d / "wave.txt")
     return a[:, 0], a[:, 1]
 
@@ -820,13 +865,14 @@ def transistor_run(c, cal, conf, skew0, slope, c1_node, folder, extra_cycles=Non
     d.mkdir(parents=True, exist_ok=True)
     with Progress(Path(folder) / "loop_progress.txt") as pg:
         deck = loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, str(pg.path))
-        sl.run(deck, d, "loop", timeout=7200)
-    t, (ref, fb, p0, p90, p180, p270, vtl, idd, icp) = read_wave(d, 9)
+        with Stage("transistor loop run"):
+            sl.run(deck, d, "loop", timeout=7200)
+    t, (ref, fb, p0, p90, p180, p270, vtl, idd, icp, vc1) = read_wave(d, 10)
     edges = crossings(t, ref, vdd / 2)
-    if len(edges) != len(offsets):
-        raise SystemExit(f"transistor run: {len(edges)} reference edges, {len(offsets)} expected")
-    return list(edges), t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl, idd=idd,
-                                icp=icp)
+    if len(edges) != HELD + len(offsets):
+        raise SystemExit(f"transistor run: {len(edges)} reference edges, {HELD + len(offsets)} expected")
+    return list(edges[HELD:]), t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl,
+                                       idd=idd, icp=icp, c1=vc1)
 
 
 def fb_offsets(t, w, edges_meas, vdd):
@@ -864,6 +910,7 @@ def no_correction(figure, slope, i_nom, start):
     say(f"{figure} = {slope * 1e6:.3f}")
     say("correction_ok = 0")
     say(f"run_seconds = {time.time() - start:.0f}")
+    tell(f"stopped: the detector and pump do not correct ({figure} {slope * 1e6:.3f})")
     return 0
 
 
@@ -875,6 +922,7 @@ def main():
     freeze_cells(folder)
     c1_node = lpf_c1_node()
     say(f"# lock bench, corner {c['name']}")
+    tell(f"corner {c['name']}, run folder {folder}, {JOBS} ngspice processes at a time")
 
     band = int(os.environ.get("LOCK_BAND", 7))
 
@@ -900,20 +948,18 @@ def main():
             return no_correction("handover_slope_ua", slope, i_nom, start)
         conf = f_conf.result()
 
-        # side by side: the transistor loop, its open twin and the settling run
+        # the transistor loop beside its open twin, then the settling run (two ngspice processes at a time;
+        # LOCK_JOBS=3 runs all three side by side)
         t_a, t_b = lead_times(c)
         t_open = t_b + T_REF + ref_offsets()[-1] + 5e-9
+        twin_args = (c, dict(cal, v_lead=conf["v"]), c1_node, t_a, t_b, t_open, folder)
         twin = ThreadPoolExecutor(max_workers=1)
-        f_open = twin.submit(open_twin, c, dict(cal, v_lead=conf["v"]), c1_node, t_a, t_b, t_open, folder)
-        if JOBS >= 2:
-            f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
-            edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
-            st = f_set.result()
-        else:
-            edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
-            st = settle_run(c, cal, cvt, c1_node, folder)
-        t_o, ph0_o = f_open.result()
+        f_open = twin.submit(open_twin, *twin_args) if JOBS >= 2 else None
+        f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder) if JOBS >= 3 else None
+        edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
+        t_o, ph0_o = f_open.result() if f_open else open_twin(*twin_args)
         twin.shutdown()
+        st = f_set.result() if f_set else settle_run(c, cal, cvt, c1_node, folder)
 
     # ---- the transistor run's figures
     meas_edges = edges[PRE_EDGES:PRE_EDGES + MEASURED]
@@ -957,6 +1003,11 @@ def main():
         t, {k: w[k] for k in ("ph0", "ph90", "ph180", "ph270")}, w0, w1, vdd)
     say(f"# per-cycle fb - ref offsets (ps), ten measured then the known-error cycle: "
         f"{np.round(offs * 1e12, 2).tolist()}")
+    say(f"# steps of the ten measured offsets (ps a cycle): {np.round(np.diff(offs[:MEASURED]) * 1e12, 3).tolist()}")
+    c2 = [1e3 * float(np.mean((w["vtune"] - w["c1"])[(t >= e - 3e-9) & (t < e - 1e-9)]))
+          for e in edges[:PRE_EDGES + MEASURED]]
+    say(f"# vtune - C1 (mV) over 2 ns before the hand-over's edges and each measured edge: "
+        f"{np.round(c2, 3).tolist()}")
     say(f"# per-cycle net pump charge (fC): {np.round(q * 1e15, 3).tolist()}")
     say(f"# duty of ph0, ph90, ph180, ph270 (%): {np.round(duties, 3).tolist()}")
     say(f"# settling run: {'settled' if st['settled'] else 'NOT settled'} at cycle {st['settle_k']}, "
@@ -981,6 +1032,8 @@ def main():
     for name, val, fmt in figs:
         say(f"{name} = {val:{fmt}}")
     say(f"run_seconds = {time.time() - start:.0f}")
+    tell(f"done: correction_ok {correction_ok}, dj_pp_ps {dj * 1e12:.3f}, settle_us {st['settle_us']:.3f}, "
+         f"handover_skew_ps {skew0 * 1e12:.2f}")
     if not st["settled"]:
         say("# the settling run never settled: the bench fails")
         return 1
@@ -997,9 +1050,9 @@ def plot(folder, out):
     offs = [float(m.group(1)) for m in re.finditer(rf"offset_ps ({sl.NUM})",
                                                    (folder / "settle_progress.txt").read_text())]
     vdd = max(np.loadtxt(folder / "loop" / "wave.txt")[:, 1])
-    t, wv = read_wave(folder / "loop", 9)
-    w = dict(zip(["ref", "fb", "ph0", "ph90", "ph180", "ph270", "vtune", "idd", "icp"], wv))
-    re_ = crossings(t, w["ref"], vdd / 2)
+    t, wv = read_wave(folder / "loop", 10)
+    w = dict(zip(["ref", "fb", "ph0", "ph90", "ph180", "ph270", "vtune", "idd", "icp", "c1"], wv))
+    re_ = crossings(t, w["ref"], vdd / 2)[HELD:]
     lo, _, _ = fb_offsets(t, w, list(re_[PRE_EDGES:]), vdd)
     q = cycle_charges(t, w, list(re_[PRE_EDGES:]), vdd)
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.2))

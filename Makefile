@@ -1,8 +1,8 @@
 # kul-strobe-pll: the flow, in order. Every target builds the Python venv (build/venv, from requirements.txt)
 # first and runs every script in it.
 #   make netlist   xschem schematics -> build/netlist/NAME.spice (one .subckt a block)
-#   make lock      the lock bench at tt as the sign-off runs it (divbuf extracted): its figures, then each row with
-#                  its limit and verdict; progress in build/lock-tt/spec/lock/tt/command.log
+#   make lock      the lock bench at tt as the sign-off runs it (divbuf extracted): a line as each of its runs starts
+#                  and ends, then each row with its limit and verdict (the whole output in build/lock-tt/spec/lock/tt/command.log)
 #   make layout    divbuf's layout: layout/divbuf.tcl run by Magic -> build/layout/divbuf.gds, and its
 #                  extraction for simulation (layout/extract.tcl) -> build/layout/divbuf_pex.spice
 #   make layout-plot  doc/plots/layout_divbuf.png from that GDS (KLayout's Python module: PYTHON_EXE)
@@ -65,8 +65,14 @@ PYTHON_EXE ?= python3
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
 
+# signoff keeps the bench's output in its command.log: its progress lines are shown from there as they come
 lock: venv netlist layout
-	signoff sim signoff/kul-strobe-pll.toml lock --corner tt -j 2 --out build/lock-tt
+	@rm -rf build/lock-tt
+	signoff sim signoff/kul-strobe-pll.toml lock --corner tt -j 2 --out build/lock-tt & pid=$$!; \
+	  log=build/lock-tt/spec/lock/tt/command.log; \
+	  while kill -0 $$pid 2>/dev/null && [ ! -f $$log ]; do sleep 1; done; \
+	  if [ -f $$log ]; then tail -n +1 -f --pid=$$pid $$log | grep --line-buffered -E '^(lock \[|# loop: )'; fi; \
+	  wait $$pid
 
 # the picture is drawn even when a row is missed; the bench's exit status is kept
 flow: venv

@@ -19,7 +19,7 @@ would take over 30 minutes a corner), each showing the loop acting.
 2. Hand-over skew (transistors), side by side with the confirming runs: bias + pfd + cp (pll_pd of
    spice/pll.spice, as the loop wires them) + lpf + the vco's measured vtune capacitance, vtune precharged;
    fb is a calibration run's own fb waveform (its edge shape, repeated every 10 ns), ref a 20 ps edge; the skew
-   fb - ref steps through +40, 0, -40, -80 ps, and the pump's net charge a cycle (through the 0 V source Vicp at
+   fb - ref steps through -40, -30, -20, -10 and 0 ps, and the pump's net charge a cycle (through the 0 V source Vicp at
    the pump's output) is read at each. The skew at zero net charge (between the two skews that bracket it) is the
    hand-over offset. A slope below half the pump's nominal current, or of the wrong sign (a dead or swapped pump
    or detector), prints correction_ok = 0 and stops here: the fast failure.
@@ -35,13 +35,15 @@ would take over 30 minutes a corner), each showing the loop acting.
    while the bank's and taps' slow nodes settle (corrections at 70 and 92 ns at tt and fast, 150 and 252 ns
    elsewhere);
    twice, ph0's frequency over the span before is measured in the run and the held vtune moved by its error
-   over the calibration's KVCO. The loop closes on the next fb edge: the reference's edges are placed from it
-   less the hand-over skew, and 1 ns after the first (which only resets the detector) the pump is enabled and
-   the hold released. The ten measured cycles follow; then one more reference edge comes E_KNOWN (40 ps)
-   early, a known phase error (fb late), and the run ends 3 ns after it. ngspice stops at each reference cycle
-   and writes a progress line, which this script prints as it comes. Side by side, the open twin (the loaded
-   tank and dividers of step 1) goes through the same lead-in and corrections and stays held: its ph0 TIE over
-   the loop's measured span, tank_drift_ps, is the tank's own drift, which dj_pp_ps must not be read as.
+   over the calibration's KVCO. HELD (5) reference cycles before the hand-over, so before the last correction,
+   the reference starts on the fb edges less the hand-over skew and 1 ns after its first edge (which resets
+   the detector) the pump is enabled: it runs into the held vtune, so that its enable leaves no charge on C2.
+   The hold is released 1.1 ns after the hand-over's edge. The ten measured cycles follow; then one more
+   reference edge comes E_KNOWN (40 ps) early, a known phase error (fb late), and the run ends 3 ns after it.
+   ngspice stops at each reference cycle and writes a progress line, which this script prints as it comes.
+   Side by side, the open twin (the loaded tank and dividers of step 1) goes through the same lead-in and
+   corrections and stays held: its ph0 TIE over the loop's measured span, tank_drift_ps, is the tank's own
+   drift, which dj_pp_ps must not be read as. The settling run follows (LOCK_JOBS=3: beside them).
 
 Prints, for the ten measured cycles: fb_offset_ps (largest |fb - ref|), dj_pp_ps (ph0 TIE against the ideal
 625 ps grid from the first measured reference edge, peak to peak), freq_error_ppm, power_mw (mean supply power,
@@ -54,8 +56,10 @@ into vtune, the vco speeds up and fb moves earlier, reducing the error) and corr
 is at least half of the hand-over's slope x 40 ps). Each charge window runs between ph0 edges (whole tank cycles,
 over which the tank's 2f ripple on the pump's output cancels). Also band, icp_code, vtune_v,
 kvco_mhz_per_v, cal_error_khz, c_vtune_pf, polarity_slope_ua, handover_skew_ps, handover_slope_ua, settle figures,
-handover_ns (the first reference edge), tank_drift_ps and open_freq_error_ppm (the open twin over the measured
-span), run_seconds.
+handover_ns (the hand-over's reference edge), tank_drift_ps and open_freq_error_ppm (the open twin over the
+measured span), run_seconds; as comment lines the ten offsets fb - ref and their steps, the net charge a cycle,
+and vtune - C1 (the charge on C2 that drains through R1) before each edge. Progress goes to stderr: each run's
+start and end, with its seconds.
 """
 import itertools
 import os
@@ -87,8 +91,10 @@ MEASURED = 10                  # reference cycles measured in the transistor run
 E_KNOWN = 40e-12               # the known phase error of the last reference edge (fb late by this much)
 KICK = (0.95, 0.65)            # the tank's start: 0.3 V differential about its common mode
 T_HOLD = 12e-9                 # vtune and C1 are held at the calibrated vtune (100 Ohm switches) until here
-HO_SKEWS = (40e-12, 0.0, -40e-12, -80e-12)   # hand-over run: fb - ref skews, HO_CYCLES each, after HO_WARM
-HO_WARM, HO_CYCLES, HO_USE = 3, 4, 2           # cycles at the first skew; the last HO_USE of each are measured
+HO_SKEWS = (-40e-12, -30e-12, -20e-12, -10e-12, 0.0)   # hand-over run: fb - ref skews, HO_CYCLES each,
+HO_WARM, HO_CYCLES, HO_USE = 2, 6, 3           # after HO_WARM cycles at the first; the last HO_USE of each are
+                                               # measured. 10 ps apart about the zero: across 40 ps the charge's
+                                               # curve put it 2.5 ps off (doc/failures/lock-handover-offset.md)
 HO_STEP = 5e-12                # the hand-over run's largest step (the pwl edges are breakpoints)
 SETTLE_MAX = 500               # settling run: at most 500 reference cycles (5 us)
 SETTLE_ERR = 1e-9              # its initial phase error: fb 1 ns after ref
@@ -107,6 +113,9 @@ PRE_EDGES = 2                                # reference edges before the measur
                                              # release, and the cycle whose net charge places the rest
 HELD = 5                                     # reference cycles with the pump on into the held vtune before
                                              # the hand-over (from before the last lead-in correction)
+RELEASE = 5e-9                               # the loop's hold opens over this time (32 cycles of the tank's
+                                             # 2f ripple on vtune, about +-100 uA through the hold): an abrupt
+                                             # opening at one phase of that ripple left about 2 mV on C2
 DS_MAX = 30e-12                              # the in-loop hand-over moves the reference by at most this
 
 
@@ -284,11 +293,16 @@ class Progress:
 
 # ---------------------------------------------------------------- 1. calibration
 
-def hold_lines(vtune, vt_node, c1_full, until=T_HOLD):
+def hold_lines(vtune, vt_node, c1_full, until=T_HOLD, soft=False):
     """Switches that hold vtune and C1 at vtune through the tank's start-up: the swing's build-up moves the
     varactors' mean charge, which would kick vtune on C2 and leave it to creep back through R1 (R1 C2 about
     40 ns) during the measured cycles (doc/failures/lock-vco-start-drift.md). Released at T_HOLD, before div16's
-    reset ends; the loop and its calibration runs hold alike."""
+    reset ends; the loop and its calibration runs hold alike. soft: 100 Ohm conductances scaled by v(hctl), so
+    that a ramp of hctl opens them over many tank cycles (the loop's release, see RELEASE)."""
+    if soft:
+        return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {until:.4e} 1 {until + RELEASE:.4e} 0)\n"
+                f"Bhv hv {vt_node} I = (v(hv) - v({vt_node})) * v(hctl) / 100\n"
+                f"Bhc hv {c1_full} I = (v(hv) - v({c1_full})) * v(hctl) / 100\n")
     return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {until:.4e} 1 {until + 100e-12:.4e} 0)\n"
             f".model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e13\n"
             f"Shv hv {vt_node} hctl 0 swhold\nShc hv {c1_full} hctl 0 swhold\n")
@@ -712,12 +726,12 @@ def ref_offsets(extra_cycles=None, step=None):
     return head_ + [(PRE_EDGES - 1 + k) * T_REF + (step if k > pre else 0.0) for k in range(1, pre + n + 1)]
 
 
-def closing_lines(vdd, offsets, vec, held=0):
+def closing_lines(vdd, offsets, vec, held=0, release=100e-12):
     """Control lines that close the loop at the control variable th: the reference's edges (20 ps, 5 ns high) at
     th + each offset, written into the vector vec and onto Vref's pwl; the hold switches opened 1.1 ns after th.
     held = 0: the pump enabled 1 ns after th. held = n: n more edges a reference period apart before th, the
     pump enabled 1 ns after the first of them, so that it runs into the held vtune for n cycles before the hold
-    opens."""
+    opens. release: the hold's opening time from 1 ns after th."""
     first = [-(held - m) * T_REF for m in range(held)]
     pts = [("0", 0.0)]
     for o in first + list(offsets):
@@ -735,7 +749,7 @@ def closing_lines(vdd, offsets, vec, held=0):
         f"let pe[4] = {t_up}", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
         "alter @vcpen[pwl] = pe",
         "let ph = vector(8)", "let ph[0] = 0", "let ph[1] = 1", "let ph[2] = th + 1e-9", "let ph[3] = 1",
-        "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
+        f"let ph[4] = th + {1e-9 + release:.4g}" if release != 100e-12 else "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
         "alter @vhctl[pwl] = ph"]
 
 
@@ -758,9 +772,9 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
              f"let tf1 = tfb + {T_REF:.6e} - ({skew0:.6e})",
              f"if tf1 < {t_on + 1e-9:.6e}", f"let tf1 = tf1 + {T_REF:.6e}", "end",
              f"let th = tf1 + {HELD * T_REF:.6e}"]
-    start += closing_lines(vdd, offsets, "pw", held=HELD)
+    start += closing_lines(vdd, offsets, "pw", held=HELD, release=RELEASE)
     start += [f'echo "# loop: reference from $&tf1 s, the pump on 1 ns later into the held vtune; '
-              f'hand-over at $&th s, the hold off 1.1 ns later" >> {progress}']
+              f'hand-over at $&th s, the hold opening from 1 ns later over {RELEASE * 1e9:.0f} ns" >> {progress}']
     ctl = lead_control(c, cal, t_a, t_b, t_stop, progress, extra=(t_on, start))
     # one stop after each reference edge; the run ends 3 ns after the last
     n = len(offsets)
@@ -784,7 +798,7 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
             ctl += ["alter @vref[pwl] = pw",
                     f'echo "# loop: net charge $&q1 C in that cycle: the later reference edges $&ds s earlier" '
                     f'>> {progress}']
-    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}', 1e-6)}Vref ref 0 pwl(0 0 1e-6 0)
+    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}', 1e-6, soft=True)}Vref ref 0 pwl(0 0 1e-6 0)
 Vcpen cp_en 0 pwl(0 0 1e-6 0)
 Vhold hold 0 0
 xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en

@@ -114,8 +114,13 @@ PRE_EDGES = 2                                # reference edges before the measur
 HELD = 5                                     # reference cycles with the pump on into the held vtune before
                                              # the hand-over (from before the last lead-in correction)
 RELEASE = 5e-9                               # the loop's hold opens over this time (32 cycles of the tank's
-                                             # 2f ripple on vtune, about +-100 uA through the hold): an abrupt
-                                             # opening at one phase of that ripple left about 2 mV on C2
+                                             # 2f ripple on vtune): an abrupt opening at one phase of that
+                                             # ripple left about 2 mV on C2
+SOFT_HOLD = dict(soft=True, r_vt=3e3)        # vtune held through 3 kOhm in the calibration runs, the loop and
+                                             # its twin: through 100 Ohm the 2f ripple on vtune changes and the
+                                             # held tank ran 101 ppm slower than with 10 kOhm at fast
+                                             # (doc/runs/lock-hold-ripple-fast.txt), a step the loop then took
+                                             # up after the hand-over. 3 kOhm on C2 settles in about 3 ns
 DS_MAX = 30e-12                              # the in-loop hand-over moves the reference by at most this
 
 
@@ -293,29 +298,29 @@ class Progress:
 
 # ---------------------------------------------------------------- 1. calibration
 
-def hold_lines(vtune, vt_node, c1_full, until=T_HOLD, soft=False):
+def hold_lines(vtune, vt_node, c1_full, until=T_HOLD, soft=False, r_vt=100):
     """Switches that hold vtune and C1 at vtune through the tank's start-up: the swing's build-up moves the
     varactors' mean charge, which would kick vtune on C2 and leave it to creep back through R1 (R1 C2 about
     40 ns) during the measured cycles (doc/failures/lock-vco-start-drift.md). Released at T_HOLD, before div16's
-    reset ends; the loop and its calibration runs hold alike. soft: 100 Ohm conductances scaled by v(hctl), so
-    that a ramp of hctl opens them over many tank cycles (the loop's release, see RELEASE)."""
+    reset ends; the loop and its calibration runs hold alike. soft: conductances (r_vt on vtune, 100 Ohm on C1)
+    scaled by v(hctl), so that a ramp of hctl opens them over many tank cycles (the loop's release, RELEASE)."""
     if soft:
         return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {until:.4e} 1 {until + RELEASE:.4e} 0)\n"
-                f"Bhv hv {vt_node} I = (v(hv) - v({vt_node})) * v(hctl) / 100\n"
+                f"Bhv hv {vt_node} I = (v(hv) - v({vt_node})) * v(hctl) / {r_vt:g}\n"
                 f"Bhc hv {c1_full} I = (v(hv) - v({c1_full})) * v(hctl) / 100\n")
     return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {until:.4e} 1 {until + 100e-12:.4e} 0)\n"
             f".model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e13\n"
             f"Shv hv {vt_node} hctl 0 swhold\nShc hv {c1_full} hctl 0 swhold\n")
 
 
-def tank_deck(c, band, code, vtune, c1_node, stop=CAL_STOP, save=None, control=None, hold=T_HOLD):
+def tank_deck(c, band, code, vtune, c1_node, stop=CAL_STOP, save=None, control=None, hold=T_HOLD, soft=None):
     """Open loop: the loaded tank and the dividers, vtune on the precharged filter (held until T_HOLD) as in the
     loop. control replaces the plain transient (the open twin of the settled transistor run)."""
     ic = f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]} v(vtune)={vtune:.6f} v(xtank.xlpf.{c1_node})={vtune:.6f}"
     vecs = save or "v(fb) v(xtank.outp) v(xtank.outn)"
     control = control or f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\nwrdata wave.txt {vecs}"
     return f"""{head(c, 'calibration, open loop')}{controls(c, band, code)}Ribcp ib_cp 0 100k
-{hold_lines(vtune, 'vtune', f'xtank.xlpf.{c1_node}', hold)}* fb's load as in the loop: the detector's input (its reference held low, so it only latches dn)
+{hold_lines(vtune, 'vtune', f'xtank.xlpf.{c1_node}', hold, **(soft or {}))}* fb's load as in the loop: the detector's input (its reference held low, so it only latches dn)
 Vref0 ref0 0 0
 xpfdload ref0 fb 0 up0 upb0 dn0 dnb0 vdd 0 pfd
 xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd 0 pll_tank
@@ -353,7 +358,7 @@ def cal_run(c, band, code, v, c1_node, d):
     div16's reset, fb's 10-90% rise time at the second edge, the fb waveform (t, v) from 8 ns before it)."""
     vdd = c["vdd"]
     with Stage(f"calibration run {d.name} (band {band}, vtune {v:.5f} V)"):
-        sl.run(tank_deck(c, band, code, v, c1_node, hold=1e-6), d, "cal")
+        sl.run(tank_deck(c, band, code, v, c1_node, hold=1e-6, soft=SOFT_HOLD), d, "cal")
     t, (fb, op, on) = read_wave(d, 3)
     zc = crossings(t, op - on, 0.0)
     sw = np.max(np.abs(op - on)[t > T_RST])
@@ -798,7 +803,7 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
             ctl += ["alter @vref[pwl] = pw",
                     f'echo "# loop: net charge $&q1 C in that cycle: the later reference edges $&ds s earlier" '
                     f'>> {progress}']
-    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}', 1e-6, soft=True)}Vref ref 0 pwl(0 0 1e-6 0)
+    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}', 1e-6, **SOFT_HOLD)}Vref ref 0 pwl(0 0 1e-6 0)
 Vcpen cp_en 0 pwl(0 0 1e-6 0)
 Vhold hold 0 0
 xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en
@@ -823,7 +828,7 @@ def open_twin(c, cal, c1_node, t_a, t_b, t_stop, folder):
     progress = d / "progress.txt"
     ctl = lead_control(c, cal, t_a, t_b, t_stop, progress)
     ctl += ["delete all", "resume", "wrdata wave.txt v(ph0)"]
-    deck = tank_deck(c, cal["band"], cal["code"], cal["v_lead"], c1_node, save="v(ph0)",
+    deck = tank_deck(c, cal["band"], cal["code"], cal["v_lead"], c1_node, save="v(ph0)", soft=SOFT_HOLD,
                      control="\n".join(ctl), hold=1e-6)
     with Stage("open twin run"):
         sl.run(deck, d, "open", timeout=7200)
@@ -936,7 +941,9 @@ def main():
     freeze_cells(folder)
     c1_node = lpf_c1_node()
     say(f"# lock bench, corner {c['name']}")
-    tell(f"corner {c['name']}, run folder {folder}, {JOBS} ngspice processes at a time")
+    where = Path(folder).resolve()
+    where = where.relative_to(sl.ROOT) if where.is_relative_to(sl.ROOT) else where.name
+    tell(f"corner {c['name']}, run folder {where}, {JOBS} ngspice processes at a time")
 
     band = int(os.environ.get("LOCK_BAND", 7))
 

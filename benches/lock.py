@@ -37,8 +37,9 @@ would take over 30 minutes a corner), each showing the loop acting.
    twice, ph0's frequency over the span before is measured in the run and the held vtune moved by its error
    over the calibration's KVCO. HELD (5) reference cycles before the hand-over, so before the last correction,
    the reference starts on the fb edges less the hand-over skew and 1 ns after its first edge (which resets
-   the detector) the pump is enabled: it runs into the held vtune, so that its enable leaves no charge on C2.
-   The hold is released 1.1 ns after the hand-over's edge. The ten measured cycles follow; then one more
+   the detector) the pump is enabled: it runs into the held vtune. After the last correction the reference's
+   later edges are realigned on the last fb edge. The hold (3 kOhm on vtune, 100 Ohm on C1) opens over 5 ns from
+   1 ns after the hand-over's edge. The ten measured cycles follow; then one more
    reference edge comes E_KNOWN (40 ps) early, a known phase error (fb late), and the run ends 3 ns after it.
    ngspice stops at each reference cycle and writes a progress line, which this script prints as it comes.
    Side by side, the open twin (the loaded tank and dividers of step 1) goes through the same lead-in and
@@ -781,6 +782,19 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
     start += [f'echo "# loop: reference from $&tf1 s, the pump on 1 ns later into the held vtune; '
               f'hand-over at $&th s, the hold opening from 1 ns later over {RELEASE * 1e9:.0f} ns" >> {progress}']
     ctl = lead_control(c, cal, t_a, t_b, t_stop, progress, extra=(t_on, start))
+    # realign the reference on the last fb edge after the last correction: the tank drifted against it while
+    # the first correction was still to come
+    ctl += [f"meas tran tfb2 when v(fb)={vdd / 2:.4f} rise=last",
+            f"let dth = tfb2 + {T_REF:.6e} - ({skew0:.6e}) - th",
+            f"if dth > {T_REF / 2:.6e}", f"let dth = dth - {T_REF:.6e}", "end",
+            f"if dth < {-T_REF / 2:.6e}", f"let dth = dth + {T_REF:.6e}", "end",
+            f"if dth > {DS_MAX:.3e}", f"let dth = {DS_MAX:.3e}", "end",
+            f"if dth < {-DS_MAX:.3e}", f"let dth = {-DS_MAX:.3e}", "end",
+            "let th = th + dth"]
+    ctl += [f"let pw[{2 * j}] = pw[{2 * j}] + dth" for j in range(1 + 4 * HELD, 1 + 4 * (HELD + len(offsets)))]
+    ctl += ["alter @vref[pwl] = pw", "let ph[2] = ph[2] + dth", "let ph[4] = ph[4] + dth", "alter @vhctl[pwl] = ph",
+            f'echo "# loop: the reference realigned on the last fb edge: $&dth s later, hand-over at $&th s" '
+            f'>> {progress}']
     # one stop after each reference edge; the run ends 3 ns after the last
     n = len(offsets)
     for k, o in enumerate(offsets):

@@ -44,3 +44,43 @@ worse at tt and fast.
      (lock-vco-start-drift.md). The settling run of the same bench settled at -35.18 ps (6 ps the other side).
 Status: the hand-over itself is within about 6 ps of the transistor detector and pump's own zero; what the loop
 still shows over its ten cycles is the tank's start-up drift, not the hand-over.
+
+## Against the pump bench
+
+The lock bench's hand-over skew read -26.2 / -31.5 / -18.9 ps at tt / slow / fast, and the pump bench's
+nominal zero-charge skew -5.7 / -10.4 / -1.7 ps at vdd/2 and -8.8 / -16.8 / -3.7 ps at vdd - 0.4 V
+(doc/runs/signoff/lock-*.txt, doc/runs/pump-fbdiv16-*.txt). The two benches differ in five ways, and
+benches/blocks/lock_handover_trace.py runs the hand-over deck at tt with each of them changed alone, then all of
+them, then the pump bench's own deck at the lock's vtune (doc/runs/lock-handover-trace-tt.txt: band 8, code 15,
+vtune 1.07545 V):
+
+| Run | Changed from the lock bench's hand-over | Zero-charge skew (ps) | Slope (uA) |
+|---|---|---|---|
+| A | nothing (fb from the loop's calibration run, ref 20 ps 0-100 %, vtune free on the filter, +40 / 0 / -40 / -80 ps, four cycles each) | -26.22 | 117.6 |
+| B | ref with the pump bench's 40 ps (10-90 %) edge | -20.57 | 118.5 |
+| C | vtune held by the pump bench's 1 nF | -20.61 | 126.3 |
+| D | fb from div16 alone, clocked by an ideal 1.6 GHz clock (the pump bench's) | -26.40 | 117.8 |
+| E | the pump bench's program (0, then one cycle each at -20, -5, +5, +20 ps, a straight line) | -25.44 | 104.2 |
+| G | steady segments 10 ps apart (-30 to 0 ps, eight cycles each) | -23.75 | 121.7 |
+| F | B, C, D and E together | -15.76 | 119.5 |
+| - | the pump bench's own deck at 1.07545 V | -15.85 | 119.2 |
+
+The findings:
+
+- The pump bench's two points miss the lock point. Its own deck reads -15.85 ps at the lock's vtune (1.075 V at
+  tt), against -5.7 ps at vdd/2 and -8.8 ps at vdd - 0.4 V. So the 15 to 21 ps that the review compared are
+  mostly the vtune at which the pump bench reads. The fair comparison is -26.2 against -15.9 ps at tt.
+- Of the 10.4 ps left, the fb edge is not a cause (D: div16's own edge is the loop's, 83.9 against 83.4 ps).
+  The reference's edge rate and the filter on vtune each move the zero by about 5.6 ps (B, C): the detector's
+  zero depends on the reference's edge rate, and the pulses' ripple on the free filter (C2 and the vco's
+  0.54 pF) shifts it against a stiff 1 nF. Both are properties of the circuit under the loop's conditions, which
+  the lock bench has and the pump bench does not.
+- The lock bench's own method put its zero 2.5 ps too far out: the charge is not linear across the 40 ps
+  between its two bracketing skews (A against G). The loop itself settles near G: its first measured offset was
+  -23.4 ps with -0.1 fC a cycle (doc/runs/signoff/lock-tt.txt).
+
+Fix: the hand-over run now steps -40, -30, -20, -10 and 0 ps, six cycles each (the last three read), after two
+warm cycles, and takes the zero between the two neighbouring skews. That brings the lock bench within 10 ps of
+the pump bench's deck at the same vtune (about -23.8 against -15.9 ps at tt). The remaining 8 ps are the edge
+rate and the filter, which are the loop's and stay. The pump bench would need a point at the lock's vtune to
+compare like with like.

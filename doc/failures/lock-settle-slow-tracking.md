@@ -19,7 +19,24 @@ point is shaped differently from the old one's, so the acquisition leaves a diff
 With the pump's folded servo, the detector's input buffers and div16's sharper fb driver merged, the same row
 reads 3.12 us at slow, 2.45 us at tt and 1.62 us at fast (doc/runs/lock-*-servo.txt).
 
-## Fix
+## Attempts
 
-Not made. The row stands on the pending list with this figure. A higher pump code at slow would shorten the tail
-but moves the loop's bandwidth, which the model bench's rows judge with KCAL's code.
+1. A higher pump code at slow, on the present detector and pump (band 4, code 14 from the table, gain about 1.3).
+   benches/blocks/lock_settle_code.py runs the bench's own settling run from the calibration points, vtune
+   capacitance and fb rise time that a lock bench run printed, with the code changed and nothing else
+   (doc/runs/lock-settle-code-slow.txt, from the points of doc/runs/signoff/lock-slow.txt):
+
+   | Pump code | settle_us | Settled at cycle | Settled offset (ps) |
+   |---|---|---|---|
+   | 14 (the table's) | 3.120 | 346 | 10.34 |
+   | 15 | 3.110 | 371 | 6.15 |
+   | 16 | 3.040 | 361 | 6.27 |
+
+   Code 14 gives the bench's own 3.120 us, so the script runs the bench's settling run. Two steps more current
+   (+14 %) take only 0.08 us off, and the row is still missed. The slow tail is the filter's zero, which a
+   higher current barely shortens, so the pump code is not the fix. It would also move the loop's bandwidth,
+   which the model bench's rows judge with KCAL's code.
+
+The detector and pump are being redesigned for a small-signal gain of about 1.0 instead of 1.3. The lower gain
+lowers the loop gain by about a quarter, which is expected to lengthen this tail, so measure the row again on that circuit
+before you make another attempt. The row stays pending with 3.12 us.

@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Lock bench with the pump held off in the loop
 # Applies tests/faults/lock_dead_pump.patch to a copy of the project and runs the lock bench there at CORNER
-# (tt unless set); passes when the bench prints correction_ok = 0. About 12 minutes on three processes, so CI does
+# (tt unless set); passes when the bench prints correction_ok = 0. About 12 minutes on two processes, so CI does
 # not run it (signoff/pending, dead-pump-ci); its record is doc/runs/lock-tt-dead-pump.txt.
 set -euo pipefail
 cd "$(dirname "$0")/.."

@@ -84,3 +84,7 @@ warm cycles, and takes the zero between the two neighbouring skews. That brings 
 the pump bench's deck at the same vtune (about -23.8 against -15.9 ps at tt). The remaining 8 ps are the edge
 rate and the filter, which are the loop's and stay. The pump bench would need a point at the lock's vtune to
 compare like with like.
+
+With that program the bench reads -16.41 ps at fast (doc/runs/lock-fast-handover.txt, -18.92 ps before) and
+-28.20 ps at slow (doc/runs/lock-slow-handover.txt, -31.53 ps before). The trace was run at tt only, so the pump
+bench's deck at the lock's vtune is not known at slow and fast.

@@ -39,8 +39,7 @@ reads 3.12 us at slow, 2.45 us at tt and 1.62 us at fast (doc/runs/lock-*-servo.
 
 The bench's calibration runs now hold vtune through 3 kOhm (doc/failures/lock-handover-kick.md), which moves
 the calibration points by a few tens of ppm. With them the row reads 3.19 us at slow (settled at cycle 378,
-offset 5.87 ps, doc/runs/lock-slow-handover.txt) and 1.17 us at fast (doc/runs/lock-fast-handover.txt). tt was
-not run with this bench.
+offset 5.87 ps, doc/runs/lock-slow-handover.txt) 2.51 us at tt (doc/runs/lock-tt-handover.txt) and 1.17 us at fast (doc/runs/lock-fast-handover.txt).
 
 The detector and pump are being redesigned for a small-signal gain of about 1.0 instead of 1.3. The lower gain
 lowers the loop gain by about a quarter, which is expected to lengthen this tail, so measure the row again on that circuit

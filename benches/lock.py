@@ -19,7 +19,7 @@ would take over 30 minutes a corner), each showing the loop acting.
 2. Hand-over skew (transistors), side by side with the confirming runs: bias + pfd + cp (pll_pd of
    spice/pll.spice, as the loop wires them) + lpf + the vco's measured vtune capacitance, vtune precharged;
    fb is a calibration run's own fb waveform (its edge shape, repeated every 10 ns), ref a 20 ps edge; the skew
-   fb - ref steps through +40, 0, -40, -80 ps, and the pump's net charge a cycle (through the 0 V source Vicp at
+   fb - ref steps through -40, -30, -20, -10 and 0 ps, and the pump's net charge a cycle (through the 0 V source Vicp at
    the pump's output) is read at each. The skew at zero net charge (between the two skews that bracket it) is the
    hand-over offset. A slope below half the pump's nominal current, or of the wrong sign (a dead or swapped pump
    or detector), prints correction_ok = 0 and stops here: the fast failure.
@@ -35,13 +35,16 @@ would take over 30 minutes a corner), each showing the loop acting.
    while the bank's and taps' slow nodes settle (corrections at 70 and 92 ns at tt and fast, 150 and 252 ns
    elsewhere);
    twice, ph0's frequency over the span before is measured in the run and the held vtune moved by its error
-   over the calibration's KVCO. The loop closes on the next fb edge: the reference's edges are placed from it
-   less the hand-over skew, and 1 ns after the first (which only resets the detector) the pump is enabled and
-   the hold released. The ten measured cycles follow; then one more reference edge comes E_KNOWN (40 ps)
-   early, a known phase error (fb late), and the run ends 3 ns after it. ngspice stops at each reference cycle
-   and writes a progress line, which this script prints as it comes. Side by side, the open twin (the loaded
-   tank and dividers of step 1) goes through the same lead-in and corrections and stays held: its ph0 TIE over
-   the loop's measured span, tank_drift_ps, is the tank's own drift, which dj_pp_ps must not be read as.
+   over the calibration's KVCO. HELD (5) reference cycles before the hand-over, so before the last correction,
+   the reference starts on the fb edges less the hand-over skew and 1 ns after its first edge (which resets
+   the detector) the pump is enabled: it runs into the held vtune. After the last correction the reference's
+   later edges are realigned on the last fb edge. The hold (3 kOhm on vtune, 100 Ohm on C1) opens over 5 ns from
+   1 ns after the hand-over's edge. The ten measured cycles follow; then one more
+   reference edge comes E_KNOWN (40 ps) early, a known phase error (fb late), and the run ends 3 ns after it.
+   ngspice stops at each reference cycle and writes a progress line, which this script prints as it comes.
+   Side by side, the open twin (the loaded tank and dividers of step 1) goes through the same lead-in and
+   corrections and stays held: its ph0 TIE over the loop's measured span, tank_drift_ps, is the tank's own
+   drift, which dj_pp_ps must not be read as. The settling run follows (LOCK_JOBS=3: beside them).
 
 Prints, for the ten measured cycles: fb_offset_ps (largest |fb - ref|), dj_pp_ps (ph0 TIE against the ideal
 625 ps grid from the first measured reference edge, peak to peak), freq_error_ppm, power_mw (mean supply power,
@@ -54,8 +57,10 @@ into vtune, the vco speeds up and fb moves earlier, reducing the error) and corr
 is at least half of the hand-over's slope x 40 ps). Each charge window runs between ph0 edges (whole tank cycles,
 over which the tank's 2f ripple on the pump's output cancels). Also band, icp_code, vtune_v,
 kvco_mhz_per_v, cal_error_khz, c_vtune_pf, polarity_slope_ua, handover_skew_ps, handover_slope_ua, settle figures,
-handover_ns (the first reference edge), tank_drift_ps and open_freq_error_ppm (the open twin over the measured
-span), run_seconds.
+handover_ns (the hand-over's reference edge), tank_drift_ps and open_freq_error_ppm (the open twin over the
+measured span), run_seconds; as comment lines the ten offsets fb - ref and their steps, the net charge a cycle,
+and vtune - C1 (the charge on C2 that drains through R1) before each edge. Progress goes to stderr: each run's
+start and end, with its seconds.
 """
 import itertools
 import os
@@ -87,8 +92,10 @@ MEASURED = 10                  # reference cycles measured in the transistor run
 E_KNOWN = 40e-12               # the known phase error of the last reference edge (fb late by this much)
 KICK = (0.95, 0.65)            # the tank's start: 0.3 V differential about its common mode
 T_HOLD = 12e-9                 # vtune and C1 are held at the calibrated vtune (100 Ohm switches) until here
-HO_SKEWS = (40e-12, 0.0, -40e-12, -80e-12)   # hand-over run: fb - ref skews, HO_CYCLES each, after HO_WARM
-HO_WARM, HO_CYCLES, HO_USE = 3, 4, 2           # cycles at the first skew; the last HO_USE of each are measured
+HO_SKEWS = (-40e-12, -30e-12, -20e-12, -10e-12, 0.0)   # hand-over run: fb - ref skews, HO_CYCLES each,
+HO_WARM, HO_CYCLES, HO_USE = 2, 6, 3           # after HO_WARM cycles at the first; the last HO_USE of each are
+                                               # measured. 10 ps apart about the zero: across 40 ps the charge's
+                                               # curve put it 2.5 ps off (doc/failures/lock-handover-offset.md)
 HO_STEP = 5e-12                # the hand-over run's largest step (the pwl edges are breakpoints)
 SETTLE_MAX = 500               # settling run: at most 500 reference cycles (5 us)
 SETTLE_ERR = 1e-9              # its initial phase error: fb 1 ns after ref
@@ -103,8 +110,18 @@ LEAD_SLOW = (150e-9, 252e-9)                 # hand-over at the next fb edge. Th
                                              # 158 ppm with a 46 ns time constant from 50 ns on
                                              # (doc/runs/lock-tank-settle-*.txt)
 CORR_SPANS = (20e-9, 16e-9)                  # ph0 is timed over this span before each correction
-PRE_EDGES = 2                                # reference edges before the measured cycles: the detector's
-                                             # reset, and the cycle whose net charge places the rest
+PRE_EDGES = 2                                # reference edges before the measured cycles: the hold's
+                                             # release, and the cycle whose net charge places the rest
+HELD = 5                                     # reference cycles with the pump on into the held vtune before
+                                             # the hand-over (from before the last lead-in correction)
+RELEASE = 5e-9                               # the loop's hold opens over this time (32 cycles of the tank's
+                                             # 2f ripple on vtune): an abrupt opening at one phase of that
+                                             # ripple left about 2 mV on C2
+SOFT_HOLD = dict(soft=True, r_vt=3e3)        # vtune held through 3 kOhm in the calibration runs, the loop and
+                                             # its twin: through 100 Ohm the 2f ripple on vtune changes and the
+                                             # held tank ran 101 ppm slower than with 10 kOhm at fast
+                                             # (doc/runs/lock-hold-ripple-fast.txt), a step the loop then took
+                                             # up after the hand-over. 3 kOhm on C2 settles in about 3 ns
 DS_MAX = 30e-12                              # the in-loop hand-over moves the reference by at most this
 
 
@@ -138,6 +155,29 @@ def cells():
 
 def say(msg):
     print(msg, flush=True)
+
+
+T_START = time.time()
+
+
+def tell(msg):
+    """A progress line on the terminal: signoff keeps the bench's stdout in its command.log."""
+    print(f"lock [{time.time() - T_START:6.0f} s] {msg}", file=sys.stderr, flush=True)
+
+
+class Stage:
+    """Reports a run's start and end (with its seconds) on the terminal."""
+
+    def __init__(self, what):
+        self.what = what
+
+    def __enter__(self):
+        self.t0 = time.time()
+        tell(f"{self.what}: started")
+        return self
+
+    def __exit__(self, kind, *exc):
+        tell(f"{self.what}: {'ended' if kind is None else 'FAILED'} after {time.time() - self.t0:.0f} s")
 
 
 def bits(value, n):
@@ -259,24 +299,29 @@ class Progress:
 
 # ---------------------------------------------------------------- 1. calibration
 
-def hold_lines(vtune, vt_node, c1_full, until=T_HOLD):
+def hold_lines(vtune, vt_node, c1_full, until=T_HOLD, soft=False, r_vt=100):
     """Switches that hold vtune and C1 at vtune through the tank's start-up: the swing's build-up moves the
     varactors' mean charge, which would kick vtune on C2 and leave it to creep back through R1 (R1 C2 about
     40 ns) during the measured cycles (doc/failures/lock-vco-start-drift.md). Released at T_HOLD, before div16's
-    reset ends; the loop and its calibration runs hold alike."""
+    reset ends; the loop and its calibration runs hold alike. soft: conductances (r_vt on vtune, 100 Ohm on C1)
+    scaled by v(hctl), so that a ramp of hctl opens them over many tank cycles (the loop's release, RELEASE)."""
+    if soft:
+        return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {until:.4e} 1 {until + RELEASE:.4e} 0)\n"
+                f"Bhv hv {vt_node} I = (v(hv) - v({vt_node})) * v(hctl) / {r_vt:g}\n"
+                f"Bhc hv {c1_full} I = (v(hv) - v({c1_full})) * v(hctl) / 100\n")
     return (f"Vhv hv 0 {vtune:.6f}\nVhctl hctl 0 pwl(0 1 {until:.4e} 1 {until + 100e-12:.4e} 0)\n"
             f".model swhold sw vt=0.5 vh=0.1 ron=100 roff=1e13\n"
             f"Shv hv {vt_node} hctl 0 swhold\nShc hv {c1_full} hctl 0 swhold\n")
 
 
-def tank_deck(c, band, code, vtune, c1_node, stop=CAL_STOP, save=None, control=None, hold=T_HOLD):
+def tank_deck(c, band, code, vtune, c1_node, stop=CAL_STOP, save=None, control=None, hold=T_HOLD, soft=None):
     """Open loop: the loaded tank and the dividers, vtune on the precharged filter (held until T_HOLD) as in the
     loop. control replaces the plain transient (the open twin of the settled transistor run)."""
     ic = f"v(xtank.outp)={KICK[0]} v(xtank.outn)={KICK[1]} v(vtune)={vtune:.6f} v(xtank.xlpf.{c1_node})={vtune:.6f}"
     vecs = save or "v(fb) v(xtank.outp) v(xtank.outn)"
     control = control or f"tran {STEP:.3e} {stop:.4e} 0 {STEP:.3e}\nwrdata wave.txt {vecs}"
     return f"""{head(c, 'calibration, open loop')}{controls(c, band, code)}Ribcp ib_cp 0 100k
-{hold_lines(vtune, 'vtune', f'xtank.xlpf.{c1_node}', hold)}* fb's load as in the loop: the detector's input (its reference held low, so it only latches dn)
+{hold_lines(vtune, 'vtune', f'xtank.xlpf.{c1_node}', hold, **(soft or {}))}* fb's load as in the loop: the detector's input (its reference held low, so it only latches dn)
 Vref0 ref0 0 0
 xpfdload ref0 fb 0 up0 upb0 dn0 dnb0 vdd 0 pfd
 xtank ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 sb en_bias en_vco rstb_div vtune ib_cp vdd 0 pll_tank
@@ -313,7 +358,8 @@ def cal_run(c, band, code, v, c1_node, d):
     """One calibration run. Returns dict(v, f (mean over the loop's measured span), f_last, fb edges after
     div16's reset, fb's 10-90% rise time at the second edge, the fb waveform (t, v) from 8 ns before it)."""
     vdd = c["vdd"]
-    sl.run(tank_deck(c, band, code, v, c1_node, hold=1e-6), d, "cal")
+    with Stage(f"calibration run {d.name} (band {band}, vtune {v:.5f} V)"):
+        sl.run(tank_deck(c, band, code, v, c1_node, hold=1e-6, soft=SOFT_HOLD), d, "cal")
     t, (fb, op, on) = read_wave(d, 3)
     zc = crossings(t, op - on, 0.0)
     sw = np.max(np.abs(op - on)[t > T_RST])
@@ -417,7 +463,8 @@ print cv
 .endc
 .end
 """
-    figs = sl.run(deck, Path(folder) / "cvtune", "cvtune")
+    with Stage("the vco's capacitance on vtune"):
+        figs = sl.run(deck, Path(folder) / "cvtune", "cvtune")
     if "cv" not in figs or not 0.05e-12 < figs["cv"] < 5e-12:
         raise SystemExit(f"vtune capacitance measure failed or out of range: {figs.get('cv')}")
     return figs["cv"]
@@ -477,7 +524,8 @@ wrdata wave.txt v(ref) v(fb) i(v.xpd.vicp)"""
                    f"Vfb fb 0 {pwl(ref_points(vdd, fb_edges, t_end))}", pwl(ref_points(vdd, ref_edges, t_end)),
                    ".save v(ref) v(fb) i(v.xpd.vicp)\n", control)
     d = Path(folder) / "polarity"
-    sl.run(deck, d, "polarity")
+    with Stage("polarity run"):
+        sl.run(deck, d, "polarity")
     t, (ref, fb, icp) = read_wave(d, 3)
     q = []
     for e in ref_edges:
@@ -524,7 +572,8 @@ wrdata wave.txt v(ref) v(fb) i(v.xpd.vicp) v(vtune)"""
                    f"Vfb fb 0 {pwl(pts)}", pwl(ref_points(vdd, ref_edges, t_end)),
                    ".save v(ref) v(fb) i(v.xpd.vicp) v(vtune)\n", control)
     d = Path(folder) / "handover"
-    sl.run(deck, d, "handover")
+    with Stage("hand-over skew run"):
+        sl.run(deck, d, "handover")
     t, (ref, fb, icp, vt) = read_wave(d, 4)
     re_ = crossings(t, ref, vdd / 2)
     fe = crossings(t, fb, vdd / 2)
@@ -621,7 +670,8 @@ echo settled = $&settled"""
     d = Path(folder) / "settle"
     with Progress(Path(folder) / "settle_progress.txt") as pg:
         deck = deck.replace(">> progress.txt", f">> {pg.path}")
-        figs = sl.run(deck, d, "settle", timeout=3600)
+        with Stage("settling run"):
+            figs = sl.run(deck, d, "settle", timeout=3600)
     offs, vts = [], []
     for line in pg.path.read_text().splitlines():
         m = re.match(rf"# settle: cycle (\d+) offset_ps ({sl.NUM}) vtune ({sl.NUM})", line)
@@ -643,19 +693,24 @@ echo settled = $&settled"""
 
 # ---------------------------------------------------------------- 4. transistor run
 
-def lead_control(c, cal, t_a, t_b, t_stop, progress):
-    """Control lines of the settled lead-in, alike in the loop and its open twin: vtune held and the pump off
-    while the bank's and taps' slow nodes settle; at t_a and t_b ph0's frequency over the span before is
-    measured and the held vtune moved by its error over KVCO, so that the tank runs at 32 f_ref when the loop
-    closes."""
+def lead_control(c, cal, t_a, t_b, t_stop, progress, extra=None):
+    """Control lines of the settled lead-in, alike in the loop and its open twin: vtune held while the bank's and
+    taps' slow nodes settle; at t_a and t_b ph0's frequency over the span before is measured and the held vtune
+    moved by its error over KVCO, so that the tank runs at 32 f_ref when the loop closes. extra = (t, lines):
+    a further stop at t whose lines run there (the loop's reference and pump start)."""
     vh = c["vdd"] / 2
     k_ph0 = cal["kvco"] / 2
+    stops = [(t_a, 0), (t_b, 1)] + ([(extra[0], None)] if extra else [])
     lines = [f"let vhold = {cal['v_lead']:.6f}"]
-    for i, (t, span) in enumerate(zip((t_a, t_b), CORR_SPANS)):
+    for j, (t, i) in enumerate(sorted(stops, key=lambda x: x[0])):
+        start = f"tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}" if j == 0 else "resume"
+        lines += ["delete all", f"stop when time > {t:.6e}", start]
+        if i is None:
+            lines += extra[1]
+            continue
+        span = CORR_SPANS[i]
         n = int(span / T_OUT) - 2
-        start = f"tran {STEP:.3e} {t_stop:.6e} 0 {STEP:.3e}" if i == 0 else "resume"
-        lines += ["delete all", f"stop when time > {t:.6e}", start,
-                  f"meas tran pa{i} when v(ph0)={vh:.4f} rise=1 td={t - span:.6e}",
+        lines += [f"meas tran pa{i} when v(ph0)={vh:.4f} rise=1 td={t - span:.6e}",
                   f"meas tran pb{i} when v(ph0)={vh:.4f} rise={n + 1} td={t - span:.6e}",
                   f"let fm{i} = {n} / (pb{i} - pa{i})",
                   f"let vhold = vhold + ({F_VCO / 2:.6e} - fm{i}) / {k_ph0:.6e}",
@@ -677,25 +732,30 @@ def ref_offsets(extra_cycles=None, step=None):
     return head_ + [(PRE_EDGES - 1 + k) * T_REF + (step if k > pre else 0.0) for k in range(1, pre + n + 1)]
 
 
-def closing_lines(vdd, offsets, vec):
+def closing_lines(vdd, offsets, vec, held=0, release=100e-12):
     """Control lines that close the loop at the control variable th: the reference's edges (20 ps, 5 ns high) at
-    th + each offset, written into the vector vec and onto Vref's pwl; the pump enabled 1 ns after th and the
-    hold switches opened 1.1 ns after it."""
+    th + each offset, written into the vector vec and onto Vref's pwl; the hold switches opened 1.1 ns after th.
+    held = 0: the pump enabled 1 ns after th. held = n: n more edges a reference period apart before th, the
+    pump enabled 1 ns after the first of them, so that it runs into the held vtune for n cycles before the hold
+    opens. release: the hold's opening time from 1 ns after th."""
+    first = [-(held - m) * T_REF for m in range(held)]
     pts = [("0", 0.0)]
-    for o in offsets:
+    for o in first + list(offsets):
         pts += [(f"th + {o - 10e-12:.6e}", 0.0), (f"th + {o + 10e-12:.6e}", vdd),
                 (f"th + {o + 5e-9 - 10e-12:.6e}", vdd), (f"th + {o + 5e-9 + 10e-12:.6e}", 0.0)]
     pts.append(("1e-6", 0.0))
     lines = [f"let {vec} = vector({2 * len(pts)})"]
     for i, (t, v) in enumerate(pts):
         lines += [f"let {vec}[{2 * i}] = {t}", f"let {vec}[{2 * i + 1}] = {v:.5f}"]
+    t_on = f"th + {1e-9 - held * T_REF:.6e}" if held else "th + 1e-9"
+    t_up = f"th + {1.05e-9 - held * T_REF:.6e}" if held else "th + 1.05e-9"
     return lines + [
         f"alter @vref[pwl] = {vec}",
-        "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", "let pe[2] = th + 1e-9", "let pe[3] = 0",
-        "let pe[4] = th + 1.05e-9", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
+        "let pe = vector(8)", "let pe[0] = 0", "let pe[1] = 0", f"let pe[2] = {t_on}", "let pe[3] = 0",
+        f"let pe[4] = {t_up}", f"let pe[5] = {vdd:.5f}", "let pe[6] = 1e-6", f"let pe[7] = {vdd:.5f}",
         "alter @vcpen[pwl] = pe",
         "let ph = vector(8)", "let ph[0] = 0", "let ph[1] = 1", "let ph[2] = th + 1e-9", "let ph[3] = 1",
-        "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
+        f"let ph[4] = th + {1e-9 + release:.4g}" if release != 100e-12 else "let ph[4] = th + 1.1e-9", "let ph[5] = 0", "let ph[6] = 1e-6", "let ph[7] = 0",
         "alter @vhctl[pwl] = ph"]
 
 
@@ -711,17 +771,34 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
     ic = [f"v(xpll.vtune)={vt:.6f}", f"v(xpll.xtank.xlpf.{c1_node})={vt:.6f}",
           f"v(xpll.xtank.outp)={KICK[0]}", f"v(xpll.xtank.outn)={KICK[1]}"]
     t_stop = t_b + T_REF + offsets[-1] + 5e-9
-    ctl = lead_control(c, cal, t_a, t_b, t_stop, progress)
-    # hand-over: the reference's edges from the last fb edge
-    ctl += [f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=last",
-            f"let th = tfb + {T_REF:.6e} - ({skew0:.6e})",
-            f"if th < {t_b + 1e-9:.6e}", f"let th = th + {T_REF:.6e}", "end"]
-    ctl += closing_lines(vdd, offsets, "pw")
-    ctl += [f'echo "# loop: hand-over at $&th s, the pump on and the hold off 1 ns later" >> {progress}']
+    # start the reference and the pump HELD cycles before the hand-over, while vtune is still held, so that the
+    # pump's enable settles into the hold and not onto C2 in the measured cycles
+    t_on = t_b - HELD * T_REF
+    start = [f"meas tran tfb when v(fb)={vdd / 2:.4f} rise=last",
+             f"let tf1 = tfb + {T_REF:.6e} - ({skew0:.6e})",
+             f"if tf1 < {t_on + 1e-9:.6e}", f"let tf1 = tf1 + {T_REF:.6e}", "end",
+             f"let th = tf1 + {HELD * T_REF:.6e}"]
+    start += closing_lines(vdd, offsets, "pw", held=HELD, release=RELEASE)
+    start += [f'echo "# loop: reference from $&tf1 s, the pump on 1 ns later into the held vtune; '
+              f'hand-over at $&th s, the hold opening from 1 ns later over {RELEASE * 1e9:.0f} ns" >> {progress}']
+    ctl = lead_control(c, cal, t_a, t_b, t_stop, progress, extra=(t_on, start))
+    # realign the reference on the last fb edge after the last correction: the tank drifted against it while
+    # the first correction was still to come
+    ctl += [f"meas tran tfb2 when v(fb)={vdd / 2:.4f} rise=last",
+            f"let dth = tfb2 + {T_REF:.6e} - ({skew0:.6e}) - th",
+            f"if dth > {T_REF / 2:.6e}", f"let dth = dth - {T_REF:.6e}", "end",
+            f"if dth < {-T_REF / 2:.6e}", f"let dth = dth + {T_REF:.6e}", "end",
+            f"if dth > {DS_MAX:.3e}", f"let dth = {DS_MAX:.3e}", "end",
+            f"if dth < {-DS_MAX:.3e}", f"let dth = {-DS_MAX:.3e}", "end",
+            "let th = th + dth"]
+    ctl += [f"let pw[{2 * j}] = pw[{2 * j}] + dth" for j in range(1 + 4 * HELD, 1 + 4 * (HELD + len(offsets)))]
+    ctl += ["alter @vref[pwl] = pw", "let ph[2] = ph[2] + dth", "let ph[4] = ph[4] + dth", "alter @vhctl[pwl] = ph",
+            f'echo "# loop: the reference realigned on the last fb edge: $&dth s later, hand-over at $&th s" '
+            f'>> {progress}']
     # one stop after each reference edge; the run ends 3 ns after the last
     n = len(offsets)
     for k, o in enumerate(offsets):
-        label = ("resets the detector" if k == 0 else "the in-loop hand-over" if k < PRE_EDGES else
+        label = ("the hold opens" if k == 0 else "the in-loop hand-over" if k < PRE_EDGES else
                  f"measured cycle {k - PRE_EDGES + 1}" if k < PRE_EDGES + MEASURED else "the last cycle")
         ctl += ["delete all", f"let tk = th + {o + 3e-9:.6e}", "stop when time > tk", "resume",
                 f'echo "# loop: reference edge {k} of {n - 1}, {label}, simulated to $&tk s" >> {progress}']
@@ -734,24 +811,24 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
                     f"let ds = -q1 / {slope:.6e}",
                     f"if ds > {DS_MAX:.3e}", f"let ds = {DS_MAX:.3e}", "end",
                     f"if ds < {-DS_MAX:.3e}", f"let ds = {-DS_MAX:.3e}", "end"]
-            first = 1 + 4 * PRE_EDGES
+            first = 1 + 4 * (HELD + PRE_EDGES)
             for j in range(first, first + 4 * (n - PRE_EDGES)):
                 ctl.append(f"let pw[{2 * j}] = pw[{2 * j}] - ds")
             ctl += ["alter @vref[pwl] = pw",
                     f'echo "# loop: net charge $&q1 C in that cycle: the later reference edges $&ds s earlier" '
                     f'>> {progress}']
-    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}', 1e-6)}Vref ref 0 pwl(0 0 1e-6 0)
+    return f"""{head(c, 'transistor loop')}{controls(c, cal['band'], cal['code'])}{hold_lines(vt, 'xpll.vtune', f'xpll.xtank.xlpf.{c1_node}', 1e-6, **SOFT_HOLD)}Vref ref 0 pwl(0 0 1e-6 0)
 Vcpen cp_en 0 pwl(0 0 1e-6 0)
 Vhold hold 0 0
 xpll ref ph0 ph90 ph180 ph270 fb b3 b2 b1 b0 icp4 icp3 icp2 icp1 icp0 sb en_bias en_vco hold cp_en
 + rstb_div vt_hi vt_lo vdd 0 pll
 .ic {' '.join(ic)}
 .option method=trap klu
-.save v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
+.save v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp) v(xpll.xtank.xlpf.{c1_node})
 .control
 set num_threads=1
 """ + "\n".join(ctl) + f"""
-wrdata wave.txt v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp)
+wrdata wave.txt v(ref) v(fb) v(ph0) v(ph90) v(ph180) v(ph270) v(xpll.vtune) i(vdd) i(v.xpll.xpd.vicp) v(xpll.xtank.xlpf.{c1_node})
 .endc
 .end
 """
@@ -765,9 +842,10 @@ def open_twin(c, cal, c1_node, t_a, t_b, t_stop, folder):
     progress = d / "progress.txt"
     ctl = lead_control(c, cal, t_a, t_b, t_stop, progress)
     ctl += ["delete all", "resume", "wrdata wave.txt v(ph0)"]
-    deck = tank_deck(c, cal["band"], cal["code"], cal["v_lead"], c1_node, save="v(ph0)",
+    deck = tank_deck(c, cal["band"], cal["code"], cal["v_lead"], c1_node, save="v(ph0)", soft=SOFT_HOLD,
                      control="\n".join(ctl), hold=1e-6)
-    sl.run(deck, d, "open", timeout=7200)
+    with Stage("open twin run"):
+        sl.run(deck, d, "open", timeout=7200)
     a = np.loadtxt(d / "wave.txt")
     return a[:, 0], a[:, 1]
 
@@ -820,13 +898,14 @@ def transistor_run(c, cal, conf, skew0, slope, c1_node, folder, extra_cycles=Non
     d.mkdir(parents=True, exist_ok=True)
     with Progress(Path(folder) / "loop_progress.txt") as pg:
         deck = loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, str(pg.path))
-        sl.run(deck, d, "loop", timeout=7200)
-    t, (ref, fb, p0, p90, p180, p270, vtl, idd, icp) = read_wave(d, 9)
+        with Stage("transistor loop run"):
+            sl.run(deck, d, "loop", timeout=7200)
+    t, (ref, fb, p0, p90, p180, p270, vtl, idd, icp, vc1) = read_wave(d, 10)
     edges = crossings(t, ref, vdd / 2)
-    if len(edges) != len(offsets):
-        raise SystemExit(f"transistor run: {len(edges)} reference edges, {len(offsets)} expected")
-    return list(edges), t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl, idd=idd,
-                                icp=icp)
+    if len(edges) != HELD + len(offsets):
+        raise SystemExit(f"transistor run: {len(edges)} reference edges, {HELD + len(offsets)} expected")
+    return list(edges[HELD:]), t, dict(ref=ref, fb=fb, ph0=p0, ph90=p90, ph180=p180, ph270=p270, vtune=vtl,
+                                       idd=idd, icp=icp, c1=vc1)
 
 
 def fb_offsets(t, w, edges_meas, vdd):
@@ -864,6 +943,7 @@ def no_correction(figure, slope, i_nom, start):
     say(f"{figure} = {slope * 1e6:.3f}")
     say("correction_ok = 0")
     say(f"run_seconds = {time.time() - start:.0f}")
+    tell(f"stopped: the detector and pump do not correct ({figure} {slope * 1e6:.3f})")
     return 0
 
 
@@ -875,6 +955,9 @@ def main():
     freeze_cells(folder)
     c1_node = lpf_c1_node()
     say(f"# lock bench, corner {c['name']}")
+    where = Path(folder).resolve()
+    where = where.relative_to(sl.ROOT) if where.is_relative_to(sl.ROOT) else where.name
+    tell(f"corner {c['name']}, run folder {where}, {JOBS} ngspice processes at a time")
 
     band = int(os.environ.get("LOCK_BAND", 7))
 
@@ -900,20 +983,18 @@ def main():
             return no_correction("handover_slope_ua", slope, i_nom, start)
         conf = f_conf.result()
 
-        # side by side: the transistor loop, its open twin and the settling run
+        # the transistor loop beside its open twin, then the settling run (two ngspice processes at a time;
+        # LOCK_JOBS=3 runs all three side by side)
         t_a, t_b = lead_times(c)
         t_open = t_b + T_REF + ref_offsets()[-1] + 5e-9
+        twin_args = (c, dict(cal, v_lead=conf["v"]), c1_node, t_a, t_b, t_open, folder)
         twin = ThreadPoolExecutor(max_workers=1)
-        f_open = twin.submit(open_twin, c, dict(cal, v_lead=conf["v"]), c1_node, t_a, t_b, t_open, folder)
-        if JOBS >= 2:
-            f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder)
-            edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
-            st = f_set.result()
-        else:
-            edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
-            st = settle_run(c, cal, cvt, c1_node, folder)
-        t_o, ph0_o = f_open.result()
+        f_open = twin.submit(open_twin, *twin_args) if JOBS >= 2 else None
+        f_set = pool.submit(settle_run, c, cal, cvt, c1_node, folder) if JOBS >= 3 else None
+        edges, t, w = transistor_run(c, cal, conf, skew0, slope, c1_node, folder)
+        t_o, ph0_o = f_open.result() if f_open else open_twin(*twin_args)
         twin.shutdown()
+        st = f_set.result() if f_set else settle_run(c, cal, cvt, c1_node, folder)
 
     # ---- the transistor run's figures
     meas_edges = edges[PRE_EDGES:PRE_EDGES + MEASURED]
@@ -957,6 +1038,11 @@ def main():
         t, {k: w[k] for k in ("ph0", "ph90", "ph180", "ph270")}, w0, w1, vdd)
     say(f"# per-cycle fb - ref offsets (ps), ten measured then the known-error cycle: "
         f"{np.round(offs * 1e12, 2).tolist()}")
+    say(f"# steps of the ten measured offsets (ps a cycle): {np.round(np.diff(offs[:MEASURED]) * 1e12, 3).tolist()}")
+    c2 = [1e3 * float(np.mean((w["vtune"] - w["c1"])[(t >= e - 3e-9) & (t < e - 1e-9)]))
+          for e in edges[:PRE_EDGES + MEASURED]]
+    say(f"# vtune - C1 (mV) over 2 ns before the hand-over's edges and each measured edge: "
+        f"{np.round(c2, 3).tolist()}")
     say(f"# per-cycle net pump charge (fC): {np.round(q * 1e15, 3).tolist()}")
     say(f"# duty of ph0, ph90, ph180, ph270 (%): {np.round(duties, 3).tolist()}")
     say(f"# settling run: {'settled' if st['settled'] else 'NOT settled'} at cycle {st['settle_k']}, "
@@ -981,6 +1067,8 @@ def main():
     for name, val, fmt in figs:
         say(f"{name} = {val:{fmt}}")
     say(f"run_seconds = {time.time() - start:.0f}")
+    tell(f"done: correction_ok {correction_ok}, dj_pp_ps {dj * 1e12:.3f}, settle_us {st['settle_us']:.3f}, "
+         f"handover_skew_ps {skew0 * 1e12:.2f}")
     if not st["settled"]:
         say("# the settling run never settled: the bench fails")
         return 1
@@ -997,9 +1085,9 @@ def plot(folder, out):
     offs = [float(m.group(1)) for m in re.finditer(rf"offset_ps ({sl.NUM})",
                                                    (folder / "settle_progress.txt").read_text())]
     vdd = max(np.loadtxt(folder / "loop" / "wave.txt")[:, 1])
-    t, wv = read_wave(folder / "loop", 9)
-    w = dict(zip(["ref", "fb", "ph0", "ph90", "ph180", "ph270", "vtune", "idd", "icp"], wv))
-    re_ = crossings(t, w["ref"], vdd / 2)
+    t, wv = read_wave(folder / "loop", 10)
+    w = dict(zip(["ref", "fb", "ph0", "ph90", "ph180", "ph270", "vtune", "idd", "icp", "c1"], wv))
+    re_ = crossings(t, w["ref"], vdd / 2)[HELD:]
     lo, _, _ = fb_offsets(t, w, list(re_[PRE_EDGES:]), vdd)
     q = cycle_charges(t, w, list(re_[PRE_EDGES:]), vdd)
     fig, ax = plt.subplots(1, 2, figsize=(9, 3.2))

@@ -127,7 +127,7 @@ doc/runs/pump-cascode-fast.txt, pump-cascode-slow.txt, pump-cascode-tt.txt):
 
 | Corner | gain, lock band's code, 0.4 V / vdd/2 / vdd - 0.4 V | gain, lowest code | s0 at vdd - 0.4 V (ps) | static_phase (ps) | pump_matching (%) |
 |---|---|---|---|---|---|
-| tt | TT_LOCK | TT_LOW | TT_S0 | TT_STATIC | TT_MATCH |
+| tt | 1.108 / 1.069 / 1.047 (15) | 1.114 / 1.058 / 1.061 (13) | -21.3 (-17.5 before) | -36.4 (-31.9 before) | -1.22 (-0.138 before) |
 | slow | 1.138 / 1.170 / 1.081 (14) | 1.163 / 1.153 / 1.114 (12) | -22.7 (-19.4 before) | -40.9 (-36.5 before) | -0.902 (-0.022 before) |
 | fast | 1.252 / 1.217 / 1.060 (15) | 1.252 / 1.201 / 1.037 (13) | -28.5 (-24.3 before) | -41.0 (-36.2 before) | -1.264 (-0.34 before) |
 

@@ -40,7 +40,7 @@ def ref_offsets(step):
 
 def loop_deck(c, band, code, vt, skew0, slope, step, c1_node, progress):
     """The whole loop (pll of spice/pll.spice): div16 on transistors drives fb through its route to the
-    detector. The reference's edges are placed from the last fb edge of the lead-in, less skew0; the pump and
+    detector. The reference's edges are placed from the last fb edge of the warm-up, less skew0; the pump and
     the hold are released 1 ns after the first. The net charge of the next cycle, over slope, moves every later
     edge to the loop's own zero-charge skew (the in-loop hand-over, alike in both runs); the edges after PRE
     come `step` late."""

@@ -10,7 +10,7 @@ edges (doc/runs/pump-fbdiv16-*.txt), so an error of the model's small-signal gai
 ## Fix
 
 The bench now runs the project's own top, `pll` of spice/pll.spice, so div16 runs on transistors from divbuf's
-fbclk and drives fb through its 20 fF route into the detector. The reference's edges are placed from the lead-in's
+fbclk and drives fb through its 20 fF route into the detector. The reference's edges are placed from the warm-up's
 last fb edge, and the hold and the pump are released 1 ns after the first one. The next cycle's net pump charge,
 over 1.2 times the pump's current, moves every later reference edge towards the loop's own zero-charge skew
 (an in-loop hand-over, the same in both runs). Two more cycles follow, then the second run's reference comes
@@ -63,5 +63,5 @@ error, over the first ten cycles after the step.
 
 At 10 ps the loop therefore does not show the gain that the pump bench measures about aligned edges.
 In the base run fb leads the reference by 23 to 37 ps through the measured cycles, so the 10 ps response is taken
-about that point. The bench does not separate the loop's own static offset there from the lead-in's residual drift.
+about that point. The bench does not separate the loop's own static offset there from the warm-up's residual drift.
 These figures are for the present detector and pump.

@@ -59,14 +59,8 @@ def loop_deck(c, band, code, vt, skew0, slope, step, c1_node, progress):
 
     # in-loop hand-over: the first whole cycle's net charge, between ph0 edges
     o = offsets[1]
-    ctl += ["delete all", f"let tk = th + {o + 3e-9:.6e}", "stop when time > tk", "resume",
-            f"let tq = th + {o - 3e-9:.6e}",
-            f"meas tran qa when v(ph0)={vh:.4f} rise=1 td=$&tq",
-            f"meas tran qb when v(ph0)={vh:.4f} rise=last",
-            "meas tran q1 integ i(v.xpll.xpd.vicp) from=$&qa to=$&qb",
-            f"let ds = -q1 / {slope:.6e}",
-            f"if ds > {DS_MAX:.3e}", f"let ds = {DS_MAX:.3e}", "end",
-            f"if ds < {-DS_MAX:.3e}", f"let ds = {-DS_MAX:.3e}", "end"]
+    ctl += ["delete all", f"let tk = th + {o + 3e-9:.6e}", "stop when time > tk", "resume"]
+    ctl += lock.handover_charge_lines(o, vh, slope, DS_MAX)
     first = 1 + 4 * 2
     for j in range(first, 1 + 4 * len(offsets)):
         ctl.append(f"let pw[{2 * j}] = pw[{2 * j}] - ds")

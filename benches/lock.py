@@ -540,23 +540,26 @@ wrdata wave.txt v(ref) v(fb) i(v.xpd.vicp)"""
     return float(slope)
 
 
-def handover(c, cal, cvt, c1_node, folder):
-    """The skew fb - ref (s) at which the transistor detector and pump give zero net charge a cycle, and the
-    slope of the charge against the skew (A). fb is the calibration run's own waveform, repeated each 10 ns."""
-    vdd = c["vdd"]
-    tw, vw = cal["template"]["wave"]
-    e2 = cal["template"]["fb"][1]
-    # one period of fb from 8 ns before its rising edge: the edges sampled finely, the rest coarsely
-    t0 = e2 - 8e-9
-    tt = tw - t0
+
+def fb_period(template):
+    """One period of the calibration run's fb from 8 ns before its rising edge (times, levels), the edges sampled
+    finely and the rest coarsely, and fb's low level."""
+    tw, vw = template["wave"]
+    tt = tw - (template["fb"][1] - 8e-9)
     dv = np.abs(np.gradient(vw, tw))
     keep = dv > 0.05 * dv.max()
     keep |= np.r_[True, np.diff(np.floor(tt / 100e-12)) > 0]
     keep &= tt < T_REF
     tt, vv = tt[keep], vw[keep]
+    return tt, vv, float(vv[(tt > 6e-9) & (tt < 7.5e-9)].mean())
+
+def handover(c, cal, cvt, c1_node, folder):
+    """The skew fb - ref (s) at which the transistor detector and pump give zero net charge a cycle, and the
+    slope of the charge against the skew (A). fb is the calibration run's own waveform, repeated each 10 ns."""
+    vdd = c["vdd"]
+    tt, vv, low = fb_period(cal["template"])
     n = HO_WARM + len(HO_SKEWS) * HO_CYCLES
     t_first = 2e-9                       # the first fb edge of the run is at t_first + 8 ns
-    low = float(vv[(tt > 6e-9) & (tt < 7.5e-9)].mean())
     pts = [(0.0, low)]                   # fb low at t = 0 (from 6 ns of the template on), so the detector starts idle
     for k in range(n):
         base = t_first + k * T_REF
@@ -732,6 +735,19 @@ def ref_offsets(extra_cycles=None, step=None):
     return head_ + [(PRE_EDGES - 1 + k) * T_REF + (step if k > pre else 0.0) for k in range(1, pre + n + 1)]
 
 
+
+def handover_charge_lines(offset, vh, slope, ds_max):
+    """ngspice lines: the first whole cycle's net pump charge between ph0 edges after th + offset, as the
+    reference shift ds it calls for (clipped to +-ds_max)."""
+    return [f"let tq = th + {offset - 3e-9:.6e}",
+            f"meas tran qa when v(ph0)={vh:.4f} rise=1 td=$&tq",
+            f"meas tran qb when v(ph0)={vh:.4f} rise=last",
+            "meas tran q1 integ i(v.xpll.xpd.vicp) from=$&qa to=$&qb",
+            f"let ds = -q1 / {slope:.6e}",
+            f"if ds > {ds_max:.3e}", f"let ds = {ds_max:.3e}", "end",
+            f"if ds < {-ds_max:.3e}", f"let ds = {-ds_max:.3e}", "end"]
+
+
 def closing_lines(vdd, offsets, vec, held=0, release=100e-12):
     """Control lines that close the loop at the control variable th: the reference's edges (20 ps, 5 ns high) at
     th + each offset, written into the vector vec and onto Vref's pwl; the hold switches opened 1.1 ns after th.
@@ -804,13 +820,7 @@ def loop_deck(c, cal, c1_node, t_a, t_b, skew0, slope, offsets, progress):
                 f'echo "# loop: reference edge {k} of {n - 1}, {label}, simulated to $&tk s" >> {progress}']
         if k == PRE_EDGES - 1:
             # in-loop hand-over: this cycle's net charge, between ph0 edges, moves the later edges
-            ctl += [f"let tq = th + {o - 3e-9:.6e}",
-                    f"meas tran qa when v(ph0)={vdd / 2:.4f} rise=1 td=$&tq",
-                    f"meas tran qb when v(ph0)={vdd / 2:.4f} rise=last",
-                    "meas tran q1 integ i(v.xpll.xpd.vicp) from=$&qa to=$&qb",
-                    f"let ds = -q1 / {slope:.6e}",
-                    f"if ds > {DS_MAX:.3e}", f"let ds = {DS_MAX:.3e}", "end",
-                    f"if ds < {-DS_MAX:.3e}", f"let ds = {-DS_MAX:.3e}", "end"]
+            ctl += handover_charge_lines(o, vdd / 2, slope, DS_MAX)
             first = 1 + 4 * (HELD + PRE_EDGES)
             for j in range(first, first + 4 * (n - PRE_EDGES)):
                 ctl.append(f"let pw[{2 * j}] = pw[{2 * j}] - ds")

@@ -38,16 +38,7 @@ def ref_pwl(vdd, edges, width, t_end):
 
 def loop_fb(template, n, t_first):
     """fb as the calibration run's own waveform, repeated every reference period (lock.handover's method)."""
-    tw, vw = template["wave"]
-    e2 = template["fb"][1]
-    t0 = e2 - 8e-9
-    tt = tw - t0
-    dv = np.abs(np.gradient(vw, tw))
-    keep = dv > 0.05 * dv.max()
-    keep |= np.r_[True, np.diff(np.floor(tt / 100e-12)) > 0]
-    keep &= tt < T_REF
-    tt, vv = tt[keep], vw[keep]
-    low = float(vv[(tt > 6e-9) & (tt < 7.5e-9)].mean())
+    tt, vv, low = lock.fb_period(template)
     pts = [(0.0, low)]
     for k in range(n):
         base = t_first - 8e-9 + k * T_REF

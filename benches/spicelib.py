@@ -132,10 +132,26 @@ def run(deck, folder, name="deck", timeout=1800):
     if res.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Transient solution failed|"
                                         r"timestep too small", log, re.M | re.I):
         raise RuntimeError(f"ngspice failed in {folder}/{name}.log")
+    broken = operating_point_fault(log)
+    if broken:
+        raise RuntimeError(f"ngspice abandoned the operating point ({broken}) in {folder}/{name}.log")
     vals = {}
     for m in re.finditer(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUM})", log, re.M):
         vals[m.group(1).lower()] = float(m.group(2))
     return vals
+
+
+def operating_point_fault(log):
+    """What in an ngspice log shows a broken operating point, or '' when none does."""
+    # a converged source stepping after a failed dynamic gmin stepping is a good operating point
+    singular = re.search(r"singular matrix:?\s*check nodes? (\S+)", log, re.I)
+    if singular:
+        return f"singular matrix at node {singular.group(1)}"
+    if re.search(r"gmin stepping failed", log, re.I) and re.search(r"source stepping failed", log, re.I):
+        return "gmin and source stepping failed"
+    if re.search(r"Transient op started", log, re.I):
+        return "transient op"
+    return ""
 
 
 def read_wrdata(path):

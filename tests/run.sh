@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
-# The project's test command (the README's `make test`): netlists and ports, the model's own tests, the logic's
-# synthesis test, then the sign-off of each configuration. Prints signoff/pending, fails on SIGNOFF FAIL or ERROR, and closes with
-# 'N passed, N failed'.
+# The project's test command (the README's `make test`): netlists and ports, the model's and the bench library's own
+# tests, the logic's synthesis test, then the sign-off of each configuration. Prints signoff/pending, fails on SIGNOFF
+# FAIL or ERROR, and closes with 'N passed, N failed'.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 mkdir -p build
@@ -16,6 +16,10 @@ python3 tests/check_ports.py && ok "ports of every block as in the architecture"
 # 2. the model's tests with known answers (closed-form loop, known noise integral, bad parameters fail)
 echo "== python3 -m pytest tests/model -q"
 python3 -m pytest tests/model -q -p no:cacheprovider && ok "model tests" || bad "model tests"
+
+# 2b. the bench library: a run whose operating point ngspice abandons fails (ngspice only, no PDK)
+echo "== python3 -m pytest tests/benches -q"
+python3 -m pytest tests/benches -q -p no:cacheprovider && ok "bench library tests" || bad "bench library tests"
 
 # 3. the logic: Verilator lint and Yosys (read_slang) synthesis to sky130hd cells
 echo "== tests/rtl/synth.sh"

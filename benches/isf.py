@@ -2,10 +2,10 @@
 
 The tank of the loop (the body of pll_tank in spice/pll.spice: bias, vco, coil and the routes, vtune held by a
 source) with divbuf's input replaced by the osc bench's stand-in (150 fF in series with 30 fF on each tank net,
-which moves the tank's frequency by under 0.03 % against divbuf's netlist, and runs three times faster; the
-dividers' delays are measured on their own, benches/measure.py) runs twice, each its own ngspice run at the
-same fixed step: once unkicked (the reference), once with N_KICK small charge kicks at sampled phases
-of the cycle. Kicks alternate between two places where the tank's noise enters:
+divbuf's bias resistor from their middle to ground, which moves the tank's frequency by under 0.03 % against
+divbuf's netlist, and runs three times faster; the dividers' delays are measured on their own, benches/measure.py)
+runs twice, each its own ngspice run at the same fixed step: once unkicked (the reference), once with N_KICK small
+charge kicks at sampled phases of the cycle. Kicks alternate between two places where the tank's noise enters:
   - 'diff': a differential current pulse from outn into outp (the pair, the coil's loss, divbuf's input),
   - 'ct':   a current pulse into the coil's centre tap ct (the tail's noise).
 Kicks are KICK_GAP_CYC cycles apart (6 to 8 with the phase offsets); each kick's phase shift is the change of the
@@ -54,11 +54,16 @@ def coil_ldiff():
     return a + b + 2 * kk * np.sqrt(a * b)
 
 
+# Give dvp and dvn the DC path that divbuf's own input bias gives its clock gates (XRBP, XRBN: res_high_po 0.35 x 32,
+# about 30 kOhm to its clock bias, an AC ground): without it both nodes float, ngspice abandons the operating point
+# and the fallback tank starts from a wrong tail bias at half its swing.
 STANDIN = """* stand-in for divbuf's input (the osc bench's): 150 fF in series with 30 fF on each tank net
 Csp outp dvp 150f
 Csp2 dvp 0 30f
 Csn outn dvn 150f
 Csn2 dvn 0 30f
+XRdvp dvp 0 0 sky130_fd_pr__res_high_po W=0.35 L=32 mult=1 m=1
+XRdvn dvn 0 0 sky130_fd_pr__res_high_po W=0.35 L=32 mult=1 m=1
 Ribdiv ib_div 0 10k
 """
 
@@ -270,7 +275,6 @@ def noise_deck(c, band, sb, vtune, iso):
     d = [f"* noise at the cycle's bias points: band {band}, sb {sb}, {c['name']}", sl.header_text(c),
          sl.cells_text(), tank_body(drop=("xdivbuf", "xdiv16", "xlpf", "xcoil")), STANDIN,
          statics(c, band, sb, vtune),
-         "Rdvp dvp 0 1e9 noisy=0", "Rdvn dvn 0 1e9 noisy=0",
          "Vhp outp 0 0", "Vhn outn 0 0", "Vhc ct 0 0",
          *([f"Vtgh tgh 0 {iso['tg_mean']:.5f}", "Ltgh tgh xvco.tg 1e6"] if sb == 0 else
            [f"Vtgh xvco.tg 0 {iso['tg_mean']:.5f}"]),

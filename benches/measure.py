@@ -348,7 +348,6 @@ def cvtune(c, bands, sb, folder):
     d = [f"* model bench: the vco's capacitance on vtune, {c['name']}", sl.header_text(c),
          sl.cells_text(["bias", "vco"]), f".include {ROOT / 'spice' / 'coil.spice'}",
          isf.tank_body(drop=("xdivbuf", "xdiv16", "xlpf")), isf.STANDIN,
-         "Rdvp dvp 0 1e9", "Rdvn dvn 0 1e9",
          isf.statics(c, bands[0], sb, vdd / 2).replace(f"Vtune vtune 0 {vdd / 2:.5f}",
                                                       f"Vtune vtune 0 dc {vdd / 2:.5f} ac 1"),
          ".option method=trap", ".control", "option numdgt=8"]

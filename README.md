@@ -205,12 +205,15 @@ comes at 261 ns; attempts in doc/failures/lock-fast-tap-drift.md. The same comma
 figures at each corner before CI (doc/runs/lock-tt-servo.txt, lock-slow-servo.txt, lock-fast-servo.txt).
 
 The agree bench checks the model against the transistors. After the model bench's measurements at the corner,
-it runs the loop twice side by side, identical but for a 100 ps reference step, and takes the response as the
-difference of the two runs, so that the tank's start-up drift and the 3 ps step's frequency error cancel. bias,
-vco, coil, divbuf, lpf, pfd and cp are transistors, and div16 is its measured delay. The transistor loop recovers
-faster than the model (time to 50 % 73.7 ns against 78.9 ns at tt; 7.0 / 14.2 / 4.9 % at tt / slow / fast against
-20 %, doc/runs/agree-*.txt), because the detector's charge a cycle is not linear in the phase error
-(doc/failures/model-detector-gain.md).
+including the detector's gain at the lock point, it runs the whole loop on transistors twice side by side
+(the pll top level with div16 on its own devices), identical but for a 10 ps reference step, and takes the
+response as the difference of the two runs. At 10 ps the detector works about its small-signal gain. It reads
+6.86 / 2.17 / 11.6 % at tt / slow / fast against 20 % (doc/runs/agree-10ps-tt.txt, agree-10ps-slow.txt,
+agree-10ps-fast-gain.txt), with the time to 50 % 77.9 / 75.1 / 75.4 ns against the model's 70.1 / 74.8 /
+62.6 ns. The transistor loop recovers more slowly than the model at fast, where the in-loop charge a cycle is
+0.83 of the pump's current against the pump bench's 1.21 (pending detector-gain-in-loop). You can run the same
+bench with a 100 ps step with `make agree-100 CORNER=tt` (records doc/runs/agree-100ps-*.txt, taken on the
+detector and pump before their redesign).
 
 What stands open, in short (each with its figure, run and attempts in `signoff/pending` and `doc/failures/`):
 

@@ -24,3 +24,7 @@ fallback_rj reads 0.555 ps at slow 27 C and 0.403 ps at fast -40 C (doc/runs/mod
 model-fast-fastm40-standin.txt). The self-biased figures at the same decks: isf_dc_self -0.170 / -0.056 /
 -0.128 at tt / slow / fast, larger in magnitude than the fallback's at every corner (the self-bias's fast
 amplitude loop; its redesign is not built).
+
+CI's run of commit 76233d9 (doc/runs/ci-76233d9-signoff.txt) measured fallback_rj at all nine points: 0.535 /
+0.555 / 0.543 ps at slow -40 / 27 / 125 C, 0.469 to 0.470 ps at tt and 0.403 to 0.414 ps at fast, so the pending
+row on the fallback at slow was removed.

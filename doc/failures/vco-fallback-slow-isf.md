@@ -15,3 +15,5 @@
   self-biased rows are judged at slow; the stretch row fallback_rj stays unmeasured there (pending
   fallback-isf-slow). The fix left: find the leak into tg in sb = 0, or a filter resistor low enough that a
   leak of that size cannot move the tail.
+
+The cause was the isf deck itself: its stand-in for divbuf left dvp and dvn floating (isf-standin-floating.md). With that fixed, fallback_rj is measured at every slow point, and the pending row is closed.

@@ -204,7 +204,7 @@ proc slice {s ox outname tapname} {
     # --- inverter band: NMOS row at y 3.6, PMOS row at y 8.6, rails vss (y 0.5) and vdd (y 11.8)
     set yn 3.6; set yp 8.6
     mos MX$s  sky130_fd_pr__nfet_01v8     0.42  0.15 1 [expr {$X + 1.2}]  $yn
-    mos MN1$s sky130_fd_pr__nfet_01v8     3.325 0.15 2 [expr {$X + 3.8}]  $yn
+    mos MN1$s sky130_fd_pr__nfet_01v8     2.65  0.15 2 [expr {$X + 3.8}]  $yn
     mos MP1$s sky130_fd_pr__pfet_01v8     3.5   0.15 2 [expr {$X + 3.8}]  $yp
     mos MN2$s sky130_fd_pr__nfet_01v8_lvt 1     0.15 2 [expr {$X + 6.8}]  $yn
     mos MP2$s sky130_fd_pr__pfet_01v8     2     0.15 2 [expr {$X + 6.8}]  $yp
@@ -290,7 +290,10 @@ proc slice {s ox outname tapname} {
         # CD's bottom plate to vss: the slice's vss strap at x 18.3 runs into it
     }
     # --- top band: tail MT and input pair MIP/MIN in a p-tap ring, loads RLP/RLN either side
-    mos MT$s  sky130_fd_pr__nfet_01v8 2.5 0.5 8 [expr {$X + 9.4}] 29.2
+    # MT 8 fingers of 3.75/0.5 (3 x MIB): its centre sits 0.4 um up so that both gate rows clear the ring
+    # and the pair
+    set yt 29.6
+    mos MT$s  sky130_fd_pr__nfet_01v8 3.75 0.5 8 [expr {$X + 9.4}] $yt
     mos MIP$s sky130_fd_pr__nfet_01v8 2   0.15 2 [expr {$X + 7.6}] 33.6 -1
     mos MIN$s sky130_fd_pr__nfet_01v8 2   0.15 2 [expr {$X + 11.2}] 33.6 1
     res RLP$s sky130_fd_pr__res_high_po_1p41 1.41 11.02 [expr {$X + 1.6}] 34.2
@@ -298,14 +301,14 @@ proc slice {s ox outname tapname} {
     pring [expr {$X + 5.5}] 27.0 [expr {$X + 13.3}] 35.6
     # MT: sources to the ring and the vss strap, drains (cs) up to the pair's sources
     sdtrack MT$s 0 -0.6 [expr {$X + 5.5}] [expr {$X + 18.3}]
-    v1 [expr {$X + 5.5}] 28.6; v1 [expr {$X + 13.3}] 28.6
+    v1 [expr {$X + 5.5}] [expr {$yt - 0.6}]; v1 [expr {$X + 13.3}] [expr {$yt - 0.6}]
     sdtrack MT$s 1 0.6
     sdtrack MIP$s 0 -0.75 [expr {$X + 11.68}]
     sdtrack MIN$s 0 -0.75
-    v2w [expr {$X + 8.61}] 29.8 32.85 0.26
+    v2w [expr {$X + 8.61}] [expr {$yt + 0.6}] 32.85 0.26
     # vss strap (m3) from the bottom rail to the MT source track, through CD's bottom plate
-    v2 [expr {$X + 18.3}] 0.5; v2 [expr {$X + 18.3}] 28.6
-    v3w [expr {$X + 18.3}] 0.5 28.6
+    v2 [expr {$X + 18.3}] 0.5; v2 [expr {$X + 18.3}] [expr {$yt - 0.6}]
+    v3w [expr {$X + 18.3}] 0.5 [expr {$yt - 0.6}]
     # o: MIP drain -> m2 -> m4 at x 5.0 -> RLP bottom pad and CC top plate
     v1 [expr {$X + 7.6}] 34.35; h2 34.35 [expr {$X + 5.0}] [expr {$X + 7.6}]; v23 [expr {$X + 5.0}] 34.35
     h4 34.35 [expr {$X + 3.0}] [expr {$X + 5.0}]

@@ -20,7 +20,7 @@ section, the second review of the plan (cases 1 and 4) and the design review's D
 | `reg_wdata` | in | 8 | write data |
 | `reg_rdata` | out | 8 | read data: a combinational read of the register at `reg_addr` |
 | `band` | out | 4 | bank code b3..b0 (1 = capacitor in: a higher code is a lower frequency; band 0 is the highest) |
-| `icp` | out | 5 | pump code icp4..icp0, I_cp = code × 6.25 µA (see "Pump code") |
+| `icp` | out | 5 | pump code icp4..icp0: I_cp is code × 6.25 µA at tt for codes 8 and up; lower codes give more than that, and across corners I_cp follows the resistor corner, so that I_cp·R1 stays flat (see "Pump code") |
 | `sb` | out | 1 | oscillator tail: 1 self-biased, 0 mirror (CTRL.sb) |
 | `en_bias` | out | 1 | bias block on (every state but RESET) |
 | `en_vco` | out | 1 | oscillator on (AMP onwards) |
@@ -118,7 +118,9 @@ KCAL and the table, while KCAL still measures and reports its code in the KCAL r
 exactly 64, the toggle changed every cycle (one fb edge in every reference cycle), neither vt_hi nor vt_lo was
 seen during the window and the reference watchdog is quiet. LOCK_WIN > 0 (debug only) accepts a count within
 ±LOCK_WIN and drops the toggle check; the window comparators still apply. LOCK_CNT + 1 good windows in a row:
-LOCKED.
+LOCKED. STATUS.locked therefore marks exact frequency counts, not a settled phase. The loop closes
+from KCAL's level B (vdd/2 − 0.25 V), and at slow the phase is still settling when locked rises, so the output's
+jitter exceeds the jitter row for some microseconds after it. The jitter figures hold once the phase has settled.
 
 **LOCKING timeout.** LOCK_TIMEOUT (512 × 2^LOCK_TIMEOUT cycles) after CLOSE without lock, the logic tries the
 neighbouring band once and runs KCAL on it before closing the loop again. A second timeout, no neighbour on that

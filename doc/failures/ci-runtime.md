@@ -26,3 +26,8 @@
   30 minutes, lock 1269 to 1684 s of its 40, agree 774 to 849 s of its 20, and a vco_mm sample about a minute.
 - The same run of commit 5c645b4 judged the antenna row (0 violations) and caught the planted antenna fault:
   faults 4 of 4 in 259 s.
+- With the search bench (six runs at 1.71 V, −40 and 125 °C) CI's run of commit 0a4ddd1 was green in 99 minutes
+  (5929 s in tests/run.sh): divbuf's configuration 213 s, the loop's spec check 5306 s, its faults 401 s
+  (doc/runs/ci-0a4ddd1-signoff.txt). The six search runs started last and took 260 to 373 s each; lock took 1463
+  to 1889 s of its 40 minutes, osc 1303 to 1483 s of its 30. That leaves 21 minutes of the 120; the search bench's
+  runs are the first place to take time back (each visits five to eight bands at about 45 s a band).

@@ -8,6 +8,7 @@ import numpy as np
 
 import isf
 import spicelib as sl
+from lock import PHY_LOADS
 
 F_REF_TOP = 102.5e6          # the highest reference: the tank's target is 3.28 GHz
 N_DIV = 32
@@ -20,7 +21,6 @@ STEP = 3e-12
 T_RST = 20e-9                # div16 released once the tank swings
 T_COUNT = 24e-9
 T_STOP = 60e-9
-PHY_LOADS = [f"Cphy{p} ph{p} 0 40f" for p in (0, 90, 180, 270)]
 T0 = time.time()
 
 
@@ -83,6 +83,19 @@ def measure(c, band, folder, tg0, vtune=None):
                 fbclk_lo=float(fbclk[sel].min()), swing=swing)
 
 
+def tail_presets(c, folder):
+    """The amplitude loop's rest at band 0 (on the isf bench's tank), and from it each band's tail-gate preset."""
+    rest = isf.settle_tg(c, 0, c["vdd"] / 2, folder / "rest")
+    say(f"tail gate rest at band 0: {rest:.4f} V")
+    return lambda band: rest - isf.REST_PER_BAND * band
+
+
+def describe(label, r):
+    return (f"# band {label}: tank {r['f_tank'] / 1e9:.4f} GHz, fb x 32 {N_DIV * r['f_fb'] / 1e9:.4f} GHz, "
+            f"{r['errors']} errors, ph0 duty {100 * r['duty']:.2f} %, fbclk {r['fbclk_lo']:.3f} to "
+            f"{r['fbclk_hi']:.3f} V, swing {r['swing']:.3f} V")
+
+
 def search(count_of):
     """pll_ctrl's search: four trials from band 8, then the nearer of b and b + 1. Returns (band, count)."""
     b = 0
@@ -99,13 +112,7 @@ def main():
     c = sl.corner()
     folder = sl.run_folder(f"search-{c['name']}")
     runs = {}
-
-    # the amplitude loop's rest at band 0, found on the isf bench's tank; the other bands start from it
-    rest = isf.settle_tg(c, 0, c["vdd"] / 2, folder / "rest")
-    say(f"tail gate rest at band 0: {rest:.4f} V")
-
-    def tail(band):
-        return rest - isf.REST_PER_BAND * band
+    tail = tail_presets(c, folder)
 
     def run(band):
         if band not in runs:
@@ -120,13 +127,8 @@ def main():
     rail = measure(c, RAIL_BAND, folder, tail(RAIL_BAND), vtune=c["vdd"])
     kept, count = search(count_of)
     for band in sorted(runs):
-        r = runs[band]
-        print(f"# band {band:2d}: tank {r['f_tank'] / 1e9:.4f} GHz, fb x 32 {N_DIV * r['f_fb'] / 1e9:.4f} GHz, "
-              f"{r['errors']} errors, ph0 duty {100 * r['duty']:.2f} %, fbclk {r['fbclk_lo']:.3f} to "
-              f"{r['fbclk_hi']:.3f} V, swing {r['swing']:.3f} V")
-    print(f"# band {RAIL_BAND:2d} at vdd: tank {rail['f_tank'] / 1e9:.4f} GHz, fb x 32 {N_DIV * rail['f_fb'] / 1e9:.4f} GHz, "
-          f"{rail['errors']} errors, ph0 duty {100 * rail['duty']:.2f} %, fbclk {rail['fbclk_lo']:.3f} to "
-          f"{rail['fbclk_hi']:.3f} V, swing {rail['swing']:.3f} V")
+        print(describe(f"{band:2d}", runs[band]))
+    print(describe(f"{RAIL_BAND:2d} at vdd", rail))
     print(f"fb_count_errors = {sum(r['errors'] for r in runs.values()) + rail['errors']}")
     print(f"rail_ghz = {rail['f_tank'] / 1e9:.4f}")
     print(f"top_duty_max_pct = {100 * max(runs[b]['duty'] for b in TOP_BANDS):.2f}")

@@ -14,7 +14,6 @@ import spicelib as sl  # noqa: E402
 BUFFER_TAIL = ("sky130_fd_pr__nfet_01v8 ", " w=2.5 l=0.5 mult=8")
 LATCH_TAIL = ("sky130_fd_pr__nfet_01v8 ", " w=5 l=0.5 mult=12")
 LOAD = ("res_high_po_1p41 ", " l=11.02")
-INV2_N = ("nfet_01v8_lvt ", " w=1 l=0.15 mult=2")
 
 
 def scale(line, match, key, factor):
@@ -72,8 +71,8 @@ def main():
                                 f"ib_cp ib_div_x vdd vss bias\nRdx ib_div_x 0 10k\nIideal vdd ib_div {args.ideal_ib:g}")
         search.deck = deck
 
-    rest = search.isf.settle_tg(c, 0, c["vdd"] / 2, folder / "rest")
-    r = search.measure(c, args.band, folder, rest - search.isf.REST_PER_BAND * args.band)
+    tail = search.tail_presets(c, folder)
+    r = search.measure(c, args.band, folder, tail(args.band))
     print(f"# {tag}, band {args.band} at vdd/2, {c['name']}")
     print(f"f_tank_ghz = {r['f_tank'] / 1e9:.4f}")
     print(f"fb_errors = {r['errors']}")
